@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the
+requirements and the plan. They worked concrete cases by hand and with small
+nodal models, without circuit simulation, and reported only faults they could
+show. Every finding below was fixed in the plan before the circuit was drawn up.
+No limit was eased.
+
+The last column names the run that covers each finding. Where that run is not
+built yet, the finding is marked pending and the same item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The gain budget had left out Rd, the Miller capacitance of Cgd1 and the
+       Q = 10 losses in the real part of Zin. Worked through, the band-edge gain
+       at ss_hot and ss_cold with wcs capacitors, extracted, came to 11.1 to
+       12.3 dB.
+     - critical
+     - Budget 16 dB at tt with Rd, the losses and the Miller term. Ct about
+       0.68 pF, Ls set for 50 ohm with losses, R' about 600 ohm, Rd from the
+       stability run, resonances centred 1.5 % high.
+     - ac bench at every corner (gain_min_db, gain_2g40_db, gain_2g48_db).
+       The crossings with the opposite passives are pending.
+   * - R2
+     - The mixer switch's on-resistance falls when cold, so the cold corners
+       are gain corners. Hand model at ss_cold with wcs capacitors: 12.25 dB.
+     - major
+     - Cold corners budgeted for gain, on-resistance printed.
+     - ac bench at ss_cold and ff_cold (switch_ron_ohm).
+   * - R3
+     - With enable at the input gate the bias settles through Rb into Cdc and
+       the input capacitance, 0.4 to 2.7 us after en rises. At 100 ns the main
+       current was 9 % of its final value, so tran and idle would read too
+       early.
+     - major
+     - Enable switches the cascode gate. The replica and its filter stay
+       biased, casc falls over at least 10 ns, and idle reads the current in
+       two windows that must agree.
+     - idle bench (idd_ma in two windows, idd and V(g) from 50 ns to 1 us
+       after en, t_enable_ns).
+   * - R4
+     - A plain transconductor cannot stand in for lna_stage. The rep port has
+       no DC path and the drain capacitance is missing, so the model gain was
+       1.25 dB off at tt and there was no operating point.
+     - major
+     - The model keeps lna_stage's ports, a DC branch at rep, the drain
+       admittance and the gate-to-drain coupling, fitted from Y parameters.
+     - Pending: the model bench (model operating point, gain_error_db at every
+       corner, y22 compared).
+   * - R5
+     - The drain swings about 30 times the incident voltage, so linearity is
+       limited at the drain as well as at the gate. At -12 dBm the drain would
+       swing 2.5 V. A transconductor model would pass IIP3 while the
+       transistors compress.
+     - major
+     - R' near 600 ohm, two-tone at -40 dBm per tone, drain knee in the model,
+       gate-referred intercept checked in the sizing script.
+     - ``make twotone`` (transistor two-tone at tt, recorded with P1dB).
+       The model's iip3_dbm is pending with the model.
+   * - R6
+     - signoff simulates extracted RF devices finger by finger. That divides
+       the card's per-cell gate resistance by the finger count and adds up to
+       20 % of gate capacitance. Gain fell by about 0.9 dB at tt and 1.05 dB at
+       ss_cold and the input resonance moved 3.5 % down, while NF barely moved.
+     - major
+     - Sign the drawn cells off on the project's own extracted netlist (the
+       schematic's cells with Magic's capacitances) and record the
+       finger-by-finger figures beside it.
+     - Pending: layout and extraction of lna_stage and lna_tuning.
+   * - R7
+     - The relation for Lg subtracted the reactance of Cdc instead of adding
+       it, which would put the input resonance low by 0.4 to 1.4 nH of Lg.
+     - minor
+     - Lg = 1/(w0^2 Ct) + 1/(w0^2 Cdc) - Ls.
+     - ac bench at tt (S11 over the band).
+   * - R8
+     - The CI time was understated. Faults run last and in series, and
+       finger-by-finger extraction multiplies the devices about 5.6 times,
+       which gave 18 to 21 minutes.
+     - minor
+     - Own extracted netlist, fast enable, tone only after settling, faults
+       aimed at short benches, times per bench recorded.
+     - Bench times at tt in the datasheet, whole signoff run timed in CI.
+   * - R9
+     - At ff_cold with a -30 dBm tone the drain reaches 1.32 V plus about
+       0.4 V of swing, above the card's 1.6 V.
+     - minor
+     - Main-function tone at -40 dBm, vd_max printed, input power limit in the
+       datasheet.
+     - tran bench (vd_max) and ``make twotone`` (largest safe input).
+   * - R10
+     - The DC drop across the winding of Ls lifts the source by about 6 mV,
+       which the replica does not see, so the main current is about 5 % low.
+     - minor
+     - Budget the 5 %, or a scaled resistor in the replica's source.
+     - idle bench (main_ratio, the main current over 15 times iref).
+   * - R11
+     - Mismatch takes the supply current close to its limit. With 4.96 mA
+       nominal the 3-sigma current was 5.40 mA against 5.5 mA.
+     - minor
+     - Nominal total of 4.8 mA.
+     - idd_mismatch row, 16 fixed-seed samples at tt.
+   * - R12
+     - Cex dilutes the noise of Rg, so its share of F - 1 is about 0.01, not
+       0.08. A merged-cell slip may move NF by only a few tenths of a dB.
+     - minor
+     - Budget corrected. Planted faults are chosen so that their effect
+       exceeds the margin of the row they target, never by weakening the
+       design.
+     - Pending: the planted faults.
+
+Checked with no fault found: DC paths and port wiring, S11 at tt (about -22 to
+-30 dB by hand), K at ff_cold (above 5 in the hand model), the headroom of M1 at
+0.03 mA/um, and the component sizes (cap_cmim about 667 um2/pF, rppd 260 ohm/sq).

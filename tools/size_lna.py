@@ -1,0 +1,396 @@
+#!/usr/bin/env python3
+"""Size Coaly's input cells from ngspice runs of sg13_lv_nmos with rfmode=1."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.signal import savgol_filter
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rfmeas  # noqa: E402
+from rfmeas import MeasurementError  # noqa: E402
+
+KIT = "ihp-sg13g2"
+LENGTH = "0.13u"
+FINGER_UM = 2.0
+
+# process library, vdd (V), temperature (C)
+CORNERS = {
+    "tt": ("mos_tt", 1.20, 27),
+    "ss_hot": ("mos_ss", 1.08, 85),
+    "ss_cold": ("mos_ss", 1.08, -40),
+    "ff_cold": ("mos_ff", 1.32, -40),
+}
+
+# reference device and its bias (Worked examples 6.1 and 6.2)
+REFERENCE_CELLS = [(10.0, 5), (10.0, 5)]
+REFERENCE_VGS = 0.95
+REFERENCE_VDS = 0.6
+RG_SPLITS = {1: 10, 2: 5, 5: 2, 10: 1}
+
+# input cell and design targets
+CELL_FINGERS = 5
+CELL_UM = CELL_FINGERS * FINGER_UM
+MAIN_CURRENT = 4.5e-3
+SATURATION_MARGIN = 0.1
+
+# spare headroom kept at the worst corner
+# Covers the drop across the winding of Ls (about 6 mV) and replica mismatch.
+HEADROOM_SPARE = 0.03
+INTERCEPT_MIN = 0.2
+NFMIN_GIVE_UP_MAX_DB = 0.1
+NOISE_VDS = 0.6
+
+F_SPOT = 10e9
+F_NOISE = 2.44e9
+SWEEP = (250, 0.04e9, 10e9)
+VGS_STEP = 1e-3
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Simulator:
+    """Runs ngspice decks in batch mode in a work folder, one thread each."""
+
+    def __init__(self, work):
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise SimulationError("PDK_ROOT is not set")
+        self.kit = Path(pdk_root) / KIT
+        self.models = self.kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+        spiceinit = self.kit / "libs.tech" / "ngspice" / ".spiceinit"
+        for needed in (self.models, spiceinit):
+            if not needed.is_file():
+                raise SimulationError(f"{needed} not found")
+        self.ngspice = shutil.which("ngspice")
+        if not self.ngspice:
+            raise SimulationError("ngspice not found on PATH")
+
+        self.work = Path(work).resolve()
+        self.work.mkdir(parents=True, exist_ok=True)
+        shutil.copy(spiceinit, self.work / ".spiceinit")
+        self.env = dict(os.environ, PDK=KIT)
+        self.runs = 0
+
+    def header(self, title, corner):
+        library, _, temperature = CORNERS[corner]
+        return [f"* {title}", f".lib {self.models} {library}", f".temp {temperature}"]
+
+    def run(self, name, lines):
+        deck = self.work / f"{name}.cir"
+        deck.write_text("\n".join(lines) + "\n.end\n")
+        result = subprocess.run([self.ngspice, "-b", deck.name], cwd=self.work, env=self.env,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (self.work / f"{name}.log").write_text(log)
+        self.runs += 1
+        if result.returncode != 0:
+            raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode})")
+        bad = re.search(r"^\s*(error|fatal).*$|^.*(aborted|timestep too small|singular matrix).*$",
+                        log, re.IGNORECASE | re.MULTILINE)
+        if bad:
+            raise SimulationError(f"ngspice on {deck}: {bad.group(0).strip()}")
+        return self.work
+
+
+def instance(name, drain, gate, source, width, fingers):
+    return f"{name} {drain} {gate} {source} 0 sg13_lv_nmos W={width:g}u L={LENGTH} ng={fingers} rfmode=1"
+
+
+def cell_lines(drain, gate, source, cells):
+    """One instance per cell, never m=, so each cell carries its own per-cell gate resistance."""
+    return [instance(f"XM{index}", drain, gate, source, width, fingers)
+            for index, (width, fingers) in enumerate(cells, start=1)]
+
+
+# two-port bench
+
+TWO_PORT_VECTORS = ["S_1_1", "S_1_2", "S_2_1", "S_2_2", "Y_1_1", "Y_1_2", "Y_2_1", "Y_2_2"]
+NOISE_VECTORS = ["NF", "NFmin", "Rn", "SOpt"]
+
+
+def two_port(sim, name, cells, vgs, vds, sweep=SWEEP, noise=True, corner="tt"):
+    """sp analysis of parallel cells between two 50 ohm ports.
+
+    The bench is that of Transistors at Radio Frequencies, Section 6.1, with 1 F DC
+    blocks and 1 H bias chokes.
+    """
+    points, start, stop = sweep
+    vectors = TWO_PORT_VECTORS + (NOISE_VECTORS if noise else [])
+    lines = sim.header(f"two-port {name}", corner) + [
+        "v1 p1 0 dc 0 ac 1 portnum 1 z0 50",
+        "v2 p2 0 dc 0 ac 1 portnum 2 z0 50",
+        "C1 p1 x1 1",
+        "C2 p2 x2 1",
+        f"Vbi bi 0 {vgs:.6f}",
+        "L1 bi x1 1",
+        f"Vbo bo 0 {vds:.6f}",
+        "L2 bo x2 1",
+        *cell_lines("x2", "x1", "0", cells),
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"sp lin {points} {start:g} {stop:g} {1 if noise else 0}",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {name}.dat {' '.join(vectors)}",
+        ".endc",
+    ]
+    sim.run(name, lines)
+    frequency, data = rfmeas.read_wrdata(sim.work / f"{name}.dat", vectors, points=points)
+    rfmeas.check_common_source(data["s_2_1"][0], data["s_1_2"][0], data["y_2_1"][0])
+    return frequency, data
+
+
+def spot(frequency, data, f0):
+    return {key: rfmeas.at_frequency(frequency, values, f0) for key, values in data.items()}
+
+
+def speed(frequency, data):
+    at = spot(frequency, data, F_SPOT)
+    h21 = rfmeas.h21_from_y(at["y_1_1"], at["y_2_1"])
+    u = rfmeas.mason_u(at["y_1_1"], at["y_1_2"], at["y_2_1"], at["y_2_2"])
+    return rfmeas.ft_from_h21(F_SPOT, h21), rfmeas.fmax_from_u(F_SPOT, u)
+
+
+def noise(frequency, data):
+    at = spot(frequency, data, F_NOISE)
+    nfmin_db = float(rfmeas.real_part(at["nfmin"], "nfmin"))
+    rn_ohm = float(rfmeas.real_part(at["rn"], "rn"))
+    nf_db = float(rfmeas.real_part(at["nf"], "nf"))
+    gamma_opt = complex(at["sopt"])
+    rebuilt = rfmeas.nf_from_noise_params(nfmin_db, rn_ohm, gamma_opt)
+    if abs(rebuilt - nf_db) > 1e-6:
+        raise MeasurementError(f"NF rebuilt from the noise parameters is {rebuilt:.6f} dB, "
+                               f"ngspice gives {nf_db:.6f} dB")
+    return nfmin_db, rn_ohm, gamma_opt
+
+
+# DC sweeps
+
+def cascode_sweep(sim, corner):
+    """Input cell under a cascode cell, both gates and the drain at vdd, VGS1 swept.
+
+    The cascode source is the input drain, so VGS2 carries its body effect. VDSAT1
+    is PSP's own vdss operating-point output of the input cell, saved over the sweep.
+    """
+    _, vdd, _ = CORNERS[corner]
+    name = f"cascode_{corner}"
+    probe = "@n.xm1.nsg13_lv_nmos"
+    vectors = ["v(x)", "i(vdd)", f"{probe}[vdss]", f"{probe}[gm]"]
+    lines = sim.header(f"cascode stack at {corner}", corner) + [
+        # tight tolerances because gm3 is a third derivative of this sweep
+        ".option reltol=1e-7 abstol=1e-16 vntol=1e-10",
+        f"Vdd vdd 0 {vdd}",
+        "Vg g 0 0",
+        instance("XM2", "vdd", "vdd", "x", CELL_UM, CELL_FINGERS),
+        instance("XM1", "x", "g", "0", CELL_UM, CELL_FINGERS),
+        ".control",
+        "set num_threads=1",
+        f"save {' '.join(vectors)}",
+        f"dc vg 0.2 1.0 {VGS_STEP:g}",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {name}.dat {' '.join(vectors)}",
+        ".endc",
+    ]
+    sim.run(name, lines)
+    vgs, data = rfmeas.read_wrdata(sim.work / f"{name}.dat", vectors, points=801)
+
+    current = -data["i(vdd)"]
+    density = current / CELL_UM * 1e3
+    if not np.all(np.diff(density) > 0):
+        raise MeasurementError(f"{name}: drain current does not rise with VGS")
+    drain = data["v(x)"]
+    vdsat = data[f"{probe}[vdss]"]
+    gm_cell = data[f"{probe}[gm]"]
+
+    # Taylor coefficient gm3 = (1/6) d3I/dV3 of the stack's own current
+    slope = savgol_filter(current, 41, 5, deriv=1, delta=VGS_STEP)
+    third = savgol_filter(current, 41, 5, deriv=3, delta=VGS_STEP) / 6
+    intercept = np.sqrt(4 / 3 * slope / np.abs(third))
+
+    return {
+        "vgs": vgs, "density": density, "current": current, "drain": drain,
+        "vgs2": vdd - drain, "margin": drain - vdsat - SATURATION_MARGIN,
+        "gm": gm_cell, "intercept": intercept, "vdd": vdd,
+    }
+
+
+def device_sweep(sim, vds):
+    name = "device_tt"
+    lines = sim.header("input cell at fixed VDS", "tt") + [
+        f"Vd d 0 {vds}",
+        "Vg g 0 0",
+        *cell_lines("d", "g", "0", [(CELL_UM, CELL_FINGERS)]),
+        ".control",
+        "set num_threads=1",
+        "dc vg 0.2 1.2 0.002",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {name}.dat i(vd)",
+        ".endc",
+    ]
+    sim.run(name, lines)
+    vgs, data = rfmeas.read_wrdata(sim.work / f"{name}.dat", ["i(vd)"], points=501)
+    density = -data["i(vd)"] / CELL_UM * 1e3
+    if not np.all(np.diff(density) > 0):
+        raise MeasurementError(f"{name}: drain current does not rise with VGS")
+    return vgs, density
+
+
+def at_density(sweep, key, density):
+    if not sweep["density"][0] <= density <= sweep["density"][-1]:
+        raise MeasurementError(f"{density:.4f} mA/um is outside the swept range")
+    return float(np.interp(density, sweep["density"], sweep[key]))
+
+
+def headroom_limit(sweeps, grid):
+    """Highest density at which every corner keeps VDS1 >= VDSAT1 + margin + spare."""
+    worst = np.min([np.interp(grid, s["density"], s["margin"]) for s in sweeps.values()], axis=0)
+    worst = worst - HEADROOM_SPARE
+    failing = np.flatnonzero(worst < 0)
+    if len(failing) == 0 or failing[0] == 0:
+        raise MeasurementError("headroom margin never crosses zero on the density grid")
+    k = failing[0]
+    return float(np.interp(0, [worst[k], worst[k - 1]], [grid[k], grid[k - 1]]))
+
+
+# table
+
+def write_table(path, rows_reference, rows_fit, rows_choice):
+    lines = ["Generated by tools/size_lna.py; do not edit by hand, rerun the script.", ""]
+    for title, rows in (("Reference device", rows_reference), ("Gate resistance", rows_fit),
+                        ("Input cells", rows_choice)):
+        lines += [f"## {title}", "", "| Quantity | Value | Condition |", "|---|---|---|"]
+        lines += [f"| {quantity} | {value} | {condition} |" for quantity, value, condition in rows]
+        lines.append("")
+    Path(path).write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", required=True, help="markdown table to write")
+    parser.add_argument("--work", required=True, help="folder for decks and ngspice output")
+    args = parser.parse_args()
+    started = time.monotonic()
+    sim = Simulator(args.work)
+
+    # reference device, fT and fmax at 10 GHz, noise at 2.44 GHz
+    frequency, data = two_port(sim, "reference", REFERENCE_CELLS, REFERENCE_VGS, REFERENCE_VDS)
+    ft, fmax = speed(frequency, data)
+    nfmin_ref, rn_ref, gamma_ref = noise(frequency, data)
+    reference_width = sum(width for width, _ in REFERENCE_CELLS)
+    bias = f"VGS {REFERENCE_VGS} V, VDS {REFERENCE_VDS} V, tt"
+    rows_reference = [
+        ("Device", f"2 cells of 5 x 2 um, {reference_width:g} um", "L = 0.13 um, rfmode=1"),
+        ("fT from h21", f"{ft / 1e9:.1f} GHz", f"{bias}, at 10 GHz"),
+        ("fmax from U", f"{fmax / 1e9:.1f} GHz", f"{bias}, at 10 GHz"),
+        ("NFmin", f"{nfmin_ref:.3f} dB", f"{bias}, 2.44 GHz"),
+        ("Rn", f"{rn_ref:.1f} ohm", f"{bias}, 2.44 GHz"),
+        ("Optimum reflection", f"{abs(gamma_ref):.3f} at {math.degrees(np.angle(gamma_ref)):.2f} deg",
+         f"{bias}, 2.44 GHz"),
+    ]
+
+    # gate resistance fit over the cell count of the 20 um device
+    resistance = {}
+    for n_cells, fingers in RG_SPLITS.items():
+        cells = [(fingers * FINGER_UM, fingers)] * n_cells
+        frequency, data = two_port(sim, f"cells_{n_cells}", cells, REFERENCE_VGS, REFERENCE_VDS,
+                                   noise=False)
+        resistance[n_cells] = rfmeas.input_resistance(
+            rfmeas.at_frequency(frequency, data["y_1_1"], F_SPOT))
+    a, b = rfmeas.fit_gate_resistance(list(resistance), list(resistance.values()))
+    worst_residual = max(abs(r - rfmeas.gate_resistance(n, a, b)) for n, r in resistance.items())
+    rows_fit = [(f"Re(1/y11), {n} x {RG_SPLITS[n]} fingers", f"{r:.1f} ohm",
+                 f"{bias}, 10 GHz") for n, r in resistance.items()]
+    rows_fit += [("Fit Rg = a + b/n", f"a = {a:.2f} ohm, b = {b:.2f} ohm",
+                  f"largest residual {worst_residual:.2f} ohm")]
+
+    # density limits: headroom and intercept over corners, NFmin at tt
+    sweeps = {corner: cascode_sweep(sim, corner) for corner in CORNERS}
+    grid = np.arange(0.005, 0.2001, 0.0005)
+    j_headroom = headroom_limit(sweeps, grid)
+
+    device_vgs, device_density = device_sweep(sim, NOISE_VDS)
+    noise_grid = np.round(np.arange(0.01, 0.2001, 0.01), 4)
+    nfmin_grid = []
+    for density in noise_grid:
+        vgs = float(np.interp(density, device_density, device_vgs))
+        frequency, data = two_port(sim, f"noise_{density * 1e3:03.0f}", [(CELL_UM, CELL_FINGERS)],
+                                   vgs, NOISE_VDS, sweep=(1, F_NOISE, F_NOISE))
+        nfmin_grid.append(noise(frequency, data)[0])
+    nfmin_grid = np.array(nfmin_grid)
+    best = int(np.argmin(nfmin_grid))
+    if best in (0, len(noise_grid) - 1):
+        raise MeasurementError("NFmin has no minimum inside the density grid")
+
+    cells = math.ceil(MAIN_CURRENT / (j_headroom * 1e-3 * CELL_UM))
+    density = MAIN_CURRENT / (cells * CELL_UM) * 1e3
+    margins = {c: at_density(s, "margin", density) for c, s in sweeps.items()}
+    intercepts = {c: at_density(s, "intercept", density) for c, s in sweeps.items()}
+    margin_corner, margin = rfmeas.worst_corner(margins, "min")
+    intercept_corner, intercept = rfmeas.worst_corner(intercepts, "min")
+    nfmin = float(np.interp(density, noise_grid, nfmin_grid))
+    given_up = nfmin - nfmin_grid[best]
+
+    failures = []
+    if margin < HEADROOM_SPARE:
+        failures.append(f"headroom margin {margin * 1e3:.1f} mV at {margin_corner}")
+    if intercept < INTERCEPT_MIN:
+        failures.append(f"gate-referred intercept {intercept:.3f} V at {intercept_corner}")
+    if given_up > NFMIN_GIVE_UP_MAX_DB:
+        failures.append(f"NFmin given up {given_up:.3f} dB")
+    if failures:
+        raise MeasurementError("no density meets all three limits: " + ", ".join(failures))
+
+    tt = sweeps["tt"]
+    gm_cell = at_density(tt, "gm", density)
+    gm_over_id = gm_cell / (density * 1e-3 * CELL_UM)
+    cold = sweeps["ss_cold"]
+    rows_choice = [
+        ("Cell", f"{CELL_FINGERS} x {FINGER_UM:g} um, L = 0.13 um", "replica is one cell"),
+        ("Headroom limit", f"{j_headroom:.4f} mA/um",
+         f"VDS1 >= VDSAT1 + {SATURATION_MARGIN} V + {HEADROOM_SPARE * 1e3:.0f} mV at every corner, binding at {margin_corner}"),
+        ("Chosen density", f"{density:.4f} mA/um",
+         f"below the limit with {MAIN_CURRENT * 1e3:g} mA in whole cells"),
+        ("Cells, width", f"{cells}, {cells * CELL_UM:g} um", f"{MAIN_CURRENT * 1e3:g} mA, mirror ratio {cells}"),
+        ("gm/ID", f"{gm_over_id:.2f} 1/V", "tt, in the cascode"),
+        ("gm", f"{gm_cell * cells * 1e3:.1f} mS", "tt, all input cells"),
+        ("VGS1, VDS1, VGS2", f"{at_density(tt, 'vgs', density):.3f}, {at_density(tt, 'drain', density):.3f}, "
+         f"{at_density(tt, 'vgs2', density):.3f} V", "tt, 1.2 V"),
+        ("VGS1, VDS1, VGS2", f"{at_density(cold, 'vgs', density):.3f}, {at_density(cold, 'drain', density):.3f}, "
+         f"{at_density(cold, 'vgs2', density):.3f} V", "ss_cold, 1.08 V"),
+        ("Headroom beyond VDSAT1 + 0.1 V", f"{margin * 1e3:.0f} mV", f"worst corner ({margin_corner})"),
+        ("Gate-referred intercept", f"{intercept:.2f} V",
+         f"worst corner ({intercept_corner}), limit {INTERCEPT_MIN} V"),
+        ("NFmin", f"{nfmin:.3f} dB", f"2.44 GHz, VDS {NOISE_VDS} V, tt"),
+        ("Lowest NFmin", f"{nfmin_grid[best]:.3f} dB at {noise_grid[best]:.2f} mA/um", "same bench"),
+        ("NFmin given up", f"{given_up:.3f} dB", f"limit {NFMIN_GIVE_UP_MAX_DB} dB"),
+    ]
+    write_table(args.out, rows_reference, rows_fit, rows_choice)
+
+    elapsed = time.monotonic() - started
+    print(f"fT {ft / 1e9:.1f} GHz, fmax {fmax / 1e9:.1f} GHz, NFmin {nfmin_ref:.3f} dB, "
+          f"Rg = {a:.2f} + {b:.2f}/n ohm")
+    print(f"density {density:.4f} mA/um (headroom limit {j_headroom:.4f}), gm/ID {gm_over_id:.2f}, "
+          f"{cells} cells, {cells * CELL_UM:g} um, NFmin given up {given_up:.3f} dB")
+    print(f"{sim.runs} ngspice runs in {elapsed:.1f} s; table written to {args.out}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"size_lna: {error}", file=sys.stderr)
+        sys.exit(1)
