@@ -29,7 +29,9 @@ set num_threads=1
 op
 let ron = (v(probe) - v(xmixprobe.if_p)) / 100u
 echo switch_ron_ohm = $&ron
-ac lin 121 2.3g 2.6g
+
+* 2.5 MHz steps, so both band edges and 2.44 GHz fall on the grid
+ac lin 201 2.2g 2.7g
 let gain = db(2 * v(rf_out))
 let s11 = db(2 * v(rf_in) - 1)
 meas ac gain_db find gain at=2.44g
@@ -37,6 +39,20 @@ meas ac gain_min_db min gain from=2.40g to=2.48g
 meas ac gain_2g40_db find gain at=2.40g
 meas ac gain_2g48_db find gain at=2.48g
 meas ac s11_max_db max s11 from=2.40g to=2.48g
-meas ac s11_min_db min s11 from=2.3g to=2.6g
+meas ac s11_min_db min s11 from=2.2g to=2.7g
+
+* input and tank resonances, from the turning points of S11 and of the drain
+* voltage per gate volt
+let s11_slope = deriv(s11)
+let tank = db(v(xdut.d) / v(xdut.g))
+let tank_slope = deriv(tank)
+meas ac match_hz when s11_slope=0 rise=1
+meas ac tank_hz when tank_slope=0 fall=1
+
+* swings per incident volt at 2.44 GHz, for the linearity budget
+let vgs_swing = mag(2 * (v(xdut.g) - v(xdut.s)))
+let vd_swing = mag(2 * v(xdut.d))
+meas ac vgs_per_v find vgs_swing at=2.44g
+meas ac vd_per_v find vd_swing at=2.44g
 .endc
 .end

@@ -5,9 +5,12 @@
 .subckt coaly rf_in rf_out en iref vdd vss
 
 * off-core inductors, Q = 10 at 2.44 GHz
-xlg rf_in gi inductor l=6.2n
-xls s vss inductor l=0.9n
-xld vdd d inductor l=5.5n
+* Ls sets Re(Zin) to 50 ohm with the windings' losses included.
+* Lg resonates Ct and Cdc 1.5 % above 2.44 GHz.
+* Ld sets the tank's loss resistance (about 1 kohm) against R' of 660 ohm.
+xlg rf_in gi inductor l=7.4n
+xls s vss inductor l=0.7n
+xld vdd d inductor l=6.5n
 
 xstage g s d casc rep vdd vss lna_stage
 xtune gi g s d rf_out vdd vss lna_tuning

@@ -2,24 +2,27 @@
 
 .subckt lna_tuning gi g s d rf_out vdd vss
 
-* input DC block, 5 pF (57.7 um square)
-* Its 13 ohm of reactance is taken up in Lg.
+* input DC block, 5 pF
+* Its reactance (about 0.8 nH worth at f0) is taken up in Lg.
 xcdc gi g cap_cmim w=57.7u l=57.7u
 
-* gate to source, 0.3 pF
-* Sets Ct with Cgs, so Lg stays near 6 nH and Rg's noise is diluted.
-xcex g s cap_cmim w=14.1u l=14.1u
+* gate to source, 0.26 pF
+* Kept small because Ct sets the input's transconductance. With Cgs, Miller and
+* wiring it gives Ct of about 0.57 pF, which Lg 7.4 nH resonates 1.5 % above 2.44 GHz.
+xcex g s cap_cmim w=13u l=13u
 
-* drain tuning, 0.1 pF
-* Trims the tank with the cascode drain and Cc's share to resonate 1.5 % above 2.44 GHz.
-xctune d vss cap_cmim w=8.2u l=8.2u
+* drain tuning, 55 fF
+* Trims the tank to 2.48 GHz with the cascode drain, Rd and Cc's shunt share.
+xctune d vss cap_cmim w=6u l=6u
 
-* coupling to the mixer node, 0.6 pF
-* Series leg of the L-match that lifts the mixer node to about 600 ohm at d.
-xcc d rf_out cap_cmim w=20u l=20u
+* coupling to the mixer node, 0.49 pF
+* Series leg of the L-match, which lifts the mixer node (33 - j13 ohm) to about
+* 660 ohm at d.
+xcc d rf_out cap_cmim w=18u l=18u
 
-* drain damping, about 4.2 kohm
-* Five times the tank's own loss resistance: holds down the Q for stability.
-xrd vdd d vss rppd w=1u l=16u
+* drain damping, 7.8 kohm
+* About eight times the tank's 1 kohm loss resistance. K at tt hardly moves between
+* five and fifteen times (7.0 to 6.2), so we lean toward gain.
+xrd vdd d vss rppd w=1u l=30u
 
 .ends lna_tuning
