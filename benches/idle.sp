@@ -24,7 +24,7 @@ xmix rf_out lo 0 0 mixer_standin
 
 .control
 set num_threads=1
-save vdd vdd#branch en xdut.g xdut.d xdut.casc l.xdut.xls.lwind#branch
+save vdd vdd#branch en xdut.g l.xdut.xls.lwind#branch
 tran 0.1n 1025n 0 1n
 
 let idd_ma_t = -1000 * vdd#branch
@@ -36,6 +36,7 @@ meas tran en_edge_s when v(en)=$&half_vdd rise=1
 meas tran idd_off_ma avg idd_ma_t from=10n to=19n
 let idd_off_ua = 1000 * idd_off_ma
 echo idd_off_ua = $&idd_off_ua
+meas tran vg_off_v avg v(xdut.g) from=10n to=19n
 
 * settled current in two windows
 let t300 = en_edge_s + 300n
@@ -52,7 +53,7 @@ let gap_ramp = 0.6 * time / time[length(time) - 1] - 0.1
 let idd_settled = 0 * time + (idd_300_500ns_ma + idd_800_1000ns_ma) / 2
 meas tran idd_ma find idd_settled when gap_ramp=$&gap_pct
 
-* main cells against 15 x iref
+* main cells against 15 x iref, from the current in Ls
 meas tran main_ma avg main_ma_t from=$&t800 to=$&t1000
 let main_ratio = main_ma / (15 * 0.3)
 echo main_ratio = $&main_ratio
