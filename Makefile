@@ -24,10 +24,12 @@ signoff:
 		signoff run $$config; \
 	done
 
-# every bench once at tt, schematic, no mismatch samples
+# every bench once at tt, schematic, no mismatch samples, with its wall time
 bench-tt:
 	@set -e; for bench in $(BENCHES); do \
-		signoff sim signoff/coaly.toml $$bench --corner tt --samples 0; \
+		start=$$(date +%s.%N); \
+		signoff sim signoff/coaly.toml $$bench --corner tt --samples 0 | grep "^$$bench tt:"; \
+		echo "$$bench tt: $$(awk "BEGIN { printf \"%.1f\", $$(date +%s.%N) - $$start }") s wall"; \
 	done
 
 size:
