@@ -47,7 +47,10 @@ built yet, the finding is marked pending and the same item stands in
        biased, casc falls over at least 10 ns, and idle reads the current in
        two windows that must agree.
      - idle bench (idd_ma in two windows, idd and V(g) from 50 ns to 1 us
-       after en, t_enable_ns).
+       after en, t_enable_ns). At ss_cold, run once with
+       ``signoff sim signoff/coaly.toml idle --corner ss_cold`` (2026-12-25):
+       4.622 and 4.619 mA in the two windows, 90 % of the current 34 ns after
+       en.
    * - R4
      - A plain transconductor cannot stand in for lna_stage. The rep port has
        no DC path and the drain capacitance is missing, so the model gain was

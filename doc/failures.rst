@@ -28,3 +28,28 @@ The sizing script first chose 13 cells at 0.0346 mA/um, the highest density
 that kept VDS1 above VDSAT1 + 0.1 V at ss_cold. That left 10 mV, which the drop
 across the winding of Ls and replica mismatch would use up. The script now
 keeps 30 mV spare at the worst corner, which gives 15 cells at 0.030 mA/um.
+
+Bias still moving after enable
+------------------------------
+
+With enable at the cascode gate alone, the two idle windows (300 to 500 ns and
+800 to 1000 ns after en) differed by 0.72 % and g sat 6.6 mV high after enable
+(idle, tt). As the input cells leave triode, their gate charge and Cgd shift,
+and Rb times (Cdc + Cgs), about 180 ns, clears the step slowly. A settle switch
+(an nMOS and a pMOS of equal width, so their feedthrough cancels at release)
+now ties g to rep for about 100 ns after en rises. The windows agree to 0.05 %.
+
+Cascode gate sag from the settle delay
+--------------------------------------
+
+The first settle delay took its 100 kohm and 2 pF from the enable buffer's
+output, which drew 12 uA from drv and pulled casc down by 14 mV for about
+200 ns (idle, tt). The delay now has its own inverter.
+
+Two-tone window too early
+-------------------------
+
+With the two-tone window 20 ns after the tones started, IM3 read 2 dB low and
+IIP3 1 dB high (make twotone, tt). The rectified beat moves the gate bias
+through Rb with a time constant of about 180 ns. The window now starts 400 ns
+after the tones.
