@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the
-requirements and the plan. They worked concrete cases by hand and with small
-nodal models, without circuit simulation, and reported only faults they could
-show. Every finding below was fixed in the plan before the circuit was drawn up.
-No limit was eased.
+The architecture was reviewed before any design work, against the requirements
+alone. Concrete cases were worked with hand arithmetic and small nodal models,
+without circuit simulation, and only faults that could be shown with a failing
+case were reported. Every finding below was fixed in the architecture before
+the circuit was written. No limit was eased.
 
 The last column names the run that covers each finding. Where that run is not
 built yet, the finding is marked pending and the same item stands in

@@ -8,7 +8,7 @@ Input resonance too high in the first cut
 -----------------------------------------
 
 The first cut put the S11 minimum at 2.67 GHz, at the edge of the sweep (ac, tt).
-Ct was about 0.52 pF rather than the 0.68 pF estimated by hand, because Cgs of
+Ct was about 0.52 pF rather than the hand estimate of 0.68 pF, because Cgs of
 the 150 um of cells at 0.03 mA/um is smaller than the hand figure. Lg was raised
 to 7.4 nH, Cex lowered to 0.26 pF and Ls lowered to 0.7 nH, which puts the match
 at 2.474 GHz with Re(Zin) at 50 ohm.
