@@ -4,7 +4,8 @@
 
 * input cells, 15 x (5 x 2 um), rfmode=1
 * Cells, not fingers: each cell carries the card's 40 ohm gate term, so 15 cells
-* give about 5.5/1.5 + 40/15 = 6 ohm. About 0.03 mA/um for headroom at ss_cold.
+* give about 0.7 ohm of fingers + 40/15 = 3.4 ohm. 0.030 mA/um keeps 30 mV of
+* spare headroom at ss_cold.
 xm1_01 mid g s vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm1_02 mid g s vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm1_03 mid g s vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
