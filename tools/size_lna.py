@@ -3,10 +3,6 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -17,18 +13,11 @@ from scipy.signal import savgol_filter
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rfmeas  # noqa: E402
 from rfmeas import MeasurementError  # noqa: E402
+from ngspice_batch import CORNERS, Ngspice, SimulationError  # noqa: E402
 
-KIT = "ihp-sg13g2"
 LENGTH = "0.13u"
 FINGER_UM = 2.0
 
-# process library, vdd (V), temperature (C)
-CORNERS = {
-    "tt": ("mos_tt", 1.20, 27),
-    "ss_hot": ("mos_ss", 1.08, 85),
-    "ss_cold": ("mos_ss", 1.08, -40),
-    "ff_cold": ("mos_ff", 1.32, -40),
-}
 
 # reference device and its bias (Worked examples 6.1 and 6.2)
 REFERENCE_CELLS = [(10.0, 5), (10.0, 5)]
@@ -55,51 +44,22 @@ SWEEP = (250, 0.04e9, 10e9)
 VGS_STEP = 1e-3
 
 
-class SimulationError(Exception):
-    pass
-
-
 class Simulator:
-    """Runs ngspice decks in batch mode in a work folder, one thread each."""
+    """Runs the sizing decks in one work folder."""
 
     def __init__(self, work):
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise SimulationError("PDK_ROOT is not set")
-        self.kit = Path(pdk_root) / KIT
-        self.models = self.kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-        spiceinit = self.kit / "libs.tech" / "ngspice" / ".spiceinit"
-        for needed in (self.models, spiceinit):
-            if not needed.is_file():
-                raise SimulationError(f"{needed} not found")
-        self.ngspice = shutil.which("ngspice")
-        if not self.ngspice:
-            raise SimulationError("ngspice not found on PATH")
-
+        self.ngspice = Ngspice()
+        self.models = self.ngspice.models / "cornerMOSlv.lib"
         self.work = Path(work).resolve()
-        self.work.mkdir(parents=True, exist_ok=True)
-        shutil.copy(spiceinit, self.work / ".spiceinit")
-        self.env = dict(os.environ, PDK=KIT)
         self.runs = 0
 
     def header(self, title, corner):
-        library, _, temperature = CORNERS[corner]
+        library, _, _, _, temperature = CORNERS[corner]
         return [f"* {title}", f".lib {self.models} {library}", f".temp {temperature}"]
 
     def run(self, name, lines):
-        deck = self.work / f"{name}.cir"
-        deck.write_text("\n".join(lines) + "\n.end\n")
-        result = subprocess.run([self.ngspice, "-b", deck.name], cwd=self.work, env=self.env,
-                                capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (self.work / f"{name}.log").write_text(log)
+        self.ngspice.run(self.work, name, "\n".join(lines) + "\n.end\n")
         self.runs += 1
-        if result.returncode != 0:
-            raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode})")
-        bad = re.search(r"^\s*(error|fatal).*$|^.*(aborted|timestep too small|singular matrix).*$",
-                        log, re.IGNORECASE | re.MULTILINE)
-        if bad:
-            raise SimulationError(f"ngspice on {deck}: {bad.group(0).strip()}")
         return self.work
 
 
@@ -184,7 +144,7 @@ def cascode_sweep(sim, corner):
     The cascode source is the input drain, so VGS2 carries its body effect. VDSAT1
     is PSP's own vdss operating-point output of the input cell, saved over the sweep.
     """
-    _, vdd, _ = CORNERS[corner]
+    _, _, _, vdd, _ = CORNERS[corner]
     name = f"cascode_{corner}"
     probe = "@n.xm1.nsg13_lv_nmos"
     vectors = ["v(x)", "i(vdd)", f"{probe}[vdss]", f"{probe}[gm]"]

@@ -5,8 +5,6 @@ import argparse
 import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,18 +12,13 @@ from pathlib import Path
 
 import numpy as np
 
-KIT = "ihp-sg13g2"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ngspice_batch import CORNERS, Ngspice, SimulationError  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "twotone.sp"
 JOBS = 2
 
-# MOS, resistor and capacitor sections, vdd (V), temperature (C)
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.20, 27),
-    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 1.08, 85),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08, -40),
-    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", 1.32, -40),
-}
 
 # two tones 10 MHz apart; every product lies on the 5 MHz grid of a 200 ns window
 # The rectified beat moves the gate bias through Rb (about 180 ns), and IM3 reads
@@ -46,10 +39,6 @@ TONE_START = 110e-9
 COMPRESSION_DB = 1.0
 DRAIN_LIMIT_V = 1.6
 FLOOR_MARGIN_DB = 10.0
-
-
-class SimulationError(Exception):
-    pass
 
 
 class MeasurementError(Exception):
@@ -78,42 +67,21 @@ def deck_text(corner, tone_dbm, tones, f1, f2, settle, window):
 
 
 class Simulator:
-    """Runs the bench in batch ngspice, one thread and one folder per run."""
+    """Runs the bench in its own folder for each run."""
 
     def __init__(self, work):
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise SimulationError("PDK_ROOT is not set")
-        self.spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-        for needed in (self.spiceinit, DECK):
-            if not needed.is_file():
-                raise SimulationError(f"{needed} not found")
-        self.ngspice = shutil.which("ngspice")
-        if not self.ngspice:
-            raise SimulationError("ngspice not found on PATH")
+        if not DECK.is_file():
+            raise SimulationError(f"{DECK} not found")
+        self.ngspice = Ngspice()
         self.work = Path(work).resolve()
-        self.env = dict(os.environ, PDK=KIT)
 
     def run(self, name, corner, tone_dbm, tones, f1, f2, settle, window):
         folder = self.work / name
-        folder.mkdir(parents=True, exist_ok=True)
-        for stale in ("twotone.dat", "run.log"):
-            (folder / stale).unlink(missing_ok=True)
-        shutil.copy(self.spiceinit, folder / ".spiceinit")
-        (folder / "run.sp").write_text(deck_text(corner, tone_dbm, tones, f1, f2, settle, window))
-
-        result = subprocess.run([self.ngspice, "-b", "run.sp"], cwd=folder, env=self.env,
-                                capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / "run.log").write_text(log)
-        if result.returncode != 0:
-            raise SimulationError(f"ngspice failed in {folder} (exit {result.returncode})")
+        (folder / "twotone.dat").unlink(missing_ok=True)
         # The kit's rppd makes the first operating-point matrix singular, and gmin stepping
         # clears it, so that warning alone is no failure; a lost run still lacks its data.
-        bad = re.search(r"^\s*(error|fatal).*$|^.*(aborted|timestep too small|failed).*$",
-                        log, re.IGNORECASE | re.MULTILINE)
-        if bad:
-            raise SimulationError(f"ngspice in {folder}: {bad.group(0).strip()}")
+        log = self.ngspice.run(folder, "run", deck_text(corner, tone_dbm, tones, f1, f2, settle, window),
+                               tolerated=("singular matrix",))
 
         found = re.findall(r"^vd_max\s*=\s*(\S+)", log, re.MULTILINE)
         if len(found) != 1:

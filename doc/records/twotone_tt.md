@@ -35,4 +35,4 @@ The whole circuit is simulated in ngspice with mos_tt, res_typ and cap_typ at 1.
 | -16 | 15.45 | 0.96 | 2.213 |
 | -14 | 14.97 | 1.44 | 2.384 |
 
-The record took 485 s of CPU time in ngspice, one thread a run.
+The record took 446 s of CPU time in ngspice, one thread a run.
