@@ -1,5 +1,6 @@
 # Coaly: benches, sizing, records and tests
 
+SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sp idle tran
@@ -26,7 +27,7 @@ signoff:
 
 # every bench once at tt, schematic, no mismatch samples, with its wall time
 bench-tt:
-	@set -e; for bench in $(BENCHES); do \
+	@set -eo pipefail; for bench in $(BENCHES); do \
 		start=$$(date +%s.%N); \
 		signoff sim signoff/coaly.toml $$bench --corner tt --samples 0 | grep "^$$bench tt:"; \
 		echo "$$bench tt: $$(awk "BEGIN { printf \"%.1f\", $$(date +%s.%N) - $$start }") s wall"; \
