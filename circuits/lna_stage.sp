@@ -49,11 +49,7 @@ xmr2 rep vdd rmid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xmd1 vss vss vss vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xmd2 vss vss vss vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 
-* estimated wire loads
-* Gate and source buses run the length of the input row (about 120 um).
-xcw_g g vss cparasitic c=20f
-xcw_s s vss cparasitic c=20f
-xcw_mid mid vss cparasitic c=10f
-xcw_d d vss cparasitic c=20f
+* The wire loads of the buses come from the extracted layout, so the
+* schematic keeps no estimate of them (LVS refuses ideal capacitors).
 
 .ends lna_stage

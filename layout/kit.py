@@ -59,10 +59,11 @@ def device(pcell, cell_name, **params):
             capture_output=True, text=True)
         if result.returncode != 0 or not path.exists():
             raise RuntimeError(f"PCell {pcell} {params} failed: {result.stderr.strip()}")
-    library = gdstk.read_gds(str(path))
-    cells = [cell for cell in library.top_level() if cell.name == cell_name]
+    # the cached file keeps the name of its first caller
+    cells = gdstk.read_gds(str(path)).top_level()
     if len(cells) != 1:
-        raise RuntimeError(f"{path} holds no top cell {cell_name}")
+        raise RuntimeError(f"{path} holds {len(cells)} top cells")
+    cells[0].name = cell_name
     return cells[0]
 
 

@@ -1,0 +1,286 @@
+"""Draw the Coaly core cells into build/gds."""
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+from kit import METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, VIA3  # noqa: E402
+
+GDS_DIR = kit.ROOT / "build" / "gds"
+
+# one RF cell: 5 fingers of 2 um, with its own gate ring and ptap guard ring
+CELL_PARAMS = dict(w="10u", l="0.13u", ng=5, rfmode=1)
+
+# The guard rings of neighbouring cells overlap exactly, so the rows are one
+# tie mesh. The PCell frame is 4.28 um, the ring 0.32 um from 0.03 um.
+PITCH = 3.90
+CELL_HEIGHT = 5.40
+
+# cell-relative geometry of the PCell (um)
+STRIP = 0.20                         # Metal2 over each source and drain strip
+S_STRIPS = (1.30, 2.34, 3.38)        # lower edges
+D_STRIPS = (1.82, 2.86, 3.90)
+STRIP_X = (1.19, 3.09)
+GATE_BOTTOM = (0.71, 1.01)           # Metal1 gate ring, lower and upper side
+GATE_TOP = (4.39, 4.69)
+RING_BOTTOM = (0.03, 0.35)           # Metal1 guard ring
+RING_TOP = (5.05, 5.37)
+RING_SIDE = (0.03, 0.35)
+
+# own wiring columns in each cell (um); 0.38 um between neighbouring bars
+S_BAR = (0.38, 0.98)
+GATE_STUB = (1.30, 3.00)
+D_BAR = (3.32, 3.90)
+
+# rows and buses (um, absolute y)
+CASCODE_Y = 9.20
+G_BUS = (-2.80, -0.80)
+S_BUS = (-6.40, -3.40)
+MID_BUS = (6.00, 8.60)
+RMID_BAND = (6.00, 7.00)
+REP_BAND = (7.60, 8.60)
+REP_UP = (15.00, 16.00)
+CASC_BUS = (16.60, 17.60)
+D_BUS = (18.20, 21.20)
+TOP = 21.80
+
+# row positions: dummies at the ends, replica pair in the middle
+INPUT_ROW = ["dummy"] + ["input"] * 8 + ["replica"] + ["input"] * 7 + ["dummy"]
+REPLICA = INPUT_ROW.index("replica")
+CASCODE_COLUMNS = range(1, len(INPUT_ROW) - 1)
+
+CUT = 0.19
+CUT_SPACE = 0.29                     # V*.b1 spacing, so every array size is legal
+CUT_MARGIN = 0.05                    # endcap enclosure on every side
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def cuts(cell, layer, x0, y0, x1, y1):
+    """Fill a box with vias, centred, leaving the endcap enclosure all round."""
+    def places(low, high):
+        span = high - low - 2 * CUT_MARGIN - 0.01  # room for the grid snap
+        count = max(1, int((span + CUT_SPACE) // (CUT + CUT_SPACE) + 1e-9))
+        used = count * CUT + (count - 1) * CUT_SPACE
+        start = round((low + high - used) / 2 / 0.005) * 0.005
+        return [start + index * (CUT + CUT_SPACE) for index in range(count)]
+
+    for x in places(x0, x1):
+        for y in places(y0, y1):
+            rect(cell, layer, x, y, x + CUT, y + CUT)
+
+
+def bare(cell):
+    """A kit device without its pin shapes and texts (63/0), so that only the
+    top cell's labels name nets in the extraction."""
+    cell.remove(*cell.labels)
+    cell.remove(*[shape for shape in cell.polygons if shape.datatype != 0])
+    return cell
+
+
+def draw_stage():
+    top = gdstk.Cell("lna_stage")
+    device = bare(kit.device("rfnmos", "lna_rfnmos_cell", **CELL_PARAMS))
+
+    def place(column, y0):
+        x0 = column * PITCH
+        top.add(gdstk.Reference(device, (x0, y0)))
+        return x0
+
+    def strips(x0, y0):
+        # source strips out to the left bar, drain strips to the right one
+        for y in S_STRIPS:
+            rect(top, METAL2, x0 + S_BAR[0], y0 + y, x0 + STRIP_X[0] + 0.1, y0 + y + STRIP)
+        for y in D_STRIPS:
+            rect(top, METAL2, x0 + STRIP_X[1] - 0.1, y0 + y, x0 + D_BAR[1], y0 + y + STRIP)
+
+    def wire(x0, track, y0, y1):
+        rect(top, METAL2, x0 + track[0], y0, x0 + track[1], y1)
+
+    def gate_pad(x0, y0, side):
+        rect(top, METAL2, x0 + GATE_STUB[0], y0 + side[0], x0 + GATE_STUB[1], y0 + side[1])
+        cuts(top, VIA1, x0 + GATE_STUB[0], y0 + side[0], x0 + GATE_STUB[1], y0 + side[1])
+
+    def landing(x0, bar, band, via=VIA2):
+        cuts(top, via, x0 + bar[0], band[0], x0 + bar[1], band[1])
+
+    # input row
+    for index, role in enumerate(INPUT_ROW):
+        x0 = place(index, 0.0)
+        strips(x0, 0.0)
+        if role == "input":
+            gate_pad(x0, 0.0, GATE_BOTTOM)
+            wire(x0, GATE_STUB, G_BUS[0], GATE_BOTTOM[1])
+            landing(x0, GATE_STUB, G_BUS)
+            wire(x0, S_BAR, S_BUS[0], S_STRIPS[-1] + STRIP)
+            landing(x0, S_BAR, S_BUS)
+            wire(x0, D_BAR, D_STRIPS[0], MID_BUS[1])
+            landing(x0, D_BAR, MID_BUS)
+        elif role == "replica":
+            # gate up to rep, source on the guard ring, drain to rmid
+            gate_pad(x0, 0.0, GATE_TOP)
+            wire(x0, GATE_STUB, GATE_TOP[0], REP_BAND[1])
+            landing(x0, GATE_STUB, REP_BAND)
+            wire(x0, S_BAR, RING_BOTTOM[0], S_STRIPS[-1] + STRIP)
+            landing(x0, S_BAR, RING_BOTTOM, VIA1)
+            wire(x0, D_BAR, D_STRIPS[0], RMID_BAND[1])
+            landing(x0, D_BAR, RMID_BAND)
+        else:
+            # every terminal on the guard ring
+            gate_pad(x0, 0.0, GATE_BOTTOM)
+            wire(x0, GATE_STUB, RING_BOTTOM[0], GATE_BOTTOM[1])
+            landing(x0, GATE_STUB, RING_BOTTOM, VIA1)
+            wire(x0, S_BAR, RING_BOTTOM[0], S_STRIPS[-1] + STRIP)
+            landing(x0, S_BAR, RING_BOTTOM, VIA1)
+            wire(x0, D_BAR, D_STRIPS[0], RING_TOP[1])
+            landing(x0, D_BAR, RING_TOP, VIA1)
+
+    # cascode row
+    y0 = CASCODE_Y
+    for index in CASCODE_COLUMNS:
+        x0 = place(index, y0)
+        strips(x0, y0)
+        gate_pad(x0, y0, GATE_TOP)
+        if index != REPLICA:
+            wire(x0, GATE_STUB, y0 + GATE_TOP[0], CASC_BUS[1])
+            landing(x0, GATE_STUB, CASC_BUS)
+            wire(x0, S_BAR, MID_BUS[0], y0 + S_STRIPS[-1] + STRIP)
+            landing(x0, S_BAR, MID_BUS)
+            wire(x0, D_BAR, y0 + D_STRIPS[0], D_BUS[1])
+            landing(x0, D_BAR, D_BUS)
+        else:
+            # gate to vdd at the top edge, source to rmid, drain up to rep
+            wire(x0, GATE_STUB, y0 + GATE_TOP[0], TOP)
+            wire(x0, S_BAR, RMID_BAND[0], y0 + S_STRIPS[-1] + STRIP)
+            landing(x0, S_BAR, RMID_BAND)
+            wire(x0, D_BAR, y0 + D_STRIPS[0], REP_UP[1])
+            landing(x0, D_BAR, REP_UP)
+
+    # buses
+    left = CASCODE_COLUMNS[0] * PITCH
+    right = (CASCODE_COLUMNS[-1] + 1) * PITCH
+    for band in (G_BUS, S_BUS, CASC_BUS, D_BUS):
+        rect(top, METAL3, left, band[0], right, band[1])
+
+    # mid, split around the replica pair and bridged on Metal4 over rmid
+    gap_left = REPLICA * PITCH
+    gap_right = (REPLICA + 1) * PITCH + S_BAR[0]
+    rect(top, METAL3, left + S_BAR[0], MID_BUS[0], gap_left, MID_BUS[1])
+    rect(top, METAL3, gap_right, MID_BUS[0], right, MID_BUS[1])
+    rect(top, METAL4, gap_left - 2.0, RMID_BAND[0], gap_right + 2.0, RMID_BAND[1])
+    cuts(top, VIA3, gap_left - 2.0, RMID_BAND[0], gap_left, RMID_BAND[1])
+    cuts(top, VIA3, gap_right, RMID_BAND[0], gap_right + 2.0, RMID_BAND[1])
+
+    # replica links: rmid and rep on Metal3, rep up to the top edge on Metal4
+    pair = REPLICA * PITCH
+    rect(top, METAL3, pair + S_BAR[0], RMID_BAND[0], pair + D_BAR[1], RMID_BAND[1])
+    rect(top, METAL3, pair + GATE_STUB[0], REP_BAND[0], pair + GATE_STUB[1], REP_BAND[1])
+    cuts(top, VIA3, pair + GATE_STUB[0], REP_BAND[0], pair + GATE_STUB[1], REP_BAND[1])
+    rect(top, METAL3, pair + D_BAR[0], REP_UP[0], pair + D_BAR[1], REP_UP[1])
+    cuts(top, VIA3, pair + D_BAR[0], REP_UP[0], pair + D_BAR[1], REP_UP[1])
+    rect(top, METAL4, pair + GATE_STUB[0], REP_BAND[0], pair + GATE_STUB[1], TOP)
+    rect(top, METAL4, pair + GATE_STUB[0], REP_UP[0], pair + D_BAR[1], REP_UP[1])
+
+    # guard rings of the two rows joined at every cell boundary
+    for index in range(CASCODE_COLUMNS[0], CASCODE_COLUMNS[-1] + 2):
+        x0 = index * PITCH
+        rect(top, METAL1, x0 + RING_SIDE[0], RING_TOP[1] - 0.1, x0 + RING_SIDE[1],
+             CASCODE_Y + RING_BOTTOM[0] + 0.1)
+
+    # ports
+    middle = (left + right) / 2
+    kit.label(top, "g", METAL3, middle, sum(G_BUS) / 2)
+    kit.label(top, "s", METAL3, middle, sum(S_BUS) / 2)
+    kit.label(top, "d", METAL3, middle, sum(D_BUS) / 2)
+    kit.label(top, "casc", METAL3, middle, sum(CASC_BUS) / 2)
+    kit.label(top, "rep", METAL4, pair + sum(GATE_STUB) / 2, TOP - 0.3)
+    kit.label(top, "vdd", METAL2, pair + sum(GATE_STUB) / 2, TOP - 0.3)
+    kit.label(top, "vss", METAL1, sum(RING_SIDE) / 2, CELL_HEIGHT / 2)
+    return top
+
+
+def draw_tuning():
+    top = gdstk.Cell("lna_tuning")
+
+    def place(pcell, name, x, y, **params):
+        device = bare(kit.device(pcell, name, **params))
+        top.add(gdstk.Reference(device, (x, y)))
+        return device
+
+    def topvias(x0, y0, columns, rows):
+        # TopVia1 0.42 um at 0.84 um pitch
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + 0.84 * i, y0 + 0.84 * j
+                rect(top, kit.TOPVIA1, x, y, x + 0.42, y + 0.42)
+
+    # A cmim's origin is the MIM's lower-left corner, and its Metal5 reaches 0.6 um
+    # beyond. The stage is expected on the east side, with g and s low and d higher up.
+
+    # Cdc, gi on top, g below
+    place("cmim", "tuning_cdc", 0.6, 0.6, w="57.7u", l="57.7u")
+
+    # g from Cdc's bottom plate up to Cex's top plate
+    rect(top, kit.METAL5, 58.8, 2.0, 63.0, 6.0)
+    topvias(60.1, 2.53, 3, 4)  # 0.5 um inside TopMetal1 (TV1.d 0.42)
+    rect(top, kit.TOPMETAL1, 59.6, 2.0, 66.0, 6.0)  # 1.8 um from Cdc's top plate (TM1.b 1.64)
+
+    # Cex, g on top, s below
+    place("cmim", "tuning_cex", 64.6, 0.6, w="13u", l="13u")  # Metal5 1 um from the g bar
+    rect(top, kit.TOPMETAL1, 75.0, 8.0, 88.0, 11.0)
+    rect(top, kit.METAL5, 78.0, 1.0, 88.0, 4.0)
+
+    # Ctune, d on top, vss below
+    place("cmim", "tuning_ctune", 64.6, 22.6, w="6u", l="6u")
+
+    # Cc, d on top, rf_out below
+    place("cmim", "tuning_cc", 64.6, 40.0, w="18u", l="18u")
+
+    # Rd from vdd at the top to d at the bottom
+    place("rppd", "tuning_rd", 85.0, 25.0, w="1u", l="30u", b=0)  # 1.6 um clear of Cc
+
+    # d: Rd's lower contact up to TopMetal1, then to Ctune and Cc
+    rect(top, kit.METAL1, 85.0, 23.5, 86.0, 24.87)
+    place("via_stack", "tuning_d_via", 85.5, 23.3, b_layer="Metal1", t_layer="TopMetal1",
+          vn_columns=2, vn_rows=2)
+    rect(top, kit.TOPMETAL1, 66.0, 22.5, 88.0, 24.5)
+    rect(top, kit.TOPMETAL1, 66.0, 22.5, 69.0, 41.0)
+
+    # vdd out of the cell's top edge
+    rect(top, kit.METAL1, 85.0, 55.13, 86.0, 58.9)
+
+    # vss: Ctune's bottom plate, a substrate tie beside Rd
+    rect(top, kit.METAL5, 71.0, 26.5, 88.0, 29.0)
+    place("via_stack", "tuning_vss_via", 82.5, 27.75, b_layer="Metal1", t_layer="Metal5",
+          vn_columns=2, vn_rows=2)
+    # The tie sets Rd's body to vss, as the schematic has it. LU.b does not ask for one.
+    place("ptap1", "tuning_tie", 82.0, 25.2, w="1u", l="1u")
+    rect(top, kit.METAL1, 82.15, 25.5, 82.85, 28.0)
+
+    # ports
+    kit.label(top, "gi", kit.TOPMETAL1, 29.0, 29.0)
+    kit.label(top, "g", kit.TOPMETAL1, 87.0, 9.5)
+    kit.label(top, "s", kit.METAL5, 87.0, 2.5)
+    kit.label(top, "d", kit.TOPMETAL1, 87.0, 23.5)
+    kit.label(top, "rf_out", kit.METAL5, 73.6, 58.3)
+    kit.label(top, "vdd", kit.METAL1, 85.5, 58.0)
+    kit.label(top, "vss", kit.METAL5, 87.0, 27.75)
+    return top
+
+
+
+def main():
+    GDS_DIR.mkdir(parents=True, exist_ok=True)
+    for top in (draw_stage(), draw_tuning()):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(top, *top.dependencies(True))
+        library.write_gds(str(GDS_DIR / f"{top.name}.gds"))
+        print(f"draw_core: wrote {GDS_DIR / top.name}.gds")
+
+
+if __name__ == "__main__":
+    main()
