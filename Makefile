@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sp idle tran
 WORK ?= build/work
 
-.PHONY: all setup test pytest signoff bench-tt size twotone clean
+.PHONY: all setup test pytest core gds magic own rules signoff bench-tt crossings extraction size twotone clean
 
 all: test
 
@@ -14,24 +14,50 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the test command of the README and of CI
-test: pytest signoff
+test: pytest rules signoff
 
-pytest:
+# drawn core: GDS, Magic's extraction, our own extracted netlist, in that order
+CORE_CELLS := lna_stage lna_tuning
+
+core: own
+
+gds:
+	$(PYTHON) layout/draw_core.py
+
+# The core configuration has layout keys only, so this is always Magic's own netlist.
+magic: gds
+	signoff extract signoff/coaly_core.toml --to build/magic --out build/magic/log
+
+own: magic
+	$(PYTHON) layout/own_netlist.py $(CORE_CELLS) --magic build/magic --gds build/gds --out build/own
+
+rules: gds
+	$(PYTHON) layout/rules.py $(foreach cell,$(CORE_CELLS),build/gds/$(cell).gds)
+
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup core
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \
 	done
 
-# every bench once at tt, schematic, no mismatch samples, with its wall time
-bench-tt:
+# every bench once at tt, no mismatch samples, with its wall time
+bench-tt: setup core
 	@set -eo pipefail; for bench in $(BENCHES); do \
 		start=$$(date +%s.%N); \
 		signoff sim signoff/coaly.toml $$bench --corner tt --samples 0 | grep "^$$bench tt:"; \
 		echo "$$bench tt: $$(awk "BEGIN { printf \"%.1f\", $$(date +%s.%N) - $$start }") s wall"; \
 	done
+
+# the shortest benches at the corner crossings outside CI, recorded
+crossings: setup core
+	$(PYTHON) tools/crossings.py --out build/crossings --record doc/records/crossings.md
+
+# gain, NF, S11 and K on the schematic and on both extracted netlists, recorded
+extraction: setup core
+	$(PYTHON) tools/extraction_record.py --out build/extraction --record doc/records/extraction.md
 
 size:
 	$(PYTHON) tools/size_lna.py --out tools/sizing_table.md --work $(WORK)/size

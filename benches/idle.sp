@@ -7,8 +7,8 @@
 vdd vdd 0 {vdd}
 iref vdd iref 0.3m
 
-* enable edge at 20 ns, 1 ns rise
-ven en_drive 0 pwl(0 0 20n 0 21n {vdd})
+* enable at 20 ns, then off for 30 ns from 1025 ns, 1 ns edges
+ven en_drive 0 pwl(0 0 20n 0 21n {vdd} 1025n {vdd} 1026n 0 1055n 0 1056n {vdd})
 ren en_drive en 1k
 
 * 50 ohm source, no signal
@@ -24,8 +24,8 @@ xmix rf_out lo 0 0 mixer_standin
 
 .control
 set num_threads=1
-save vdd vdd#branch en xdut.g l.xdut.xls.lwind#branch
-tran 0.1n 1025n 0 1n
+save vdd vdd#branch en iref xdut.g l.xdut.xls.lwind#branch
+tran 0.1n 1360n 0 1n
 
 let idd_ma_t = -1000 * vdd#branch
 let main_ma_t = 1000 * l.xdut.xls.lwind#branch
@@ -70,5 +70,22 @@ foreach delay 50 100 200 500 1000
   meas tran idd_{$delay}ns_ma find idd_ma_t at=$&t_read
   meas tran vg_{$delay}ns_v find v(xdut.g) at=$&t_read
 end
+
+* iref pin, settled
+meas tran v_iref avg v(iref) from=$&t800 to=$&t1000
+let iref_headroom_v = v(vdd)[0] - v_iref
+echo iref_headroom_v = $&iref_headroom_v
+
+* re-enabled current against the first
+* Read 150 to 300 ns after the second edge, soon after the settle switch has
+* opened. The error of a switch that failed to close is largest there, and 300 to
+* 500 ns after the edge it is already under 0.2 %.
+meas tran en_return_s when v(en)=$&half_vdd rise=2
+let t150 = en_return_s + 150n
+let t300 = en_return_s + 300n
+meas tran idd_reenabled_ma avg idd_ma_t from=$&t150 to=$&t300
+meas tran vg_reenabled_v avg v(xdut.g) from=$&t150 to=$&t300
+let reenable_gap_pct = 100 * (idd_reenabled_ma - idd_ma) / idd_ma
+echo reenable_gap_pct = $&reenable_gap_pct
 .endc
 .end

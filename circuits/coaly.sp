@@ -12,8 +12,9 @@ xlg rf_in gi inductor l=7.4n
 xls s vss inductor l=0.7n
 xld vdd d inductor l=6.5n
 
-xstage g s d casc rep vdd vss lna_stage
+* iref is the replica's diode node
+xstage g s d casc iref vdd vss lna_stage
 xtune gi g s d rf_out vdd vss lna_tuning
-xbias en iref rep g casc vdd vss lna_bias
+xbias en iref g casc vdd vss lna_bias
 
 .ends coaly

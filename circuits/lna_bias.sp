@@ -1,10 +1,6 @@
 * Coaly bias: replica filter to the input gate, cascode gate supply with enable
 
-.subckt lna_bias en iref rep g casc vdd vss
-
-* reference entry, about 0.26 kohm
-* Keeps the iref pin's routing off the replica's diode node; costs 80 mV at the pin.
-xrin iref rep vss rppd w=1u l=0.9u
+.subckt lna_bias en rep g casc vdd vss
 
 * replica filter, about 10 kohm and 2 pF (8 MHz)
 xrf rep f vss rppd w=1u l=38u
@@ -32,6 +28,12 @@ xmi3n dlyin enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmi3p dlyin enb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrdel dlyin dly vss rppd w=0.5u l=194u
 xcdel dly vss cap_cmim w=36.5u l=36.5u
+
+* delay reset, 2 um
+* Empties Cdel within about 6 ns of en falling (ss_cold). Left to Rdel alone it
+* keeps most of its charge through a short disable, and the switch then stays
+* open at the next enable.
+xmrst dly enb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * hold, high until about 100 ns after en rises
 * Long first inverter to keep its crowbar current small on the slow ramp.

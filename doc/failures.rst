@@ -53,3 +53,28 @@ With the two-tone window 20 ns after the tones started, IM3 read 2 dB low and
 IIP3 1 dB high (make twotone, tt). The rectified beat moves the gate bias
 through Rb with a time constant of about 180 ns. The window now starts 400 ns
 after the tones.
+
+Reference pin too close to vdd
+------------------------------
+
+The iref pin sat 0.245 V below vdd at ss_cold (0.835 V at 1.08 V, idle), short
+of the 0.3 V that an on-chip pMOS reference needs to stay saturated (R17). About
+100 mV of that was the 260 ohm entry resistor between the pin and the replica's
+diode node, which carried the whole reference current and did nothing for the
+bias. The resistor was removed and the pin is now the diode node. It sits
+0.343 V below vdd at ss_cold and at the ss crossing at -40 C with bcs passives
+(idle, ``make crossings``), and gain, noise figure and supply current did not
+move.
+
+Settle switch not re-armed after a short disable
+------------------------------------------------
+
+With en low for 30 ns, the settle delay kept most of its charge, because Rdel
+and Cdel discharge with a time constant of 200 ns (R18). The settle switch then
+stayed open at the next enable and g carried the step of the input cells
+leaving triode. The current read 4.725 mA about 100 ns after en against
+4.685 mA settled, and 0.44 % high from 150 to 300 ns (idle, tt; 0.37 % at
+ss_cold). An nMOS from the delay node to vss, driven by enb, now empties Cdel
+within a few ns of en falling, so every enable starts with the switch closed.
+The re-enabled current is then 0.10 % above the first at tt and 0.08 % at
+ss_cold, which is the first enable's own settling in that window.

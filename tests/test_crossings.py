@@ -1,0 +1,99 @@
+import tomllib
+
+import pytest
+
+import crossings
+from crossings import CrossingError
+
+OUTPUT = """\
+ac ss_cold_bcs: switch_ron_ohm=30.1, gain_db=16.9, gain_min_db=16.78, s11_max_db=-14.6
+noise ss_cold_bcs: nf_db=1.313
+sp ss_cold_bcs: k_min=6.67, delta_max=0.6268, s21_db=10.2
+idle ss_cold_bcs: idd_ma=4.62, iref_headroom_v=0.343, reenable_gap_pct=0.086
+tran ss_cold_bcs: gain_db=17.18, vd_max=1.2
+row gain, met on the schematic: 16.78 dB (at least 12) at ss_cold_bcs
+Not a sign-off. Schematic of lna_stage, lna_tuning, lna_bias; runs in build/crossings/x/spec
+"""
+
+
+def test_figures_are_read_for_each_bench():
+    figures = crossings.parse_figures(OUTPUT, "ss_cold_bcs")
+    assert sorted(figures) == sorted(crossings.BENCHES)
+    assert crossings.figure_values(figures, "ac.s11_max_db") == [-14.6]
+    assert crossings.figure_values(figures, "idle.iref_headroom_v") == [0.343]
+
+
+def test_missing_bench_fails():
+    text = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith("sp "))
+    with pytest.raises(CrossingError, match="sp"):
+        crossings.parse_figures(text, "ss_cold_bcs")
+
+
+def test_other_corner_is_not_taken():
+    with pytest.raises(CrossingError):
+        crossings.parse_figures(OUTPUT.replace("ss_cold_bcs:", "tt:"), "ss_cold_bcs")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("noise ss_cold_bcs: share_lg_pct=40", "not printed"),
+    ("noise ss_cold_bcs: nf_db=none", "not a number"),
+    ("noise ss_cold_bcs: nf_db=nan", "nan"),
+])
+def test_unread_figure_fails(line, message):
+    text = OUTPUT.replace("noise ss_cold_bcs: nf_db=1.313", line)
+    figures = crossings.parse_figures(text, "ss_cold_bcs")
+    with pytest.raises(CrossingError, match=message):
+        crossings.figure_values(figures, "noise.nf_db")
+
+
+def test_repeated_figure_is_judged_at_its_worst():
+    text = OUTPUT.replace("nf_db=1.313", "nf_db=1.313, nf_db=4.2")
+    runs = {"ss_cold_bcs": {"figures": crossings.parse_figures(text, "ss_cold_bcs")}}
+    row = {"name": "nf", "figure": "noise.nf_db", "max": 4.0}
+    [result] = crossings.judge([row], runs)
+    assert result["value"] == 4.2
+    assert result["margin"] == pytest.approx(-0.2)
+
+
+def test_margin_takes_the_nearer_limit():
+    assert crossings.margin({"name": "gain", "min": 12}, 15.5) == pytest.approx(3.5)
+    assert crossings.margin({"name": "s11", "max": -8}, -12.0) == pytest.approx(4.0)
+    window = {"name": "reenable", "min": -0.2, "max": 0.2}
+    assert crossings.margin(window, 0.15) == pytest.approx(0.05)
+    assert crossings.margin(window, -0.25) == pytest.approx(-0.05)
+    with pytest.raises(CrossingError):
+        crossings.margin({"name": "bare"}, 1.0)
+
+
+def test_rows_at_the_crossings():
+    rows = [
+        {"name": "gain", "figure": "ac.gain_min_db", "min": 12},
+        {"name": "idd", "figure": "idle.idd_ma", "max": 5.5, "corners": ["tt"]},
+        {"name": "nf_mismatch", "figure": "noise.nf_db", "max": 4.0, "samples": 16},
+        {"name": "nf_stretch", "figure": "noise.nf_db", "max": 3.0, "stretch": True},
+        {"name": "iip3", "figure": "model.iip3_dbm", "min": -12},
+    ]
+    judged, left_out = crossings.crossing_rows(rows)
+    assert [row["name"] for row in judged] == ["gain"]
+    assert [name for name, _ in left_out] == ["idd", "nf_mismatch", "nf_stretch", "iip3"]
+
+
+def test_configuration_follows_the_sign_off_one():
+    config = tomllib.loads(crossings.crossing_config(crossings.CONFIG))
+    with open(crossings.ROOT / crossings.CONFIG, "rb") as file:
+        source = tomllib.load(file)
+    assert config["library"] == source["library"]
+    assert config["bench"] == source["bench"]
+    assert config.get("cell", []) == source.get("cell", [])
+    assert "fault" not in config
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    assert sorted(corners) == sorted(crossings.CROSSINGS)
+    assert corners["ss_cold_bcs"] == {"name": "ss_cold_bcs", "process": "ss", "vdd": 1.08,
+                                      "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"}
+
+
+def test_toml_values():
+    assert crossings.toml_value({"VPB": "vdd - fbb", "a b": [1, 2.5, True]}) == \
+        '{VPB = "vdd - fbb", "a b" = [1, 2.5, true]}'
+    with pytest.raises(CrossingError):
+        crossings.toml_value(float("inf"))

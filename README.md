@@ -27,9 +27,9 @@ corners. Nothing is drawn yet.
                                             |
                                          Ls 0.7 nH to vss
 
- iref ---> replica (one M1 cell under one M2 cell gated from vdd) --- rep ---Rf---+---Rb---> g
-                                                                                  Cf
- en   ---> buffer ---Rcas---> casc (Ccas to vss); a settle switch ties g to rep for 100 ns after en
+ iref = rep, the diode node of the replica (one M1 cell under one M2 cell gated from vdd) ---Rf---+---Rb---> g
+                                                                                                    Cf
+ en   ---> buffer ---Rcas---> casc (Ccas to vss); a settle switch ties g to rep for 100 ns after each rising edge of en
 ```
 
 | Block | File | Contents |
@@ -48,7 +48,7 @@ corners. Nothing is drawn yet.
 | rf_in | input | RF input from a 50 ohm source, DC-blocked inside |
 | rf_out | output | to the mixer's RF node, AC-coupled by Cc |
 | en | input | enable, active high, 1.2 V CMOS |
-| iref | input | bias reference current of 0.3 mA, sunk by the replica |
+| iref | input | bias reference current of 0.3 mA, sunk by the replica's diode node, which sits at least 0.3 V below vdd |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 
@@ -113,11 +113,16 @@ The project needs these on the machine:
 make setup       # Python packages
 make bench-tt    # every testbench once at tt, with its figures and time
 make test        # pytest, then signoff run on each configuration in signoff/
+make crossings   # every bench once at the corner crossings, outside CI
 ```
 
 `make test` is the test command, and CI (`.ci/run`) calls it. Other targets
 write records: `make size` runs the sizing script (tools/sizing_table.md) and
-`make twotone` the transistor two-tone at tt.
+`make twotone` the transistor two-tone at tt. `make crossings` runs the five benches
+at the crossings that the specification's ranges allow beyond the sign-off corners
+(ff hot at 1.08 V, ff cold with wcs passives, ss cold and hot with bcs passives,
+ss hot at 1.32 V) and writes doc/records/crossings.md. `make bench-tt` and
+`make test` run `make setup` first.
 
 ## Open items
 
