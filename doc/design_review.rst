@@ -29,8 +29,9 @@ built yet, the finding is marked pending and the same item stands in
      - Budget 16 dB at tt with Rd, the losses and the Miller term. Ct about
        0.68 pF, Ls set for 50 ohm with losses, R' about 600 ohm, Rd from the
        stability run, resonances centred 1.5 % high.
-     - ac bench at every corner (gain_min_db, gain_2g40_db, gain_2g48_db).
-       The crossings with the opposite passives are pending.
+     - ac bench at every corner (gain_min_db, gain_2g40_db, gain_2g48_db),
+       and the crossings with the opposite passives (``make crossings``,
+       doc/records/crossings.md).
    * - R2
      - The mixer switch's on-resistance falls when cold, so the cold corners
        are gain corners. Hand model at ss_cold with wcs capacitors: 12.25 dB.
@@ -79,7 +80,11 @@ built yet, the finding is marked pending and the same item stands in
      - Sign the drawn cells off on the project's own extracted netlist (the
        schematic's cells with Magic's capacitances) and record the
        finger-by-finger figures beside it.
-     - Pending: layout and extraction of lna_stage and lna_tuning.
+     - ``make extraction`` (doc/records/extraction.md): ac, noise and sp at
+       tt and ss_cold on the schematic, on our own extracted netlist and on
+       signoff's finger-by-finger netlist. On the finger-by-finger netlist the
+       gain is 0.5 to 0.6 dB lower and the input resonance 3.3 to 3.8 % lower
+       than on ours, while NF moves by about 0.01 dB.
    * - R7
      - The relation for Lg subtracted the reactance of Cdc instead of adding
        it, which would put the input resonance low by 0.4 to 1.4 nH of Lg.
@@ -120,8 +125,94 @@ built yet, the finding is marked pending and the same item stands in
      - Budget corrected. Planted faults are chosen so that their effect
        exceeds the margin of the row they target, never by weakening the
        design.
-     - Pending: the planted faults.
+     - The planted faults' own runs: source_on_vss (S11 rises to -2.5 dB at
+       ff_cold against -8 dB) and input_cell_as_dummy (caught by LVS), each
+       run with ``signoff run ... --only faults``. The fault that moves a
+       model figure is pending with the model.
 
 Checked with no fault found: DC paths and port wiring, S11 at tt (about -22 to
 -30 dB by hand), K at ff_cold (above 5 in the hand model), the headroom of M1 at
 0.03 mA/um, and the component sizes (cap_cmim about 667 um2/pF, rppd 260 ohm/sq).
+
+Review of the first cut and of the drawn-core plan
+--------------------------------------------------
+
+The first cut was read as a designer would read it and run at the crossings.
+The plan for the drawn core, the model and the planted faults was then worked
+through against signoff's configurations and the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Once a cell has an extracted key, ``signoff extract`` hands that netlist
+       back instead of Magic's. A script that reads it stops on a clean clone,
+       or on a used machine reprocesses its own stale output.
+     - major
+     - signoff/coaly_core.toml has layout keys only. Magic's netlist comes from
+       ``signoff extract signoff/coaly_core.toml --to build/magic`` and
+       layout/own_netlist.py refuses an input that is not headed as Magic's
+       extraction.
+     - tests/test_own_netlist.py (an input headed as our own extraction
+       fails), and CI, which builds from an empty build/.
+   * - R14
+     - Transistors copied from the schematic carry pre_layout=1, which adds
+       about 21 fF to each of Cgs1 and Cgd1 on top of Magic's capacitors. A
+       stage drawn as 5 cells of 15 fingers, or one of 75, would still match
+       LVS and pass as 15 cells of 5.
+     - major
+     - layout/own_netlist.py counts cells and fingers from the GDS, fails where
+       they differ from the schematic, and writes pre_layout=0 on every
+       transistor.
+     - tests/test_own_netlist.py (15 cells of 5 pass, 5 of 15 and 1 of 75
+       fail, every transistor line carries pre_layout=0), and the extraction
+       record beside the schematic's pre_layout=1 figures.
+   * - R15
+     - The model bench would compare the transistors with themselves, because
+       ngspice keeps the first definition of lna_stage.
+     - critical
+     - The model circuit is built from coaly.sp with xstage pointed at a
+       wrapper named lna_stage_model, and the bench lists all three leaves.
+     - Pending with the model.
+   * - R16
+     - signoff copies the project with its built files, so a slip in a drawn
+       block would meet the clean GDS and netlist, and a layout patch with no
+       rebuild would pass LVS.
+     - major
+     - Every fault's build remakes what its patch touches. The layout fault
+       rebuilds the GDS (``make gds``), the circuit fault the whole chain
+       (``make core``). The plain circuit fault sits in coaly.sp, which stays
+       a schematic.
+     - ``signoff run ... --only faults`` on both configurations: LVS catches
+       input_cell_as_dummy, and spec:s11 catches source_on_vss.
+   * - R17
+     - At ss_cold the iref pin sat at 0.835 V, 0.245 V below vdd, so an
+       on-chip pMOS reference would leave saturation. About 100 mV of that was
+       the 260 ohm entry resistor in front of the replica's diode node.
+     - minor
+     - The entry resistor is removed, so iref is the replica's diode node.
+     - idle bench (v_iref, iref_headroom_v) and the iref_headroom row at every
+       corner, 0.343 V at ss_cold. The crossings record gives 0.343 V at ss,
+       -40 C with bcs passives.
+   * - R18
+     - After en was low for 30 ns the settle delay was still charged, so the
+       settle switch stayed open at the next enable. The current read 4.725
+       against 4.685 mA about 100 ns after en (tt).
+     - minor
+     - An nMOS driven by enb empties the delay capacitor within about 6 ns of
+       en falling, so every enable closes the switch.
+     - idle bench (30 ns disable, reenable_gap_pct) and the reenable row at
+       every corner, 0.10 % at worst. The crossings record gives 0.11 % at
+       worst.
+
+Checked with no fault found: the core configuration states its own four
+corners, LVS refuses the estimated wire loads (which the drawn blocks dropped),
+lna_stage ties one ground, LVS enforces the MIM plate order and catches a
+floating gate or a wrong pin once the GDS is rebuilt, and the CI time with the
+fault rebuilds.

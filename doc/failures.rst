@@ -78,3 +78,21 @@ ss_cold). An nMOS from the delay node to vss, driven by enb, now empties Cdel
 within a few ns of en falling, so every enable starts with the switch closed.
 The re-enabled current is then 0.10 % above the first at tt and 0.08 % at
 ss_cold, which is the first enable's own settling in that window.
+
+Stage ports unconnected in the first drawing
+--------------------------------------------
+
+The first extraction of lna_stage found 11 nets against the schematic's 9, with
+rep and vdd unconnected (``signoff extract``). A loop variable that held the
+replica column's x was reused by the later guard-ring strap loop, so the rep and
+vdd labels landed away from their metal. The replica column's x now has a name
+of its own.
+
+Wire loads refused by LVS
+-------------------------
+
+LVS of the drawn stage failed at once because the schematic held the estimated
+bus loads as ideal capacitors (xcw_g, xcw_s, xcw_mid, xcw_d). They were removed,
+since the extraction now gives the bus capacitance. Without them the schematic
+puts the input resonance at 2.502 GHz at tt, and our own extracted netlist at
+2.469 GHz, 1.2 % above 2.44 GHz (``make extraction``).

@@ -6,9 +6,9 @@ microcontroller on IHP SG13G2. It is an inductively degenerated cascode of
 node of a single-balanced nMOS passive mixer rather than 50 ohm. The gate, source
 and load inductors are lumped models with a Q of 10 and sit outside the core.
 
-This is the first cut. Every block is transistors and kit passives, and every
-row of the specification except the model's is met on the schematic at all four
-corners. Nothing is drawn yet.
+The gain stage and the tuning capacitors are drawn, and every row of the
+specification except the model's is met on their extracted netlists at all four
+corners. The bias block is still a schematic.
 
 ## Block diagram
 
@@ -34,12 +34,44 @@ corners. Nothing is drawn yet.
 
 | Block | File | Contents |
 |---|---|---|
-| lna_stage | circuits/lna_stage.sp | 15 input cells, 15 cascode cells, the replica pair, two dummies |
-| lna_tuning | circuits/lna_tuning.sp | Cdc, Cex, Ctune, Cc (cap_cmim) and Rd (rppd) |
+| lna_stage | circuits/lna_stage.sp, layout/draw_core.py | 15 input cells, 15 cascode cells, the replica pair, two dummies |
+| lna_tuning | circuits/lna_tuning.sp, layout/draw_core.py | Cdc, Cex, Ctune, Cc (cap_cmim) and Rd (rppd) |
 | lna_bias | circuits/lna_bias.sp | replica filter to the gate, enable buffer, cascode gate supply, settle switch |
 | inductor | circuits/inductor.sp | lumped L with the winding resistance 2 pi f0 L / q |
 | coaly | circuits/coaly.sp | top level, with Lg, Ls and Ld |
 | mixer_standin | circuits/mixer_standin.sp | next-stage load of every testbench |
+
+## Layout
+
+layout/draw_core.py draws lna_stage and lna_tuning with gdstk into build/gds/
+(`make gds`). The devices are the kit's own PCells (rfnmos, cmim, rppd, ptap1,
+via_stack), made one at a time through KLayout's Python module by
+layout/kit_pcell.py. The script places them and draws the wires, ties and pins.
+
+| Cell | Size | Floorplan |
+|---|---|---|
+| lna_stage | 70.6 x 28.2 um | 18 cells in the input row (a dummy at each end, the replica input cell in column 9), the 15 cascode cells and the replica cascode cell in a row above, g, s, mid, casc and d buses on Metal3. Each rfnmos cell brings its own ptap guard ring, and the rings of neighbouring cells overlap, so every N+ area is within 1.8 um of a tie. |
+| lna_tuning | 88.0 x 58.9 um | Cdc on the west side, Cex, Ctune and Cc in a column on the east side next to the stage's g, s and d, and Rd along the east edge |
+
+![lna_stage](doc/layout_lna_stage.png)
+![lna_tuning](doc/layout_lna_tuning.png)
+
+The locked rows are signed off on our own extracted netlist (`make core`). The
+cells are extracted by Magic through `signoff extract signoff/coaly_core.toml
+--to build/magic`, and layout/own_netlist.py writes build/own/CELL.spice from that
+netlist. It counts the drawn cells and their fingers from the gate poly in the
+GDS and fails where they differ from the schematic. Each drawn cell then becomes
+one sg13_lv_nmos with rfmode=1, its drawn ng and pre_layout=0, and every
+capacitor of Magic's netlist is kept. We do this because signoff's own
+extraction simulates every finger as a device of its own, which divides the RF
+card's per-cell gate resistance by the finger count and adds gate capacitance.
+The difference is recorded in doc/records/extraction.md (`make extraction`).
+
+signoff/coaly_core.toml signs the two drawn cells off alone: DRC with the kit's
+KLayout deck, LVS with Magic and netgen, and one row on each block, simulated on
+signoff's own extraction at the four corners. layout/rules.py measures two kit
+rules on the GDS as well, the distance from any N+ area to a substrate tie
+(LU.b) and the space beside wide metal lines.
 
 ## Pins
 
@@ -55,45 +87,70 @@ corners. Nothing is drawn yet.
 ## Results
 
 All figures below come from one `signoff run signoff/coaly.toml` of the
-committed design (2026-12-25), on the schematic netlist. The corners are tt
-(1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C,
-wcs) and ff_cold (1.32 V, -40 C, bcs). Mismatch rows use 16 fixed-seed samples
-at tt. The worst value over the corners is given with the corner it came from.
+committed design (2026-12-25). lna_stage and lna_tuning are simulated on our own
+extracted netlist and lna_bias on its schematic, so signoff's table says 'met on
+the schematic' for every row. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
+85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C,
+bcs). Mismatch rows use 16 fixed-seed samples at tt. The worst value over the
+corners is given with the corner it came from.
 
-| Row | Limit | Worst | Corner | Bench | Status |
-|---|---|---|---|---|---|
-| Transient gain, typical (function_tt) | at least 12 dB | 16.43 dB | tt | tran | met |
-| Transient gain (function) | at least 12 dB | 16.14 dB | ff_cold | tran | met |
-| Gain, 2.40 to 2.48 GHz | at least 12 dB | 15.73 dB | ff_cold | ac | met |
-| Noise figure at 2.44 GHz | at most 4.0 dB | 1.99 dB | ss_hot | noise | met |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -17.1 dB | ff_cold | ac | met |
-| Rollett K, 0.1 to 20 GHz | above 1 | 6.56 | ss_hot | sp | met |
-| Rollett abs(delta), 0.1 to 20 GHz | below 1 | 0.664 | ss_hot | sp | met |
-| Supply current at 1.2 V | at most 5.5 mA | 4.68 mA | tt | idle | met |
-| Supply current under mismatch | at most 5.5 mA | 4.99 mA | tt, sample 9 | idle | met |
-| Gain under mismatch | at least 12 dB | 16.05 dB | tt, sample 13 | ac | met |
-| Noise figure under mismatch | at most 4.0 dB | 1.69 dB | tt, sample 13 | noise | met |
-| IIP3 at 2.44 GHz, model | at least -12 dBm | not measured | | model | pending |
-| Model gain against transistors | within 0.5 dB | not measured | | model | pending |
-| Stretch: noise figure | at most 3.0 dB | 1.99 dB | ss_hot | noise | met (gates nothing) |
-| Stretch: S11 | at most -10 dB | -17.1 dB | ff_cold | ac | met (gates nothing) |
+| Row | Limit | Worst | Corner | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Transient gain, typical (function_tt) | at least 12 dB | 16.80 dB | tt | tran | extracted | met |
+| Transient gain (function) | at least 12 dB | 16.65 dB | ss_hot | tran | extracted | met |
+| Gain, 2.40 to 2.48 GHz | at least 12 dB | 16.54 dB | ff_cold | ac | extracted | met |
+| Noise figure at 2.44 GHz | at most 4.0 dB | 1.99 dB | ss_hot | noise | extracted | met |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -15.5 dB | ff_cold | ac | extracted | met |
+| Rollett K, 0.1 to 20 GHz | above 1 | 5.88 | ff_cold | sp | extracted | met |
+| Rollett abs(delta), 0.1 to 20 GHz | below 1 | 0.664 | ss_hot | sp | extracted | met |
+| Supply current at 1.2 V | at most 5.5 mA | 4.68 mA | tt | idle | extracted | met |
+| Supply current under mismatch | at most 5.5 mA | 4.84 mA | tt, sample 5 | idle | extracted | met |
+| Gain under mismatch | at least 12 dB | 16.42 dB | tt, sample 3 | ac | extracted | met |
+| Noise figure under mismatch | at most 4.0 dB | 1.66 dB | tt, sample 3 | noise | extracted | met |
+| IIP3 at 2.44 GHz, model | at least -12 dBm | not measured | | model | | pending |
+| Model gain against transistors | within 0.5 dB | not measured | | model | | pending |
+| Stretch: noise figure | at most 3.0 dB | 1.99 dB | ss_hot | noise | extracted | met (gates nothing) |
+| Stretch: S11 | at most -10 dB | -15.5 dB | ff_cold | ac | extracted | met (gates nothing) |
+| iref pin below vdd (our own row) | at least 0.3 V | 0.343 V | ss_cold | idle | extracted | met |
+| Current after a 30 ns disable against the first (our own row) | within 0.2 % | 0.098 % | tt | idle | extracted | met |
+
+signoff/coaly_core.toml (`signoff run`, 2026-12-25) finds no DRC violation and an
+LVS match on both drawn cells, and holds two rows of our own on signoff's
+extraction of each cell alone:
+
+| Row | Limit | Worst | Corner | Bench |
+|---|---|---|---|---|
+| Stage gm at 2.44 GHz, 0.3 mA at rep | at least 30 mS | 34.7 mS | ss_hot | stage |
+| Drawn Cex and Cc against the kit's capacitor of the same size | at most 8 % | 0.76 % | ff_cold | tuning |
+
+The extraction record (`make extraction`, doc/records/extraction.md) gives gain,
+NF, S11 and K at tt and ss_cold on the schematic, on our own extracted netlist and
+on signoff's finger-by-finger netlist. On the finger-by-finger netlist the gain is
+0.5 to 0.6 dB lower and the input resonance 3.3 to 3.8 % lower than on ours.
+Every bench was also run once at the five corner crossings that the ranges allow
+(`make crossings`, doc/records/crossings.md), and every row is met there. The
+least margin is the iref pin's, 0.343 V below vdd at ss, -40 C with bcs
+passives.
 
 The model rows wait for the Verilog-A model of lna_stage. Until then the
 transistor two-tone record stands in for linearity: an IIP3 of -3.7 dBm and an
-input P1dB of -15.8 dBm at tt (`make twotone`, doc/records/twotone_tt.md). The
-drain stays under the card's 1.6 V up to an input of -25.7 dBm at tt.
+input P1dB of -15.8 dBm at tt (`make twotone`, doc/records/twotone_tt.md, run on
+the schematic before the stage was drawn). The drain stays under the card's
+1.6 V up to an input of -25.7 dBm at tt.
 
-Figures at tt from `make bench-tt` (2026-12-25), schematic, no mismatch:
+Figures at tt from `make bench-tt` (2026-12-25), extracted, no mismatch:
 
 | Bench | Figures | Wall time |
 |---|---|---|
-| ac | gain 16.43 dB at 2.44 GHz, 16.40 and 16.35 dB at the band edges, S11 -21.0 dB, switch on-resistance 34.1 ohm | 1.1 s |
-| noise | NF 1.66 dB, half of the added noise from the winding of Lg | 1.1 s |
-| sp | K 6.56, abs(delta) 0.639 | 1.2 s |
-| idle | 4.685 mA, 0.300 mA before enable, 90 % of the current 21.6 ns after en | 2.7 s |
-| tran | 16.43 dB, drain peak 1.243 V | 11.6 s |
+| ac | gain 16.83 dB at 2.44 GHz, 16.88 and 16.66 dB at the band edges, S11 -18.3 dB, input resonance 2.469 GHz, switch on-resistance 34.1 ohm | 2.1 s |
+| noise | NF 1.64 dB, half of the added noise from the winding of Lg | 1.9 s |
+| sp | K 5.92, abs(delta) 0.639 | 2.1 s |
+| idle | 4.685 mA, 0.300 mA before enable, 90 % of the current 22.1 ns after en, iref pin at 0.645 V, 0.098 % after a 30 ns disable | 4.7 s |
+| tran | 16.80 dB, drain peak 1.247 V | 14.0 s |
 
-A whole `signoff run` takes about 16 s of wall time on 8 cores.
+A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the rule
+script, and `signoff run` on both configurations with their faults) takes CI_TIME
+of wall time on 8 cores.
 
 ## Tools
 
@@ -104,25 +161,30 @@ The project needs these on the machine:
   is listed in signoff/pending.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 PDK under
   `$PDK_ROOT/ihp-sg13g2`.
+- Magic, Netgen and KLayout, which signoff runs for extraction, LVS and DRC, and
+  a Python with KLayout's module at `$PYTHON_EXE` for the kit's PCells.
 - Python 3 with the packages in requirements.txt (numpy, scipy, scikit-rf,
-  pytest, matplotlib).
+  pytest, matplotlib, gdstk).
 
 ## Use
 
 ```
-make setup       # Python packages
 make bench-tt    # every testbench once at tt, with its figures and time
-make test        # pytest, then signoff run on each configuration in signoff/
-make crossings   # every bench once at the corner crossings, outside CI
+make test        # pytest, the rule script, then signoff run on each configuration in signoff/
 ```
 
-`make test` is the test command, and CI (`.ci/run`) calls it. Other targets
-write records: `make size` runs the sizing script (tools/sizing_table.md) and
-`make twotone` the transistor two-tone at tt. `make crossings` runs the five benches
-at the crossings that the specification's ranges allow beyond the sign-off corners
-(ff hot at 1.08 V, ff cold with wcs passives, ss cold and hot with bcs passives,
-ss hot at 1.32 V) and writes doc/records/crossings.md. `make bench-tt` and
-`make test` run `make setup` first.
+Both install the Python packages (`make setup`) and build the drawn core first
+(`make core`: the GDS, Magic's extraction, then our own extracted netlist).
+`make test` is the test command, and CI (`.ci/run`) calls it.
+
+Other targets write records, failures too:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | every bench once at the corner crossings that the ranges allow beyond the sign-off corners (ff hot at 1.08 V, ff cold with wcs passives, ss cold and hot with bcs passives, ss hot at 1.32 V) | doc/records/crossings.md |
+| `make extraction` | ac, noise and sp at tt and ss_cold on the schematic and on both extracted netlists | doc/records/extraction.md |
+| `make size` | the sizing script | tools/sizing_table.md |
+| `make twotone` | the transistor two-tone at tt | doc/records/twotone_tt.md |
 
 ## Open items
 
