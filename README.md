@@ -149,7 +149,7 @@ Figures at tt from `make bench-tt` (2026-12-25), extracted, no mismatch:
 | tran | 16.80 dB, drain peak 1.247 V | 14.0 s |
 
 A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the rule
-script, and `signoff run` on both configurations with their faults) takes CI_TIME
+script, and `signoff run` on both configurations with their faults) takes 46 s
 of wall time on 8 cores.
 
 ## Tools
