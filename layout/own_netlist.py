@@ -7,8 +7,9 @@ from pathlib import Path
 
 import gdstk
 
-GATPOLY = (5, 0)
-ACTIV = (1, 0)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit import ACTIV, GATPOLY  # noqa: E402
+
 MOS_MODELS = ("sg13_lv_nmos",)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 

@@ -164,7 +164,7 @@ The project needs these on the machine:
 - Magic, Netgen and KLayout, which signoff runs for extraction, LVS and DRC, and
   a Python with KLayout's module at `$PYTHON_EXE` for the kit's PCells.
 - Python 3 with the packages in requirements.txt (numpy, scipy, scikit-rf,
-  pytest, matplotlib, gdstk).
+  pytest, matplotlib, gdstk, and klayout for the rule script).
 
 ## Use
 
