@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sp idle tran
 WORK ?= build/work
 
-.PHONY: all setup test pytest core gds magic own rules signoff bench-tt crossings extraction size twotone clean
+.PHONY: all setup test pytest core gds magic own rules signoff bench-tt crossings extraction size cells twotone fullband plots clean
 
 all: test
 
@@ -59,11 +59,25 @@ crossings: setup core
 extraction: setup core
 	$(PYTHON) tools/extraction_record.py --out build/extraction --record doc/records/extraction.md
 
-size:
+# the sizing table; every two-port also lands as a Touchstone file in $(WORK)/size
+size: setup
 	$(PYTHON) tools/size_lna.py --out tools/sizing_table.md --work $(WORK)/size
 
-twotone:
-	$(PYTHON) tools/twotone.py --corner tt --work $(WORK)/twotone_tt --out doc/records/twotone_tt.md
+# the stage as drawn against fewer, wider devices, at tt on schematic leaves, recorded
+cells: setup
+	$(PYTHON) tools/cells_vs_fingers.py --work $(WORK)/cells --out doc/records/cells_vs_fingers.md
+
+# transistor linearity at tt, ss_cold and ff_cold, and the full band at tt, recorded
+# Both keep their raw points in build/records for the plots.
+twotone: setup core
+	$(PYTHON) tools/twotone.py --work $(WORK)/twotone --out doc/records/twotone.md
+
+fullband: setup core
+	$(PYTHON) tools/fullband.py --work $(WORK)/fullband --out doc/records/fullband.md
+
+# the datasheet's plots from those points
+plots: setup
+	$(PYTHON) tools/plot_datasheet.py --points build/records --out doc/plots
 
 clean:
 	rm -rf build

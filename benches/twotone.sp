@@ -1,4 +1,4 @@
-* Coaly two-tone and single-tone response at 2.44 GHz, transistors
+* Coaly two-tone and single-tone response at 2.44 GHz
 
 * corner
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -8,10 +8,8 @@
 .param vdd=1.2
 .option reltol=1e-4
 
-.include ../circuits/lna_stage.sp
-.include ../circuits/lna_tuning.sp
-.include ../circuits/lna_bias.sp
-.include ../circuits/coaly.sp
+* circuit under test, written beside the deck by the script that runs it
+.include circuit.sp
 .include ../circuits/mixer_standin.sp
 
 * tones, available power per tone into 50 ohm

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
+from skrf.network import y2s
 
 import rfmeas
 from rfmeas import MeasurementError
@@ -24,6 +26,12 @@ def fig61_y(frequency, gm, cgs, cgd, rg, gds):
     return np.linalg.inv(z)
 
 
+def fig61_network(frequency, *model):
+    y = fig61_y(frequency, *model)
+    return skrf.Network(frequency=skrf.Frequency.from_f([frequency], unit="hz"),
+                        s=y2s(y[np.newaxis], 50.0), z0=50.0)
+
+
 # fT and fmax, Transistors at Radio Frequencies, Worked example 6.1
 
 def test_ft_from_gm_cgg_worked_example():
@@ -41,11 +49,12 @@ def test_ft_from_h21_extrapolates():
 def test_fig61_model_h21_and_u():
     gm, cgs, cgd, rg, gds = 13.8e-3, 20.8e-15, 11.0e-15, 25.5, 1.19e-3
     frequency = 10e9
-    y11, y12, y21, y22 = fig61_y(frequency, gm, cgs, cgd, rg, gds).ravel()
+    device = fig61_network(frequency, gm, cgs, cgd, rg, gds)
+    y11, y12, y21, y22 = device.y[0].ravel()
     ft = gm / (2 * math.pi * (cgs + cgd))
 
     # h21 = (gm - jwCgd) / jwCgg whatever Rg is
-    h21 = rfmeas.h21_from_y(y11, y21)
+    h21 = device.h[0, 1, 0]
     expected_ft = math.hypot(gm, 2 * math.pi * frequency * cgd) / (2 * math.pi * (cgs + cgd))
     assert rfmeas.ft_from_h21(frequency, h21) == pytest.approx(expected_ft, rel=1e-9)
     assert rfmeas.ft_from_h21(frequency, h21) == pytest.approx(69.1e9, abs=0.1e9)
@@ -53,6 +62,7 @@ def test_fig61_model_h21_and_u():
     # U = (fT/f)^2 / (4 Rg (gds + 2 pi fT Cgd)) holds exactly for this model
     u = rfmeas.mason_u(y11, y12, y21, y22)
     assert u == pytest.approx((ft / frequency) ** 2 / (4 * rg * (gds + 2 * math.pi * ft * cgd)), rel=1e-9)
+    assert u == pytest.approx(device.unilateral_gain[0], rel=1e-9)
     fmax = ft / (2 * math.sqrt(gds * rg + 2 * math.pi * ft * rg * cgd))
     assert rfmeas.fmax_from_u(frequency, u) == pytest.approx(fmax, rel=1e-9)
     assert rfmeas.fmax_from_u(frequency, u) == pytest.approx(88.6e9, abs=0.1e9)
@@ -62,12 +72,40 @@ def test_fig61_model_h21_and_u():
 def test_mason_u_without_cgd():
     gm, cgs, rg, gds = 13.8e-3, 20.8e-15, 25.5, 1.19e-3
     frequency = 5e9
-    y11, y12, y21, y22 = fig61_y(frequency, gm, cgs, 0.0, rg, gds).ravel()
+    device = fig61_network(frequency, gm, cgs, 0.0, rg, gds)
+    y11, y12, y21, y22 = device.y[0].ravel()
     omega = 2 * math.pi * frequency
     assert rfmeas.mason_u(y11, y12, y21, y22) == pytest.approx(
         gm ** 2 / (4 * omega ** 2 * cgs ** 2 * rg * gds), rel=1e-9)
-    assert rfmeas.ft_from_h21(frequency, rfmeas.h21_from_y(y11, y21)) == pytest.approx(
+    assert rfmeas.ft_from_h21(frequency, device.h[0, 1, 0]) == pytest.approx(
         gm / (2 * math.pi * cgs), rel=1e-9)
+
+
+def test_unilateral_gain_refused_when_not_finite():
+    with pytest.raises(MeasurementError):
+        rfmeas.fmax_from_u(10e9, float("inf"))
+    with pytest.raises(MeasurementError):
+        rfmeas.fmax_from_u(10e9, float("nan"))
+
+
+def test_gate_capacitances_of_the_model():
+    gm, cgs, cgd, gds = 13.8e-3, 20.8e-15, 11.0e-15, 1.19e-3
+    frequency = 2.44e9
+    y11, y12, _, _ = fig61_y(frequency, gm, cgs, cgd, 0.0, gds).ravel()
+    cgg, measured_cgd = rfmeas.gate_capacitances(frequency, y11, y12)
+    assert cgg == pytest.approx(cgs + cgd, rel=1e-9)
+    assert measured_cgd == pytest.approx(cgd, rel=1e-9)
+    assert measured_cgd / cgg == pytest.approx(0.346, abs=1e-3)
+
+
+def test_gate_capacitances_refuse_wrong_signs():
+    y11, y12, y21, _ = fig61_y(2.44e9, 13.8e-3, 20.8e-15, 11.0e-15, 0.0, 1.19e-3).ravel()
+    with pytest.raises(MeasurementError):
+        rfmeas.gate_capacitances(2.44e9, y11, -y12)
+    with pytest.raises(MeasurementError):
+        rfmeas.gate_capacitances(2.44e9, y11.conjugate(), y12)
+    with pytest.raises(MeasurementError):
+        rfmeas.gate_capacitances(0.0, y11, y12)
 
 
 def test_mason_u_lossless_raises():
@@ -105,6 +143,22 @@ def test_nf_rebuilt_matches_ngspice():
         rebuilt = rfmeas.nf_from_noise_params(
             rfmeas.real_part(data["nfmin"][k]), rfmeas.real_part(data["rn"][k]), data["sopt"][k])
         assert abs(rebuilt - rfmeas.real_part(data["nf"][k])) < 1e-6
+
+
+def test_nf_rebuilt_by_scikit_rf_agrees():
+    # S-parameters play no part in NF at a given source, so the network carries zeros.
+    frequency, data = rfmeas.read_wrdata(NOISE_CASE, NOISE_VECTORS, points=9)
+    grid = skrf.Frequency.from_f(frequency, unit="hz")
+    device = skrf.Network(frequency=grid, s=np.zeros((len(frequency), 2, 2)), z0=50.0)
+    nfmin = rfmeas.real_part(data["nfmin"])
+    rn = rfmeas.real_part(data["rn"])
+    device.set_noise_a(grid, nfmin_db=nfmin, gamma_opt=data["sopt"], rn=rn)
+    from_skrf = device.nfdb_gs(0.0)
+    assert from_skrf.shape == (9,)
+    for k in range(len(frequency)):
+        rebuilt = rfmeas.nf_from_noise_params(nfmin[k], rn[k], data["sopt"][k])
+        assert abs(rebuilt - from_skrf[k]) < 1e-6
+        assert abs(from_skrf[k] - rfmeas.real_part(data["nf"][k])) < 1e-6
 
 
 def test_nf_at_optimum_source_is_nfmin():

@@ -113,3 +113,160 @@ def test_read_wave_cut_short(tmp_path):
     with pytest.raises(MeasurementError):
         twotone.read_wave(path, 2e-9)
     assert len(twotone.read_wave(path, 1e-9)[0]) == 200
+
+
+# circuit under test
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_circuit_text_inlines_includes(tmp_path):
+    write(tmp_path / "inductor.sp", ".subckt inductor a b\nr1 a b 1\n.ends inductor\n")
+    top = write(tmp_path / "top.sp", ".include inductor.sp\n.subckt top a b\nx1 a b inductor\n.ends top\n")
+    text = twotone.circuit_text([top], subcircuits=("top", "inductor"))
+    assert ".include" not in text
+    assert text.index(".subckt inductor") < text.index(".subckt top")
+
+
+def test_circuit_text_refuses_a_second_definition(tmp_path):
+    # ngspice would keep the first lna_stage and run it in place of the second
+    first = write(tmp_path / "a.sp", ".subckt lna_stage g d\nr1 g d 1\n.ends\n")
+    second = write(tmp_path / "b.sp", ".SUBCKT lna_stage g d\nr1 g d 2\n.ends\n")
+    with pytest.raises(twotone.SimulationError):
+        twotone.circuit_text([first, second], subcircuits=("lna_stage",))
+
+
+def test_circuit_text_refuses_a_missing_subcircuit_or_file(tmp_path):
+    stage = write(tmp_path / "stage.sp", ".subckt lna_stage g d\nr1 g d 1\n.ends\n")
+    with pytest.raises(twotone.SimulationError):
+        twotone.circuit_text([stage], subcircuits=("lna_stage", "coaly"))
+    with pytest.raises(twotone.SimulationError):
+        twotone.circuit_text([stage, tmp_path / "absent.sp"], subcircuits=("lna_stage",))
+
+
+def test_transistor_circuit_wants_our_own_extraction(tmp_path, monkeypatch):
+    leaves = {
+        "stage": "* lna_stage, own extracted netlist (layout/own_netlist.py)\n.subckt lna_stage g\n.ends\n",
+        "tuning": "* lna_tuning, own extracted netlist (layout/own_netlist.py)\n.subckt lna_tuning g\n.ends\n",
+        "bias": ".subckt lna_bias g\n.ends\n",
+        "coaly": ".include inductor.sp\n.subckt coaly g\n.ends\n",
+        "inductor": ".subckt inductor a b\n.ends\n",
+    }
+    paths = {name: write(tmp_path / f"{name}.sp", text) for name, text in leaves.items()}
+    files = (paths["stage"], paths["tuning"], paths["bias"], paths["coaly"])
+    monkeypatch.setattr(twotone, "TRANSISTOR_FILES", files)
+    assert ".subckt inductor" in twotone.transistor_circuit()
+
+    # Magic's own netlist, or the schematic, in place of ours
+    write(paths["stage"], "* NGSPICE file created from lna_stage.ext\n.subckt lna_stage g\n.ends\n")
+    with pytest.raises(twotone.SimulationError):
+        twotone.transistor_circuit()
+    paths["stage"].unlink()
+    with pytest.raises(twotone.SimulationError):
+        twotone.transistor_circuit()
+
+
+# deck
+
+def test_deck_takes_the_corner_and_the_circuit_file():
+    text = twotone.deck_text("ss_cold", -40.0, 2, F1, F2, 400e-9, 200e-9)
+    assert "cornerMOSlv.lib mos_ss" in text and "cornerRES.lib res_wcs" in text
+    assert ".temp -40" in text and ".param vdd=1.08" in text
+    assert ".include circuit.sp" in text
+    assert "../circuits/" not in text and "lna_stage" not in text
+    assert "set num_threads=1" in text
+
+
+def test_drain_limit_below_the_first_point():
+    assert twotone.drain_limit_dbm([-40, -30], [1.7, 1.9]) == -np.inf
+    assert twotone.drain_limit_dbm([-40, -30], [1.5, 1.7]) == pytest.approx(-35.0)
+    assert twotone.drain_limit_dbm([-40, -30], [1.4, 1.5]) is None
+
+
+# raw points
+
+def test_points_round_trip_to_the_plots(tmp_path):
+    import plot_datasheet
+
+    two_tone_rows = [{"pin_dbm": p, "tone_dbv": -33.0 + (p + 40), "im3_lower_dbv": -104.0 + 3 * (p + 40),
+                      "im3_upper_dbv": -103.0 + 3 * (p + 40), "iip3_dbm": -5.0, "vd_max": 1.33}
+                     for p in (-40.0, -34.0, -28.0)]
+    single_rows = [{"pin_dbm": p, "gain_db": 16.8 - 0.01 * (p + 40), "vd_max": 1.2 + 0.01 * (p + 40)}
+                   for p in (-40.0, -36.0, -32.0)]
+    result = {"corner": "ff_cold", "two_tones": two_tone_rows, "points": single_rows}
+    twotone_path, compression_path = twotone.write_points(tmp_path, "transistors", result, "a netlist")
+    assert twotone_path.name == "twotone_transistors_ff_cold.csv"
+
+    run = plot_datasheet.read_points(twotone_path, "twotone")
+    assert (run["script"], run["corner"], run["label"], run["netlist"]) == \
+        ("tools/twotone.py", "ff_cold", "transistors", "a netlist")
+    assert run["columns"]["im3_upper_dbv"][2] == pytest.approx(-67.0)
+    run = plot_datasheet.read_points(compression_path, "compression")
+    assert run["columns"]["gain_db"][1] == pytest.approx(16.76)
+
+
+# whole runs on a stand-in with a known answer
+
+# The cube is written out, because ngspice's x ^ 3 in a B source drops the sign of x.
+CUBIC = """* stand-in for coaly: 50 ohm input, a cubic into rf_out and a drain held at vdd
+.subckt coaly rf_in rf_out en iref vdd vss
+rin rf_in vss 50
+bout rf_out vss v = {A1} * v(rf_in) - {A3} * v(rf_in) * v(rf_in) * v(rf_in)
+rd vdd d 1k
+rref iref vss 1k
+.ends coaly
+"""
+
+
+def test_two_tone_of_a_cubic_stand_in(tmp_path):
+    a1, a3 = 5.0, 40.0
+    sim = twotone.Simulator(tmp_path, CUBIC.replace("{A1}", str(a1)).replace("{A3}", str(a3)))
+    result = twotone.two_tone(sim, "tt", twotone.TWO_TONE_DBM)
+    expected = 10 * math.log10((4 / 3 * a1 / a3) / 100 / 1e-3)
+    assert result["iip3_dbm"] == pytest.approx(expected, abs=0.1)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(a1), abs=0.05)
+    assert result["vd_max"] == pytest.approx(1.2, abs=1e-3)
+    assert (tmp_path / "tt" / "two_tone_40" / "circuit.sp").read_text().startswith("* stand-in")
+
+
+# limit, expansion and record
+
+def test_iip3_limit_from_the_locked_rows(tmp_path):
+    assert twotone.iip3_limit_dbm() == pytest.approx(-12.0)
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "iip3"\nfigure = "model.iip3_dbm"\nmin = -9\n')
+    assert twotone.iip3_limit_dbm(path) == pytest.approx(-9.0)
+    path.write_text('[[spec]]\nname = "nf"\nmax = 4\n')
+    with pytest.raises(twotone.SimulationError):
+        twotone.iip3_limit_dbm(path)
+    path.write_text('[[spec]\nname = "iip3"\n')
+    with pytest.raises(twotone.SimulationError):
+        twotone.iip3_limit_dbm(path)
+
+
+def test_expansion_of_the_sweep():
+    points = [{"pin_dbm": -40, "gain_db": 16.0}, {"pin_dbm": -20, "gain_db": 17.2},
+              {"pin_dbm": -10, "gain_db": 14.0}]
+    assert twotone.expansion(points) == (pytest.approx(1.2), -20)
+    assert twotone.expansion(points[::2]) == (0.0, -40)
+
+
+def fake_result(corner, iip3):
+    run = {"pin_dbm": -40.0, "tone_dbv": -33.0, "im3_lower_dbv": -100.0, "im3_upper_dbv": -99.0,
+           "gain_db": 16.8, "im3_dbc": -66.0, "floor_dbc": -100.0, "iip3_lower_dbm": iip3 + 0.5,
+           "iip3_upper_dbm": iip3, "iip3_dbm": iip3, "im3_db": -99.0, "vd_max": 1.3}
+    points = [{"pin_dbm": -40, "gain_db": 16.8, "vd_max": 1.2}, {"pin_dbm": -20, "gain_db": 15.6, "vd_max": 1.9}]
+    return {"corner": corner, "main": run, "check": dict(run, pin_dbm=-34.0), "two_tones": [run],
+            "slope": 3.0, "points": points, "expansion": (0.0, -40), "p1db": -22.0,
+            "drain_limit": -np.inf, "runs": 3, "wall_s": 10.0, "cpu_s": 18.0}
+
+
+def test_record_has_a_summary_row_a_corner():
+    text = twotone.record_text([fake_result("tt", -5.04), fake_result("ss_cold", -12.03)],
+                               "a netlist", "2026-12-25", 30.0, -12.0)
+    assert "| tt | -5.04 | +6.96 | -22.0 | below -40 dBm |" in text
+    assert "| ss_cold | -12.03 | -0.03 |" in text
+    assert "## tt" in text and "## ss_cold" in text
+    assert "Model" not in text

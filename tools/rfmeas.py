@@ -37,19 +37,19 @@ def fmax_from_u(f0, u_linear):
     """fmax = f0 sqrt(U(f0)) with U a linear power gain (Eq. 6.2)."""
     if f0 <= 0:
         raise MeasurementError(f"spot frequency must be positive, got {f0} Hz")
-    if not u_linear > 0:
+    if not (u_linear > 0 and math.isfinite(u_linear)):
         raise MeasurementError(
             f"U = {u_linear} is not a positive linear power gain; a dB value or a lossless "
             "model (Re(y11) = 0) gives this")
     return f0 * math.sqrt(u_linear)
 
 
-def h21_from_y(y11, y21):
-    return y21 / y11
-
-
 def mason_u(y11, y12, y21, y22):
-    """Mason's unilateral gain from Y parameters, Eq. 6.3."""
+    """Mason's unilateral gain from Y parameters, Eq. 6.3.
+
+    scikit-rf's unilateral_gain divides by S12 and by K, so it returns large finite
+    numbers for a unilateral or lossless two-port. This form refuses those instead.
+    """
     numerator = abs(y21 - y12) ** 2
     denominator = 4 * (y11.real * y22.real - y12.real * y21.real)
     if denominator == 0:
@@ -60,6 +60,19 @@ def mason_u(y11, y12, y21, y22):
 def input_resistance(y11):
     """Re(1/y11), the series resistance seen at the gate."""
     return (1 / y11).real
+
+
+def gate_capacitances(f0, y11, y12):
+    """Cgg = Im(y11) / w and Cgd = -Im(y12) / w of a common-source two-port."""
+    if f0 <= 0:
+        raise MeasurementError(f"spot frequency must be positive, got {f0} Hz")
+    omega = 2 * math.pi * f0
+    cgg = y11.imag / omega
+    cgd = -y12.imag / omega
+    if not (cgg > 0 and cgd > 0):
+        raise MeasurementError(
+            f"Cgg = {cgg:.4g} F and Cgd = {cgd:.4g} F must be positive; are the ports swapped?")
+    return cgg, cgd
 
 
 # gate resistance of n cells, Rg = a + b/n

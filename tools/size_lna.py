@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+import skrf
 from scipy.signal import savgol_filter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -40,6 +41,7 @@ NOISE_VDS = 0.6
 
 F_SPOT = 10e9
 F_NOISE = 2.44e9
+CASCODE_CORNERS = ("tt", "ss_cold")
 SWEEP = (250, 0.04e9, 10e9)
 VGS_STEP = 1e-3
 
@@ -51,15 +53,19 @@ class Simulator:
         self.ngspice = Ngspice()
         self.models = self.ngspice.models / "cornerMOSlv.lib"
         self.work = Path(work).resolve()
-        self.runs = 0
+        self.names = set()
 
     def header(self, title, corner):
         library, _, _, _, temperature = CORNERS[corner]
         return [f"* {title}", f".lib {self.models} {library}", f".temp {temperature}"]
 
     def run(self, name, lines):
+        # Every run writes NAME.sp, NAME.log and NAME.dat, so a repeated name would
+        # overwrite another run's files.
+        if name in self.names:
+            raise SimulationError(f"two runs named {name} in {self.work}")
+        self.names.add(name)
         self.ngspice.run(self.work, name, "\n".join(lines) + "\n.end\n")
-        self.runs += 1
         return self.work
 
 
@@ -67,26 +73,42 @@ def instance(name, drain, gate, source, width, fingers):
     return f"{name} {drain} {gate} {source} 0 sg13_lv_nmos W={width:g}u L={LENGTH} ng={fingers} rfmode=1"
 
 
-def cell_lines(drain, gate, source, cells):
+def cell_lines(drain, gate, source, cells, prefix="XM"):
     """One instance per cell, never m=, so each cell carries its own per-cell gate resistance."""
-    return [instance(f"XM{index}", drain, gate, source, width, fingers)
+    return [instance(f"{prefix}{index}", drain, gate, source, width, fingers)
             for index, (width, fingers) in enumerate(cells, start=1)]
 
 
 # two-port bench
 
-TWO_PORT_VECTORS = ["S_1_1", "S_1_2", "S_2_1", "S_2_2", "Y_1_1", "Y_1_2", "Y_2_1", "Y_2_2"]
+S_VECTORS = ["S_1_1", "S_1_2", "S_2_1", "S_2_2"]
 NOISE_VECTORS = ["NF", "NFmin", "Rn", "SOpt"]
+Z0 = 50.0
 
 
-def two_port(sim, name, cells, vgs, vds, sweep=SWEEP, noise=True, corner="tt"):
-    """sp analysis of parallel cells between two 50 ohm ports.
+def network(frequency, data, name):
+    s = np.array([[data["s_1_1"], data["s_1_2"]], [data["s_2_1"], data["s_2_2"]]])
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
+                        s=s.transpose(2, 0, 1), z0=Z0, name=name)
+
+
+def set_noise(device, data):
+    """Puts ngspice's noise parameters on the network, in scikit-rf's correlation form."""
+    device.set_noise_a(device.frequency,
+                       nfmin_db=rfmeas.real_part(data["nfmin"], "nfmin"),
+                       gamma_opt=data["sopt"],
+                       rn=rfmeas.real_part(data["rn"], "rn"))
+
+
+def two_port(sim, name, devices, vgs, vds, sweep=SWEEP, noise=True, corner="tt", sources=()):
+    """sp analysis of devices between gate node x1 and drain node x2, two 50 ohm ports.
 
     The bench is that of Transistors at Radio Frequencies, Section 6.1, with 1 F DC
-    blocks and 1 H bias chokes.
+    blocks and 1 H bias chokes. Returns the network, with ngspice's noise parameters
+    set on it, and the raw noise vectors.
     """
     points, start, stop = sweep
-    vectors = TWO_PORT_VECTORS + (NOISE_VECTORS if noise else [])
+    vectors = S_VECTORS + (NOISE_VECTORS if noise else [])
     lines = sim.header(f"two-port {name}", corner) + [
         "v1 p1 0 dc 0 ac 1 portnum 1 z0 50",
         "v2 p2 0 dc 0 ac 1 portnum 2 z0 50",
@@ -96,7 +118,8 @@ def two_port(sim, name, cells, vgs, vds, sweep=SWEEP, noise=True, corner="tt"):
         "L1 bi x1 1",
         f"Vbo bo 0 {vds:.6f}",
         "L2 bo x2 1",
-        *cell_lines("x2", "x1", "0", cells),
+        *sources,
+        *devices,
         ".control",
         "set num_threads=1",
         "op",
@@ -107,33 +130,62 @@ def two_port(sim, name, cells, vgs, vds, sweep=SWEEP, noise=True, corner="tt"):
         ".endc",
     ]
     sim.run(name, lines)
-    frequency, data = rfmeas.read_wrdata(sim.work / f"{name}.dat", vectors, points=points)
-    rfmeas.check_common_source(data["s_2_1"][0], data["s_1_2"][0], data["y_2_1"][0])
-    return frequency, data
+    return read_two_port(sim.work / f"{name}.dat", name, noise, points)
 
 
-def spot(frequency, data, f0):
-    return {key: rfmeas.at_frequency(frequency, values, f0) for key, values in data.items()}
+def read_two_port(path, name, noise, points):
+    vectors = S_VECTORS + (NOISE_VECTORS if noise else [])
+    frequency, data = rfmeas.read_wrdata(path, vectors, points=points)
+    device = network(frequency, data, name)
+    rfmeas.check_common_source(device.s[0, 1, 0], device.s[0, 0, 1], device.y[0, 1, 0])
+    if noise:
+        set_noise(device, data)
+    return device, data
 
 
-def speed(frequency, data):
-    at = spot(frequency, data, F_SPOT)
-    h21 = rfmeas.h21_from_y(at["y_1_1"], at["y_2_1"])
-    u = rfmeas.mason_u(at["y_1_1"], at["y_1_2"], at["y_2_1"], at["y_2_2"])
-    return rfmeas.ft_from_h21(F_SPOT, h21), rfmeas.fmax_from_u(F_SPOT, u)
+def write_touchstone(device, folder):
+    """Writes NAME.s2p into folder, with the noise parameters when they are set."""
+    device.write_touchstone(device.name, dir=folder, skrf_comment=False)
+    return Path(folder) / f"{device.name}.s2p"
 
 
-def noise(frequency, data):
-    at = spot(frequency, data, F_NOISE)
-    nfmin_db = float(rfmeas.real_part(at["nfmin"], "nfmin"))
-    rn_ohm = float(rfmeas.real_part(at["rn"], "rn"))
-    nf_db = float(rfmeas.real_part(at["nf"], "nf"))
-    gamma_opt = complex(at["sopt"])
+def spot(device, f0):
+    return rfmeas.at_frequency(device.f, np.arange(len(device.f)), f0)
+
+
+def speed(device):
+    k = spot(device, F_SPOT)
+    y11, y12, y21, y22 = device.y[k].ravel()
+    u = rfmeas.mason_u(y11, y12, y21, y22)
+    return rfmeas.ft_from_h21(F_SPOT, device.h[k, 1, 0]), rfmeas.fmax_from_u(F_SPOT, u)
+
+
+def noise(device, data):
+    """NFmin (dB), Rn (ohm) and the optimum reflection at 2.44 GHz.
+
+    NF at the 50 ohm source is rebuilt from them and must agree with ngspice's own.
+    """
+    k = spot(device, F_NOISE)
+    nfmin_db = float(device.nfmin_db[k])
+    rn_ohm = float(device.rn[k])
+    gamma_opt = complex(device.g_opt[k])
+    nf_db = float(rfmeas.real_part(data["nf"], "nf")[k])
     rebuilt = rfmeas.nf_from_noise_params(nfmin_db, rn_ohm, gamma_opt)
     if abs(rebuilt - nf_db) > 1e-6:
         raise MeasurementError(f"NF rebuilt from the noise parameters is {rebuilt:.6f} dB, "
                                f"ngspice gives {nf_db:.6f} dB")
     return nfmin_db, rn_ohm, gamma_opt
+
+
+def gate_capacitances(device):
+    k = spot(device, F_NOISE)
+    return rfmeas.gate_capacitances(F_NOISE, device.y[k, 0, 0], device.y[k, 0, 1])
+
+
+def isolation(device):
+    """S21 and S12 in dB at 2.44 GHz."""
+    k = spot(device, F_NOISE)
+    return float(device.s_db[k, 1, 0]), float(device.s_db[k, 0, 1])
 
 
 # DC sweeps
@@ -228,10 +280,9 @@ def headroom_limit(sweeps, grid):
 
 # table
 
-def write_table(path, rows_reference, rows_fit, rows_choice):
+def write_table(path, sections):
     lines = ["Generated by tools/size_lna.py; do not edit by hand, rerun the script.", ""]
-    for title, rows in (("Reference device", rows_reference), ("Gate resistance", rows_fit),
-                        ("Input cells", rows_choice)):
+    for title, rows in sections:
         lines += [f"## {title}", "", "| Quantity | Value | Condition |", "|---|---|---|"]
         lines += [f"| {quantity} | {value} | {condition} |" for quantity, value, condition in rows]
         lines.append("")
@@ -241,15 +292,19 @@ def write_table(path, rows_reference, rows_fit, rows_choice):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, help="markdown table to write")
-    parser.add_argument("--work", required=True, help="folder for decks and ngspice output")
+    parser.add_argument("--work", required=True,
+                        help="folder for decks, ngspice output and Touchstone files")
     args = parser.parse_args()
     started = time.monotonic()
     sim = Simulator(args.work)
+    touchstones = []
 
     # reference device, fT and fmax at 10 GHz, noise at 2.44 GHz
-    frequency, data = two_port(sim, "reference", REFERENCE_CELLS, REFERENCE_VGS, REFERENCE_VDS)
-    ft, fmax = speed(frequency, data)
-    nfmin_ref, rn_ref, gamma_ref = noise(frequency, data)
+    reference, data = two_port(sim, "reference_tt", cell_lines("x2", "x1", "0", REFERENCE_CELLS),
+                               REFERENCE_VGS, REFERENCE_VDS)
+    touchstones.append(write_touchstone(reference, sim.work))
+    ft, fmax = speed(reference)
+    nfmin_ref, rn_ref, gamma_ref = noise(reference, data)
     reference_width = sum(width for width, _ in REFERENCE_CELLS)
     bias = f"VGS {REFERENCE_VGS} V, VDS {REFERENCE_VDS} V, tt"
     rows_reference = [
@@ -266,10 +321,9 @@ def main():
     resistance = {}
     for n_cells, fingers in RG_SPLITS.items():
         cells = [(fingers * FINGER_UM, fingers)] * n_cells
-        frequency, data = two_port(sim, f"cells_{n_cells}", cells, REFERENCE_VGS, REFERENCE_VDS,
-                                   noise=False)
-        resistance[n_cells] = rfmeas.input_resistance(
-            rfmeas.at_frequency(frequency, data["y_1_1"], F_SPOT))
+        split, _ = two_port(sim, f"cells_{n_cells}", cell_lines("x2", "x1", "0", cells),
+                            REFERENCE_VGS, REFERENCE_VDS, noise=False)
+        resistance[n_cells] = rfmeas.input_resistance(split.y[spot(split, F_SPOT), 0, 0])
     a, b = rfmeas.fit_gate_resistance(list(resistance), list(resistance.values()))
     worst_residual = max(abs(r - rfmeas.gate_resistance(n, a, b)) for n, r in resistance.items())
     rows_fit = [(f"Re(1/y11), {n} x {RG_SPLITS[n]} fingers", f"{r:.1f} ohm",
@@ -287,9 +341,10 @@ def main():
     nfmin_grid = []
     for density in noise_grid:
         vgs = float(np.interp(density, device_density, device_vgs))
-        frequency, data = two_port(sim, f"noise_{density * 1e3:03.0f}", [(CELL_UM, CELL_FINGERS)],
-                                   vgs, NOISE_VDS, sweep=(1, F_NOISE, F_NOISE))
-        nfmin_grid.append(noise(frequency, data)[0])
+        cell, data = two_port(sim, f"noise_{density * 1e3:03.0f}",
+                              cell_lines("x2", "x1", "0", [(CELL_UM, CELL_FINGERS)]),
+                              vgs, NOISE_VDS, sweep=(1, F_NOISE, F_NOISE))
+        nfmin_grid.append(noise(cell, data)[0])
     nfmin_grid = np.array(nfmin_grid)
     best = int(np.argmin(nfmin_grid))
     if best in (0, len(noise_grid) - 1):
@@ -338,14 +393,68 @@ def main():
         ("Lowest NFmin", f"{nfmin_grid[best]:.3f} dB at {noise_grid[best]:.2f} mA/um", "same bench"),
         ("NFmin given up", f"{given_up:.3f} dB", f"limit {NFMIN_GIVE_UP_MAX_DB} dB"),
     ]
-    write_table(args.out, rows_reference, rows_fit, rows_choice)
+
+    # input cell at its bias in the cascode, every corner
+    rows_bias = []
+    ratios = {}
+    fixed_vgs = at_density(tt, "vgs", density)
+    for corner, sweep in sweeps.items():
+        vgs1, vds1 = at_density(sweep, "vgs", density), at_density(sweep, "drain", density)
+        cell, data = two_port(sim, f"input_cell_{corner}",
+                              cell_lines("x2", "x1", "0", [(CELL_UM, CELL_FINGERS)]),
+                              vgs1, vds1, corner=corner)
+        touchstones.append(write_touchstone(cell, sim.work))
+        cgg, cgd = gate_capacitances(cell)
+        ratios[corner] = cgd / cgg
+        nfmin_bias = noise(cell, data)[0]
+        rows_bias.append((f"Cgd/Cgg, {corner}", f"{cgd / cgg:.3f} (Cgd {cgd * 1e15:.2f} fF, "
+                          f"Cgg {cgg * 1e15:.2f} fF)",
+                          f"one cell, VGS1 {vgs1:.3f} V, VDS1 {vds1:.3f} V, 2.44 GHz"))
+        rows_bias.append((f"NFmin, {corner}", f"{nfmin_bias:.3f} dB", "same bias, 2.44 GHz"))
+        rows_bias.append((f"Density at a fixed VGS1 of {fixed_vgs:.3f} V, {corner}",
+                          f"{float(np.interp(fixed_vgs, sweep['vgs'], sweep['density'])):.4f} mA/um",
+                          "in the cascode, tt's VGS1 held without a replica"))
+
+    # the input row alone as a common-source stage against the stage as a cascode
+    rows_cascode = []
+    isolations = {}
+    for corner in CASCODE_CORNERS:
+        sweep = sweeps[corner]
+        vdd = sweep["vdd"]
+        vgs1 = at_density(sweep, "vgs", density)
+        row = [(CELL_UM, CELL_FINGERS)] * cells
+        common_source, _ = two_port(sim, f"stage_common_source_{corner}", cell_lines("x2", "x1", "0", row),
+                                    vgs1, vdd, noise=False, corner=corner)
+        cascode, _ = two_port(sim, f"stage_cascode_{corner}",
+                              cell_lines("mid", "x1", "0", row) + cell_lines("x2", "casc", "mid", row, "XC"),
+                              vgs1, vdd, noise=False, corner=corner, sources=[f"Vcasc casc 0 {vdd}"])
+        for stage in (common_source, cascode):
+            touchstones.append(write_touchstone(stage, sim.work))
+        s21_cs, s12_cs = isolation(common_source)
+        s21_casc, s12_casc = isolation(cascode)
+        isolations[corner] = (s12_cs, s12_casc)
+        condition = f"{corner}, {cells} cells, VGS1 {vgs1:.3f} V, drain at {vdd:g} V, 2.44 GHz"
+        rows_cascode += [
+            (f"S21, S12 common source, {corner}", f"{s21_cs:.1f} dB, {s12_cs:.1f} dB", condition),
+            (f"S21, S12 cascode, {corner}", f"{s21_casc:.1f} dB, {s12_casc:.1f} dB",
+             f"{condition}, cascode gate at {vdd:g} V"),
+        ]
+
+    write_table(args.out, [("Reference device", rows_reference), ("Gate resistance", rows_fit),
+                           ("Input cells", rows_choice), ("Input cell at its bias", rows_bias),
+                           ("Reverse isolation", rows_cascode)])
 
     elapsed = time.monotonic() - started
     print(f"fT {ft / 1e9:.1f} GHz, fmax {fmax / 1e9:.1f} GHz, NFmin {nfmin_ref:.3f} dB, "
           f"Rg = {a:.2f} + {b:.2f}/n ohm")
     print(f"density {density:.4f} mA/um (headroom limit {j_headroom:.4f}), gm/ID {gm_over_id:.2f}, "
           f"{cells} cells, {cells * CELL_UM:g} um, NFmin given up {given_up:.3f} dB")
-    print(f"{sim.runs} ngspice runs in {elapsed:.1f} s; table written to {args.out}")
+    print("Cgd/Cgg of the input cell at its bias: "
+          + ", ".join(f"{corner} {ratio:.3f}" for corner, ratio in ratios.items()))
+    print("S12 at 2.44 GHz, common source against cascode: "
+          + ", ".join(f"{corner} {cs:.1f} and {casc:.1f} dB" for corner, (cs, casc) in isolations.items()))
+    print(f"{len(touchstones)} Touchstone files in {sim.work}")
+    print(f"{len(sim.names)} ngspice runs in {elapsed:.1f} s; table written to {args.out}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
-"""Two-tone IIP3, P1dB and drain limit of Coaly on transistors, from benches/twotone.sp."""
+"""Two-tone IIP3, P1dB and drain limit of Coaly, from benches/twotone.sp, at several corners."""
 
 import argparse
+import csv
+import datetime
 import os
 import re
 import resource
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,7 +21,24 @@ from rfmeas import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "twotone.sp"
+LIMITS = ROOT / "signoff" / "coaly.limits.toml"
+RECORDS = ROOT / "build" / "records"
 JOBS = 2
+DEFAULT_CORNERS = ("tt", "ss_cold", "ff_cold")
+
+# the netlists that signoff/coaly.toml signs off
+OWN = ROOT / "build" / "own"
+CIRCUITS = ROOT / "circuits"
+TRANSISTOR_FILES = (
+    OWN / "lna_stage.spice",
+    OWN / "lna_tuning.spice",
+    CIRCUITS / "lna_bias.sp",
+    CIRCUITS / "coaly.sp",
+)
+OWN_HEADING = "own extracted netlist"
+CIRCUIT_SUBCIRCUITS = ("coaly", "lna_stage", "lna_tuning", "lna_bias", "inductor")
+TRANSISTOR_NETLIST = ("lna_stage and lna_tuning from our own extracted netlist (build/own), "
+                      "lna_bias, coaly and the inductors from their schematics (circuits/)")
 
 
 # two tones 10 MHz apart; every product lies on the 5 MHz grid of a 200 ns window
@@ -27,6 +47,7 @@ JOBS = 2
 TWO_TONE = (2.435e9, 2.445e9)
 TWO_TONE_DBM = -40.0
 SLOPE_CHECK_DBM = -34.0
+TWO_TONE_LEVELS = (TWO_TONE_DBM, SLOPE_CHECK_DBM, -28.0)
 TWO_TONE_SETTLE = 400e-9
 TWO_TONE_WINDOW = 200e-9
 
@@ -34,13 +55,74 @@ TWO_TONE_WINDOW = 200e-9
 SINGLE_TONE = 2.44e9
 SINGLE_TONE_SETTLE = 20e-9
 SINGLE_TONE_WINDOW = 50 / SINGLE_TONE
-SWEEP_DBM = [-40, -36, -32, -30, -28, -26, -24, -22, -20, -18, -16, -14, -12, -10]
+SWEEP_DBM = [-40, -36, -32, -30, -28, -26, -24, -22, -20, -18, -16, -14, -12, -10, -8, -6]
 
 TONE_START = 110e-9
 COMPRESSION_DB = 1.0
 DRAIN_LIMIT_V = 1.6
 FLOOR_MARGIN_DB = 10.0
 
+
+# circuit under test
+
+def expand(path, parents=()):
+    """The text of a netlist file with its .include lines replaced by the included text."""
+    path = Path(path).resolve()
+    if path in parents:
+        raise SimulationError(f"{path} includes itself")
+    if not path.is_file():
+        raise SimulationError(f"{path} not found")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            lines.append(expand(path.parent / match.group(1).strip("\"'"), parents + (path,)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def circuit_text(files, subcircuits=CIRCUIT_SUBCIRCUITS):
+    """One text from the given netlist files, which must define each subcircuit exactly once.
+
+    ngspice keeps the first of two definitions without a word, so a second one would
+    silently run the wrong circuit.
+    """
+    text = "\n\n".join(expand(path) for path in files) + "\n"
+    defined = [name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text,
+                                                   re.IGNORECASE | re.MULTILINE)]
+    for name in subcircuits:
+        if defined.count(name) != 1:
+            raise SimulationError(f"subcircuit {name} is defined {defined.count(name)} times, "
+                                  "expected once")
+    return text
+
+
+def transistor_circuit():
+    """Coaly on transistors, with the drawn leaves from our own extracted netlist."""
+    for path in TRANSISTOR_FILES[:2]:
+        if not path.is_file():
+            raise SimulationError(f"{path} not found; make core writes it")
+        heading = path.read_text().splitlines()[0] if path.stat().st_size else ""
+        if OWN_HEADING not in heading:
+            raise SimulationError(f"{path} is not headed as our own extracted netlist")
+    return circuit_text(TRANSISTOR_FILES)
+
+
+def iip3_limit_dbm(path=LIMITS):
+    """The specification's least IIP3, from the locked limits."""
+    try:
+        with open(path, "rb") as file:
+            rows = tomllib.load(file).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"{path}: {error}") from None
+    found = [row for row in rows if row.get("name") == "iip3"]
+    if len(found) != 1 or not isinstance(found[0].get("min"), (int, float)):
+        raise SimulationError(f"{path}: no single iip3 row with a min")
+    return float(found[0]["min"])
+
+
+# deck
 
 def deck_text(corner, tone_dbm, tones, f1, f2, settle, window):
     """The bench with the corner's sections, this run's tones and absolute include paths."""
@@ -53,6 +135,7 @@ def deck_text(corner, tone_dbm, tones, f1, f2, settle, window):
         (r"^\.param vdd=\S+$", f".param vdd={vdd}"),
         (r"^\.param tone_dbm=.*$", f".param tone_dbm={tone_dbm} tones={tones} f1={f1} f2={f2}"),
         (r"^\.param tone_start=.*$", f".param tone_start={TONE_START} settle={settle} window={window}"),
+        (r"^\.include circuit\.sp$", ".include circuit.sp"),
     ]
     text = DECK.read_text()
     for pattern, new in replacements:
@@ -64,17 +147,20 @@ def deck_text(corner, tone_dbm, tones, f1, f2, settle, window):
 
 
 class Simulator:
-    """Runs the bench in its own folder for each run."""
+    """Runs the bench on one circuit, each run in its own folder."""
 
-    def __init__(self, work):
+    def __init__(self, work, circuit):
         if not DECK.is_file():
             raise SimulationError(f"{DECK} not found")
         self.ngspice = Ngspice()
         self.work = Path(work).resolve()
+        self.circuit = circuit
 
     def run(self, name, corner, tone_dbm, tones, f1, f2, settle, window):
-        folder = self.work / name
+        folder = self.work / corner / name
+        folder.mkdir(parents=True, exist_ok=True)
         (folder / "twotone.dat").unlink(missing_ok=True)
+        (folder / "circuit.sp").write_text(self.circuit)
         # The kit's rppd makes the first operating-point matrix singular, and gmin stepping
         # clears it, so that warning alone is no failure; a lost run still lacks its data.
         log = self.ngspice.run(folder, "run", deck_text(corner, tone_dbm, tones, f1, f2, settle, window),
@@ -102,6 +188,8 @@ def read_wave(path, stop):
         raise MeasurementError(f"{path}: time is not increasing up to {stop:.4g} s")
     return time_s, value
 
+
+# measurements
 
 def spectrum(time_s, value, start, window, frequencies):
     """Amplitudes at the given frequencies from an FFT over exactly one window."""
@@ -160,6 +248,10 @@ def two_tone(sim, corner, tone_dbm):
     tone = min(tone1, tone2)
     iip3 = [intercept_dbm(tone_dbm, tone, im3) for im3 in (lower_im3, upper_im3)]
     return {
+        "pin_dbm": tone_dbm,
+        "tone_dbv": db(tone),
+        "im3_lower_dbv": db(lower_im3),
+        "im3_upper_dbv": db(upper_im3),
         "gain_db": db(tone / incident(tone_dbm)),
         "im3_dbc": db(max(lower_im3, upper_im3) / tone),
         "floor_dbc": db(floor / tone),
@@ -180,6 +272,13 @@ def single_tone(sim, corner, tone_dbm):
     return {"pin_dbm": tone_dbm, "gain_db": db(tone / incident(tone_dbm)), "vd_max": vd_max}
 
 
+def drain_limit_dbm(pin, vd_max):
+    """Largest input with the drain under the card's limit; -inf where the first point is over."""
+    if vd_max[0] >= DRAIN_LIMIT_V:
+        return -np.inf
+    return crossing(pin, vd_max, DRAIN_LIMIT_V)
+
+
 def power_sweep(sim, corner, pool):
     """Runs the sweep two powers at a time until compression and the drain limit are passed."""
     points = []
@@ -194,7 +293,7 @@ def power_sweep(sim, corner, pool):
     pin = [p["pin_dbm"] for p in points]
     compression = [points[0]["gain_db"] - p["gain_db"] for p in points]
     p1db = crossing(pin, compression, COMPRESSION_DB)
-    drain_limit = crossing(pin, [p["vd_max"] for p in points], DRAIN_LIMIT_V)
+    drain_limit = drain_limit_dbm(pin, [p["vd_max"] for p in points])
     if p1db is None:
         raise MeasurementError(f"gain does not compress by {COMPRESSION_DB} dB up to {pin[-1]} dBm")
     if drain_limit is None:
@@ -202,75 +301,195 @@ def power_sweep(sim, corner, pool):
     return points, p1db, drain_limit
 
 
-def write_record(path, corner, main, check, points, p1db, drain_limit, cpu_s):
+def expansion(points):
+    """Largest gain above the first point of the sweep, in dB, and the input where it is."""
+    peak = max(points, key=lambda point: point["gain_db"])
+    return max(peak["gain_db"] - points[0]["gain_db"], 0.0), peak["pin_dbm"]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure(circuit, corner, work, pool):
+    """Every figure of the record for one circuit at one corner, with its wall and CPU time."""
+    started, cpu_before = time.monotonic(), cpu_seconds()
+    sim = Simulator(work, circuit)
+    # The long two-tone runs are queued first, so the sweep fills the other slot.
+    futures = [pool.submit(two_tone, sim, corner, level) for level in TWO_TONE_LEVELS]
+    points, p1db, drain_limit = power_sweep(sim, corner, pool)
+    two_tones = [future.result() for future in futures]
+    main_run, check_run = two_tones[0], two_tones[1]
+    return {
+        "corner": corner,
+        "main": main_run,
+        "check": check_run,
+        "two_tones": two_tones,
+        "slope": (check_run["im3_db"] - main_run["im3_db"]) / (SLOPE_CHECK_DBM - TWO_TONE_DBM),
+        "points": points,
+        "expansion": expansion(points),
+        "p1db": p1db,
+        "drain_limit": drain_limit,
+        "runs": len(two_tones) + len(points),
+        "wall_s": time.monotonic() - started,
+        "cpu_s": cpu_seconds() - cpu_before,
+    }
+
+
+# raw points for the plots
+
+TWO_TONE_COLUMNS = ("pin_dbm", "tone_dbv", "im3_lower_dbv", "im3_upper_dbv", "iip3_dbm", "vd_max")
+COMPRESSION_COLUMNS = ("pin_dbm", "gain_db", "vd_max")
+
+
+def write_points(folder, label, result, netlist):
+    """Two CSV files a corner, each headed by a comment line that names the run and netlist."""
+    corner = result["corner"]
+    comment = f"# tools/twotone.py at {corner}, {label}: {netlist}"
+    paths = []
+    for kind, rows, columns in (("twotone", result["two_tones"], TWO_TONE_COLUMNS),
+                                ("compression", result["points"], COMPRESSION_COLUMNS)):
+        path = Path(folder) / f"{kind}_{label}_{corner}.csv"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with open(path, "w", newline="") as file:
+            file.write(comment + "\n")
+            writer = csv.writer(file)
+            writer.writerow(columns)
+            for row in rows:
+                writer.writerow([f"{row[column]:.6g}" for column in columns])
+        paths.append(path)
+    return paths
+
+
+# record
+
+def limit_text(value):
+    return f"below {SWEEP_DBM[0]} dBm" if value == -np.inf else f"{value:.1f} dBm"
+
+
+def corner_text(result):
+    corner, main_run, check = result["corner"], result["main"], result["check"]
     f1, f2 = TWO_TONE
     mos, res, cap, vdd, temp = CORNERS[corner]
-    slope = (check["im3_db"] - main["im3_db"]) / (SLOPE_CHECK_DBM - TWO_TONE_DBM)
     lines = [
-        f"Generated by tools/twotone.py at the {corner} corner; do not edit by hand, rerun the script.",
+        f"## {corner}",
         "",
-        f"# Coaly linearity on transistors, {corner}",
+        f"{mos}, {res} and {cap} at {vdd:g} V and {temp} C. {result['runs']} ngspice runs took "
+        f"{result['wall_s']:.0f} s of wall time and {result['cpu_s']:.0f} s of ngspice CPU time.",
         "",
-        f"The whole circuit is simulated in ngspice with {mos}, {res} and {cap} at {vdd:g} V and "
-        f"{temp} C, loaded by the mixer stand-in. The tones start {TONE_START * 1e9:.0f} ns into "
-        "the run, once the bias has settled after enable. The two-tone spectrum is taken "
+        "| Figure | Value | Condition |",
+        "|---|---|---|",
+        f"| IIP3 | {main_run['iip3_dbm']:.2f} dBm | worse of the two IM3 products, "
+        f"{TWO_TONE_DBM:g} dBm per tone at {f1 / 1e9:g} and {f2 / 1e9:g} GHz |",
+        f"| IIP3 from the lower product | {main_run['iip3_lower_dbm']:.1f} dBm | "
+        f"{(2 * f1 - f2) / 1e9:g} GHz |",
+        f"| IIP3 from the upper product | {main_run['iip3_upper_dbm']:.1f} dBm | "
+        f"{(2 * f2 - f1) / 1e9:g} GHz |",
+        f"| Gain per tone | {main_run['gain_db']:.2f} dB | {TWO_TONE_DBM:g} dBm per tone |",
+        f"| IM3 | {main_run['im3_dbc']:.1f} dBc | {TWO_TONE_DBM:g} dBm per tone |",
+        f"| Spectrum floor | {main_run['floor_dbc']:.1f} dBc | empty bins between the products |",
+        f"| IM3 slope | {result['slope']:.2f} dB/dB | from {TWO_TONE_DBM:g} to {SLOPE_CHECK_DBM:g} dBm "
+        "per tone (3 expected) |",
+    ]
+    lines += [f"| IIP3 at a higher level | {run['iip3_dbm']:.1f} dBm | {run['pin_dbm']:g} dBm per tone |"
+              for run in result["two_tones"][1:]]
+    lines += [
+        f"| Input P1dB | {result['p1db']:.1f} dBm | single tone at {SINGLE_TONE / 1e9:g} GHz |",
+        f"| Largest gain expansion | {result['expansion'][0]:.2f} dB | at "
+        f"{result['expansion'][1]:g} dBm, above the gain at {SWEEP_DBM[0]} dBm |",
+        f"| Largest input with v(xdut.d) under {DRAIN_LIMIT_V:g} V | "
+        f"{limit_text(result['drain_limit'])} | single tone, over the whole run |",
+        f"| Drain peak with two tones | {main_run['vd_max']:.3f} V | {TWO_TONE_DBM:g} dBm per tone |",
+        "",
+        "| Input (dBm) | Gain (dB) | Compression (dB) | Peak v(xdut.d) (V) |",
+        "|---|---|---|---|",
+    ]
+    small_signal = result["points"][0]["gain_db"]
+    lines += [f"| {p['pin_dbm']:g} | {p['gain_db']:.2f} | "
+              f"{round(small_signal - p['gain_db'], 2) + 0.0:.2f} | {p['vd_max']:.3f} |"
+              for p in result["points"]]
+    return lines
+
+
+def record_text(results, netlist, date, wall_s, limit_dbm):
+    f1, f2 = TWO_TONE
+    cpu_s = sum(result["cpu_s"] for result in results)
+    corners = ", ".join(result["corner"] for result in results)
+    lines = [
+        "Generated by tools/twotone.py (`make twotone`); rerun the script to renew it.",
+        "",
+        "# Coaly linearity on transistors",
+        "",
+        "We run the whole circuit in ngspice as transistors, loaded by the mixer stand-in, "
+        f"with {netlist}. The tones start {TONE_START * 1e9:.0f} ns into the run, once the "
+        "bias has settled after enable. The two-tone spectrum is taken "
         f"{TWO_TONE_SETTLE * 1e9:.0f} ns later, when the gate bias has followed the rectified "
         f"beat, and the single-tone one {SINGLE_TONE_SETTLE * 1e9:.0f} ns later. Each window "
         "holds a whole number of cycles of every tone and product. Powers are available powers "
         "from 50 ohm, and gain is from the incident voltage to the mixer RF node.",
         "",
-        "| Figure | Value | Condition |",
-        "|---|---|---|",
-        f"| IIP3 | {main['iip3_dbm']:.1f} dBm | worse of the two IM3 products, "
-        f"{TWO_TONE_DBM:g} dBm per tone at {f1 / 1e9:g} and {f2 / 1e9:g} GHz |",
-        f"| IIP3 from the lower product | {main['iip3_lower_dbm']:.1f} dBm | {(2 * f1 - f2) / 1e9:g} GHz |",
-        f"| IIP3 from the upper product | {main['iip3_upper_dbm']:.1f} dBm | {(2 * f2 - f1) / 1e9:g} GHz |",
-        f"| Gain per tone | {main['gain_db']:.2f} dB | {TWO_TONE_DBM:g} dBm per tone |",
-        f"| IM3 | {main['im3_dbc']:.1f} dBc | {TWO_TONE_DBM:g} dBm per tone |",
-        f"| Spectrum floor | {main['floor_dbc']:.1f} dBc | empty bins between the products |",
-        f"| IM3 slope | {slope:.2f} dB/dB | from {TWO_TONE_DBM:g} to {SLOPE_CHECK_DBM:g} dBm per tone "
-        "(3 expected) |",
-        f"| IIP3 at the higher level | {check['iip3_dbm']:.1f} dBm | "
-        f"{SLOPE_CHECK_DBM:g} dBm per tone |",
-        f"| Input P1dB | {p1db:.1f} dBm | single tone at {SINGLE_TONE / 1e9:g} GHz |",
-        f"| Largest input with v(xdut.d) under {DRAIN_LIMIT_V:g} V | {drain_limit:.1f} dBm | "
-        "single tone, over the whole run |",
-        f"| Drain peak with two tones | {main['vd_max']:.3f} V | {TWO_TONE_DBM:g} dBm per tone |",
+        f"IIP3 comes from the worse IM3 product with {TWO_TONE_DBM:g} dBm per tone at "
+        f"{f1 / 1e9:g} and {f2 / 1e9:g} GHz, and P1dB from a single tone at "
+        f"{SINGLE_TONE / 1e9:g} GHz. The specification's IIP3 of at least {limit_dbm:g} dBm is "
+        "held on the model, so these figures are a record beside it and gate nothing, and the "
+        "margin below is the transistors' own. The drain limit is the largest "
+        f"single-tone input at which v(xdut.d) stays under the card's {DRAIN_LIMIT_V:g} V over "
+        "the whole run.",
         "",
-        "## Single-tone sweep",
+        f"Run on {date} at {corners}, one ngspice thread a run and at most {JOBS} runs at a time. "
+        f"The record took {wall_s:.0f} s of wall time and {cpu_s:.0f} s of ngspice CPU time.",
         "",
-        "| Input (dBm) | Gain (dB) | Compression (dB) | Peak v(xdut.d) (V) |",
-        "|---|---|---|---|",
+        "## Summary",
+        "",
+        f"| Corner | IIP3 (dBm) | Margin to {limit_dbm:g} dBm (dB) | Input P1dB (dBm) | "
+        f"Drain under {DRAIN_LIMIT_V:g} V up to | Gain (dB) | IM3 slope (dB/dB) | Wall (s) | "
+        "ngspice CPU (s) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    small_signal = points[0]["gain_db"]
-    lines += [f"| {p['pin_dbm']:g} | {p['gain_db']:.2f} | {round(small_signal - p['gain_db'], 2) + 0.0:.2f} | "
-              f"{p['vd_max']:.3f} |" for p in points]
-    lines += ["", f"The record took {cpu_s:.0f} s of CPU time in ngspice, one thread a run.", ""]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+    lines += [f"| {r['corner']} | {r['main']['iip3_dbm']:.2f} | {r['main']['iip3_dbm'] - limit_dbm:+.2f} | "
+              f"{r['p1db']:.1f} | {limit_text(r['drain_limit'])} | {r['main']['gain_db']:.2f} | "
+              f"{r['slope']:.2f} | {r['wall_s']:.0f} | {r['cpu_s']:.0f} |" for r in results]
+    for result in results:
+        lines += [""] + corner_text(result)
+    return "\n".join(lines) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corners", default=",".join(DEFAULT_CORNERS),
+                        help="comma-separated corners of tools/ngspice_batch.py")
     parser.add_argument("--work", required=True, help="folder for decks and ngspice output")
     parser.add_argument("--out", required=True, help="markdown record to write")
+    parser.add_argument("--points", default=str(RECORDS), help="folder for the CSV files")
     args = parser.parse_args()
+    corners = args.corners.split(",")
+    for corner in corners:
+        if corner not in CORNERS:
+            raise SimulationError(f"unknown corner {corner}; known are {', '.join(CORNERS)}")
+
     started = time.monotonic()
-    sim = Simulator(args.work)
-
+    limit_dbm = iip3_limit_dbm()
+    circuit = transistor_circuit()
+    results = []
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        main_run, check_run = pool.map(lambda p: two_tone(sim, args.corner, p),
-                                       [TWO_TONE_DBM, SLOPE_CHECK_DBM])
-        points, p1db, drain_limit = power_sweep(sim, args.corner, pool)
+        for corner in corners:
+            result = measure(circuit, corner, Path(args.work) / "transistors", pool)
+            write_points(args.points, "transistors", result, TRANSISTOR_NETLIST)
+            results.append(result)
+            print(f"{corner}: IIP3 {result['main']['iip3_dbm']:.1f} dBm, "
+                  f"IM3 {result['main']['im3_dbc']:.1f} dBc, P1dB {result['p1db']:.1f} dBm, "
+                  f"drain under {DRAIN_LIMIT_V:g} V up to {limit_text(result['drain_limit'])}; "
+                  f"{result['runs']} runs, {result['wall_s']:.0f} s wall, {result['cpu_s']:.0f} s CPU",
+                  flush=True)
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = usage.ru_utime + usage.ru_stime
-    write_record(Path(args.out), args.corner, main_run, check_run, points, p1db, drain_limit, cpu_s)
-    print(f"{args.corner}: IIP3 {main_run['iip3_dbm']:.1f} dBm, IM3 {main_run['im3_dbc']:.1f} dBc, "
-          f"P1dB {p1db:.1f} dBm, drain under {DRAIN_LIMIT_V:g} V up to {drain_limit:.1f} dBm")
-    print(f"{2 + len(points)} ngspice runs, {cpu_s:.0f} s CPU, {time.monotonic() - started:.0f} s; "
-          f"record written to {args.out}")
+    wall_s = time.monotonic() - started
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(record_text(results, TRANSISTOR_NETLIST, datetime.date.today().isoformat(), wall_s,
+                               limit_dbm))
+    print(f"{sum(r['runs'] for r in results)} ngspice runs, "
+          f"{sum(r['cpu_s'] for r in results):.0f} s CPU, {wall_s:.0f} s wall; record written to {out}")
 
 
 if __name__ == "__main__":

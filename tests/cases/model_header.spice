@@ -1,0 +1,7 @@
+* corner header for the model deck tests, in the form signoff writes; never simulated
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.option seed=1 reltol=1e-4
+.temp 27
+.param vdd=1.2

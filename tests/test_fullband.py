@@ -1,0 +1,200 @@
+"""Known-answer and bad-input tests of tools/fullband.py and the CSV reader of tools/plot_datasheet.py."""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+import fullband
+import plot_datasheet
+from fullband import MeasurementError, SimulationError
+
+
+def write_sweep(path, names, frequency, *columns):
+    rows = [" ".join(["frequency", *names])]
+    rows += [" ".join(f"{value:.10e}" for value in row) for row in zip(frequency, *columns)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def resonance(frequency, peak_db=17.0, f0=2.44e9, q=4.0):
+    """A single tuned circuit: 3 dB down at f0 (sqrt(1 + 1/4q^2) -+ 1/2q)."""
+    detune = frequency / f0 - f0 / frequency
+    return peak_db - 10 * np.log10(1 + (q * detune) ** 2)
+
+
+def sweeps(nf_of=lambda f: 1.5 + np.log10(f / 1e9)):
+    """ac and noise sweeps as the decks write them: the ac decade sweep spread evenly to
+    20 GHz, the noise one in exact decades, the linear sweeps shared."""
+    ac_log = 0.1e9 * 200 ** (np.arange(461) / 460)
+    noise_log = 0.1e9 * 10 ** (np.arange(461) / 200)
+    lin = 0.1e9 * np.arange(1, 201)
+    band = 2.3e9 + 2.5e6 * np.arange(121)
+
+    def ac_values(frequency):
+        return {"gain": resonance(frequency), "s11": -20 + 10 * np.abs(frequency / 2.46e9 - 1)}
+
+    ac = {"log": (ac_log, ac_values(ac_log)), "lin": (lin, ac_values(lin)), "band": (band, ac_values(band))}
+    noise = {name: (frequency, {"nf": nf_of(frequency)})
+             for name, frequency in (("log", noise_log), ("lin", lin), ("band", band))}
+    return ac, noise
+
+
+# merging
+
+def test_merge_interpolates_nf_in_log_frequency():
+    ac, noise = sweeps()
+    merged = fullband.merge(ac, noise)
+    assert np.all(np.diff(merged["frequency"]) > 0)
+    assert merged["nf"] == pytest.approx(1.5 + np.log10(merged["frequency"] / 1e9), abs=1e-9)
+    assert merged["frequency"][-1] == pytest.approx(20e9)
+
+
+def test_merge_refuses_linear_sweeps_that_differ():
+    ac, noise = sweeps()
+    frequency, values = noise["band"]
+    noise["band"] = (frequency * 1.001, values)
+    with pytest.raises(MeasurementError):
+        fullband.merge(ac, noise)
+
+
+def test_interpolation_stays_inside_the_sweep():
+    with pytest.raises(MeasurementError):
+        fullband.log_interp(np.array([1e9, 30e9]), np.array([1e9, 20e9]), np.array([0.0, 1.0]))
+
+
+# figures
+
+def test_figures_of_a_tuned_circuit():
+    ac, noise = sweeps()
+    result = fullband.figures(ac, noise, fullband.merge(ac, noise))
+    q, f0 = 4.0, 2.44e9
+    low = f0 * (math.sqrt(1 + 1 / (4 * q * q)) - 1 / (2 * q))
+    high = f0 * (math.sqrt(1 + 1 / (4 * q * q)) + 1 / (2 * q))
+    assert result["resonance"]["lower_3db_hz"] == pytest.approx(low, rel=2e-3)
+    assert result["resonance"]["upper_3db_hz"] == pytest.approx(high, rel=2e-3)
+    assert result["resonance"]["gain_peak_hz"] == pytest.approx(f0, rel=2e-3)
+    assert result["resonance"]["s11_min_hz"] == pytest.approx(2.46e9, rel=2e-3)
+
+    # edges, and the worse edge picked in each sense
+    assert result["band"]["gain_min"] == pytest.approx(min(resonance(np.array([2.40e9, 2.48e9]))))
+    assert result["band"]["s11_max"] == pytest.approx(-20 + 10 * (1 - 2.40 / 2.46))
+    assert result["band"]["nf_max"] == pytest.approx(1.5 + math.log10(2.48))
+    assert result["spot"][20e9]["nf"] == pytest.approx(1.5 + math.log10(20))
+    assert result["spot"][1e9]["gain"] == pytest.approx(resonance(np.array([1e9]))[0])
+
+
+def test_figures_pick_the_worse_edge_in_both_orders():
+    ac, noise = sweeps(nf_of=lambda f: 3.0 - np.log10(f / 1e9))
+    result = fullband.figures(ac, noise, fullband.merge(ac, noise))
+    assert result["band"]["nf_max"] == pytest.approx(3.0 - math.log10(2.40))
+
+
+def test_figures_refuse_a_missing_spot_frequency():
+    ac, noise = sweeps()
+    frequency, values = ac["lin"]
+    keep = ~np.isclose(frequency, 5e9)
+    ac["lin"] = (frequency[keep], {name: value[keep] for name, value in values.items()})
+    noise["lin"] = (frequency[keep], {"nf": noise["lin"][1]["nf"][keep]})
+    with pytest.raises(MeasurementError):
+        fullband.figures(ac, noise, fullband.merge(ac, noise))
+
+
+def test_figures_refuse_a_flat_gain():
+    ac, noise = sweeps()
+    for name in ac:
+        frequency, values = ac[name]
+        ac[name] = (frequency, {"gain": np.full_like(frequency, 10.0), "s11": values["s11"]})
+    with pytest.raises(MeasurementError):
+        fullband.figures(ac, noise, fullband.merge(ac, noise))
+
+
+# files
+
+def test_read_sweep_known_file(tmp_path):
+    path = write_sweep(tmp_path / "ac.dat", ["gain", "s11"], [1e9, 2e9, 3e9], [1, 2, 3], [-1, -2, -3])
+    frequency, values = fullband.read_sweep(path, ("gain", "s11"))
+    assert list(frequency) == [1e9, 2e9, 3e9]
+    assert list(values["s11"]) == [-1, -2, -3]
+
+
+def test_read_sweep_bad_files(tmp_path):
+    with pytest.raises(MeasurementError):
+        fullband.read_sweep(tmp_path / "absent.dat", ("nf",))
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("frequency nf\n1e9 1.5\n2e9 oops\n")
+    with pytest.raises(MeasurementError):
+        fullband.read_sweep(garbled, ("nf",))
+    falling = write_sweep(tmp_path / "falling.dat", ["nf"], [2e9, 1e9, 3e9], [1, 2, 3])
+    with pytest.raises(MeasurementError):
+        fullband.read_sweep(falling, ("nf",))
+    other = write_sweep(tmp_path / "other.dat", ["gain"], [1e9, 2e9], [1, 2])
+    with pytest.raises(MeasurementError):
+        fullband.read_sweep(other, ("nf",))
+
+
+def test_points_for_the_plots(tmp_path):
+    ac, noise = sweeps()
+    run = {"label": "transistors", "corner": "tt", "merged": fullband.merge(ac, noise)}
+    path = fullband.write_points(tmp_path, run, "a netlist")
+    points = plot_datasheet.read_points(path, "fullband")
+    assert (points["script"], points["corner"], points["label"]) == ("tools/fullband.py", "tt", "transistors")
+    assert points["columns"]["nf_db"] == pytest.approx(run["merged"]["nf"], abs=1e-6)
+
+    # the plots refuse a file without its run line, a garbled one and a missing one
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.read_points(path, "fullband")
+    path.write_text("\n".join(lines[:5] + ["1e10,oops,1,2"]) + "\n")
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.read_points(path, "fullband")
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.read_points(tmp_path / "absent.csv", "fullband")
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.find_points(tmp_path / "empty", "twotone")
+
+
+# decks
+
+def test_decks_take_the_corner_and_the_circuit_file():
+    for kind in ("ac", "noise"):
+        text = fullband.deck_text(kind, "ff_cold")
+        assert "cornerMOSlv.lib mos_ff" in text and "cornerCAP.lib cap_bcs" in text
+        assert ".temp -40" in text and ".param vdd=1.32" in text
+        assert ".include circuit.sp" in text and "set num_threads=1" in text
+        assert "../circuits/" not in text
+
+
+# a whole run on a stand-in with a known answer
+
+# 150 ohm at the input (S11 = 1/2) and rf_out held at twice v(rf_in)
+RESISTIVE = """* stand-in for coaly: 150 ohm input, rf_out at twice the input
+.subckt coaly rf_in rf_out en iref vdd vss
+rin rf_in vss 150
+eout rf_out vss rf_in vss 2
+rref iref vss 1k
+.ends coaly
+"""
+
+
+def test_decks_on_a_resistive_stand_in(tmp_path):
+    ngspice = fullband.Ngspice()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ac, noise = pool.map(lambda kind: fullband.run_deck(ngspice, RESISTIVE, kind, "tt", tmp_path / kind),
+                             ("ac", "noise"))
+    merged = fullband.merge(ac, noise)
+
+    # incident 0.5, rf_in 0.75 and rf_out 1.5 per volt of EMF
+    assert merged["gain"] == pytest.approx(20 * math.log10(3.0), abs=1e-6)
+    assert merged["s11"] == pytest.approx(20 * math.log10(0.5), abs=1e-6)
+
+    # the 150 ohm at 27 C against the source at 290 K: F = 1 + (300.15 / 290) (50 / 150)
+    assert merged["nf"] == pytest.approx(10 * math.log10(1 + 300.15 / 290 / 3), abs=1e-3)
+    assert len(merged["frequency"]) > 700
+
+
+def test_a_failed_deck_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        fullband.run_deck(fullband.Ngspice(), RESISTIVE.replace("150", "nonsense_model"), "ac", "tt", tmp_path)
