@@ -9,7 +9,7 @@ the circuit was written. No limit was eased.
 
 The last column names the run that covers each finding. Where that run is not
 built yet, the finding is marked pending and the same item stands in
-``signoff/pending``.
+``signoff/pending``. Every finding is now covered.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +59,10 @@ built yet, the finding is marked pending and the same item stands in
      - major
      - The model keeps lna_stage's ports, a DC branch at rep, the drain
        admittance and the gate-to-drain coupling, fitted from Y parameters.
-     - Pending: the model bench (model operating point, gain_error_db at every
-       corner, y22 compared).
+     - The model bench (benches/model.py) at every corner of the sign-off
+       run: V(rep) of the model within 0.001 mV of the transistors',
+       gain_error_db 0.21 to 0.41 dB, y22 within 0.001 %. tests/test_model_fit.py
+       checks the fit on a signal of known gm and gm3.
    * - R5
      - The drain swings about 30 times the incident voltage, so linearity is
        limited at the drain as well as at the gate. At -12 dBm the drain would
@@ -69,8 +71,11 @@ built yet, the finding is marked pending and the same item stands in
      - major
      - R' near 600 ohm, two-tone at -40 dBm per tone, drain knee in the model,
        gate-referred intercept checked in the sizing script.
-     - ``make twotone`` (transistor two-tone at tt, recorded with P1dB).
-       The model's iip3_dbm is pending with the model.
+     - ``make twotone``: the transistor two-tone at tt, ss_cold and ff_cold on
+       our own extracted netlist, recorded with P1dB and the drain limit
+       beside the model's IIP3 at the same corner. The model's knee is fitted
+       from a DC sweep of the drain. P1dB and the largest safe input are in
+       the datasheet.
    * - R6
      - signoff simulates extracted RF devices finger by finger. That divides
        the card's per-cell gate resistance by the finger count and adds up to
@@ -125,10 +130,11 @@ built yet, the finding is marked pending and the same item stands in
      - Budget corrected. Planted faults are chosen so that their effect
        exceeds the margin of the row they target, never by weakening the
        design.
-     - The planted faults' own runs: source_on_vss (S11 rises to -2.5 dB at
-       ff_cold against -8 dB) and input_cell_as_dummy (caught by LVS), each
-       run with ``signoff run ... --only faults``. The fault that moves a
-       model figure is pending with the model.
+     - The three planted faults' own runs, each with ``signoff run ...
+       --only faults`` and in every CI run: source_on_vss (S11 rises to
+       -2.5 dB at ff_cold against -8 dB), input_cell_as_dummy (caught by
+       LVS) and replica_one_finger (the model's IIP3 falls to -14.6 dBm at
+       ff_cold against -12 dBm).
 
 Checked with no fault found: DC paths and port wiring, S11 at tt (about -22 to
 -30 dB by hand), K at ff_cold (above 5 in the hand model), the headroom of M1 at
@@ -179,7 +185,10 @@ through against signoff's configurations and the kit's models.
      - critical
      - The model circuit is built from coaly.sp with xstage pointed at a
        wrapper named lna_stage_model, and the bench lists all three leaves.
-     - Pending with the model.
+     - tests/test_model_deck.py (no sg13_lv_nmos under xdut.xstage and
+       exactly one model instance in the model deck), the fits written under
+       each run's own folder, and the bench's transistor gain, which equals
+       ac.gain_db at every corner of the sign-off run.
    * - R16
      - signoff copies the project with its built files, so a slip in a drawn
        block would meet the clean GDS and netlist, and a layout patch with no
@@ -190,7 +199,10 @@ through against signoff's configurations and the kit's models.
        (``make core``). The plain circuit fault sits in coaly.sp, which stays
        a schematic.
      - ``signoff run ... --only faults`` on both configurations: LVS catches
-       input_cell_as_dummy, and spec:s11 catches source_on_vss.
+       input_cell_as_dummy, spec:s11 catches source_on_vss, and spec:iip3
+       catches replica_one_finger, a slip made in both lna_stage.sp and
+       draw_core.py whose build remakes the GDS, Magic's extraction and our
+       own netlist.
    * - R17
      - At ss_cold the iref pin sat at 0.835 V, 0.245 V below vdd, so an
        on-chip pMOS reference would leave saturation. About 100 mV of that was

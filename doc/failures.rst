@@ -96,3 +96,81 @@ bus loads as ideal capacitors (xcw_g, xcw_s, xcw_mid, xcw_d). They were removed,
 since the extraction now gives the bus capacitance. Without them the schematic
 puts the input resonance at 2.502 GHz at tt, and our own extracted netlist at
 2.469 GHz, 1.2 % above 2.44 GHz (``make extraction``).
+
+Gate sweep too rough for gm3
+----------------------------
+
+The first fit of the model took gm3 from a high-order polynomial over the whole
+gate sweep, and gm3 swung with the order. The transistor card has a fixed kink
+of about 0.2 uA in the drain current, which no reltol removes. The fit now uses
+a polynomial of degree 5 over +-50 mV in 1 mV steps. gm3 still moves with the
+span (0.019 to 0.030 at tt), but the model's IIP3 moves by only 0.02 dB with
+gm3 set to zero, because most of its IM3 comes from gm2 and the drain's knee.
+
+Admittance fit missed y12
+-------------------------
+
+The Y fit first missed by 28 %, because Re(y12) of the transistors is positive,
+which a lumped Cgd cannot give. It comes through the cascode's middle node. The
+errors in y12 are now weighed against sqrt(abs(y11 y22)), and the fit lands
+within 0.01 % on y11 and y22 (model bench, every corner).
+
+Model bench under a planted fault
+---------------------------------
+
+With the replica drawn as one finger, the model bench first stopped at every
+corner: the ac testbench's tank_hz measure found no turning point at ss_hot,
+ngspice gave 200 points for a 201-point DC sweep at tt, and the replica fit hit
+its evaluation limit at ff_cold while its residual was 2 %. A fault that stops
+the bench is no catch. The bench now keeps only the ac measure it reads
+(gain_db), a sweep may differ by one point, and the knee and replica fits
+judge their residual rather than the solver's limit. The fault's model IIP3 is
+then -14.6 dBm at ff_cold.
+
+The cascode row as 5 cells does not move IIP3
+----------------------------------------------
+
+The planned model fault, the cascode row as 5 cells instead of 15, made the
+transistors' IIP3 better, not worse (tools/twotone.py functions on the
+schematic: -0.7 dBm at ss_cold, -3.8 dBm at tt, -4.6 dBm at ff_cold). The
+cascode's saturation edge sits near casc minus its threshold whatever its
+width, so the drain's knee does not move. Other slips in lna_stage were tried
+the same way. The cascode gates on rep, the replica's cascode gate on rep,
+the input cells at L = 0.26 um and a replica three times as wide left IIP3
+between -7.6 and -11.5 dBm at ss_cold. rmid on the mid bus took it to
+-16.5 dBm there, but we expect it to act through the gate bias at the beat
+frequency, a path the model does not have, so it was not planted. The replica
+drawn as one finger of 2 um moves the operating point that the model is
+fitted at, and the model follows it.
+
+IIP3 on transistors at the limit at ss_cold
+-------------------------------------------
+
+On our own extracted netlist the transistor two-tone gives -12.03 dBm at
+ss_cold (``make twotone``), 0.03 dB short of the -12 dBm that the
+specification sets on the model, whose figure there is -11.85 dBm. We tried
+three changes on the schematic at ss_cold, where the same testbench gives
+-10.9 dBm. Fewer cascode cells help only through detuning the tank: 10 cells
+give -8.9 dBm, but only -10.5 dBm once Ctune is retuned. Rd of 3 kohm instead
+of 7.8 kohm gives -10.4 dBm for 0.5 dB of gain, and Rb of 5 kohm instead of
+20 kohm gives -10.7 dBm. None was worth its cost, so the design is unchanged
+and the datasheet states the transistors' figure.
+
+ngspice sweeps for the full band
+--------------------------------
+
+``ac lin 2 5g 20g`` in ngspice 45 returned only the 5 GHz point, and ``ac
+dec`` spreads its points so that 1 and 10 GHz are not on its grid while
+``noise dec`` steps exact decades. tools/fullband.py now reads the spot
+figures from linear sweeps that both decks share. In a B source, ``x ^ 3`` and
+``pow(x, 3)`` dropped the sign of x, so the cubic stand-in of the two-tone test
+showed no IM3 until the cube was written as x*x*x.
+
+Two sizing runs under one name
+------------------------------
+
+The stage two-ports of the sizing script were first named cascode_CORNER,
+which is also the name of the DC cascode sweep, so their deck, log and data
+overwrote the sweep's files. The figures were not affected because the sweep
+had already been read. The runs are renamed and the script refuses two runs of
+the same name.

@@ -6,9 +6,11 @@ microcontroller on IHP SG13G2. It is an inductively degenerated cascode of
 node of a single-balanced nMOS passive mixer rather than 50 ohm. The gate, source
 and load inductors are lumped models with a Q of 10 and sit outside the core.
 
-The gain stage and the tuning capacitors are drawn, and every row of the
-specification except the model's is met on their extracted netlists at all four
-corners. The bias block is still a schematic.
+The gain stage and the tuning capacitors are drawn, and the bias block is a
+schematic. Every row of the specification is met at all four corners, on the
+extracted netlists of the drawn blocks and, for IIP3 and the model's gain, on a
+Verilog-A model of the gain stage fitted at each corner. The datasheet is
+doc/datasheet.rst.
 
 ## Block diagram
 
@@ -40,6 +42,7 @@ corners. The bias block is still a schematic.
 | inductor | circuits/inductor.sp | lumped L with the winding resistance 2 pi f0 L / q |
 | coaly | circuits/coaly.sp | top level, with Lg, Ls and Ld |
 | mixer_standin | circuits/mixer_standin.sp | next-stage load of every testbench |
+| lna_stage model | model/lna_stage.va, tools/lna_model.py | Verilog-A model of the gain stage (OpenVAF), fitted at each corner by the model bench, benches/model.py |
 
 ## Layout
 
@@ -107,8 +110,8 @@ corners is given with the corner it came from.
 | Supply current under mismatch | at most 5.5 mA | 4.84 mA | tt, sample 5 | idle | extracted | met |
 | Gain under mismatch | at least 12 dB | 16.42 dB | tt, sample 3 | ac | extracted | met |
 | Noise figure under mismatch | at most 4.0 dB | 1.66 dB | tt, sample 3 | noise | extracted | met |
-| IIP3 at 2.44 GHz, model | at least -12 dBm | not measured | | model | | pending |
-| Model gain against transistors | within 0.5 dB | not measured | | model | | pending |
+| IIP3 at 2.44 GHz, model | at least -12 dBm | -11.85 dBm | ss_cold | model | model, fitted on extracted | met |
+| Model gain against transistors | within 0.5 dB | 0.41 dB | ss_cold | model | model and extracted | met |
 | Stretch: noise figure | at most 3.0 dB | 1.99 dB | ss_hot | noise | extracted | met (gates nothing) |
 | Stretch: S11 | at most -10 dB | -15.5 dB | ff_cold | ac | extracted | met (gates nothing) |
 | iref pin below vdd (our own row) | at least 0.3 V | 0.343 V | ss_cold | idle | extracted | met |
@@ -132,11 +135,16 @@ Every bench was also run once at the five corner crossings that the ranges allow
 least margin is the iref pin's, 0.343 V below vdd at ss, -40 C with bcs
 passives.
 
-The model rows wait for the Verilog-A model of lna_stage. Until then the
-transistor two-tone record stands in for linearity: an IIP3 of -3.7 dBm and an
-input P1dB of -15.8 dBm at tt (`make twotone`, doc/records/twotone_tt.md, run on
-the schematic before the stage was drawn). The drain stays under the card's
-1.6 V up to an input of -25.7 dBm at tt.
+The model bench fits the Verilog-A model of lna_stage at each corner from the
+stage alone (DC sweeps of gate, drain and rep, Y parameters at 2.44 GHz and
+.noise), then runs the whole circuit with xstage pointed at the model. Its IIP3
+is -6.63, -10.28, -11.85 and -4.78 dBm at tt, ss_hot, ss_cold and ff_cold. The
+transistor two-tone on our own extracted netlist (`make twotone`,
+doc/records/twotone.md) gives -5.05, -12.03 and -6.23 dBm at tt, ss_cold and
+ff_cold, so at ss_cold the transistors sit 0.03 dB short of the -12 dBm that
+the specification sets on the model. doc/failures.rst says what we tried. The
+drain stays under the card's 1.6 V up to an input of -31.2 dBm at every corner,
+and input P1dB is -16.9 dBm at tt.
 
 Figures at tt from `make bench-tt` (2026-12-25), extracted, no mismatch:
 
@@ -161,6 +169,7 @@ The project needs these on the machine:
   is listed in signoff/pending.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 PDK under
   `$PDK_ROOT/ihp-sg13g2`.
+- OpenVAF (`openvaf`), which the model bench runs to compile model/lna_stage.va.
 - Magic, Netgen and KLayout, which signoff runs for extraction, LVS and DRC, and
   a Python with KLayout's module at `$PYTHON_EXE` for the kit's PCells.
 - Python 3 with the packages in requirements.txt (numpy, scipy, scikit-rf,
@@ -183,8 +192,11 @@ Other targets write records, failures too:
 |---|---|---|
 | `make crossings` | every bench once at the corner crossings that the ranges allow beyond the sign-off corners (ff hot at 1.08 V, ff cold with wcs passives, ss cold and hot with bcs passives, ss hot at 1.32 V) | doc/records/crossings.md |
 | `make extraction` | ac, noise and sp at tt and ss_cold on the schematic and on both extracted netlists | doc/records/extraction.md |
-| `make size` | the sizing script | tools/sizing_table.md |
-| `make twotone` | the transistor two-tone at tt | doc/records/twotone_tt.md |
+| `make size` | the sizing script, with each two-port also written as a Touchstone file in build/ | tools/sizing_table.md |
+| `make cells` | the stage as drawn against 5 cells of 15 fingers and one device of 75, at tt | doc/records/cells_vs_fingers.md |
+| `make twotone` | the two-tone and single-tone sweeps on transistors at tt, ss_cold and ff_cold, with the model's IIP3 beside | doc/records/twotone.md |
+| `make fullband` | gain, S11 and NF from 0.1 to 20 GHz on transistors at tt and on the model at tt and ss_cold | doc/records/fullband.md |
+| `make plots` | the datasheet's plots from the last twotone and fullband runs | doc/plots/ |
 
 ## Open items
 
