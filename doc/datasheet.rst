@@ -85,7 +85,7 @@ Linearity on transistors
 ------------------------
 
 The two-tone and single-tone sweeps run on the transistors at three corners
-(``make twotone``, recorded in *Coaly linearity on transistors*, 2026-12-25,
+(``make twotone``, recorded in *Coaly linearity on transistors and on the model*, 2026-12-25,
 own extracted netlist). IIP3 is from the worse IM3 product with -40 dBm per
 tone at 2.435 and 2.445 GHz.
 
@@ -97,7 +97,8 @@ ss_cold  -12.03 dBm            -11.85 dBm        -10.8 dBm       -21.8 dBm
 ff_cold  -6.23 dBm             -4.78 dBm         -21.2 dBm       -31.2 dBm
 =======  ====================  ================  ==============  ======================
 
-The model's IIP3 here is the sign-off run's. Note that at ss_cold the
+The model's IIP3 here is the sign-off run's, and ``make twotone`` gives the
+same figures with its own fit. Note that at ss_cold the
 transistors come 0.03 dB short of the -12 dBm that the specification sets on
 the model, and the model is 0.18 dB more optimistic there. ss_cold is the
 corner with the least headroom (1.08 V at -40 C), and the gain first expands
@@ -116,9 +117,18 @@ Full band
 ---------
 
 Gain, S11 and NF from 0.1 to 20 GHz at tt (``make fullband``, recorded in
-*Coaly over the full band*, 2026-12-25, own extracted netlist). In the band the
+*Coaly from 0.1 to 20 GHz*, 2026-12-25, own extracted netlist). In the band the
 least gain is 16.66 dB, the worst S11 -18.25 dB and the worst NF 1.66 dB. The
 gain peaks at 16.88 dB at 2.40 GHz and is 3 dB down at 2.12 and 2.75 GHz.
+
+The same sweep runs on the model circuit at tt and at ss_cold, where both model
+rows have their least margin. At tt and 2.44 GHz the model is 0.26 dB low in
+gain and 0.08 dB high in NF. Its input resonance lands at 2.413 GHz against the
+transistors' 2.467 GHz, so its S11 at 2.44 GHz reads 8.3 dB better (-28.6
+against -20.3 dB). The fit pins the admittances at 2.44 GHz only, so we use the
+model for gain and linearity in the band and the transistors for S11. Away
+from the band the model's gain differs by -1.0 to +3.3 dB from 5 to 20 GHz.
+The plots show the model at tt dashed.
 
 .. image:: plots/fullband_gain_s11.png
 .. image:: plots/band_gain_s11.png

@@ -153,8 +153,12 @@ three changes on the schematic at ss_cold, where the same testbench gives
 -10.9 dBm. Fewer cascode cells help only through detuning the tank: 10 cells
 give -8.9 dBm, but only -10.5 dBm once Ctune is retuned. Rd of 3 kohm instead
 of 7.8 kohm gives -10.4 dBm for 0.5 dB of gain, and Rb of 5 kohm instead of
-20 kohm gives -10.7 dBm. None was worth its cost, so the design is unchanged
-and the datasheet states the transistors' figure.
+20 kohm gives -10.7 dBm. On the model bench (``signoff sim ... model
+--schematic``, every corner) Rd of 2.2 kohm moves the worst IIP3 from -10.98
+to -10.29 dBm and the worst gain from 15.42 to 14.45 dB, and Rd of 1.5 kohm to
+-9.93 dBm and 13.91 dB. Each dB of IIP3 at ss_cold costs more than a dB of gain
+at every corner, so the design is unchanged and the datasheet states the
+transistors' figure.
 
 ngspice sweeps for the full band
 --------------------------------

@@ -198,3 +198,43 @@ def test_decks_on_a_resistive_stand_in(tmp_path):
 def test_a_failed_deck_fails(tmp_path):
     with pytest.raises(SimulationError):
         fullband.run_deck(fullband.Ngspice(), RESISTIVE.replace("150", "nonsense_model"), "ac", "tt", tmp_path)
+
+
+# model runs in the record and the plots
+
+def fake_run(label, corner, gain_shift=0.0):
+    ac, noise = sweeps()
+    for name in ac:
+        frequency, values = ac[name]
+        ac[name] = (frequency, dict(values, gain=values["gain"] + gain_shift))
+    merged = fullband.merge(ac, noise)
+    return {"label": label, "corner": corner, "merged": merged, "figures": fullband.figures(ac, noise, merged),
+            "wall_s": 2.0, "cpu_s": 3.0}
+
+
+def test_record_gives_model_minus_transistors_where_both_ran():
+    runs = [fake_run("transistors", "tt"), fake_run("model", "tt", -0.25), fake_run("model", "ss_cold", -0.5)]
+    assert [(model["corner"], reference["corner"]) for model, reference in fullband.pairs(runs)] == [("tt", "tt")]
+    text = fullband.record_text(runs, {"transistors": "leaves", "model": "fitted stage"}, "2026-12-25", 9.0)
+    assert "## Model against transistors at tt" in text
+    assert "Model against transistors at ss_cold" not in text
+    assert "| 2.44 | -0.25 | +0.00 | +0.00 |" in text
+    assert fullband.signed(-0.004) == "+0.00" and fullband.signed(-0.006) == "-0.01"
+    assert "| Least gain, 2.40 to 2.48 GHz |" in text and "| -0.25 dB |" in text
+    assert "| model, ss_cold, with its fit | 2.0 | 3.0 |" in text
+    assert "| model | fitted stage |" in text and "ss_cold is the corner" in text
+
+
+def test_plots_put_the_model_beside_the_transistors(tmp_path):
+    points = tmp_path / "points"
+    for label, corner, shift in (("transistors", "tt", 0.0), ("model", "tt", -0.25), ("model", "ss_cold", -0.5)):
+        fullband.write_points(points, fake_run(label, corner, shift), f"{label} netlist")
+    runs = plot_datasheet.at_corner(plot_datasheet.find_points(points, "fullband"), "tt")
+    assert [(run["label"], run["corner"]) for run in runs] == [("transistors", "tt"), ("model", "tt")]
+    assert [plot_datasheet.line_style(run) for run in runs] == ["-", "--"]
+    for path in (plot_datasheet.gain_s11(runs, tmp_path, zoom=False), plot_datasheet.noise_figure(runs, tmp_path)):
+        assert path.stat().st_size > 10_000
+
+    # the transistors must be there
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.at_corner(runs[1:], "tt")

@@ -1,6 +1,7 @@
 """Known-answer and bad-input tests of the two-tone measurement in tools/twotone.py."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -269,4 +270,125 @@ def test_record_has_a_summary_row_a_corner():
     assert "| tt | -5.04 | +6.96 | -22.0 | below -40 dBm |" in text
     assert "| ss_cold | -12.03 | -0.03 |" in text
     assert "## tt" in text and "## ss_cold" in text
-    assert "Model" not in text
+    assert "model" not in text.split("## Summary")[1]
+
+
+def fake_model(corner, iip3):
+    result = fake_result(corner, iip3)
+    result["points"] = result["points"] + [{"pin_dbm": -6, "gain_db": 11.5, "vd_max": 3.1}]
+    result["fit"] = {"params": {"i0": 4.4e-3, "gm": 0.0376, "gm2": 0.1, "gm3": 0.0188},
+                     "transistor_gain_db": 16.83, "model_gain_db": 16.57}
+    return result
+
+
+def test_record_puts_the_model_beside_the_transistors():
+    text = twotone.record_text([fake_result("tt", -5.05), fake_result("ss_cold", -12.03)], "a netlist",
+                               "2026-12-25", 30.0, -12.0, {"tt": fake_model("tt", -6.63),
+                                                           "ss_cold": fake_model("ss_cold", -11.85)}, jobs=3)
+    # model, its margin, transistors, model minus transistors
+    assert "| tt | -6.63 | +5.37 | -5.05 | -1.58 | -22.0 |" in text
+    assert "| ss_cold | -11.85 | +0.15 | -12.03 | +0.18 |" in text
+    assert "| tt | model, with its fit | 3 | 10 | 18 |" in text
+    assert "| IIP3 | -5.05 dBm | -6.63 dBm |" in text
+    assert "| Input P1dB | -22.0 dBm | not taken |" in text
+    # a model point without a transistor one leaves their cells empty
+    assert "| -6 |  |  |  | 11.50 | 3.100 |" in text
+    assert "(-0.26 dB)" in text and "at most 3 runs at a time" in text
+
+
+class SteadyTone:
+    """A stand-in simulator whose output is the input 16 dB up, at any power."""
+
+    def run(self, name, corner, tone_dbm, tones, f1, f2, settle, window):
+        time_s = np.linspace(0, twotone.TONE_START + settle + window, 40001)
+        amplitude = twotone.incident(tone_dbm) * 10 ** (16 / 20)
+        return time_s, amplitude * np.sin(2 * math.pi * f1 * time_s), 1.2
+
+
+def test_sweep_over_given_powers_needs_no_compression():
+    powers = twotone.SWEEP_DBM[:7]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        points, p1db, drain_limit = twotone.power_sweep(SteadyTone(), "tt", pool, jobs=3, powers=powers)
+        assert [point["pin_dbm"] for point in points] == powers
+        assert points[-1]["gain_db"] == pytest.approx(16.0, abs=0.01)
+        assert p1db is None and drain_limit is None
+        # a sweep that must find P1dB fails instead
+        with pytest.raises(MeasurementError):
+            twotone.power_sweep(SteadyTone(), "tt", pool, jobs=3)
+
+
+def test_model_powers_stop_past_p1db_and_the_drain_limit():
+    points = [{"pin_dbm": p} for p in (-40, -30, -20, -12, -10, -8)]
+    assert twotone.model_powers({"points": points, "p1db": -10.8, "drain_limit": -21.8}) == [-40, -30, -20, -12, -10]
+    assert twotone.model_powers({"points": points, "p1db": -10.8, "drain_limit": -np.inf}) == [-40, -30, -20, -12, -10]
+    assert twotone.model_powers({"points": points, "p1db": -30.0, "drain_limit": -20.0}) == [-40, -30, -20]
+
+
+# model circuit
+
+def test_corner_header_holds_the_deck_corner_lines():
+    deck = twotone.deck_text("ss_cold", -40.0, 2, F1, F2, 400e-9, 200e-9)
+    header = twotone.corner_header(deck)
+    lines = header.splitlines()
+    assert lines[0].startswith("*")
+    assert [line for line in lines[1:] if line.startswith(".lib")] == \
+        [line for line in deck.splitlines() if line.startswith(".lib")]
+    assert ".temp -40" in lines and ".param vdd=1.08" in lines and ".option reltol=1e-4" in lines
+    assert "tone_dbm" not in header and "circuit.sp" not in header
+    with pytest.raises(twotone.SimulationError):
+        twotone.corner_header(deck.replace(".temp -40", ""))
+
+
+@pytest.fixture
+def leaves(tmp_path):
+    path = tmp_path / "leaves.spice"
+    path.write_text("\n".join((twotone.CIRCUITS / f"{leaf}.sp").read_text() for leaf in twotone.lna_model.LEAVES))
+    return path
+
+
+def test_model_circuit_goes_into_the_deck(tmp_path, leaves):
+    header = write(tmp_path / "header.spice", "* tt\n.temp 27\n.param vdd=1.2\n")
+    model = twotone.ModelCircuit("tt", header, leaves, {"gm": 0.0376, "i0": 4.4e-3}, tmp_path / "m.osdi")
+    deck = twotone.place_circuit(model, twotone.deck_text("tt", -40.0, 2, F1, F2, 400e-9, 200e-9), "tt", tmp_path)
+    assert "xdut rf_in rf_out en iref vdd 0 coaly_model" in deck
+    assert f"pre_osdi '{tmp_path / 'm.osdi'}'" in deck and f".include {header}" in deck
+    assert ".subckt lna_stage_model" in deck and "mixer_standin.sp" in deck
+    # the corner comes from the header alone
+    assert ".temp" not in deck and ".lib" not in deck
+    assert not (tmp_path / "circuit.sp").exists()
+
+    # a netlist text is written beside the deck instead
+    deck = twotone.place_circuit("* text\n", "* deck\n", "tt", tmp_path)
+    assert deck == "* deck\n" and (tmp_path / "circuit.sp").read_text() == "* text\n"
+
+    # the model belongs to its corner
+    with pytest.raises(twotone.SimulationError):
+        model.deck("* deck\n", "ss_cold")
+
+
+def test_leaf_netlist_has_no_top_level(tmp_path, monkeypatch):
+    files = []
+    for name, text in (("stage", "* lna_stage, own extracted netlist\n.subckt lna_stage g\n.ends\n"),
+                       ("tuning", "* lna_tuning, own extracted netlist\n.subckt lna_tuning g\n.ends\n"),
+                       ("bias", ".subckt lna_bias g\n.ends\n"),
+                       ("coaly", ".subckt coaly g\n.ends\n")):
+        files.append(write(tmp_path / f"{name}.sp", text))
+    monkeypatch.setattr(twotone, "TRANSISTOR_FILES", tuple(files))
+    text = twotone.leaf_netlist()
+    assert ".subckt lna_bias" in text and ".subckt coaly" not in text
+    write(files[1], ".subckt lna_tuning g\n.ends\n")
+    with pytest.raises(twotone.SimulationError):
+        twotone.leaf_netlist()
+
+
+def test_power_plots_take_the_model_points(tmp_path):
+    import plot_datasheet
+
+    for label, result in (("model", fake_model("tt", -6.63)), ("transistors", fake_result("tt", -5.05))):
+        result["two_tones"] = [dict(result["main"], pin_dbm=p, tone_dbv=-33.0 + p + 40) for p in (-40.0, -34.0)]
+        twotone.write_points(tmp_path, label, result, f"{label} netlist")
+    two_tones = plot_datasheet.find_points(tmp_path, "twotone")
+    compressions = plot_datasheet.find_points(tmp_path, "compression")
+    assert [run["label"] for run in plot_datasheet.transistors_first(two_tones)] == ["transistors", "model"]
+    assert plot_datasheet.two_tone(two_tones, tmp_path, "tt").is_file()
+    assert plot_datasheet.compression(compressions, tmp_path, "tt").is_file()

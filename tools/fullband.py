@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Coaly's gain, S11 and noise figure from 0.1 to 20 GHz, from benches/fullband_ac.sp and fullband_noise.sp."""
+"""Coaly's gain, S11 and noise figure from 0.1 to 20 GHz on transistors and on the fitted model,
+from benches/fullband_ac.sp and fullband_noise.sp."""
 
 import argparse
 import csv
@@ -15,9 +16,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lna_model import FitError  # noqa: E402
 from ngspice_batch import CORNERS, Ngspice, SimulationError  # noqa: E402
 from rfmeas import MeasurementError, at_frequency, read_wrdata, real_part  # noqa: E402
-from twotone import TRANSISTOR_NETLIST, cpu_seconds, transistor_circuit  # noqa: E402
+from twotone import (MODEL_NETLIST, TRANSISTOR_NETLIST, compile_model, cpu_seconds, fit_model,  # noqa: E402
+                     place_circuit, transistor_circuit)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {kind: ROOT / "benches" / f"fullband_{kind}.sp" for kind in ("ac", "noise")}
@@ -61,10 +64,10 @@ def run_deck(ngspice, circuit, kind, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for sweep in SWEEPS:
         (folder / f"fullband_{kind}_{sweep}.dat").unlink(missing_ok=True)
-    (folder / "circuit.sp").write_text(circuit)
+    deck = place_circuit(circuit, deck_text(kind, corner), corner, folder)
     # The kit's rppd makes the first operating-point matrix singular, and gmin stepping
     # clears it, so that warning alone is no failure; a lost run still lacks its data.
-    ngspice.run(folder, kind, deck_text(kind, corner), tolerated=("singular matrix",))
+    ngspice.run(folder, kind, deck, tolerated=("singular matrix",))
     return {sweep: read_sweep(folder / f"fullband_{kind}_{sweep}.dat", VECTORS[kind])
             for sweep in SWEEPS}
 
@@ -233,6 +236,19 @@ def record_text(runs, netlists, date, wall_s):
         "|---|---|",
     ]
     lines += [f"| {label} | {netlist} |" for label, netlist in netlists.items()]
+    model_corners = [run["corner"] for run in runs if run["label"] == "model"]
+    if model_corners:
+        lines += [
+            "",
+            "The model is fitted at each of its corners as the sign-off's model bench fits it "
+            "(tools/lna_model.py), on the same corner lines and leaves as the transistor runs, "
+            "and that fit's three runs are counted in the model's times below. The model runs at "
+            f"{' and '.join(model_corners)}, and only a corner that has both circuits gets a "
+            "difference section.",
+        ]
+        if "ss_cold" in model_corners:
+            lines[-1] += (" ss_cold is the corner where both model rows of the specification (IIP3 and "
+                          "gain against the transistors) have their least margin in the model bench.")
     lines += [
         "",
         "Each deck sweeps 200 points a decade from 0.1 to 20 GHz, 100 MHz steps over the same "
@@ -247,7 +263,8 @@ def record_text(runs, netlists, date, wall_s):
         "| Run | Wall (s) | ngspice CPU (s) |",
         "|---|---|---|",
     ]
-    lines += [f"| {run_name(run)} | {run['wall_s']:.1f} | {run['cpu_s']:.1f} |" for run in runs]
+    lines += [f"| {run_name(run)}{', with its fit' if run['label'] == 'model' else ''} | "
+              f"{run['wall_s']:.1f} | {run['cpu_s']:.1f} |" for run in runs]
 
     lines += ["", "## Spot frequencies", ""]
     header = ["Frequency (GHz)"]
@@ -288,7 +305,50 @@ def record_text(runs, netlists, date, wall_s):
               "The peak and the least S11 are read on the merged sweeps, which step 2.5 MHz "
               "from 2.3 to 2.6 GHz and at most 1.2 % elsewhere. The 3 dB points are "
               "interpolated in log frequency.", ""] + figure_table(runs, rows)
+
+    for model, reference in pairs(runs):
+        lines += [""] + difference_text(model, reference)
     return "\n".join(lines) + "\n"
+
+
+def pairs(runs):
+    """Each model run with the transistor run at its corner."""
+    transistors = {run["corner"]: run for run in runs if run["label"] == "transistors"}
+    return [(run, transistors[run["corner"]]) for run in runs
+            if run["label"] == "model" and run["corner"] in transistors]
+
+
+BAND_ROWS = (
+    ("Least gain, 2.40 to 2.48 GHz", "gain_min"),
+    ("Worst S11, 2.40 to 2.48 GHz", "s11_max"),
+    ("Worst NF, 2.40 to 2.48 GHz", "nf_max"),
+)
+
+
+def difference_text(model, reference):
+    """Model minus transistors at one corner, at the spot frequencies and in the band."""
+    corner = model["corner"]
+    spot_model, spot_reference = model["figures"]["spot"], reference["figures"]["spot"]
+    lines = [f"## Model against transistors at {corner}", "",
+             "Each figure is the model circuit's minus the transistor circuit's, in dB. Near the "
+             "input match S11 in dB is steep, so a small shift of the least S11 (see Resonances) "
+             "shows as a large difference there.", "",
+             "| Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |", "|---|---|---|---|"]
+    for frequency in SPOT_HZ:
+        cells = [f"{signed(spot_model[frequency][name] - spot_reference[frequency][name])}"
+                 for name in ("gain", "s11", "nf")]
+        lines.append(f"| {frequency / 1e9:g} | " + " | ".join(cells) + " |")
+    band_model, band_reference = model["figures"]["band"], reference["figures"]["band"]
+    lines += ["", "| Figure | Transistors | Model | Model minus transistors |", "|---|---|---|---|"]
+    for name, key in BAND_ROWS:
+        lines.append(f"| {name} | {band_reference[key]:.2f} dB | {band_model[key]:.2f} dB | "
+                     f"{signed(band_model[key] - band_reference[key])} dB |")
+    return lines
+
+
+def signed(value):
+    """Two decimals with a sign, and no minus on a difference that rounds to zero."""
+    return f"{round(value, 2) + 0.0:+.2f}"
 
 
 def figure_table(runs, rows):
@@ -300,36 +360,71 @@ def figure_table(runs, rows):
     return lines
 
 
+def model_sweep(corner, work, osdi, pool):
+    """The model fitted at one corner, then both decks on the model circuit."""
+    started, cpu_before = time.monotonic(), cpu_seconds()
+    circuit, fit = fit_model(corner, deck_text("ac", corner), Path(work) / "model" / corner / "fit", osdi)
+    run = sweep(circuit, "model", corner, work, pool)
+    run.update(fit=fit, wall_s=time.monotonic() - started, cpu_s=cpu_seconds() - cpu_before)
+    return run
+
+
+def summary_line(run):
+    spot, band, resonance = (run["figures"][key] for key in ("spot", "band", "resonance"))
+    return (f"{run_name(run)}: gain {spot[CENTRE_HZ]['gain']:.2f} dB, S11 {spot[CENTRE_HZ]['s11']:.2f} dB, "
+            f"NF {spot[CENTRE_HZ]['nf']:.2f} dB at 2.44 GHz; in band gain at least {band['gain_min']:.2f} dB, "
+            f"S11 at most {band['s11_max']:.2f} dB, NF at most {band['nf_max']:.2f} dB; "
+            f"gain peak {resonance['gain_peak']:.2f} dB at {resonance['gain_peak_hz'] / 1e9:.3f} GHz, "
+            f"least S11 at {resonance['s11_min_hz'] / 1e9:.3f} GHz; "
+            f"{run['wall_s']:.1f} s wall, {run['cpu_s']:.1f} s CPU")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS), help="corner of the transistor run")
+    parser.add_argument("--model-corners", default="tt,ss_cold",
+                        help="comma-separated corners of the model runs, none for no model")
     parser.add_argument("--work", required=True, help="folder for decks and ngspice output")
     parser.add_argument("--out", required=True, help="markdown record to write")
-    parser.add_argument("--points", default=str(RECORDS), help="folder for the CSV file")
+    parser.add_argument("--points", default=str(RECORDS), help="folder for the CSV files")
     args = parser.parse_args()
+    model_corners = [] if args.model_corners == "none" else args.model_corners.split(",")
+    for corner in model_corners:
+        if corner not in CORNERS:
+            raise SimulationError(f"unknown corner {corner}; known are {', '.join(CORNERS)}")
 
     started = time.monotonic()
+    work = Path(args.work)
+    runs = []
     with ThreadPoolExecutor(max_workers=2) as pool:
-        run = sweep(transistor_circuit(), "transistors", args.corner, args.work, pool)
-    path = write_points(args.points, run, TRANSISTOR_NETLIST)
+        runs.append(sweep(transistor_circuit(), "transistors", args.corner, work, pool))
+        print(summary_line(runs[-1]), flush=True)
+        if model_corners:
+            osdi = compile_model(work / "model")
+            for corner in model_corners:
+                runs.append(model_sweep(corner, work, osdi, pool))
+                print(summary_line(runs[-1]), flush=True)
+    netlists = {"transistors": TRANSISTOR_NETLIST, "model": MODEL_NETLIST}
+    paths = [write_points(args.points, run, netlists[run["label"]]) for run in runs]
+    for model, reference in pairs(runs):
+        differences = [model["figures"]["spot"][CENTRE_HZ][name] - reference["figures"]["spot"][CENTRE_HZ][name]
+                       for name in ("gain", "s11", "nf")]
+        print(f"model minus transistors at {model['corner']}, 2.44 GHz: gain {differences[0]:+.2f} dB, "
+              f"S11 {differences[1]:+.2f} dB, NF {differences[2]:+.2f} dB")
     wall_s = time.monotonic() - started
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(record_text([run], {"transistors": TRANSISTOR_NETLIST},
+    labels = dict.fromkeys(run["label"] for run in runs)
+    out.write_text(record_text(runs, {label: netlists[label] for label in labels},
                                datetime.date.today().isoformat(), wall_s))
-    spot, band, resonance = (run["figures"][key] for key in ("spot", "band", "resonance"))
-    print(f"{run_name(run)}: gain {spot[CENTRE_HZ]['gain']:.2f} dB, S11 {spot[CENTRE_HZ]['s11']:.2f} dB, "
-          f"NF {spot[CENTRE_HZ]['nf']:.2f} dB at 2.44 GHz; in band gain at least {band['gain_min']:.2f} dB, "
-          f"S11 at most {band['s11_max']:.2f} dB, NF at most {band['nf_max']:.2f} dB; "
-          f"gain peak {resonance['gain_peak']:.2f} dB at {resonance['gain_peak_hz'] / 1e9:.3f} GHz, "
-          f"least S11 at {resonance['s11_min_hz'] / 1e9:.3f} GHz")
-    print(f"{run['cpu_s']:.1f} s ngspice CPU, {wall_s:.1f} s wall; points in {path}, record in {out}")
+    print(f"{sum(run['cpu_s'] for run in runs):.1f} s ngspice CPU, {wall_s:.1f} s wall; "
+          f"points in {', '.join(str(path) for path in paths)}, record in {out}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasurementError) as error:
+    except (SimulationError, MeasurementError, FitError) as error:
         print(f"fullband: {error}", file=sys.stderr)
         sys.exit(1)

@@ -25,6 +25,7 @@ DPI = 100
 MAX_BYTES = 100_000
 ZOOM_HZ = (2.3e9, 2.6e9)
 LOG_TICKS_GHZ = (0.1, 0.2, 0.5, 1, 2, 5, 10, 20)
+FULLBAND_CORNER = "tt"
 
 COMMENT = re.compile(r"^# (\S+) at (\S+), (\S+): (.+)$")
 COLUMNS = {
@@ -113,19 +114,35 @@ def curve_name(run):
     return f"{run['label']}, {run['corner']}"
 
 
+def transistors_first(runs):
+    return sorted(runs, key=lambda run: (run["label"] != "transistors", run["label"]))
+
+
+def line_style(run):
+    """Transistors solid, the model dashed."""
+    return "-" if run["label"] == "transistors" else "--"
+
+
+def at_corner(runs, corner):
+    """The full-band runs at one corner; the transistors must be among them."""
+    chosen = transistors_first([run for run in runs if run["corner"] == corner])
+    if not any(run["label"] == "transistors" for run in chosen):
+        raise PlotError(f"no full-band run of the transistors at {corner}")
+    return chosen
+
+
 # frequency plots
 
 def gain_s11(runs, out, zoom):
     figure, gain_axes = new_figure()
     s11_axes = gain_axes.twinx()
-    for index, run in enumerate(runs):
+    for run in runs:
         frequency = run["columns"]["frequency_hz"]
         keep = (frequency >= ZOOM_HZ[0]) & (frequency <= ZOOM_HZ[1]) if zoom else frequency > 0
-        colour = f"C{index}"
-        gain_axes.plot(frequency[keep] / 1e9, run["columns"]["gain_db"][keep], color=colour,
-                       label=f"gain, {curve_name(run)}")
-        s11_axes.plot(frequency[keep] / 1e9, run["columns"]["s11_db"][keep], color=colour,
-                      linestyle="--", label=f"S11, {curve_name(run)}")
+        gain_axes.plot(frequency[keep] / 1e9, run["columns"]["gain_db"][keep], color="C0",
+                       linestyle=line_style(run), label=f"gain, {curve_name(run)}")
+        s11_axes.plot(frequency[keep] / 1e9, run["columns"]["s11_db"][keep], color="C1",
+                      linestyle=line_style(run), label=f"S11, {curve_name(run)}")
     if zoom:
         gain_axes.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.9", zorder=0)
         gain_axes.set_xlim(ZOOM_HZ[0] / 1e9, ZOOM_HZ[1] / 1e9)
@@ -134,8 +151,8 @@ def gain_s11(runs, out, zoom):
         log_frequency_axis(gain_axes)
         gain_axes.set_title("Gain and S11, 0.1 to 20 GHz")
     gain_axes.set_xlabel("Frequency (GHz)")
-    gain_axes.set_ylabel("Gain, incident voltage to rf_out (dB)")
-    s11_axes.set_ylabel("S11 (dB), dashed")
+    gain_axes.set_ylabel("Gain, incident voltage to rf_out (dB)", color="C0")
+    s11_axes.set_ylabel("S11 (dB)", color="C1")
     gain_axes.grid(True, which="both", alpha=0.3)
     handles = gain_axes.get_legend_handles_labels()[0] + s11_axes.get_legend_handles_labels()[0]
     gain_axes.legend(handles=handles, fontsize=7, loc="lower right" if zoom else "lower left")
@@ -145,9 +162,9 @@ def gain_s11(runs, out, zoom):
 
 def noise_figure(runs, out):
     figure, axes = new_figure()
-    for index, run in enumerate(runs):
-        axes.plot(run["columns"]["frequency_hz"] / 1e9, run["columns"]["nf_db"], color=f"C{index}",
-                  label=curve_name(run))
+    for run in runs:
+        axes.plot(run["columns"]["frequency_hz"] / 1e9, run["columns"]["nf_db"], color="C0",
+                  linestyle=line_style(run), label=curve_name(run))
     axes.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.85", zorder=0)
     log_frequency_axis(axes)
     axes.set_xlabel("Frequency (GHz)")
@@ -162,6 +179,7 @@ def noise_figure(runs, out):
 # power plots
 
 def two_tone(runs, out, corner):
+    runs = transistors_first(runs)
     figure, axes = new_figure()
     top = max(run["columns"]["iip3_dbm"][0] for run in runs) + 5
     for index, run in enumerate(runs):
@@ -179,7 +197,7 @@ def two_tone(runs, out, corner):
         iip3 = columns["iip3_dbm"][0]
         axes.plot([iip3], [columns["tone_dbv"][0] + iip3 - pin[0]], "x", color=colour, markersize=9)
         axes.annotate(f"IIP3 {iip3:.2f} dBm", (iip3, columns["tone_dbv"][0] + iip3 - pin[0]),
-                      textcoords="offset points", xytext=(-70, 8), fontsize=8, color=colour)
+                      textcoords="offset points", xytext=(-70, 8 + 14 * index), fontsize=8, color=colour)
     axes.set_xlabel("Available input power per tone (dBm)")
     axes.set_ylabel("Amplitude at rf_out (dBV)")
     axes.set_title(f"Two tones at 2.435 and 2.445 GHz, {corner}")
@@ -190,6 +208,7 @@ def two_tone(runs, out, corner):
 
 
 def compression(runs, out, corner):
+    runs = transistors_first(runs)
     figure, gain_axes = new_figure()
     drain_axes = gain_axes.twinx()
     for index, run in enumerate(runs):
@@ -198,9 +217,10 @@ def compression(runs, out, corner):
         gain_axes.plot(columns["pin_dbm"], columns["gain_db"], "o-", color=colour,
                        label=f"gain, {curve_name(run)}")
         compressed = columns["gain_db"][0] - 1
-        gain_axes.axhline(compressed, color=colour, linewidth=0.6, linestyle=":")
         p1db = crossing(columns["pin_dbm"], columns["gain_db"], compressed)
-        if p1db is not None:
+        # The model is meant for small signals, so P1dB is marked on the transistors only.
+        if run["label"] == "transistors" and p1db is not None:
+            gain_axes.axhline(compressed, color=colour, linewidth=0.6, linestyle=":")
             # The value itself is in the record, which reads it on unrounded points.
             gain_axes.annotate("input P1dB", (p1db, compressed), textcoords="axes fraction",
                                xytext=(0.52, 0.1 + 0.07 * index), fontsize=8, color=colour,
@@ -235,7 +255,7 @@ def main():
     args = parser.parse_args()
     points, out = ROOT / args.points, ROOT / args.out
 
-    fullband = find_points(points, "fullband")
+    fullband = at_corner(find_points(points, "fullband"), FULLBAND_CORNER)
     two_tones = by_corner(find_points(points, "twotone"))
     compressions = by_corner(find_points(points, "compression"))
     if sorted(two_tones) != sorted(compressions):

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Two-tone IIP3, P1dB and drain limit of Coaly, from benches/twotone.sp, at several corners."""
+"""Two-tone IIP3, P1dB and drain limit of Coaly on transistors and on the fitted model, from
+benches/twotone.sp, at several corners."""
 
 import argparse
 import csv
 import datetime
+import importlib.util
 import os
 import re
 import resource
@@ -16,11 +18,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lna_model  # noqa: E402
+from lna_model import FitError  # noqa: E402
 from ngspice_batch import CORNERS, Ngspice, SimulationError  # noqa: E402
 from rfmeas import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "twotone.sp"
+MODEL_BENCH = ROOT / "benches" / "model.py"
 LIMITS = ROOT / "signoff" / "coaly.limits.toml"
 RECORDS = ROOT / "build" / "records"
 JOBS = 2
@@ -39,6 +44,9 @@ OWN_HEADING = "own extracted netlist"
 CIRCUIT_SUBCIRCUITS = ("coaly", "lna_stage", "lna_tuning", "lna_bias", "inductor")
 TRANSISTOR_NETLIST = ("lna_stage and lna_tuning from our own extracted netlist (build/own), "
                       "lna_bias, coaly and the inductors from their schematics (circuits/)")
+MODEL_NETLIST = ("lna_stage as one instance of model/lna_stage.va fitted at the corner on our own "
+                 "extracted lna_stage, lna_tuning from our own extracted netlist (build/own), "
+                 "lna_bias, coaly and the inductors from their schematics (circuits/)")
 
 
 # two tones 10 MHz apart; every product lies on the 5 MHz grid of a 200 ns window
@@ -98,15 +106,117 @@ def circuit_text(files, subcircuits=CIRCUIT_SUBCIRCUITS):
     return text
 
 
-def transistor_circuit():
-    """Coaly on transistors, with the drawn leaves from our own extracted netlist."""
+def check_own_netlists():
     for path in TRANSISTOR_FILES[:2]:
         if not path.is_file():
             raise SimulationError(f"{path} not found; make core writes it")
         heading = path.read_text().splitlines()[0] if path.stat().st_size else ""
         if OWN_HEADING not in heading:
             raise SimulationError(f"{path} is not headed as our own extracted netlist")
+
+
+def transistor_circuit():
+    """Coaly on transistors, with the drawn leaves from our own extracted netlist."""
+    check_own_netlists()
     return circuit_text(TRANSISTOR_FILES)
+
+
+def leaf_netlist():
+    """The three leaves of the transistor circuit, without coaly, as the model's fit takes them."""
+    check_own_netlists()
+    return circuit_text(TRANSISTOR_FILES[:3], lna_model.LEAVES)
+
+
+def corner_header(deck):
+    """The corner lines of a deck made for one corner, as a header file for lna_model."""
+    lines = [line for line in deck.splitlines() if lna_model.corner_line(line)]
+    if not any(line.startswith(".temp") for line in lines) or \
+            not any(line.startswith(".param vdd=") for line in lines):
+        raise SimulationError("the deck has no .temp or .param vdd line")
+    return "* corner lines of the transistor decks\n" + "\n".join(lines) + "\n"
+
+
+class ModelCircuit:
+    """Coaly with its gain stage replaced by the model fitted at one corner.
+
+    A bench runs it through lna_model.circuit_deck, so xdut becomes coaly_model and the
+    corner lines come from the header the fit was made on.
+    """
+
+    def __init__(self, corner, header, netlist, params, osdi):
+        self.corner = corner
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.params = params
+        self.osdi = Path(osdi)
+
+    def deck(self, bench_text, corner):
+        if corner != self.corner:
+            raise SimulationError(f"the model was fitted at {self.corner}, not at {corner}")
+        try:
+            return lna_model.circuit_deck(bench_text, self.header, self.netlist, self.params, self.osdi)
+        except FitError as error:
+            raise SimulationError(f"model deck: {error}") from None
+
+
+def place_circuit(circuit, deck, corner, folder):
+    """The deck to run: a netlist text goes beside it as circuit.sp, a model circuit into it."""
+    if isinstance(circuit, ModelCircuit):
+        return circuit.deck(deck, corner)
+    (Path(folder) / "circuit.sp").write_text(circuit)
+    return deck
+
+
+# model fit
+
+def model_bench():
+    """benches/model.py, whose ac run gives the operating point the fit is made at."""
+    spec = importlib.util.spec_from_file_location("model_bench", MODEL_BENCH)
+    if spec is None or not MODEL_BENCH.is_file():
+        raise SimulationError(f"{MODEL_BENCH} not found")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class FitRuns:
+    """What benches/model.py's gain_run needs of its setup."""
+
+    def __init__(self, header, netlist, folder, ngspice):
+        self.header, self.netlist, self.folder, self.ngspice = header, netlist, folder, ngspice
+
+    def run(self, name, text):
+        return self.ngspice.run(self.folder / name, name, text, tolerated=("singular matrix",))
+
+
+def fit_model(corner, deck, folder, osdi):
+    """Fits the model at one corner as the sign-off's model bench does, on the header of the
+    given deck and on the transistor runs' leaves, and checks its ac gain against theirs."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "netlist.spice"
+    header.write_text(corner_header(deck))
+    netlist.write_text(leaf_netlist())
+    runs = FitRuns(header, netlist, folder, Ngspice())
+    bench = model_bench()
+    try:
+        transistor_gain, bias = bench.gain_run(runs, "transistors")
+        stage_log = runs.run("stage", lna_model.stage_deck(header, netlist, bias))
+        params, y, quality = lna_model.fit_stage(folder / "stage", stage_log, bias)
+        lna_model.write_fit(folder / "fit.json", corner, bias, params, y, quality)
+        model_gain, _ = bench.gain_run(runs, "model", params, osdi)
+    except FitError as error:
+        raise SimulationError(f"model fit at {corner}: {error}") from None
+    fit = {"transistor_gain_db": transistor_gain, "model_gain_db": model_gain, "params": params}
+    return ModelCircuit(corner, header, netlist, params, osdi), fit
+
+
+def compile_model(folder):
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    try:
+        return lna_model.compile_model(folder)
+    except FitError as error:
+        raise SimulationError(str(error)) from None
 
 
 def iip3_limit_dbm(path=LIMITS):
@@ -160,11 +270,11 @@ class Simulator:
         folder = self.work / corner / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "twotone.dat").unlink(missing_ok=True)
-        (folder / "circuit.sp").write_text(self.circuit)
+        deck = place_circuit(self.circuit, deck_text(corner, tone_dbm, tones, f1, f2, settle, window),
+                             corner, folder)
         # The kit's rppd makes the first operating-point matrix singular, and gmin stepping
         # clears it, so that warning alone is no failure; a lost run still lacks its data.
-        log = self.ngspice.run(folder, "run", deck_text(corner, tone_dbm, tones, f1, f2, settle, window),
-                               tolerated=("singular matrix",))
+        log = self.ngspice.run(folder, "run", deck, tolerated=("singular matrix",))
 
         found = re.findall(r"^vd_max\s*=\s*(\S+)", log, re.MULTILINE)
         if len(found) != 1:
@@ -279,24 +389,30 @@ def drain_limit_dbm(pin, vd_max):
     return crossing(pin, vd_max, DRAIN_LIMIT_V)
 
 
-def power_sweep(sim, corner, pool):
-    """Runs the sweep two powers at a time until compression and the drain limit are passed."""
+def power_sweep(sim, corner, pool, jobs=JOBS, powers=None):
+    """Runs the sweep a batch of powers at a time until compression and the drain limit are
+    passed, or over exactly the given powers.
+
+    Only a sweep that stops by itself must find both; one over given powers gives None
+    for either that it does not reach.
+    """
     points = []
-    for index in range(0, len(SWEEP_DBM), JOBS):
-        powers = SWEEP_DBM[index:index + JOBS]
-        points += list(pool.map(lambda p: single_tone(sim, corner, p), powers))
+    sweep_dbm = SWEEP_DBM if powers is None else list(powers)
+    for index in range(0, len(sweep_dbm), jobs):
+        batch = sweep_dbm[index:index + jobs]
+        points += list(pool.map(lambda p: single_tone(sim, corner, p), batch))
         small_signal = points[0]["gain_db"]
         compressed = points[-1]["gain_db"] <= small_signal - COMPRESSION_DB
         over = points[-1]["vd_max"] >= DRAIN_LIMIT_V
-        if compressed and over:
+        if compressed and over and powers is None:
             break
     pin = [p["pin_dbm"] for p in points]
     compression = [points[0]["gain_db"] - p["gain_db"] for p in points]
     p1db = crossing(pin, compression, COMPRESSION_DB)
     drain_limit = drain_limit_dbm(pin, [p["vd_max"] for p in points])
-    if p1db is None:
+    if p1db is None and powers is None:
         raise MeasurementError(f"gain does not compress by {COMPRESSION_DB} dB up to {pin[-1]} dBm")
-    if drain_limit is None:
+    if drain_limit is None and powers is None:
         raise MeasurementError(f"v(xdut.d) stays under {DRAIN_LIMIT_V} V up to {pin[-1]} dBm")
     return points, p1db, drain_limit
 
@@ -312,13 +428,14 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(circuit, corner, work, pool):
-    """Every figure of the record for one circuit at one corner, with its wall and CPU time."""
+def measure(circuit, corner, work, pool, jobs=JOBS, powers=None):
+    """Every figure of the record for one circuit at one corner, with its wall and CPU time.
+    powers fixes the single-tone inputs (see power_sweep)."""
     started, cpu_before = time.monotonic(), cpu_seconds()
     sim = Simulator(work, circuit)
-    # The long two-tone runs are queued first, so the sweep fills the other slot.
+    # The long two-tone runs are queued first, so the sweep fills the other slots.
     futures = [pool.submit(two_tone, sim, corner, level) for level in TWO_TONE_LEVELS]
-    points, p1db, drain_limit = power_sweep(sim, corner, pool)
+    points, p1db, drain_limit = power_sweep(sim, corner, pool, jobs, powers)
     two_tones = [future.result() for future in futures]
     main_run, check_run = two_tones[0], two_tones[1]
     return {
@@ -368,58 +485,104 @@ def limit_text(value):
     return f"below {SWEEP_DBM[0]} dBm" if value == -np.inf else f"{value:.1f} dBm"
 
 
-def corner_text(result):
-    corner, main_run, check = result["corner"], result["main"], result["check"]
+def time_text(result):
+    return (f"{result['runs']} ngspice runs took {result['wall_s']:.0f} s of wall time and "
+            f"{result['cpu_s']:.0f} s of ngspice CPU time")
+
+
+def two_tone_rows(result):
+    """The two-tone figures of one circuit at one corner: name, value, unit and condition."""
+    main_run = result["main"]
     f1, f2 = TWO_TONE
+    rows = [
+        ("IIP3", f"{main_run['iip3_dbm']:.2f}", "dBm",
+         f"worse of the two IM3 products, {TWO_TONE_DBM:g} dBm per tone at {f1 / 1e9:g} and {f2 / 1e9:g} GHz"),
+        ("IIP3 from the lower product", f"{main_run['iip3_lower_dbm']:.1f}", "dBm", f"{(2 * f1 - f2) / 1e9:g} GHz"),
+        ("IIP3 from the upper product", f"{main_run['iip3_upper_dbm']:.1f}", "dBm", f"{(2 * f2 - f1) / 1e9:g} GHz"),
+        ("Gain per tone", f"{main_run['gain_db']:.2f}", "dB", f"{TWO_TONE_DBM:g} dBm per tone"),
+        ("IM3", f"{main_run['im3_dbc']:.1f}", "dBc", f"{TWO_TONE_DBM:g} dBm per tone"),
+        ("Spectrum floor", f"{main_run['floor_dbc']:.1f}", "dBc", "empty bins between the products"),
+        ("IM3 slope", f"{result['slope']:.2f}", "dB/dB",
+         f"from {TWO_TONE_DBM:g} to {SLOPE_CHECK_DBM:g} dBm per tone (3 expected)"),
+    ]
+    rows += [(f"IIP3 at {run['pin_dbm']:g} dBm per tone", f"{run['iip3_dbm']:.1f}", "dBm", "")
+             for run in result["two_tones"][1:]]
+    rows.append(("Drain peak with two tones", f"{main_run['vd_max']:.3f}", "V", f"{TWO_TONE_DBM:g} dBm per tone"))
+    return rows
+
+
+def fit_text(model):
+    fit = model["fit"]
+    params = fit["params"]
+    return (f"The fit gives I0 = {1000 * params['i0']:.2f} mA, gm = {1000 * params['gm']:.2f} mS, "
+            f"gm2 = {params['gm2']:.4g} A/V^2 and gm3 = {params['gm3']:.4g} A/V^3 about the bias. On the "
+            f"ac testbench the model circuit's gain at 2.44 GHz is {fit['model_gain_db']:.2f} dB against "
+            f"the transistors' {fit['transistor_gain_db']:.2f} dB "
+            f"({fit['model_gain_db'] - fit['transistor_gain_db']:+.2f} dB).")
+
+
+def corner_text(result, model=None):
+    corner = result["corner"]
     mos, res, cap, vdd, temp = CORNERS[corner]
-    lines = [
-        f"## {corner}",
-        "",
-        f"{mos}, {res} and {cap} at {vdd:g} V and {temp} C. {result['runs']} ngspice runs took "
-        f"{result['wall_s']:.0f} s of wall time and {result['cpu_s']:.0f} s of ngspice CPU time.",
-        "",
-        "| Figure | Value | Condition |",
-        "|---|---|---|",
-        f"| IIP3 | {main_run['iip3_dbm']:.2f} dBm | worse of the two IM3 products, "
-        f"{TWO_TONE_DBM:g} dBm per tone at {f1 / 1e9:g} and {f2 / 1e9:g} GHz |",
-        f"| IIP3 from the lower product | {main_run['iip3_lower_dbm']:.1f} dBm | "
-        f"{(2 * f1 - f2) / 1e9:g} GHz |",
-        f"| IIP3 from the upper product | {main_run['iip3_upper_dbm']:.1f} dBm | "
-        f"{(2 * f2 - f1) / 1e9:g} GHz |",
-        f"| Gain per tone | {main_run['gain_db']:.2f} dB | {TWO_TONE_DBM:g} dBm per tone |",
-        f"| IM3 | {main_run['im3_dbc']:.1f} dBc | {TWO_TONE_DBM:g} dBm per tone |",
-        f"| Spectrum floor | {main_run['floor_dbc']:.1f} dBc | empty bins between the products |",
-        f"| IM3 slope | {result['slope']:.2f} dB/dB | from {TWO_TONE_DBM:g} to {SLOPE_CHECK_DBM:g} dBm "
-        "per tone (3 expected) |",
-    ]
-    lines += [f"| IIP3 at a higher level | {run['iip3_dbm']:.1f} dBm | {run['pin_dbm']:g} dBm per tone |"
-              for run in result["two_tones"][1:]]
+    lines = [f"## {corner}", "", f"{mos}, {res} and {cap} at {vdd:g} V and {temp} C. "
+             f"On transistors {time_text(result)}."]
+    if model is not None:
+        lines[-1] += f" On the model, with its fit, {time_text(model)}."
+        lines += ["", fit_text(model)]
+
+    lines += [""]
+    if model is None:
+        lines += ["| Figure | Value | Condition |", "|---|---|---|"]
+        lines += [f"| {name} | {value} {unit} | {condition} |"
+                  for name, value, unit, condition in two_tone_rows(result)]
+    else:
+        lines += ["| Figure | Transistors | Model | Condition |", "|---|---|---|---|"]
+        lines += [f"| {name} | {value} {unit} | {model_value} {unit} | {condition} |"
+                  for (name, value, unit, condition), (_, model_value, _, _)
+                  in zip(two_tone_rows(result), two_tone_rows(model))]
     lines += [
-        f"| Input P1dB | {result['p1db']:.1f} dBm | single tone at {SINGLE_TONE / 1e9:g} GHz |",
-        f"| Largest gain expansion | {result['expansion'][0]:.2f} dB | at "
-        f"{result['expansion'][1]:g} dBm, above the gain at {SWEEP_DBM[0]} dBm |",
-        f"| Largest input with v(xdut.d) under {DRAIN_LIMIT_V:g} V | "
-        f"{limit_text(result['drain_limit'])} | single tone, over the whole run |",
-        f"| Drain peak with two tones | {main_run['vd_max']:.3f} V | {TWO_TONE_DBM:g} dBm per tone |",
+        f"| Input P1dB | {result['p1db']:.1f} dBm | " + ("" if model is None else "not taken | ")
+        + f"single tone at {SINGLE_TONE / 1e9:g} GHz |",
+        f"| Largest gain expansion | {result['expansion'][0]:.2f} dB | " + ("" if model is None else "not taken | ")
+        + f"at {result['expansion'][1]:g} dBm, above the gain at {SWEEP_DBM[0]} dBm |",
+        f"| Largest input with v(xdut.d) under {DRAIN_LIMIT_V:g} V | {limit_text(result['drain_limit'])} | "
+        + ("" if model is None else "not taken | ") + "single tone, over the whole run |",
         "",
-        "| Input (dBm) | Gain (dB) | Compression (dB) | Peak v(xdut.d) (V) |",
-        "|---|---|---|---|",
     ]
+
     small_signal = result["points"][0]["gain_db"]
-    lines += [f"| {p['pin_dbm']:g} | {p['gain_db']:.2f} | "
-              f"{round(small_signal - p['gain_db'], 2) + 0.0:.2f} | {p['vd_max']:.3f} |"
-              for p in result["points"]]
+    transistors = {p["pin_dbm"]: p for p in result["points"]}
+    if model is None:
+        lines += ["| Input (dBm) | Gain (dB) | Compression (dB) | Peak v(xdut.d) (V) |", "|---|---|---|---|"]
+        lines += [f"| {p['pin_dbm']:g} | {p['gain_db']:.2f} | "
+                  f"{round(small_signal - p['gain_db'], 2) + 0.0:.2f} | {p['vd_max']:.3f} |"
+                  for p in result["points"]]
+        return lines
+
+    lines += ["The transistor sweep stops at the end of the batch of runs that has passed both P1dB "
+              "and the drain limit. The model runs at the same inputs up to the first one past both.", "",
+              "| Input (dBm) | Gain, transistors (dB) | Compression, transistors (dB) | "
+              "Peak v(xdut.d), transistors (V) | Gain, model (dB) | Peak v(xdut.d), model (V) |",
+              "|---|---|---|---|---|---|"]
+    for point in model["points"]:
+        p = transistors.get(point["pin_dbm"])
+        cells = ["", "", ""] if p is None else [
+            f"{p['gain_db']:.2f}", f"{round(small_signal - p['gain_db'], 2) + 0.0:.2f}", f"{p['vd_max']:.3f}"]
+        lines.append(f"| {point['pin_dbm']:g} | " + " | ".join(cells)
+                     + f" | {point['gain_db']:.2f} | {point['vd_max']:.3f} |")
     return lines
 
 
-def record_text(results, netlist, date, wall_s, limit_dbm):
+def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOBS):
+    """The record; models maps a corner to the model's result there, with its fit."""
+    models = models or {}
     f1, f2 = TWO_TONE
-    cpu_s = sum(result["cpu_s"] for result in results)
+    cpu_s = sum(result["cpu_s"] for result in results + list(models.values()))
     corners = ", ".join(result["corner"] for result in results)
     lines = [
         "Generated by tools/twotone.py (`make twotone`); rerun the script to renew it.",
         "",
-        "# Coaly linearity on transistors",
+        "# Coaly linearity on transistors" + (" and on the model" if models else ""),
         "",
         "We run the whole circuit in ngspice as transistors, loaded by the mixer stand-in, "
         f"with {netlist}. The tones start {TONE_START * 1e9:.0f} ns into the run, once the "
@@ -431,28 +594,113 @@ def record_text(results, netlist, date, wall_s, limit_dbm):
         "",
         f"IIP3 comes from the worse IM3 product with {TWO_TONE_DBM:g} dBm per tone at "
         f"{f1 / 1e9:g} and {f2 / 1e9:g} GHz, and P1dB from a single tone at "
-        f"{SINGLE_TONE / 1e9:g} GHz. The specification's IIP3 of at least {limit_dbm:g} dBm is "
-        "held on the model, so these figures are a record beside it and gate nothing, and the "
-        "margin below is the transistors' own. The drain limit is the largest "
-        f"single-tone input at which v(xdut.d) stays under the card's {DRAIN_LIMIT_V:g} V over "
-        "the whole run.",
+        f"{SINGLE_TONE / 1e9:g} GHz. The drain limit is the largest single-tone input at which "
+        f"v(xdut.d) stays under the card's {DRAIN_LIMIT_V:g} V over the whole run.",
         "",
-        f"Run on {date} at {corners}, one ngspice thread a run and at most {JOBS} runs at a time. "
+    ]
+    if models:
+        lines += [
+            f"The specification's IIP3 of at least {limit_dbm:g} dBm is held on the model, so the "
+            "model's margin is the one that counts and the transistors' figures are the reference "
+            "it is judged against. At each corner the model is fitted as the sign-off's model "
+            "bench fits it: the transistor circuit's ac testbench gives the operating point, "
+            "lna_stage alone is swept and simulated there, and tools/lna_model.py fits "
+            "model/lna_stage.va. The fit takes the same corner lines and the same leaves as the "
+            "transistor runs. The model circuit has lna_stage replaced by one instance of the "
+            "fitted model, with every other block as in the transistor circuit, and it runs the "
+            "same testbench and the same measurement code.",
+            "",
+            "The model's drain current is a cubic in the gate voltage, fitted over 50 mV either "
+            "side of the bias, times a drain knee. It is meant for small signals and does not "
+            "compress like the transistors, so input P1dB and the drain limit are taken from the "
+            "transistors only. The model's single tone runs at the inputs of the transistor sweep "
+            "up to the first one past both P1dB and the drain limit, and it is listed beside "
+            "theirs for comparison.",
+            "",
+        ]
+    else:
+        lines += [
+            f"The specification's IIP3 of at least {limit_dbm:g} dBm is held on the model, so these "
+            "figures are a record beside it and gate nothing, and the margin below is the "
+            "transistors' own.",
+            "",
+        ]
+    lines += [
+        f"Run on {date} at {corners}, one ngspice thread a run and at most {jobs} runs at a time. "
         f"The record took {wall_s:.0f} s of wall time and {cpu_s:.0f} s of ngspice CPU time.",
         "",
         "## Summary",
         "",
-        f"| Corner | IIP3 (dBm) | Margin to {limit_dbm:g} dBm (dB) | Input P1dB (dBm) | "
-        f"Drain under {DRAIN_LIMIT_V:g} V up to | Gain (dB) | IM3 slope (dB/dB) | Wall (s) | "
-        "ngspice CPU (s) |",
-        "|---|---|---|---|---|---|---|---|---|",
     ]
-    lines += [f"| {r['corner']} | {r['main']['iip3_dbm']:.2f} | {r['main']['iip3_dbm'] - limit_dbm:+.2f} | "
-              f"{r['p1db']:.1f} | {limit_text(r['drain_limit'])} | {r['main']['gain_db']:.2f} | "
-              f"{r['slope']:.2f} | {r['wall_s']:.0f} | {r['cpu_s']:.0f} |" for r in results]
+    if models:
+        lines += [
+            f"| Corner | IIP3, model (dBm) | Model margin to {limit_dbm:g} dBm (dB) | IIP3, transistors (dBm) | "
+            f"Model minus transistors (dB) | Input P1dB, transistors (dBm) | "
+            f"Drain under {DRAIN_LIMIT_V:g} V up to, transistors | Gain, transistors (dB) | "
+            "Gain, model (dB) |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for r in results:
+            m = models[r["corner"]]["main"]
+            lines.append(
+                f"| {r['corner']} | {m['iip3_dbm']:.2f} | {m['iip3_dbm'] - limit_dbm:+.2f} | "
+                f"{r['main']['iip3_dbm']:.2f} | {m['iip3_dbm'] - r['main']['iip3_dbm']:+.2f} | "
+                f"{r['p1db']:.1f} | {limit_text(r['drain_limit'])} | {r['main']['gain_db']:.2f} | "
+                f"{m['gain_db']:.2f} |")
+        lines += ["", "Gain is the gain per tone of the two-tone run at "
+                  f"{TWO_TONE_DBM:g} dBm. Wall and CPU times of each part:", "",
+                  "| Corner | Circuit | ngspice runs | Wall (s) | ngspice CPU (s) |", "|---|---|---|---|---|"]
+        for r in results:
+            m = models[r["corner"]]
+            lines += [f"| {r['corner']} | transistors | {r['runs']} | {r['wall_s']:.0f} | {r['cpu_s']:.0f} |",
+                      f"| {r['corner']} | model, with its fit | {m['runs']} | {m['wall_s']:.0f} | "
+                      f"{m['cpu_s']:.0f} |"]
+    else:
+        lines += [
+            f"| Corner | IIP3 (dBm) | Margin to {limit_dbm:g} dBm (dB) | Input P1dB (dBm) | "
+            f"Drain under {DRAIN_LIMIT_V:g} V up to | Gain (dB) | IM3 slope (dB/dB) | Wall (s) | "
+            "ngspice CPU (s) |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        lines += [f"| {r['corner']} | {r['main']['iip3_dbm']:.2f} | {r['main']['iip3_dbm'] - limit_dbm:+.2f} | "
+                  f"{r['p1db']:.1f} | {limit_text(r['drain_limit'])} | {r['main']['gain_db']:.2f} | "
+                  f"{r['slope']:.2f} | {r['wall_s']:.0f} | {r['cpu_s']:.0f} |" for r in results]
     for result in results:
-        lines += [""] + corner_text(result)
+        lines += [""] + corner_text(result, models.get(result["corner"]))
     return "\n".join(lines) + "\n"
+
+
+def model_powers(transistors):
+    """The inputs of the transistor sweep up to the first past both P1dB and the drain limit.
+
+    Further up the model's cubic drives the drain to 3 V, and at ss_cold ngspice stops
+    there on a time step too small. The transistor sweep stops only at the end of a
+    batch, so the cut is made here and does not move with the batch size.
+    """
+    pin = [point["pin_dbm"] for point in transistors["points"]]
+    last = max(transistors["p1db"], transistors["drain_limit"])
+    beyond = [p for p in pin if p >= last]
+    return [p for p in pin if not beyond or p <= beyond[0]]
+
+
+def measure_model(corner, work, osdi, pool, jobs, transistors):
+    """The model fitted at one corner, then its two-tone runs and a single tone at the inputs
+    of the transistor sweep there."""
+    started, cpu_before = time.monotonic(), cpu_seconds()
+    deck = deck_text(corner, TWO_TONE_DBM, 2, *TWO_TONE, TWO_TONE_SETTLE, TWO_TONE_WINDOW)
+    circuit, fit = fit_model(corner, deck, Path(work) / corner / "fit", osdi)
+    result = measure(circuit, corner, work, pool, jobs, model_powers(transistors))
+    # the fit's three runs: transistor ac, stage alone, model ac
+    result.update(fit=fit, runs=result["runs"] + 3, wall_s=time.monotonic() - started,
+                  cpu_s=cpu_seconds() - cpu_before)
+    return result
+
+
+def summary_line(label, result):
+    p1db = "" if label == "model" else f", P1dB {result['p1db']:.1f} dBm"
+    return (f"{result['corner']}, {label}: IIP3 {result['main']['iip3_dbm']:.2f} dBm, "
+            f"IM3 {result['main']['im3_dbc']:.1f} dBc, gain {result['main']['gain_db']:.2f} dB{p1db}; "
+            f"{result['runs']} runs, {result['wall_s']:.0f} s wall, {result['cpu_s']:.0f} s CPU")
 
 
 def main():
@@ -462,39 +710,48 @@ def main():
     parser.add_argument("--work", required=True, help="folder for decks and ngspice output")
     parser.add_argument("--out", required=True, help="markdown record to write")
     parser.add_argument("--points", default=str(RECORDS), help="folder for the CSV files")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
+    parser.add_argument("--no-model", action="store_true", help="transistors only")
     args = parser.parse_args()
     corners = args.corners.split(",")
     for corner in corners:
         if corner not in CORNERS:
             raise SimulationError(f"unknown corner {corner}; known are {', '.join(CORNERS)}")
+    if args.jobs < 1:
+        raise SimulationError("--jobs must be at least 1")
 
     started = time.monotonic()
     limit_dbm = iip3_limit_dbm()
     circuit = transistor_circuit()
-    results = []
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    work = Path(args.work)
+    osdi = None if args.no_model else compile_model(work / "model")
+    results, models = [], {}
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for corner in corners:
-            result = measure(circuit, corner, Path(args.work) / "transistors", pool)
+            result = measure(circuit, corner, work / "transistors", pool, args.jobs)
             write_points(args.points, "transistors", result, TRANSISTOR_NETLIST)
             results.append(result)
-            print(f"{corner}: IIP3 {result['main']['iip3_dbm']:.1f} dBm, "
-                  f"IM3 {result['main']['im3_dbc']:.1f} dBc, P1dB {result['p1db']:.1f} dBm, "
-                  f"drain under {DRAIN_LIMIT_V:g} V up to {limit_text(result['drain_limit'])}; "
-                  f"{result['runs']} runs, {result['wall_s']:.0f} s wall, {result['cpu_s']:.0f} s CPU",
-                  flush=True)
+            print(summary_line("transistors", result), flush=True)
+            if osdi is not None:
+                model = measure_model(corner, work / "model", osdi, pool, args.jobs, result)
+                write_points(args.points, "model", model, MODEL_NETLIST)
+                models[corner] = model
+                print(summary_line("model", model) + f"; model minus transistors "
+                      f"{model['main']['iip3_dbm'] - result['main']['iip3_dbm']:+.2f} dB", flush=True)
 
     wall_s = time.monotonic() - started
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(record_text(results, TRANSISTOR_NETLIST, datetime.date.today().isoformat(), wall_s,
-                               limit_dbm))
-    print(f"{sum(r['runs'] for r in results)} ngspice runs, "
-          f"{sum(r['cpu_s'] for r in results):.0f} s CPU, {wall_s:.0f} s wall; record written to {out}")
+                               limit_dbm, models, jobs=args.jobs))
+    everything = results + list(models.values())
+    print(f"{sum(r['runs'] for r in everything)} ngspice runs, "
+          f"{sum(r['cpu_s'] for r in everything):.0f} s CPU, {wall_s:.0f} s wall; record written to {out}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasurementError) as error:
+    except (SimulationError, MeasurementError, FitError) as error:
         print(f"twotone: {error}", file=sys.stderr)
         sys.exit(1)

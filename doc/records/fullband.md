@@ -7,51 +7,77 @@ Gain, S11 and noise figure are simulated across the whole range in which the spe
 | Circuit | Netlist |
 |---|---|
 | transistors | lna_stage and lna_tuning from our own extracted netlist (build/own), lna_bias, coaly and the inductors from their schematics (circuits/) |
+| model | lna_stage as one instance of model/lna_stage.va fitted at the corner on our own extracted lna_stage, lna_tuning from our own extracted netlist (build/own), lna_bias, coaly and the inductors from their schematics (circuits/) |
+
+The model is fitted at each of its corners as the sign-off's model bench fits it (tools/lna_model.py), on the same corner lines and leaves as the transistor runs, and that fit's three runs are counted in the model's times below. The model runs at tt and ss_cold, and only a corner that has both circuits gets a difference section. ss_cold is the corner where both model rows of the specification (IIP3 and gain against the transistors) have their least margin in the model bench.
 
 Each deck sweeps 200 points a decade from 0.1 to 20 GHz, 100 MHz steps over the same span and 2.5 MHz steps from 2.3 to 2.6 GHz. The figures below are read at swept points of the linear sweeps. ngspice steps a noise decade sweep by exact decades and an ac one evenly up to 20 GHz, so on the decade sweep NF is interpolated in log frequency for the plots.
 
-Run on 2026-12-25, one ngspice thread a run and two runs at a time. The record took 1.1 s of wall time and 2.1 s of ngspice CPU time.
+Run on 2026-12-25, one ngspice thread a run and two runs at a time. The record took 6.9 s of wall time and 8.2 s of ngspice CPU time.
 
 | Run | Wall (s) | ngspice CPU (s) |
 |---|---|---|
-| transistors, tt | 1.1 | 2.1 |
+| transistors, tt | 1.3 | 2.6 |
+| model, tt, with its fit | 2.3 | 2.5 |
+| model, ss_cold, with its fit | 3.0 | 3.1 |
 
 ## Spot frequencies
 
-| Frequency (GHz) | Gain, transistors, tt (dB) | S11, transistors, tt (dB) | NF, transistors, tt (dB) |
-|---|---|---|---|
-| 0.1 | -27.74 | -0.04 | 39.14 |
-| 1 | -6.32 | -0.55 | 11.00 |
-| 2.4 | 16.88 | -18.25 | 1.63 |
-| 2.44 | 16.83 | -20.28 | 1.64 |
-| 2.48 | 16.66 | -20.72 | 1.66 |
-| 5 | -4.04 | -1.26 | 10.82 |
-| 10 | -17.98 | -0.24 | 22.93 |
-| 20 | -32.98 | -0.03 | 36.08 |
+| Frequency (GHz) | Gain, transistors, tt (dB) | S11, transistors, tt (dB) | NF, transistors, tt (dB) | Gain, model, tt (dB) | S11, model, tt (dB) | NF, model, tt (dB) | Gain, model, ss_cold (dB) | S11, model, ss_cold (dB) | NF, model, ss_cold (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.1 | -27.74 | -0.04 | 39.14 | -27.66 | -0.04 | 39.06 | -26.20 | -0.04 | 36.46 |
+| 1 | -6.32 | -0.55 | 11.00 | -6.26 | -0.66 | 10.94 | -4.54 | -0.73 | 8.91 |
+| 2.4 | 16.88 | -18.25 | 1.63 | 16.61 | -32.64 | 1.70 | 17.00 | -30.88 | 1.38 |
+| 2.44 | 16.83 | -20.28 | 1.64 | 16.57 | -28.62 | 1.72 | 16.82 | -23.39 | 1.41 |
+| 2.48 | 16.66 | -20.72 | 1.66 | 16.41 | -22.12 | 1.75 | 16.55 | -19.58 | 1.44 |
+| 5 | -4.04 | -1.26 | 10.82 | -5.06 | -1.23 | 12.04 | -3.81 | -1.19 | 10.85 |
+| 10 | -17.98 | -0.24 | 22.93 | -19.50 | -0.26 | 25.10 | -18.20 | -0.25 | 23.59 |
+| 20 | -32.98 | -0.03 | 36.08 | -29.64 | -0.13 | 33.45 | -28.80 | -0.13 | 31.88 |
 
 ## Band edges
 
-| Figure | transistors, tt |
-|---|---|
-| Gain at 2.40 GHz | 16.88 dB |
-| Gain at 2.48 GHz | 16.66 dB |
-| Least gain, 2.40 to 2.48 GHz | 16.66 dB |
-| S11 at 2.40 GHz | -18.25 dB |
-| S11 at 2.48 GHz | -20.72 dB |
-| Worst S11, 2.40 to 2.48 GHz | -18.25 dB |
-| NF at 2.40 GHz | 1.63 dB |
-| NF at 2.48 GHz | 1.66 dB |
-| Worst NF, 2.40 to 2.48 GHz | 1.66 dB |
+| Figure | transistors, tt | model, tt | model, ss_cold |
+|---|---|---|---|
+| Gain at 2.40 GHz | 16.88 dB | 16.61 dB | 17.00 dB |
+| Gain at 2.48 GHz | 16.66 dB | 16.41 dB | 16.55 dB |
+| Least gain, 2.40 to 2.48 GHz | 16.66 dB | 16.41 dB | 16.55 dB |
+| S11 at 2.40 GHz | -18.25 dB | -32.64 dB | -30.88 dB |
+| S11 at 2.48 GHz | -20.72 dB | -22.12 dB | -19.58 dB |
+| Worst S11, 2.40 to 2.48 GHz | -18.25 dB | -22.12 dB | -19.58 dB |
+| NF at 2.40 GHz | 1.63 dB | 1.70 dB | 1.38 dB |
+| NF at 2.48 GHz | 1.66 dB | 1.75 dB | 1.44 dB |
+| Worst NF, 2.40 to 2.48 GHz | 1.66 dB | 1.75 dB | 1.44 dB |
 
 ## Resonances
 
 The peak and the least S11 are read on the merged sweeps, which step 2.5 MHz from 2.3 to 2.6 GHz and at most 1.2 % elsewhere. The 3 dB points are interpolated in log frequency.
 
-| Figure | transistors, tt |
-|---|---|
-| Gain peak | 16.88 dB |
-| Gain peak at | 2.402 GHz |
-| Gain 3 dB below the peak, low side | 2.116 GHz |
-| Gain 3 dB below the peak, high side | 2.752 GHz |
-| Least S11 | -20.80 dB |
-| Least S11 at | 2.467 GHz |
+| Figure | transistors, tt | model, tt | model, ss_cold |
+|---|---|---|---|
+| Gain peak | 16.88 dB | 16.61 dB | 17.10 dB |
+| Gain peak at | 2.402 GHz | 2.410 GHz | 2.345 GHz |
+| Gain 3 dB below the peak, low side | 2.116 GHz | 2.120 GHz | 2.032 GHz |
+| Gain 3 dB below the peak, high side | 2.752 GHz | 2.741 GHz | 2.716 GHz |
+| Least S11 | -20.80 dB | -34.91 dB | -41.57 dB |
+| Least S11 at | 2.467 GHz | 2.413 GHz | 2.375 GHz |
+
+## Model against transistors at tt
+
+Each figure is the model circuit's minus the transistor circuit's, in dB. Near the input match S11 in dB is steep, so a small shift of the least S11 (see Resonances) shows as a large difference there.
+
+| Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |
+|---|---|---|---|
+| 0.1 | +0.09 | +0.00 | -0.09 |
+| 1 | +0.06 | -0.11 | -0.06 |
+| 2.4 | -0.27 | -14.38 | +0.07 |
+| 2.44 | -0.26 | -8.33 | +0.08 |
+| 2.48 | -0.25 | -1.41 | +0.10 |
+| 5 | -1.01 | +0.04 | +1.22 |
+| 10 | -1.52 | -0.02 | +2.17 |
+| 20 | +3.34 | -0.10 | -2.62 |
+
+| Figure | Transistors | Model | Model minus transistors |
+|---|---|---|---|
+| Least gain, 2.40 to 2.48 GHz | 16.66 dB | 16.41 dB | -0.25 dB |
+| Worst S11, 2.40 to 2.48 GHz | -18.25 dB | -22.12 dB | -3.87 dB |
+| Worst NF, 2.40 to 2.48 GHz | 1.66 dB | 1.75 dB | +0.10 dB |
