@@ -157,8 +157,9 @@ Figures at tt from `make bench-tt` (2026-12-25), extracted, no mismatch:
 | tran | 16.80 dB, drain peak 1.247 V | 14.0 s |
 
 A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the rule
-script, and `signoff run` on both configurations with their faults) takes 46 s
-of wall time on 8 cores.
+script, and `signoff run` on both configurations with the model bench and the
+three planted faults) took 108 s of wall time on 8 cores from a fresh clone with
+an empty HOME (2026-12-25).
 
 ## Tools
 
