@@ -112,21 +112,25 @@ def percent_error(model, reference):
     return 100 * abs(model - reference) / abs(reference)
 
 
+def fit_and_compare(setup, corner, osdi):
+    """The transistors' gain and operating point, the fit there, and the model's gain and
+    operating point in the same circuit."""
+    transistor_gain, bias = gain_run(setup, "transistors")
+    stage_log = setup.run("stage", lna_model.stage_deck(setup.header, setup.netlist, bias))
+    params, y_transistors, quality = lna_model.fit_stage(setup.folder / "stage", stage_log, bias)
+    lna_model.write_fit(setup.folder / "fit.json", corner, bias, params, y_transistors, quality)
+    model_gain, model_bias = gain_run(setup, "model", params, osdi)
+    return transistor_gain, bias, params, y_transistors, model_gain, model_bias
+
+
 def main():
     setup = Setup()
     setup.folder.mkdir(parents=True, exist_ok=True)
     osdi = lna_model.compile_model(setup.folder)
+    transistor_gain, bias, params, y_transistors, model_gain, model_bias = \
+        fit_and_compare(setup, setup.corner, osdi)
 
-    # transistors: gain and operating point
-    transistor_gain, bias = gain_run(setup, "transistors")
-
-    # fit at this corner
-    stage_log = setup.run("stage", lna_model.stage_deck(setup.header, setup.netlist, bias))
-    params, y_transistors, quality = lna_model.fit_stage(setup.folder / "stage", stage_log, bias)
-    lna_model.write_fit(setup.folder / "fit.json", setup.corner, bias, params, y_transistors, quality)
-
-    # model: gain, operating point and the stage's own Y parameters
-    model_gain, model_bias = gain_run(setup, "model", params, osdi)
+    # the model stage's own Y parameters
     model_stage_log = setup.run("model_stage", lna_model.stage_deck(
         setup.header, setup.netlist, bias, cell=lna_model.WRAPPER,
         extra=lna_model.wrapper_text(params), osdi=osdi, full=False))

@@ -182,11 +182,12 @@ def model_bench():
 class FitRuns:
     """What benches/model.py's gain_run needs of its setup."""
 
-    def __init__(self, header, netlist, folder, ngspice):
+    def __init__(self, header, netlist, folder, ngspice, tolerated):
         self.header, self.netlist, self.folder, self.ngspice = header, netlist, folder, ngspice
+        self.tolerated = tolerated
 
     def run(self, name, text):
-        return self.ngspice.run(self.folder / name, name, text, tolerated=("singular matrix",))
+        return self.ngspice.run(self.folder / name, name, text, tolerated=self.tolerated)
 
 
 def fit_model(corner, deck, folder, osdi):
@@ -197,14 +198,10 @@ def fit_model(corner, deck, folder, osdi):
     header, netlist = folder / "header.spice", folder / "netlist.spice"
     header.write_text(corner_header(deck))
     netlist.write_text(leaf_netlist())
-    runs = FitRuns(header, netlist, folder, Ngspice())
     bench = model_bench()
+    runs = FitRuns(header, netlist, folder, Ngspice(), bench.TOLERATED)
     try:
-        transistor_gain, bias = bench.gain_run(runs, "transistors")
-        stage_log = runs.run("stage", lna_model.stage_deck(header, netlist, bias))
-        params, y, quality = lna_model.fit_stage(folder / "stage", stage_log, bias)
-        lna_model.write_fit(folder / "fit.json", corner, bias, params, y, quality)
-        model_gain, _ = bench.gain_run(runs, "model", params, osdi)
+        transistor_gain, _, params, _, model_gain, _ = bench.fit_and_compare(runs, corner, osdi)
     except FitError as error:
         raise SimulationError(f"model fit at {corner}: {error}") from None
     fit = {"transistor_gain_db": transistor_gain, "model_gain_db": model_gain, "params": params}
