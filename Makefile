@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sp idle tran
 WORK ?= build/work
 
-.PHONY: all setup test pytest core gds magic own rules signoff bench-tt crossings extraction size cells twotone fullband plots clean
+.PHONY: all setup test pytest docs core gds magic own rules signoff bench-tt crossings extraction size cells twotone fullband plots clean
 
 all: test
 
@@ -14,7 +14,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the test command of the README and of CI
-test: pytest rules signoff
+test: pytest docs rules signoff
 
 # drawn core: GDS, Magic's extraction, our own extracted netlist, in that order
 CORE_CELLS := lna_stage lna_tuning
@@ -31,11 +31,28 @@ magic: gds
 own: magic
 	$(PYTHON) layout/own_netlist.py $(CORE_CELLS) --magic build/magic --gds build/gds --out build/own
 
-rules: gds
-	$(PYTHON) layout/rules.py $(foreach cell,$(CORE_CELLS),build/gds/$(cell).gds)
+# our own rule measurements, with the current density of the DC paths at the idle bench's
+# largest currents
+# The corners run in one signoff call, two at a time, because a second call on the same
+# bench is refused while the first holds its output folder.
+RULE_CORNERS := tt,ss_hot,ss_cold,ff_cold
+RULE_NETS := --nets lna_stage:s,mid,d=main --nets lna_stage:vss,rep=reference --unlabelled mid=s,d \
+	--nets lna_tuning:d=main --nets lna_tuning:vdd=supply
+
+rules: gds own
+	@mkdir -p build/rules
+	signoff sim signoff/coaly.toml idle --corner $(RULE_CORNERS) --samples 0 -j 2 \
+		--out build/rules/idle > build/rules/idle.log 2>&1 || { cat build/rules/idle.log; exit 1; }
+	grep '^idle ' build/rules/idle.log > build/rules/idle.txt || { cat build/rules/idle.log; exit 1; }
+	$(PYTHON) layout/rules.py $(foreach cell,$(CORE_CELLS),build/gds/$(cell).gds) \
+		--currents build/rules/idle.txt --corners $(RULE_CORNERS) $(RULE_NETS)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+# every doc/*.rst to HTML; a warning, a missing or large image or too many PNG files fail
+docs: setup
+	$(PYTHON) tools/render_docs.py --folder doc --out build/docs
 
 signoff: setup core
 	@set -e; for config in $(CONFIGS); do \

@@ -48,7 +48,102 @@ vss      ground
 Operating conditions
 --------------------
 
-=============.. list-table::
+Coaly runs from one supply of 1.08 to 1.32 V over -40 to 85 C. It is signed off
+at the four corners below. The slow corners run at the low supply with the
+kit's wcs passives and the fast one at the high supply with bcs passives
+(passives here means the res, cap and hbt corners together).
+
+=======  =======  ======  ===========  ========
+Corner   Process  vdd     Temperature  Passives
+=======  =======  ======  ===========  ========
+tt       tt       1.2 V   27 C         typical
+ss_hot   ss       1.08 V  85 C         wcs
+ss_cold  ss       1.08 V  -40 C        wcs
+ff_cold  ff       1.32 V  -40 C        bcs
+=======  =======  ======  ===========  ========
+
+The ranges also allow five crossings of these, such as slow transistors with
+bcs passives or the fast corner hot at 1.08 V. Every bench was run once at each
+of them and every row is met there (``make crossings``, recorded in *Coaly at
+the corner crossings*, 2026-12-25).
+
+The two control inputs must be driven as below.
+
+=======  =====================================================================
+Input    Condition
+=======  =====================================================================
+iref     0.3 mA, sunk by the pin, from a source that still holds it with the
+         pin 0.343 V below vdd
+en       CMOS levels of vdd, high to enable and low (vss) to disable
+=======  =====================================================================
+
+The iref pin is the replica's diode node, so its voltage is the replica's gate
+voltage and nothing else sits in series with it. It comes closest to vdd at
+ss, 1.08 V and -40 C, with wcs and bcs passives alike (idle bench, sign-off run
+of 2026-12-25 and *Coaly at the corner crossings*). At tt it sits at 0.645 V,
+0.555 V below vdd (``make bench-tt``, 2026-12-25), and at the ff crossing with
+wcs passives 0.705 V below vdd. An on-chip pMOS source on vdd that needs 0.3 V
+therefore stays saturated at every corner and crossing that was run. en drives one small inverter of
+lna_bias, and the benches drive it through 1 kohm with 1 ns edges.
+
+Bias and enable
+---------------
+
+The input cells mirror the replica 15 to 1, so 0.3 mA at iref sets 4.5 mA in
+the stage. The replica's voltage reaches the input gate through Rf, Cf and Rb,
+which filter its noise. en switches only the cascode gate. When en is low an
+nMOS of the enable buffer pulls casc to vss and the stage carries no current,
+while the replica and its filter stay biased. When en rises, casc charges
+through Rcas into Ccas in about 10 ns, and a settle switch ties g to rep for
+about 100 ns after the edge, so the gate keeps its bias while the input cells
+leave triode.
+
+======================================================  ========  ============================
+Figure                                                  Value     Corner
+======================================================  ========  ============================
+Supply current, enabled (vdd pin and iref)              4.685 mA  tt
+Supply current, disabled (vdd pin and iref)             0.300 mA  tt
+Enable time, en edge to 90 % of the supply current      22.1 ns   tt
+Enable time, en edge to 90 % of the supply current      34 ns     ss_cold
+Current after a 30 ns disable against the first enable  0.098 %   tt, the worst sign-off corner
+======================================================  ========  ============================
+
+Every figure in the table comes from the idle bench on our own extracted
+netlist (2026-12-25). Those at tt are from ``make bench-tt`` and the one at
+ss_cold from a single idle run at that corner. The sign-off run gives the same
+re-enable figure as its worst over the four corners.
+
+The disabled current is the reference itself, which keeps the replica biased so
+that the stage enables in tens of nanoseconds. A system that wants no current
+at all turns its reference off as well. The enable time above then no longer
+holds, because the gate must first settle through Rb. The re-enable figure shows that a short disable is followed by
+the same settling as a long one, because the settle delay is emptied within a
+few nanoseconds of en falling.
+
+Stability
+---------
+
+Coaly is unconditionally stable with the mixer in place. Between 50 ohm ports,
+with port 2 on the mixer's RF node and the mixer stand-in loading it, Rollett's
+K is at least 5.88 (ff_cold) and abs(delta) at most 0.664 (ss_hot) from 0.1 to
+20 GHz at every sign-off corner (sp bench, sign-off run of 2026-12-25). At the
+crossings K stays at 5.02 or more and abs(delta) at 0.657 or less. No block
+biases itself (the replica is fed from iref), so there is no start-up state to
+show.
+
+Verilog-A model of lna_stage
+----------------------------
+
+The specification holds IIP3 and the model's own gain on a Verilog-A model of
+the gain stage (model/lna_stage.va), compiled by OpenVAF. The model bench
+(benches/model.py) fits it at each corner, then runs the whole circuit with the
+model in place of the transistors and compares the gain at 2.44 GHz. The model
+keeps lna_stage's ports (g, s, d, casc, rep, vdd and vss), so the rest of the
+circuit is unchanged. In the sign-off run of 2026-12-25 its gain is 0.21 to
+0.41 dB below the transistors' at the four corners, within the specification's
+0.5 dB. Its parts, and what each is fitted from, are listed below.
+
+.. list-table::
    :header-rows: 1
    :widths: 15 50 35
 
@@ -106,12 +201,8 @@ by up to 1.2 dB with drive before it compresses. The specification's row is
 met on the model at every corner. We record the transistors' figure here so
 that a user planning for a blocker at ss_cold does not count on more.
 
-.. image:: plots/twotone_tt.png
-.. image:: plots/twotone_ss_cold.png
-.. image:: plots/twotone_ff_cold.png
-.. image:: plots/compression_tt.png
-.. image:: plots/compression_ss_cold.png
-.. image:: plots/compression_ff_cold.png
+.. image:: plots/twotone.png
+.. image:: plots/compression.png
 
 Full band
 ---------
@@ -155,7 +246,93 @@ residual of 0.45 ohm (``make size``, tt, VGS 0.95 V, VDS 0.6 V, 10 GHz).
 Scaled to the 150 um input row, the finger part is 0.99 ohm. The per-cell part
 is b divided by the number of instances, so it is what the cell count decides:
 
-======.. list-table::
+
+=======================  =========  ===============  ===========  =============
+Input row                Instances  Per-cell part    Finger part  Rg of the row
+=======================  =========  ===============  ===========  =============
+15 cells of 5 (drawn)    15         2.60 ohm         0.99 ohm     3.59 ohm
+5 cells of 15            5          7.80 ohm         0.99 ohm     8.79 ohm
+one device of 75         1          38.99 ohm        0.99 ohm     39.98 ohm
+=======================  =========  ===============  ===========  =============
+
+*Cells against fingers* (``make cells``, 2026-12-25, tt, schematic leaves) runs
+the whole circuit with the stage written each of these ways. Every variant
+keeps 150 um in each row, the replica and the 0.3 mA reference, so the bias is
+the same. Re(1/y11) is taken on the stage alone.
+
+=============================  ========  =======  =================  ===========
+Stage                          Gain      NF       Worst S11 in band  Re(1/y11)
+=============================  ========  =======  =================  ===========
+15 cells of 5 (drawn)          16.43 dB  1.65 dB  -18.1 dB           9.57 ohm
+5 cells of 15                  16.31 dB  1.86 dB  -16.5 dB           14.07 ohm
+one device of 75 in each row   15.39 dB  2.90 dB  -15.0 dB           42.16 ohm
+=============================  ========  =======  =================  ===========
+
+Against one 75-finger device in each row, the 15 cells save 1.04 dB of gain,
+1.25 dB of NF and 3.1 dB of S11 in the band. Nearly all of it comes from the
+input row. With the input row alone as one device, gain falls by 1.17 dB and NF
+rises by 1.16 dB. Re(1/y11) grows by 32.6 ohm, about 90 % of the 36.4 ohm that
+the fit predicts, since the fit was made at 10 GHz and a VGS of 0.95 V.
+
+Cgd/Cgg calls for a cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At its bias an input cell has a Cgd/Cgg of about 0.36 at every corner, from
+0.353 at ff_cold to 0.363 at ss_hot (sizing table, *Input cell at its bias*,
+2.44 GHz). That is a large share, and it would tie the input to the load in a
+common-source stage. With the tank on its drain the stage swings d about 12 V
+per gate volt (*Cells against fingers*, swings in the drawn stage), so without
+the cascode Cgd would be multiplied about 13 times and the input capacitance
+would come to about five times Cgg by hand. The input match would then follow the load, which moves
+over corners with the mixer switch's on-resistance. The sizing script also
+measures the reverse isolation of the 15 cells at tt: S12 is -20.6 dB as a
+common-source stage.
+
+Under the cascode row the input cells' drain (mid) moves only 1.59 V per gate
+volt, so Cgd is multiplied about 2.6 times and the input capacitance stays near
+1.6 times Cgg. S12 falls to -45.3 dB at tt and -47.6 dB at ss_cold. The price is
+1.1 dB of S21 in the same two-port (11.2 against 12.3 dB at tt) and the
+headroom of a second device, which the choice of density below allows for.
+
+Bias follows current density
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input cells' gm/ID, noise and headroom all follow their current density, so
+the bias holds the density rather than a gate voltage. The replica is one input
+cell fed with 0.3 mA, so the input cells run at its 0.030 mA/um at every
+corner. The sizing script chose that density just below its headroom limit of
+0.0307 mA/um, where VDS1 stays 0.1 V plus 30 mV above VDSAT1 at ss_cold. At the
+replica's bias NFmin of one cell stays between 0.250 and 0.262 dB over the four
+corners (sizing table, *Input cell at its bias*).
+
+A fixed gate voltage would not hold it. With tt's VGS1 of 0.642 V held at every
+corner, the same table gives the densities below.
+
+=======  ============================  =========================
+Corner   Density at a VGS1 of 0.642 V  Current of the 150 um row
+=======  ============================  =========================
+tt       0.0300 mA/um                  4.5 mA
+ss_hot   0.0212 mA/um                  3.2 mA
+ss_cold  0.0109 mA/um                  1.6 mA
+ff_cold  0.0398 mA/um                  6.0 mA
+=======  ============================  =========================
+
+At ss_cold the input cells would carry about a third of their current and lose
+gm with it. At ff_cold they alone would draw 6.0 mA, more than the 5.5 mA that
+the specification allows the whole circuit at tt.
+
+Planted faults
+--------------
+
+Three deliberate slips are kept as patches in tests/faults/, each headed as a
+deliberate test bug. They are the [[fault]] entries of signoff/coaly.toml and
+signoff/coaly_core.toml. Every sign-off run plants each one in a copy of the
+project, rebuilds what the patch touches and reruns the check that it is aimed
+at, which must turn from passing to failing. A crash does not count as a
+catch. The layout fault rebuilds the GDS, and the two circuit faults rebuild
+the whole chain from the GDS to our own extracted netlist.
+
+.. list-table::
    :header-rows: 1
    :widths: 25 50 25
 
@@ -172,6 +349,7 @@ is b divided by the number of instances, so it is what the cell count decides:
      - the replica pair drawn and netlisted as one finger of 2 um, in both views
      - model IIP3 (coaly)
 
-With the replica as one finger, the mirror ratio becomes 75, the input cells
+With the source on vss, Ls no longer degenerates the input cells and S11 rises
+to -2.5 dB at ff_cold. With the replica as one finger, the mirror ratio becomes 75, the input cells
 run at five times the density, and the model's IIP3 falls to -14.6 dBm at
 ff_cold. The gain also falls to 7.1 dB at ss_hot.

@@ -5,11 +5,12 @@ The architecture was reviewed before any design work, against the requirements
 alone. Concrete cases were worked with hand arithmetic and small nodal models,
 without circuit simulation, and only faults that could be shown with a failing
 case were reported. Every finding below was fixed in the architecture before
-the circuit was written. No limit was eased.
+the work it concerns was done. No limit was eased.
 
 The last column names the run that covers each finding. Where that run is not
 built yet, the finding is marked pending and the same item stands in
-``signoff/pending``. Every finding is now covered.
+``signoff/pending``. R20, R21 and R22 are pending, because the low-gain mode and
+the whole-core drawing that they guard are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +229,106 @@ corners, LVS refuses the estimated wire loads (which the drawn blocks dropped),
 lna_stage ties one ground, LVS enforces the MIM plate order and catches a
 floating gate or a wrong pin once the GDS is rebuilt, and the CI time with the
 fault rebuilds.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+With every row of the specification met, the plan gained three steps: linearity
+margin in high gain with a device-stress figure and a more accurate model, a
+low-gain mode, and the whole core drawn with its integration views. That plan
+was read against the requirements, the built circuits and their records,
+hunting faults at limits, errors and mode changes and against the budgets, by
+hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Raising Ct spends gain at every corner to mend a deficit that only the
+       slow cold corner has. Bought with Ct alone, 3 dB more IIP3 at ss_cold
+       takes the gain at the ff crossing with wcs passives from 15.51 to about
+       12.0 to 12.5 dB, 0 to 0.5 dB above the specification's 12 dB. NF rises
+       from 1.99 to about 2.45 dB, because the input cells' channel noise grows
+       as Ct squared while the shorter Lg takes only about 0.06 off the noise
+       factor.
+     - major
+     - Diagnose the headroom at ss_cold first (VDS1 - VDSAT1 and the sign of
+       gm3 against the cascode cell count and the density), restore it through
+       the cascode, and use Ct only for the rest. Gain is judged at the ff
+       crossing with wcs passives, with the low-gain devices in place.
+     - ``make twotone`` at tt, ss_hot, ss_cold, ff_cold and the slow crossing
+       with bcs passives at -40 C, ``make crossings``, and the sizing script's
+       gate-referred intercept at the four corners (``make size``).
+   * - R20
+     - An assembly listed beside its own leaves hides them. With coaly_core
+       listed in signoff/coaly_core.toml, ``signoff extract`` no longer yields
+       lna_stage and lna_tuning, so our own extracted netlist goes missing or
+       stale and no locked row can run. stage_gm, tuning_c and the LVS item
+       that the layout fault must fail are lost with it. A configuration of
+       kind models runs no DRC or LVS, so a leaf with a layout key in
+       coaly.toml alone is never checked. A model bench whose cell list lacks a
+       leaf of coaly.sp fails iip3 and model_gain at every corner.
+     - major
+     - signoff/coaly_core.toml stays a configuration of leaves, and lna_bias
+       joins it with DRC, LVS and one row. The assembly gets a kind-analog
+       configuration of its own, and the model bench names every leaf.
+     - Pending, with the whole-core drawing. CI from an empty build/, in which
+       every configuration ends SIGNOFF PASS and LVS still catches the layout
+       fault.
+   * - R21
+     - A switched shunt at the drain sets the low-gain step against a load
+       that moves over corners. The high-gain load at d follows the mixer
+       switch's on-resistance and Cc, so with 125 ohm of shunt the step is
+       9.8 dB at ss_hot and 14.4 dB at ff_cold.
+     - major
+     - Set the step by a ratio of like parts. Current is steered at the
+       cascode, with K of the N cascode cells on d in low gain, so the step is
+       20 log(N/K) at every corner.
+     - Pending, with the low-gain mode. A row of our own holds the step within
+       1 dB of its design value at every corner, and ``make crossings`` runs it
+       at the crossings.
+   * - R22
+     - The shunt's cost in high gain was under-budgeted, and sign-off could not
+       see it. The plate-to-substrate capacitance of the shunt's MIM (about
+       30 fF) and the off switch (40 to 48 fF) put about 75 fF on d against
+       55 fF of Ctune, with about 9 kohm of loss. That costs about 0.5 dB of
+       gain, not 0.1 dB, and Magic extracts capacitance only, so the loss never
+       shows in the extracted netlist.
+     - minor
+     - The shunt is replaced by current steering, and the dump cells'
+       capacitance on mid (about 7 fF a cell) is budgeted. Where a MIM hangs on
+       an RF node, its substrate network is taken from the kit's RF MIM model.
+     - Pending, with the low-gain mode. ac, noise and sp at every corner with
+       the low-gain devices in place and off.
+   * - R23
+     - The stress figure missed pumped nodes, parked gates and current
+       density. An off switch whose drain has no DC path pumps to about
+       A - Vth and reaches a VGD of 1.65 V at about 1.05 V of swing, settling
+       over microseconds, so a short run reads the safe input about 2.5 dB
+       high. A cascode cell turned off with its gate at vss sees V(d) across
+       gate and drain, 1.65 V at about 0.35 V of swing at ff_cold. At -10 dBm a
+       resistor in the signal path carried 3.9 to 4.5 mA rms against the
+       1.2 mA/um that rppd allows.
+     - minor
+     - Every node that a swing can pump gets a DC path, and the run lasts until
+       it settles. Off cells' gates are parked so that V(d) minus the gate
+       stays within 1.65 V. The stress figure covers every MOS that a signal
+       reaches, on or off, and the wires and resistors that carry the stage's
+       current are measured against the current densities of the SG13G2
+       Process Specification (sections 2.8 and 2.15).
+     - The device-stress figures of the power sweep in ``make twotone`` and of
+       the tran bench, and the current-density figures that layout/rules.py
+       prints.
+
+Checked with no fault found: the mode change with en low or during the enable
+settle (no DC path changes, and the settle switch holds g), the input match in
+low gain (it moves about 2 %), stability in both modes, the stress limits as
+transcribed from the process specification, Ct raising IIP3 dB for dB, the
+model's RC node under OpenVAF (gm refitted to abs(y21)), and the sign-off rows
+kept on the leaves with the assembly as a record.

@@ -390,5 +390,5 @@ def test_power_plots_take_the_model_points(tmp_path):
     two_tones = plot_datasheet.find_points(tmp_path, "twotone")
     compressions = plot_datasheet.find_points(tmp_path, "compression")
     assert [run["label"] for run in plot_datasheet.transistors_first(two_tones)] == ["transistors", "model"]
-    assert plot_datasheet.two_tone(two_tones, tmp_path, "tt").is_file()
-    assert plot_datasheet.compression(compressions, tmp_path, "tt").is_file()
+    assert plot_datasheet.two_tone(two_tones, tmp_path).is_file()
+    assert plot_datasheet.compression(compressions, tmp_path).is_file()

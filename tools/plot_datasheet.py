@@ -13,19 +13,22 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.ticker import NullFormatter  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fullband import BAND_HZ  # noqa: E402
-from twotone import DRAIN_LIMIT_V, crossing  # noqa: E402
+from render_docs import MAX_IMAGE_BYTES  # noqa: E402
+from twotone import crossing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZE_IN = (6, 4)
+POWER_SIZE_IN = (7, 5)
 DPI = 100
-MAX_BYTES = 100_000
 ZOOM_HZ = (2.3e9, 2.6e9)
 LOG_TICKS_GHZ = (0.1, 0.2, 0.5, 1, 2, 5, 10, 20)
 FULLBAND_CORNER = "tt"
+CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 COMMENT = re.compile(r"^# (\S+) at (\S+), (\S+): (.+)$")
 COLUMNS = {
@@ -77,20 +80,23 @@ def find_points(folder, kind):
 
 # figure helpers
 
-def new_figure():
-    return plt.subplots(figsize=SIZE_IN, dpi=DPI)
+def new_figure(size=SIZE_IN):
+    return plt.subplots(figsize=size, dpi=DPI)
 
 
 def footnote(figure, runs):
-    """Names the script, corner and netlist of every curve under the axes."""
-    seen = []
+    """Names the script, corners and netlist of every curve under the axes."""
+    groups = {}
     for run in runs:
-        text = f"{run['script']} at {run['corner']}, {run['label']}: {run['netlist']}"
-        if text not in seen:
-            seen.append(text)
-    wrapped = "\n".join(textwrap.fill(text, 120) for text in seen)
+        corners = groups.setdefault((run["script"], run["label"], run["netlist"]), [])
+        if run["corner"] not in corners:
+            corners.append(run["corner"])
+    texts = [f"{script} at {', '.join(corners)}, {label}: {netlist}"
+             for (script, label, netlist), corners in groups.items()]
+    wrapped = "\n".join(textwrap.fill(text, 120) for text in texts)
     figure.text(0.01, 0.01, wrapped, fontsize=6, va="bottom", ha="left", color="0.3")
-    figure.tight_layout(rect=(0, 0.04 + 0.025 * wrapped.count("\n"), 1, 1))
+    line_height = 0.1 / figure.get_figheight()
+    figure.tight_layout(rect=(0, (1.6 + wrapped.count("\n")) * line_height, 1, 1))
 
 
 def save(figure, path):
@@ -98,8 +104,8 @@ def save(figure, path):
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     size = path.stat().st_size
-    if size > MAX_BYTES:
-        raise PlotError(f"{path} is {size} bytes, more than {MAX_BYTES}")
+    if size > MAX_IMAGE_BYTES:
+        raise PlotError(f"{path} is {size} bytes, more than {MAX_IMAGE_BYTES}")
     return path
 
 
@@ -178,97 +184,150 @@ def noise_figure(runs, out):
 
 # power plots
 
-def two_tone(runs, out, corner):
-    runs = transistors_first(runs)
-    figure, axes = new_figure()
-    top = max(run["columns"]["iip3_dbm"][0] for run in runs) + 5
-    for index, run in enumerate(runs):
-        columns = run["columns"]
-        pin = columns["pin_dbm"]
-        im3 = np.maximum(columns["im3_lower_dbv"], columns["im3_upper_dbv"])
-        colour = f"C{index}"
-        axes.plot(pin, columns["tone_dbv"], "o", color=colour, label=f"fundamental, {curve_name(run)}")
-        axes.plot(pin, im3, "s", color=colour, fillstyle="none", label=f"worse IM3, {curve_name(run)}")
+def corner_order(runs):
+    """The sign-off corners first, in their usual order, then any crossing by name."""
+    corners = {run["corner"] for run in runs}
+    known = [corner for corner in CORNER_ORDER if corner in corners]
+    return known + sorted(corners - set(known))
 
-        # intercept lines through the lowest level, 1 and 3 dB per dB
-        line = np.array([pin[0] - 5, top])
-        axes.plot(line, columns["tone_dbv"][0] + (line - pin[0]), color=colour, linewidth=0.8)
-        axes.plot(line, im3[0] + 3 * (line - pin[0]), color=colour, linewidth=0.8, linestyle="--")
+
+def by_corner_then_label(runs):
+    order = corner_order(runs)
+    return sorted(runs, key=lambda run: (order.index(run["corner"]), run["label"] != "transistors", run["label"]))
+
+
+def corner_colours(runs):
+    return {corner: f"C{index}" for index, corner in enumerate(corner_order(runs))}
+
+
+def worse_im3(columns):
+    return np.maximum(columns["im3_lower_dbv"], columns["im3_upper_dbv"])
+
+
+def input_p1db(columns):
+    """Input at which the gain has fallen 1 dB below its value at the lowest input."""
+    return crossing(columns["pin_dbm"], columns["gain_db"], columns["gain_db"][0] - 1)
+
+
+def draw_two_tone(runs):
+    runs = by_corner_then_label(runs)
+    colours = corner_colours(runs)
+    figure, axes = new_figure(POWER_SIZE_IN)
+    top = max(run["columns"]["iip3_dbm"][0] for run in runs) + 5
+    for run in runs:
+        columns = run["columns"]
+        pin, tone, im3 = columns["pin_dbm"], columns["tone_dbv"], worse_im3(columns)
         iip3 = columns["iip3_dbm"][0]
-        axes.plot([iip3], [columns["tone_dbv"][0] + iip3 - pin[0]], "x", color=colour, markersize=9)
-        axes.annotate(f"IIP3 {iip3:.2f} dBm", (iip3, columns["tone_dbv"][0] + iip3 - pin[0]),
-                      textcoords="offset points", xytext=(-70, 8 + 14 * index), fontsize=8, color=colour)
+        colour, style = colours[run["corner"]], line_style(run)
+        fill = "full" if run["label"] == "transistors" else "none"
+        axes.plot(pin, tone, "o", color=colour, fillstyle=fill, markersize=4)
+        axes.plot(pin, im3, "s", color=colour, fillstyle=fill, markersize=4)
+
+        # intercept lines through the lowest input, 1 and 3 dB per dB
+        line = np.array([pin[0] - 5, top])
+        axes.plot(line, tone[0] + (line - pin[0]), color=colour, linewidth=0.8, linestyle=style)
+        axes.plot(line, im3[0] + 3 * (line - pin[0]), color=colour, linewidth=0.8, linestyle=style,
+                  label=f"{curve_name(run)}: IIP3 {iip3:.2f} dBm")
+        axes.plot([iip3], [tone[0] + iip3 - pin[0]], "x", color=colour, markersize=8)
+    axes.set_xlim(min(run["columns"]["pin_dbm"][0] for run in runs) - 5, top)
     axes.set_xlabel("Available input power per tone (dBm)")
     axes.set_ylabel("Amplitude at rf_out (dBV)")
-    axes.set_title(f"Two tones at 2.435 and 2.445 GHz, {corner}")
+    axes.set_title("Two tones at 2.435 and 2.445 GHz: fundamental (circles) and worse IM3 (squares)",
+                   fontsize=10)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(fontsize=7, loc="lower right", title="model hollow and dashed", title_fontsize=7)
     footnote(figure, runs)
-    return save(figure, out / f"twotone_{corner}.png")
+    return figure, axes
 
 
-def compression(runs, out, corner):
-    runs = transistors_first(runs)
-    figure, gain_axes = new_figure()
-    drain_axes = gain_axes.twinx()
-    for index, run in enumerate(runs):
-        columns = run["columns"]
-        colour = f"C{index}"
-        gain_axes.plot(columns["pin_dbm"], columns["gain_db"], "o-", color=colour,
-                       label=f"gain, {curve_name(run)}")
-        compressed = columns["gain_db"][0] - 1
-        p1db = crossing(columns["pin_dbm"], columns["gain_db"], compressed)
-        # The model is meant for small signals, so P1dB is marked on the transistors only.
-        if run["label"] == "transistors" and p1db is not None:
-            gain_axes.axhline(compressed, color=colour, linewidth=0.6, linestyle=":")
-            # The value itself is in the record, which reads it on unrounded points.
-            gain_axes.annotate("input P1dB", (p1db, compressed), textcoords="axes fraction",
-                               xytext=(0.52, 0.1 + 0.07 * index), fontsize=8, color=colour,
-                               arrowprops={"arrowstyle": "->", "color": colour, "linewidth": 0.7})
-        drain_axes.plot(columns["pin_dbm"], columns["vd_max"], "^--", color=colour, fillstyle="none",
-                        label=f"peak v(xdut.d), {curve_name(run)}")
-    drain_axes.axhline(DRAIN_LIMIT_V, color="0.4", linewidth=0.8)
-    drain_axes.annotate(f"{DRAIN_LIMIT_V:g} V", (gain_axes.get_xlim()[0], DRAIN_LIMIT_V),
-                        textcoords="offset points", xytext=(4, 3), fontsize=7, color="0.3")
-    gain_axes.set_xlabel("Available input power at 2.44 GHz (dBm)")
-    gain_axes.set_ylabel("Gain (dB), dotted 1 dB below small signal")
-    drain_axes.set_ylabel("Peak v(xdut.d) over the run (V), dashed")
-    gain_axes.set_title(f"Compression with one tone at 2.44 GHz, {corner}")
-    gain_axes.grid(True, alpha=0.3)
-    handles = gain_axes.get_legend_handles_labels()[0] + drain_axes.get_legend_handles_labels()[0]
-    gain_axes.legend(handles=handles, fontsize=7, loc="lower left")
-    footnote(figure, runs)
-    return save(figure, out / f"compression_{corner}.png")
-
-
-def by_corner(runs):
-    corners = {}
+def draw_compression(runs, safe_inputs=None):
+    """Gain against input at every corner, with input P1dB and any largest safe input marked
+    on the transistors."""
+    runs = by_corner_then_label(runs)
+    colours = corner_colours(runs)
+    safe_inputs = dict(safe_inputs or {})
+    figure, axes = new_figure(POWER_SIZE_IN)
     for run in runs:
-        corners.setdefault(run["corner"], []).append(run)
-    return corners
+        columns = run["columns"]
+        pin, gain = columns["pin_dbm"], columns["gain_db"]
+        colour = colours[run["corner"]]
+        transistors = run["label"] == "transistors"
+        axes.plot(pin, gain, marker="o", markersize=3, color=colour, linestyle=line_style(run),
+                  fillstyle="full" if transistors else "none", label=curve_name(run))
+        if not transistors:
+            continue
+
+        # The model is meant for small signals, so both marks go on the transistors only.
+        p1db = input_p1db(columns)
+        if p1db is not None:
+            axes.plot([p1db], [gain[0] - 1], "D", color=colour, markersize=7, markeredgecolor="k")
+        if run["corner"] in safe_inputs:
+            safe = safe_inputs.pop(run["corner"])
+            if not pin[0] <= safe <= pin[-1]:
+                raise PlotError(f"largest safe input {safe} dBm at {run['corner']} lies outside "
+                                f"the sweep, {pin[0]:g} to {pin[-1]:g} dBm")
+            axes.plot([safe], [np.interp(safe, pin, gain)], "|", color=colour, markersize=18,
+                      markeredgewidth=2.5)
+    if safe_inputs:
+        raise PlotError(f"no compression run of the transistors at {', '.join(sorted(safe_inputs))}")
+
+    handles = axes.get_legend_handles_labels()[0]
+    handles.append(Line2D([], [], marker="D", color="0.5", markeredgecolor="k", linestyle="none",
+                          label="input P1dB, transistors"))
+    if any(line.get_marker() == "|" for line in axes.get_lines()):
+        handles.append(Line2D([], [], marker="|", color="0.3", markersize=12, markeredgewidth=2.5,
+                              linestyle="none", label="largest safe input, transistors"))
+    axes.set_xlabel("Available input power at 2.44 GHz (dBm)")
+    axes.set_ylabel("Gain, incident voltage to rf_out (dB)")
+    axes.set_title("Compression with one tone at 2.44 GHz (model hollow and dashed)", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(handles=handles, fontsize=7, loc="lower left")
+    footnote(figure, runs)
+    return figure, axes
 
 
-def main():
+def two_tone(runs, out):
+    return save(draw_two_tone(runs)[0], out / "twotone.png")
+
+
+def compression(runs, out, safe_inputs=None):
+    return save(draw_compression(runs, safe_inputs)[0], out / "compression.png")
+
+
+def safe_input(text):
+    """CORNER=DBM from the command line."""
+    corner, _, value = text.partition("=")
+    try:
+        return corner, float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CORNER=DBM") from None
+
+
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--points", default="build/records", help="folder of the records' CSV files")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
-    args = parser.parse_args()
+    parser.add_argument("--safe-input", type=safe_input, action="append", default=[], metavar="CORNER=DBM",
+                        help="largest safe input of the transistors at a corner, marked on the compression plot")
+    args = parser.parse_args(argv)
     points, out = ROOT / args.points, ROOT / args.out
 
     fullband = at_corner(find_points(points, "fullband"), FULLBAND_CORNER)
-    two_tones = by_corner(find_points(points, "twotone"))
-    compressions = by_corner(find_points(points, "compression"))
-    if sorted(two_tones) != sorted(compressions):
-        raise PlotError(f"two-tone corners {sorted(two_tones)} and compression corners "
-                        f"{sorted(compressions)} differ")
+    two_tones = find_points(points, "twotone")
+    compressions = find_points(points, "compression")
+    if corner_order(two_tones) != corner_order(compressions):
+        raise PlotError(f"two-tone corners {corner_order(two_tones)} and compression corners "
+                        f"{corner_order(compressions)} differ")
 
     written = [gain_s11(fullband, out, zoom=False), gain_s11(fullband, out, zoom=True),
-               noise_figure(fullband, out)]
-    for corner in two_tones:
-        written += [two_tone(two_tones[corner], out, corner),
-                    compression(compressions[corner], out, corner)]
+               noise_figure(fullband, out), two_tone(two_tones, out),
+               compression(compressions, out, dict(args.safe_input))]
     for path in written:
-        print(f"{path.relative_to(ROOT)}: {path.stat().st_size // 1000} kB")
+        print(f"{shown(path)}: {path.stat().st_size // 1000} kB")
 
 
 if __name__ == "__main__":
