@@ -7,10 +7,11 @@
 * off-core inductors, Q = 10 at 2.44 GHz
 * Ls sets Re(Zin) to 50 ohm with the windings' losses included.
 * Lg resonates Ct and Cdc 1.5 % above 2.44 GHz.
-* Ld sets the tank's loss resistance (about 1 kohm) against R' of 660 ohm.
-xlg rf_in gi inductor l=7.4n
-xls s vss inductor l=0.7n
-xld vdd d inductor l=6.5n
+* Ld sets the tank's loss resistance (about 840 ohm) against R' of about 660 ohm,
+* and resonates the two cascode rows' drains with Ctune.
+xlg rf_in gi inductor l=6.8n
+xls s vss inductor l=0.79n
+xld vdd d inductor l=5.5n
 
 * iref is the replica's diode node
 xstage g s d casc iref vdd vss lna_stage

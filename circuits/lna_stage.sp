@@ -4,8 +4,8 @@
 
 * input cells, 15 x (5 x 2 um), rfmode=1
 * Cells, not fingers: each cell carries the card's 40 ohm gate term, so 15 cells
-* give about 0.7 ohm of fingers + 40/15 = 3.4 ohm. 0.030 mA/um keeps 30 mV of
-* spare headroom at ss_cold.
+* give about 0.7 ohm of fingers + 40/15 = 3.4 ohm. 0.030 mA/um keeps the input
+* cells near minimum-noise density within the supply.
 xm1_01 mid g s vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm1_02 mid g s vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm1_03 mid g s vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
@@ -22,7 +22,9 @@ xm1_13 mid g s vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm1_14 mid g s vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm1_15 mid g s vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 
-* cascode cells, same cell
+* cascode cells, 30 x (5 x 2 um), two over each input cell
+* Half the density of the input cells lowers VGS2 by about 60 mV at ss_cold, so
+* the input cells keep about 90 mV beyond VDSAT1 + 0.1 V there instead of 30 mV.
 xm2_01 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2_02 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2_03 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
@@ -38,12 +40,29 @@ xm2_12 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2_13 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2_14 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2_15 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_16 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_17 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_18 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_19 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_20 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_21 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_22 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_23 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_24 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_25 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_26 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_27 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_28 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_29 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2_30 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 
 * replica pair
-* One input cell under one cascode cell gated from vdd, so its drain sits near
-* the input cells' drain. iref enters at rep, the diode node.
+* One input cell under two cascode cells gated from vdd, the same ratio as the
+* rows, so its drain sits near the input cells' drain. iref enters at rep, the
+* diode node.
 xmr1 rmid rep vss vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xmr2 rep vdd rmid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xmr2_1 rep vdd rmid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xmr2_2 rep vdd rmid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 
 * row-end dummies
 xmd1 vss vss vss vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1

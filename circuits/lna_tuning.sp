@@ -6,10 +6,12 @@
 * Its reactance (about 0.8 nH worth at f0) is taken up in Lg.
 xcdc gi g cap_cmim w=57.7u l=57.7u
 
-* gate to source, 0.26 pF
-* Kept small because Ct sets the input's transconductance. With Cgs, Miller and
-* wiring it gives Ct of about 0.57 pF, which Lg 7.4 nH resonates 1.5 % above 2.44 GHz.
-xcex g s cap_cmim w=13u l=13u
+* gate to source, 0.33 pF
+* Ct sets both the input's transconductance and the gate swing per incident volt.
+* With Cgs, Miller and wiring it gives Ct of about 0.64 pF, which Lg 6.8 nH
+* resonates near 2.47 GHz. About 1 dB of gain is given up here for IIP3 at the
+* slow corners, where the mixer's switch sets the intercept.
+xcex g s cap_cmim w=14.6u l=14.6u
 
 * drain tuning, 55 fF
 * Trims the tank to 2.48 GHz with the cascode drain, Rd and Cc's shunt share.

@@ -35,16 +35,23 @@ GATE_STUB = (1.30, 3.00)
 D_BAR = (3.32, 3.90)
 
 # rows and buses (um, absolute y)
-CASCODE_Y = 9.20
+# Two cascode rows share the casc bus between them: the lower row's gates come up
+# to it and the upper row's come down. Each column's source and drain bars run
+# through both rows.
+CASCODE_Y = (9.20, 16.60)
 G_BUS = (-2.80, -0.80)
 S_BUS = (-6.40, -3.40)
 MID_BUS = (6.00, 8.60)
 RMID_BAND = (6.00, 7.00)
 REP_BAND = (7.60, 8.60)
-REP_UP = (15.00, 16.00)
-CASC_BUS = (16.60, 17.60)
-D_BUS = (18.20, 21.20)
-TOP = 21.80
+CASC_BUS = (15.00, 16.00)
+REP_UP = (22.40, 23.40)
+D_BUS = (24.00, 27.00)
+TOP = 27.60
+
+# mid bridge over rmid, wide enough for the whole stage current on Metal4
+BRIDGE = (4.60, 7.20)
+BRIDGE_LANDING = 2.0
 
 # row positions: dummies at the ends, replica pair in the middle
 INPUT_ROW = ["dummy"] + ["input"] * 8 + ["replica"] + ["input"] * 7 + ["dummy"]
@@ -139,25 +146,33 @@ def draw_stage():
             wire(x0, D_BAR, D_STRIPS[0], RING_TOP[1])
             landing(x0, D_BAR, RING_TOP, VIA1)
 
-    # cascode row
-    y0 = CASCODE_Y
+    # cascode rows
+    lower, upper = CASCODE_Y
     for index in CASCODE_COLUMNS:
-        x0 = place(index, y0)
-        strips(x0, y0)
-        gate_pad(x0, y0, GATE_TOP)
+        for y0 in CASCODE_Y:
+            place(index, y0)
+            strips(index * PITCH, y0)
+        x0 = index * PITCH
         if index != REPLICA:
-            wire(x0, GATE_STUB, y0 + GATE_TOP[0], CASC_BUS[1])
+            gate_pad(x0, lower, GATE_TOP)
+            gate_pad(x0, upper, GATE_BOTTOM)
+            wire(x0, GATE_STUB, lower + GATE_TOP[0], upper + GATE_BOTTOM[1])
             landing(x0, GATE_STUB, CASC_BUS)
-            wire(x0, S_BAR, MID_BUS[0], y0 + S_STRIPS[-1] + STRIP)
+            wire(x0, S_BAR, MID_BUS[0], upper + S_STRIPS[-1] + STRIP)
             landing(x0, S_BAR, MID_BUS)
-            wire(x0, D_BAR, y0 + D_STRIPS[0], D_BUS[1])
+            wire(x0, D_BAR, lower + D_STRIPS[0], D_BUS[1])
             landing(x0, D_BAR, D_BUS)
         else:
-            # gate to vdd at the top edge, source to rmid, drain up to rep
-            wire(x0, GATE_STUB, y0 + GATE_TOP[0], TOP)
-            wire(x0, S_BAR, RMID_BAND[0], y0 + S_STRIPS[-1] + STRIP)
+            # gates to vdd at the top edge through both gate rings, sources to rmid,
+            # drains up to rep
+            gate_pad(x0, lower, GATE_TOP)
+            gate_pad(x0, upper, GATE_BOTTOM)
+            gate_pad(x0, upper, GATE_TOP)
+            wire(x0, GATE_STUB, lower + GATE_TOP[0], upper + GATE_BOTTOM[1])
+            wire(x0, GATE_STUB, upper + GATE_TOP[0], TOP)
+            wire(x0, S_BAR, RMID_BAND[0], upper + S_STRIPS[-1] + STRIP)
             landing(x0, S_BAR, RMID_BAND)
-            wire(x0, D_BAR, y0 + D_STRIPS[0], REP_UP[1])
+            wire(x0, D_BAR, lower + D_STRIPS[0], REP_UP[1])
             landing(x0, D_BAR, REP_UP)
 
     # buses
@@ -171,9 +186,10 @@ def draw_stage():
     gap_right = (REPLICA + 1) * PITCH + S_BAR[0]
     rect(top, METAL3, left + S_BAR[0], MID_BUS[0], gap_left, MID_BUS[1])
     rect(top, METAL3, gap_right, MID_BUS[0], right, MID_BUS[1])
-    rect(top, METAL4, gap_left - 2.0, RMID_BAND[0], gap_right + 2.0, RMID_BAND[1])
-    cuts(top, VIA3, gap_left - 2.0, RMID_BAND[0], gap_left, RMID_BAND[1])
-    cuts(top, VIA3, gap_right, RMID_BAND[0], gap_right + 2.0, RMID_BAND[1])
+    rect(top, METAL4, gap_left - BRIDGE_LANDING, BRIDGE[0], gap_right + BRIDGE_LANDING, BRIDGE[1])
+    for x0 in (gap_left - BRIDGE_LANDING, gap_right):
+        rect(top, METAL3, x0, BRIDGE[0], x0 + BRIDGE_LANDING, MID_BUS[0])
+        cuts(top, VIA3, x0, BRIDGE[0], x0 + BRIDGE_LANDING, BRIDGE[1])
 
     # replica links: rmid and rep on Metal3, rep up to the top edge on Metal4
     pair = REPLICA * PITCH
@@ -185,11 +201,13 @@ def draw_stage():
     rect(top, METAL4, pair + GATE_STUB[0], REP_BAND[0], pair + GATE_STUB[1], TOP)
     rect(top, METAL4, pair + GATE_STUB[0], REP_UP[0], pair + D_BAR[1], REP_UP[1])
 
-    # guard rings of the two rows joined at every cell boundary
+    # guard rings of the three rows joined at every cell boundary
+    rows = (0.0,) + CASCODE_Y
     for index in range(CASCODE_COLUMNS[0], CASCODE_COLUMNS[-1] + 2):
         x0 = index * PITCH
-        rect(top, METAL1, x0 + RING_SIDE[0], RING_TOP[1] - 0.1, x0 + RING_SIDE[1],
-             CASCODE_Y + RING_BOTTOM[0] + 0.1)
+        for below, above in zip(rows, rows[1:]):
+            rect(top, METAL1, x0 + RING_SIDE[0], below + RING_TOP[1] - 0.1, x0 + RING_SIDE[1],
+                 above + RING_BOTTOM[0] + 0.1)
 
     # ports
     middle = (left + right) / 2
@@ -230,7 +248,7 @@ def draw_tuning():
     rect(top, kit.TOPMETAL1, 59.6, 2.0, 66.0, 6.0)  # 1.8 um from Cdc's top plate (TM1.b 1.64)
 
     # Cex, g on top, s below
-    place("cmim", "tuning_cex", 64.6, 0.6, w="13u", l="13u")  # Metal5 1 um from the g bar
+    place("cmim", "tuning_cex", 64.6, 0.6, w="14.6u", l="14.6u")  # Metal5 1 um from the g bar
     rect(top, kit.TOPMETAL1, 75.0, 8.0, 88.0, 11.0)
     rect(top, kit.METAL5, 78.0, 1.0, 88.0, 4.0)
 

@@ -32,9 +32,15 @@ CELL_UM = CELL_FINGERS * FINGER_UM
 MAIN_CURRENT = 4.5e-3
 SATURATION_MARGIN = 0.1
 
-# spare headroom kept at the worst corner
-# Covers the drop across the winding of Ls (about 6 mV) and replica mismatch.
-HEADROOM_SPARE = 0.03
+# spare headroom kept at the worst corner, and the cascode width that buys it
+# With one cascode cell over each input cell the input cells kept only 30 mV at
+# ss_cold, and the stack's gm3 there had the opposite sign from tt's. Two cascode
+# cells over each input cell keep 90 mV at the same density.
+HEADROOM_SPARE = 0.09
+CASCODE_CELLS = 2
+CASCODE_CHOICES = (1, 2, 3)
+DIAGNOSIS_CORNER = "ss_cold"
+DIAGNOSIS_DENSITIES = (0.020, 0.025, 0.030, 0.035, 0.040)
 INTERCEPT_MIN = 0.2
 NFMIN_GIVE_UP_MAX_DB = 0.1
 NOISE_VDS = 0.6
@@ -190,14 +196,14 @@ def isolation(device):
 
 # DC sweeps
 
-def cascode_sweep(sim, corner):
-    """Input cell under a cascode cell, both gates and the drain at vdd, VGS1 swept.
+def cascode_sweep(sim, corner, cascode_cells=CASCODE_CELLS):
+    """Input cell under its cascode cells, the gates and the drain at vdd, VGS1 swept.
 
     The cascode source is the input drain, so VGS2 carries its body effect. VDSAT1
     is PSP's own vdss operating-point output of the input cell, saved over the sweep.
     """
     _, _, _, vdd, _ = CORNERS[corner]
-    name = f"cascode_{corner}"
+    name = f"cascode_{corner}_{cascode_cells}"
     probe = "@n.xm1.nsg13_lv_nmos"
     vectors = ["v(x)", "i(vdd)", f"{probe}[vdss]", f"{probe}[gm]"]
     lines = sim.header(f"cascode stack at {corner}", corner) + [
@@ -205,7 +211,7 @@ def cascode_sweep(sim, corner):
         ".option reltol=1e-7 abstol=1e-16 vntol=1e-10",
         f"Vdd vdd 0 {vdd}",
         "Vg g 0 0",
-        instance("XM2", "vdd", "vdd", "x", CELL_UM, CELL_FINGERS),
+        *cell_lines("vdd", "vdd", "x", [(CELL_UM, CELL_FINGERS)] * cascode_cells, "XM2_"),
         instance("XM1", "x", "g", "0", CELL_UM, CELL_FINGERS),
         ".control",
         "set num_threads=1",
@@ -235,7 +241,7 @@ def cascode_sweep(sim, corner):
     return {
         "vgs": vgs, "density": density, "current": current, "drain": drain,
         "vgs2": vdd - drain, "margin": drain - vdsat - SATURATION_MARGIN,
-        "gm": gm_cell, "intercept": intercept, "vdd": vdd,
+        "gm": gm_cell, "gm3": third, "intercept": intercept, "vdd": vdd,
     }
 
 
@@ -333,6 +339,19 @@ def main():
 
     # density limits: headroom and intercept over corners, NFmin at tt
     sweeps = {corner: cascode_sweep(sim, corner) for corner in CORNERS}
+
+    # the cold slow corner against the cascode width and the density
+    rows_diagnosis = []
+    for cascode_cells in CASCODE_CHOICES:
+        sweep = sweeps[DIAGNOSIS_CORNER] if cascode_cells == CASCODE_CELLS else \
+            cascode_sweep(sim, DIAGNOSIS_CORNER, cascode_cells)
+        for density in DIAGNOSIS_DENSITIES:
+            margin = at_density(sweep, "margin", density) + SATURATION_MARGIN
+            gm3 = at_density(sweep, "gm3", density)
+            rows_diagnosis.append((
+                f"{cascode_cells} cascode cell{'s' if cascode_cells > 1 else ''} a cell, {density:.3f} mA/um",
+                f"VDS1 - VDSAT1 {margin * 1e3:.0f} mV, gm3 {gm3 * 1e3:+.2f} mA/V^3 a cell",
+                f"{DIAGNOSIS_CORNER}, VGS1 {at_density(sweep, 'vgs', density):.3f} V"))
     grid = np.arange(0.005, 0.2001, 0.0005)
     j_headroom = headroom_limit(sweeps, grid)
 
@@ -374,12 +393,14 @@ def main():
     gm_over_id = gm_cell / (density * 1e-3 * CELL_UM)
     cold = sweeps["ss_cold"]
     rows_choice = [
-        ("Cell", f"{CELL_FINGERS} x {FINGER_UM:g} um, L = 0.13 um", "replica is one cell"),
+        ("Cell", f"{CELL_FINGERS} x {FINGER_UM:g} um, L = 0.13 um",
+         f"replica is one cell under {CASCODE_CELLS} cascode cells"),
         ("Headroom limit", f"{j_headroom:.4f} mA/um",
          f"VDS1 >= VDSAT1 + {SATURATION_MARGIN} V + {HEADROOM_SPARE * 1e3:.0f} mV at every corner, binding at {margin_corner}"),
         ("Chosen density", f"{density:.4f} mA/um",
          f"below the limit with {MAIN_CURRENT * 1e3:g} mA in whole cells"),
         ("Cells, width", f"{cells}, {cells * CELL_UM:g} um", f"{MAIN_CURRENT * 1e3:g} mA, mirror ratio {cells}"),
+        ("Cascode cells", f"{CASCODE_CELLS * cells}", f"{CASCODE_CELLS} over each input cell"),
         ("gm/ID", f"{gm_over_id:.2f} 1/V", "tt, in the cascode"),
         ("gm", f"{gm_cell * cells * 1e3:.1f} mS", "tt, all input cells"),
         ("VGS1, VDS1, VGS2", f"{at_density(tt, 'vgs', density):.3f}, {at_density(tt, 'drain', density):.3f}, "
@@ -389,6 +410,9 @@ def main():
         ("Headroom beyond VDSAT1 + 0.1 V", f"{margin * 1e3:.0f} mV", f"worst corner ({margin_corner})"),
         ("Gate-referred intercept", f"{intercept:.2f} V",
          f"worst corner ({intercept_corner}), limit {INTERCEPT_MIN} V"),
+        *[(f"Gate-referred intercept, {corner}", f"{value:.2f} V",
+           f"sqrt(4/3 gm/|gm3|) of the stack, gm3 {at_density(sweeps[corner], 'gm3', density) * 1e3:+.2f} "
+           "mA/V^3 a cell") for corner, value in intercepts.items()],
         ("NFmin", f"{nfmin:.3f} dB", f"2.44 GHz, VDS {NOISE_VDS} V, tt"),
         ("Lowest NFmin", f"{nfmin_grid[best]:.3f} dB at {noise_grid[best]:.2f} mA/um", "same bench"),
         ("NFmin given up", f"{given_up:.3f} dB", f"limit {NFMIN_GIVE_UP_MAX_DB} dB"),
@@ -426,7 +450,8 @@ def main():
         common_source, _ = two_port(sim, f"stage_common_source_{corner}", cell_lines("x2", "x1", "0", row),
                                     vgs1, vdd, noise=False, corner=corner)
         cascode, _ = two_port(sim, f"stage_cascode_{corner}",
-                              cell_lines("mid", "x1", "0", row) + cell_lines("x2", "casc", "mid", row, "XC"),
+                              cell_lines("mid", "x1", "0", row)
+                              + cell_lines("x2", "casc", "mid", row * CASCODE_CELLS, "XC"),
                               vgs1, vdd, noise=False, corner=corner, sources=[f"Vcasc casc 0 {vdd}"])
         for stage in (common_source, cascode):
             touchstones.append(write_touchstone(stage, sim.work))
@@ -441,7 +466,7 @@ def main():
         ]
 
     write_table(args.out, [("Reference device", rows_reference), ("Gate resistance", rows_fit),
-                           ("Input cells", rows_choice), ("Input cell at its bias", rows_bias),
+                           ("Input cells", rows_choice), ("Cascode width at the cold slow corner", rows_diagnosis), ("Input cell at its bias", rows_bias),
                            ("Reverse isolation", rows_cascode)])
 
     elapsed = time.monotonic() - started
