@@ -51,7 +51,7 @@ TOP = 27.60
 
 # mid bridge over rmid, wide enough for the whole stage current on Metal4
 BRIDGE = (4.60, 7.20)
-BRIDGE_LANDING = 2.0
+BRIDGE_LANDING = 2.4
 
 # row positions: dummies at the ends, replica pair in the middle
 INPUT_ROW = ["dummy"] + ["input"] * 8 + ["replica"] + ["input"] * 7 + ["dummy"]
