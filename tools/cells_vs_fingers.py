@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Coaly at tt with lna_stage as drawn (15 cells of 5 fingers) and as fewer, wider devices."""
+"""Coaly at tt with lna_stage as drawn (cells of 5 fingers) and as fewer, wider devices."""
 
 import argparse
 import datetime
@@ -20,8 +20,9 @@ BENCHES = ROOT / "benches"
 CORNER = "tt"
 JOBS = 2
 
-# the drawn rows: 15 cells of 5 x 2 um in each
+# the drawn rows: 15 input cells and 30 cascode cells, each of 5 x 2 um
 DRAWN_CELLS = 15
+DRAWN_ROWS = {"xm1": (15, 5), "xm2": (30, 5)}
 DRAWN_FINGERS = 5
 FINGER_UM = 2.0
 ROW = re.compile(r"^(xm[12])_(\d+) (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos w=(\S+)u l=0\.13u ng=(\d+) rfmode=1$",
@@ -29,15 +30,15 @@ ROW = re.compile(r"^(xm[12])_(\d+) (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos w=(\S+)u
 
 # name: cells and fingers of the input row, then of the cascode row
 VARIANTS = {
-    "cells_15x5": ((15, 5), (15, 5)),
-    "cells_5x15": ((5, 15), (5, 15)),
-    "device_75": ((1, 75), (1, 75)),
-    "device_75_input_only": ((1, 75), (15, 5)),
+    "cells_15x5": ((15, 5), (30, 5)),
+    "cells_5x15": ((5, 15), (10, 15)),
+    "device_75": ((1, 75), (2, 75)),
+    "device_75_input_only": ((1, 75), (30, 5)),
 }
 TITLES = {
-    "cells_15x5": "15 cells of 5 fingers (drawn)",
-    "cells_5x15": "5 cells of 15 fingers",
-    "device_75": "one device of 75 fingers",
+    "cells_15x5": "15 input and 30 cascode cells of 5 fingers (drawn)",
+    "cells_5x15": "5 input and 10 cascode cells of 15 fingers",
+    "device_75": "input row as one device of 75 fingers, cascode row as two",
     "device_75_input_only": "input row as one device of 75 fingers, cascode row as drawn",
 }
 
@@ -99,19 +100,20 @@ def stage_text(variant):
     """lna_stage with its input and cascode rows rewritten, the rest as drawn."""
     source = (CIRCUITS / "lna_stage.sp").read_text()
     rows = ROW.findall(source)
-    for prefix in ("xm1", "xm2"):
+    for prefix, (drawn_cells, drawn_fingers) in DRAWN_ROWS.items():
         found = [row for row in rows if row[0] == prefix]
-        if len(found) != DRAWN_CELLS or any(
-                (float(row[6]), int(row[7])) != (DRAWN_FINGERS * FINGER_UM, DRAWN_FINGERS) for row in found):
-            raise RecordError(f"circuits/lna_stage.sp: the {prefix} row is not {DRAWN_CELLS} cells of "
-                              f"{DRAWN_FINGERS} fingers; the variants are written from that")
+        if len(found) != drawn_cells or any(
+                (float(row[6]), int(row[7])) != (drawn_fingers * FINGER_UM, drawn_fingers) for row in found):
+            raise RecordError(f"circuits/lna_stage.sp: the {prefix} rows are not {drawn_cells} cells of "
+                              f"{drawn_fingers} fingers; the variants are written from that")
     if variant == "cells_15x5":
         return source
 
     input_row, cascode_row = VARIANTS[variant]
     replaced = {}
     for prefix, (cells, fingers) in (("xm1", input_row), ("xm2", cascode_row)):
-        if cells * fingers != DRAWN_CELLS * DRAWN_FINGERS:
+        drawn_cells, drawn_fingers = DRAWN_ROWS[prefix]
+        if cells * fingers != drawn_cells * drawn_fingers:
             raise RecordError(f"{variant}: {cells} x {fingers} fingers is not the drawn width")
         drain, gate, source_node, bulk = next(row[2:6] for row in rows if row[0] == prefix)
         replaced[prefix] = [f"{prefix}_{index:02d} {drain} {gate} {source_node} {bulk} sg13_lv_nmos "
@@ -217,7 +219,7 @@ def record_text(results, date, cpu_s):
         "",
         "The whole circuit (circuits/coaly.sp with the mixer stand-in) is simulated at tt "
         "(mos_tt, res_typ, cap_typ, 1.2 V, 27 C) on schematic leaves, with lna_stage written "
-        "four ways. Every variant keeps the drawn width of 150 um in each row, the replica "
+        "four ways. Every variant keeps the drawn width of each row (150 um of input cells, 300 um of cascode cells), the replica "
         "cell, the dummies and the 0.3 mA reference, so the bias is the same. The variants "
         "are written to build/ from circuits/lna_stage.sp, which stays as drawn.",
         "",
@@ -288,13 +290,13 @@ def record_text(results, date, cpu_s):
         "",
         f"Re(1/y11) of the stage alone also holds the channel's own input loss, "
         f"{drawn['input']['rin_ohm']:.2f} ohm in all for the drawn stage. Going to one "
-        f"75-finger device per row adds {measured_step:.1f} ohm, about "
+        f"75-finger input device adds {measured_step:.1f} ohm, about "
         f"{100 * measured_step / (single_rg - drawn_rg):.0f} % of the "
         f"{single_rg - drawn_rg:.1f} ohm that the fit predicts (the fit was made at "
         "10 GHz and VGS = 0.95 V).",
         "",
         f"In the whole circuit the 15 cells save {gain_cost:.2f} dB of gain and "
-        f"{nf_cost:.2f} dB of NF against one 75-finger device per row, and {s11_cost:.1f} dB "
+        f"{nf_cost:.2f} dB of NF against the rows as 75-finger devices, and {s11_cost:.1f} dB "
         "of S11 in the band. The core's share of the added noise rises from "
         f"{drawn['noise']['nf_share_core_pct']:.0f} % to {single['noise']['nf_share_core_pct']:.0f} %. "
         f"Nearly all of it comes from the input row. With the input row alone as one device, gain "
