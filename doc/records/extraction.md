@@ -8,26 +8,26 @@ lna_stage and lna_tuning are drawn and extracted, lna_bias stays a schematic. Th
 - Own extracted: the netlist that signoff/coaly.toml signs off, written by layout/own_netlist.py. It holds one sg13_lv_nmos per drawn cell with rfmode=1, its drawn ng and pre_layout=0, and every capacitor of Magic's extraction.
 - signoff's finger by finger: signoff's own extraction of the same layouts, which simulates every finger as a device of its own, so the per-cell gate resistance term is divided by the finger count.
 
-Run on 2026-12-25, 18 s of wall time, the three netlists side by side.
+Run on 2026-12-25, 55 s of wall time, the three netlists side by side.
 
 ## tt
 
 | Figure | Schematic (pre_layout=1) | Own extracted | signoff's finger by finger | Own minus schematic | Fingers minus own |
 |---|---|---|---|---|---|
-| Gain, 2.40 to 2.48 GHz (worst) | 16.299 dB | 16.661 dB | 16.129 dB | +0.362 dB | -0.532 dB |
-| Gain at 2.44 GHz | 16.429 dB | 16.829 dB | 16.317 dB | +0.400 dB | -0.512 dB |
-| Noise figure at 2.44 GHz | 1.649 dB | 1.639 dB | 1.626 dB | -0.009 dB | -0.013 dB |
-| S11, 2.40 to 2.48 GHz (worst) | -18.071 dB | -18.255 dB | -15.802 dB | -0.184 dB | +2.453 dB |
-| Input resonance (S11 minimum) | 2.502 GHz | 2.469 GHz | 2.388 GHz | -0.033 GHz | -0.080 GHz |
-| Rollett K, 0.1 to 20 GHz (least) | 6.258 | 5.922 | 6.517 | -0.337 | +0.595 |
+| Gain, 2.40 to 2.48 GHz (worst) | 14.609 dB | 15.350 dB | 14.947 dB | +0.741 dB | -0.403 dB |
+| Gain at 2.44 GHz | 14.754 dB | 15.490 dB | 15.113 dB | +0.736 dB | -0.377 dB |
+| Noise figure at 2.44 GHz | 1.685 dB | 1.692 dB | 1.692 dB | +0.008 dB | -0.001 dB |
+| S11, 2.40 to 2.48 GHz (worst) | -19.933 dB | -17.912 dB | -16.094 dB | +2.021 dB | +1.818 dB |
+| Input resonance (S11 minimum) | 2.483 GHz | 2.470 GHz | 2.398 GHz | -0.013 GHz | -0.072 GHz |
+| Rollett K, 0.1 to 20 GHz (least) | 7.114 | 6.141 | 6.504 | -0.973 | +0.363 |
 
 ## ss_cold
 
 | Figure | Schematic (pre_layout=1) | Own extracted | signoff's finger by finger | Own minus schematic | Fingers minus own |
 |---|---|---|---|---|---|
-| Gain, 2.40 to 2.48 GHz (worst) | 16.938 dB | 16.961 dB | 16.363 dB | +0.023 dB | -0.598 dB |
-| Gain at 2.44 GHz | 17.055 dB | 17.221 dB | 16.646 dB | +0.166 dB | -0.575 dB |
-| Noise figure at 2.44 GHz | 1.309 dB | 1.321 dB | 1.330 dB | +0.012 dB | +0.010 dB |
-| S11, 2.40 to 2.48 GHz (worst) | -22.179 dB | -20.935 dB | -14.980 dB | +1.244 dB | +5.955 dB |
-| Input resonance (S11 minimum) | 2.472 GHz | 2.433 GHz | 2.341 GHz | -0.039 GHz | -0.092 GHz |
-| Rollett K, 0.1 to 20 GHz (least) | 7.143 | 6.571 | 7.218 | -0.572 | +0.647 |
+| Gain, 2.40 to 2.48 GHz (worst) | 15.485 dB | 15.837 dB | 15.396 dB | +0.352 dB | -0.441 dB |
+| Gain at 2.44 GHz | 15.583 dB | 16.076 dB | 15.659 dB | +0.493 dB | -0.417 dB |
+| Noise figure at 2.44 GHz | 1.334 dB | 1.363 dB | 1.379 dB | +0.028 dB | +0.016 dB |
+| S11, 2.40 to 2.48 GHz (worst) | -24.748 dB | -20.724 dB | -15.599 dB | +4.024 dB | +5.125 dB |
+| Input resonance (S11 minimum) | 2.453 GHz | 2.432 GHz | 2.351 GHz | -0.021 GHz | -0.081 GHz |
+| Rollett K, 0.1 to 20 GHz (least) | 7.960 | 6.713 | 7.081 | -1.247 | +0.368 |
