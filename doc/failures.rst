@@ -178,3 +178,44 @@ which is also the name of the DC cascode sweep, so their deck, log and data
 overwrote the sweep's files. The figures were not affected because the sweep
 had already been read. The runs are renamed and the script refuses two runs of
 the same name.
+
+IIP3 at the slow corners set by the mixer, not by the input cells
+------------------------------------------------------------------
+
+The aim of at least -9 dBm of transistor IIP3 at tt, ss_hot, ss_cold, ff_cold
+and the slow cold crossing with bcs passives was not reached at the slow
+corners, and stands in signoff/pending. The plan took the ss_cold intercept to be set at the
+input, because the stack's gm3 there had the opposite sign from tt's and the
+input cells kept only 34 mV beyond VDSAT1 + 0.1 V. The sizing script's table
+"Cascode width at the cold slow corner" shows the headroom and gm3 against the
+cascode width and the density. Three attempts are recorded below, each with
+tools/twotone.py's functions at -40 dBm per tone.
+
+1. Two cascode cells over each input cell (30 in two rows, and two over the
+   replica's input cell). The input cells keep 93 mV at ss_cold and the stack's
+   gm3 there falls from -5.04 to -0.75 mA/V^3 a cell. On our own extracted
+   netlist, retuned with Ld of 5.5 nH, IIP3 moved only from -12.03 to -11.86 dBm
+   at ss_cold, to -10.41 at ss_hot, -6.10 at tt, -4.63 at ff_cold and -10.55 at
+   the crossing. The design keeps this change for its headroom.
+2. R' at the drain raised through a smaller Cc, with Ld retuned (schematic, two
+   cascode rows). Cc of 0.49, 0.38 and 0.29 pF gave -10.72, -11.36 and
+   -11.39 dBm at ss_cold and moved ff_cold from -3.84 to -10.79 dBm, as the
+   drain swing grows. Rd of 5.2 and 3.1 kohm instead of 7.8 kohm gave 0.1 and
+   0.3 dB of IIP3 for 0.1 and 0.4 dB of gain. Neither was kept.
+3. Ct raised, Cex from 0.26 to 0.33 pF with Lg of 6.8 nH and Ls of 0.79 nH
+   (extracted). IIP3 rose by about a dB for the dB of gain given up: -10.87 dBm
+   at ss_cold, -9.43 at ss_hot, -9.60 at the crossing, -5.26 at tt and -3.24 at
+   ff_cold. The least gain in the band is then 14.33 dB at ff, -40 C and 1.32 V
+   with wcs passives, against the aim of 14 dB, so the last 1.9 dB at ss_cold
+   would take it to about 12.4 dB. The design keeps this step.
+
+The reason shows on the model circuit. With the fitted model's gm2, gm3 and
+channel-length term set to zero and its knee flattened, so that lna_stage is
+exactly linear, the
+circuit of the one-row design still gave -12.26 dBm at ss_cold and -8.3 dBm at
+tt, against -11.85 and -6.63 dBm with the fitted terms. With the mixer
+stand-in's switches replaced by linear resistors on the schematic, the
+transistor circuit gave -5.6 dBm at ss_cold. The intercept at the slow corners
+is that of the mixer stand-in's on switch, whose gate sits at vdd (1.08 V
+there), seen through the gain to the mixer node. The stage's own third-order
+term partly cancels it, more at tt and ff_cold than at ss_cold.
