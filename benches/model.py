@@ -129,6 +129,7 @@ def main():
     osdi = lna_model.compile_model(setup.folder)
     transistor_gain, bias, params, y_transistors, model_gain, model_bias = \
         fit_and_compare(setup, setup.corner, osdi)
+    quality = lna_model.read_fit_record(setup.folder / "fit.json")["quality"]
 
     # the model stage's own Y parameters
     model_stage_log = setup.run("model_stage", lna_model.stage_deck(
@@ -156,12 +157,21 @@ def main():
         "y11_error_pct": percent_error(y_model[0, 0], y_transistors[0, 0]),
         "y21_error_pct": percent_error(y_model[1, 0], y_transistors[1, 0]),
         "y22_error_pct": percent_error(y_model[1, 1], y_transistors[1, 1]),
+        "y_fit_error_pct": 100 * quality["y_error"],
+        "knee_error_pct": 100 * quality["knee_error"],
         "i0_ma": 1000 * params["i0"],
         "gm_ms": 1000 * params["gm"],
+        "gm_sweep_ms": 1000 * quality["gm_sweep"],
         "gm2": params["gm2"],
         "gm3": params["gm3"],
+        "body": params["body"],
+        "gds_ms": 1000 * params["gds"],
+        "gmc_ms": 1000 * params["gmc"],
+        "gmm_ms": 1000 * params["gmm"],
+        "mid_pole_ps": 1e12 * quality["mid_pole_s"],
+        "tau_ps": 1e12 * params["tau"],
         "rg_ohm": params["rg"],
-        "cgg_ff": 1e15 * params["cgg"],
+        "cgg_ff": 1e15 * (params["cgs"] + params["cgm"] + params["cgb"] + params["cgd"]),
         "cgd_ff": 1e15 * params["cgd"],
         "cout_ff": 1e15 * params["cout"],
         "gout_us": 1e6 * params["gout"],

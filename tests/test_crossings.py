@@ -11,6 +11,7 @@ noise ss_cold_bcs: nf_db=1.313
 sp ss_cold_bcs: k_min=6.67, delta_max=0.6268, s21_db=10.2
 idle ss_cold_bcs: idd_ma=4.62, iref_headroom_v=0.343, reenable_gap_pct=0.086
 tran ss_cold_bcs: gain_db=17.18, vd_max=1.2
+model ss_cold_bcs: transistor_gain_db=17.53, model_gain_db=17.41, gain_error_db=0.12, iip3_dbm=-11.9, mid_pole_ps=9.1
 row gain, met on the schematic: 16.78 dB (at least 12) at ss_cold_bcs
 Not a sign-off. Schematic of lna_stage, lna_tuning, lna_bias; runs in build/crossings/x/spec
 """
@@ -23,10 +24,26 @@ def test_figures_are_read_for_each_bench():
     assert crossings.figure_values(figures, "idle.iref_headroom_v") == [0.343]
 
 
-def test_missing_bench_fails():
-    text = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith("sp "))
-    with pytest.raises(CrossingError, match="sp"):
+@pytest.mark.parametrize("bench", ["sp", "model"])
+def test_missing_bench_fails(bench):
+    text = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith(f"{bench} "))
+    with pytest.raises(CrossingError, match=bench):
         crossings.parse_figures(text, "ss_cold_bcs")
+
+
+def test_model_bench_is_judged_at_the_crossings():
+    figures = crossings.parse_figures(OUTPUT, "ss_cold_bcs")
+    assert crossings.figure_values(figures, "model.gain_error_db") == [0.12]
+    rows = [{"name": "model_gain", "figure": "model.gain_error_db", "max": 0.5},
+            {"name": "model_gain_margin", "figure": "model.gain_error_db", "max": 0.2},
+            {"name": "iip3", "figure": "model.iip3_dbm", "min": -12}]
+    judged, left_out = crossings.crossing_rows(rows)
+    assert judged == rows and not left_out
+    results = crossings.judge(rows, {"ss_cold_bcs": {"figures": figures}})
+    assert [round(result["margin"], 6) for result in results] == [0.38, 0.08, 0.1]
+    failed = crossings.parse_figures(OUTPUT.replace("gain_error_db=0.12", "gain_error_db=0.31"), "ss_cold_bcs")
+    [_, margin, _] = crossings.judge(rows, {"ss_cold_bcs": {"figures": failed}})
+    assert margin["margin"] == pytest.approx(-0.11)
 
 
 def test_other_corner_is_not_taken():
@@ -72,10 +89,11 @@ def test_rows_at_the_crossings():
         {"name": "nf_mismatch", "figure": "noise.nf_db", "max": 4.0, "samples": 16},
         {"name": "nf_stretch", "figure": "noise.nf_db", "max": 3.0, "stretch": True},
         {"name": "iip3", "figure": "model.iip3_dbm", "min": -12},
+        {"name": "lock_time", "figure": "settle.lock_ns", "max": 50},
     ]
     judged, left_out = crossings.crossing_rows(rows)
-    assert [row["name"] for row in judged] == ["gain"]
-    assert [name for name, _ in left_out] == ["idd", "nf_mismatch", "nf_stretch", "iip3"]
+    assert [row["name"] for row in judged] == ["gain", "iip3"]
+    assert [name for name, _ in left_out] == ["idd", "nf_mismatch", "nf_stretch", "lock_time"]
 
 
 def test_configuration_follows_the_sign_off_one():

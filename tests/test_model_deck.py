@@ -3,6 +3,7 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import lna_model
@@ -10,7 +11,7 @@ from lna_model import FitError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-PARAMS = {"i0": 4.4e-3, "gm": 0.0376, "gm2": 0.1, "gm3": 0.02, "rg": 7.8, "cgg": 282e-15}
+PARAMS = {"i0": 4.4e-3, "gm": 0.0403, "gm2": 0.11, "gm3": 0.02, "rg": 0.1, "cgs": 102e-15, "tau": 0.66e-12}
 
 
 @pytest.fixture
@@ -155,3 +156,16 @@ def test_netlist_missing_a_leaf_is_refused(tmp_path):
     partial.write_text((ROOT / "circuits" / "lna_stage.sp").read_text())
     with pytest.raises(FitError):
         lna_model.circuit_text(CASES / "model_header.spice", partial, PARAMS)
+
+
+def test_stage_deck_sweeps_every_port_over_the_fit_band():
+    bias = {"g": 0.64, "s": 0.005, "d": 1.16, "casc": 1.2, "rep": 0.64}
+    deck = lna_model.stage_deck(CASES / "model_header.spice", "cells.spice", bias)
+    sweeps = re.findall(r"^ac lin (\d+) (\S+) (\S+)$", deck, re.MULTILINE)
+    assert sweeps.count((str(lna_model.SWEEP_POINTS), "2.44e+08", "9.76e+09")) == len(lna_model.PORTS)
+    for port in lna_model.PORTS:
+        assert f"wrdata y_{port}.dat sweep_g sweep_d sweep_s sweep_casc" in deck
+    grid = lna_model.SWEEP_STEP * np.arange(1, lna_model.SWEEP_POINTS + 1)
+    for frequency in lna_model.FIT_FREQUENCIES:
+        assert np.min(np.abs(grid - frequency)) < 1e-6 * frequency
+    assert "wrdata" not in lna_model.stage_deck(CASES / "model_header.spice", "cells.spice", bias, full=False)

@@ -38,6 +38,13 @@ LEAVES = ("lna_stage", "lna_tuning", "lna_bias")
 # ports of the stage's Y parameters; vss is the reference
 PORTS = ("g", "d", "s", "casc")
 
+# Y parameter sweep of the stage, and the points of it that the admittance fit takes
+# with their weights. 2.44 GHz counts twice; the band up to 4 times f0 keeps the cascode
+# node's pole apart from the gate's RC.
+SWEEP_POINTS = 40
+SWEEP_STEP = 0.244e9
+FIT_FREQUENCIES = {0.244e9: 1.0, 1.22e9: 1.0, 2.44e9: 2.0, 4.88e9: 1.0, 7.32e9: 1.0, 9.76e9: 1.0}
+
 
 class FitError(Exception):
     pass
@@ -209,6 +216,13 @@ def stage_deck(header, netlist, bias, cell="lna_stage", extra="", osdi=None, ful
                       f"print {name}_re {name}_im"]
         lines.append(f"alter @v{driven[0]}[acmag] = 0")
     if full:
+        lines += ["", "* Y parameters over the fit's band"]
+        for driven in PORTS:
+            lines += [f"alter @v{driven[0]}[acmag] = 1",
+                      f"ac lin {SWEEP_POINTS} {SWEEP_STEP:g} {SWEEP_POINTS * SWEEP_STEP:g}"]
+            lines += [f"let sweep_{port} = -i(v{port[0]})" for port in PORTS]
+            lines += [f"wrdata y_{driven}.dat " + " ".join(f"sweep_{port}" for port in PORTS),
+                      f"alter @v{driven[0]}[acmag] = 0"]
         lines += [
             "",
             "* DC sweeps of gate, drain and rep",
@@ -288,6 +302,34 @@ def read_y(log, source="log"):
     return y
 
 
+def read_y_sweep(folder, frequencies=FIT_FREQUENCIES):
+    """The stage's Y matrices at the given frequencies, from the wrdata files of the
+    sweep, one file a driven port with the current of every port."""
+    wanted = sorted(frequencies)
+    y = np.zeros((len(wanted), len(PORTS), len(PORTS)), dtype=complex)
+    for column, driven in enumerate(PORTS):
+        path = Path(folder) / f"y_{driven}.dat"
+        if not path.is_file():
+            raise FitError(f"{path} not found")
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except ValueError as error:
+            raise FitError(f"{path}: {error}") from None
+        # wrdata writes frequency, real and imaginary part for each vector
+        if data.shape[1] != 3 * len(PORTS) or not np.all(np.isfinite(data)):
+            raise FitError(f"{path}: expected {3 * len(PORTS)} finite columns, got shape {data.shape}")
+        frequency = data[:, 0]
+        if any(np.any(data[:, 3 * k] != frequency) for k in range(len(PORTS))):
+            raise FitError(f"{path}: the frequency differs between vectors")
+        for index, f in enumerate(wanted):
+            rows = np.flatnonzero(np.abs(frequency - f) <= 1e-6 * f)
+            if len(rows) != 1:
+                raise FitError(f"{path}: no single point at {f:.6g} Hz")
+            for row in range(len(PORTS)):
+                y[index, row, column] = complex(data[rows[0], 3 * row + 1], data[rows[0], 3 * row + 2])
+    return np.array(wanted), y
+
+
 # fits
 
 def fit_transconductance(v, current, span=GATE_FIT_SPAN, order=GATE_FIT_ORDER):
@@ -335,13 +377,6 @@ def fit_knee(vd, current, vd0, vc0, i0):
     return {"vknee": vknee, "vsat": vsat, "nknee": nknee, "lambda": lam}, worst
 
 
-def knee_conductance(knee, vd0, vc0, i0, step=1e-4):
-    """Drain conductance of the knee term at the bias."""
-    factor = [knee_factor(vd0 + sign * step, vc0, vd0, vc0, knee["vknee"], knee["vsat"],
-                          knee["nknee"], knee["lambda"]) for sign in (1, -1)]
-    return i0 * (factor[0] - factor[1]) / (2 * step)
-
-
 def replica_current(v, ispec, vth, vslope):
     return ispec * np.log1p(np.exp((v - vth) / vslope)) ** 2
 
@@ -367,49 +402,195 @@ def fit_replica(v, current, vrep, iref=IREF):
     return {"ispec": ispec, "vth": float(vth), "vslope": vslope}, worst
 
 
-def model_y(rg, cgg, cgd, cout, gout, gm, gds, frequency=FREQUENCY):
-    """The model's two-port Y matrix (g, d) with s at ground, as in the Verilog-A."""
-    jw = 2j * math.pi * frequency
-    gate = 1 / rg
-    # internal gate voltage per volt at g and per volt at d
-    total = gate + jw * (cgg + cgd)
-    a1 = gate / total
-    a2 = jw * cgd / total
-    return np.array([[gate * (1 - a1), -gate * a2],
-                     [gm * a1 - jw * cgd * a1, gm * a2 + gds + gout + jw * cout + jw * cgd * (1 - a2)]])
+class Network:
+    """Small-signal nodal equations of the model at one frequency: the ports first, in the
+    order of PORTS, then the internal nodes. vss is the reference, named "0"."""
+
+    NODES = PORTS + ("gi", "m", "x")
+
+    def __init__(self, frequency):
+        self.jw = 2j * math.pi * frequency
+        self.index = {node: k for k, node in enumerate(self.NODES)}
+        self.y = np.zeros((len(self.NODES), len(self.NODES)), dtype=complex)
+
+    def transconductance(self, a, b, c, d, g):
+        """A current g V(c, d) from node a to node b."""
+        for node, sign in ((a, 1), (b, -1)):
+            if node == "0":
+                continue
+            for control, control_sign in ((c, 1), (d, -1)):
+                if control != "0":
+                    self.y[self.index[node], self.index[control]] += sign * control_sign * g
+
+    def admittance(self, a, b, y):
+        self.transconductance(a, b, a, b, y)
+
+    def capacitance(self, a, b, c):
+        self.admittance(a, b, self.jw * c)
+
+    def ports(self):
+        """The Y matrix at the ports, the internal nodes eliminated."""
+        n = len(PORTS)
+        inner = self.y[n:, n:]
+        return self.y[:n, :n] - self.y[:n, n:] @ np.linalg.solve(inner, self.y[n:, :n])
+
+    def short_circuit_currents(self, a, b):
+        """Port currents, ports held at 0 V, for a unit current source from a to b."""
+        n = len(PORTS)
+        source = np.zeros(len(self.NODES), dtype=complex)
+        for node, sign in ((a, -1), (b, 1)):
+            if node != "0":
+                source[self.index[node]] += sign
+        inner = np.linalg.solve(self.y[n:, n:], source[n:])
+        return self.y[:n, n:] @ inner - source[:n]
 
 
-def fit_admittance(y, gm, gds, frequency=FREQUENCY):
-    """Rg, Cgg, Cgd, Cout and gout from y11, y12 and y22 of the transistors (g and d,
-    s at ground).
+def knee_slopes(p, step=1e-4):
+    """Channel current's slopes against V(d, casc) and against V(d) at the bias, from the
+    knee and the channel-length term."""
+    def knee(vd, vc):
+        return knee_factor(vd, vc, p["vd0"], p["vc0"], p["vknee"], p["vsat"], p["nknee"], p["lambda"])
 
-    y21 is left out: its phase carries the cascode's delay, which the model has not.
-    Errors in y12 are taken against sqrt(|y11 y22|), because Re(y12) comes through the
-    cascode's middle node, which the model has not either.
-    """
-    y = np.asarray(y)
-    if y.shape != (2, 2) or not np.all(np.isfinite(y)) or np.any(y == 0):
-        raise FitError(f"the Y matrix is not a usable 2 x 2 matrix: {y}")
-    if not (y[0, 0].imag > 0 and y[0, 0].real > 0 and y[1, 1].imag > 0 and y[0, 1].imag < 0
-            and y[1, 0].real > 0):
-        raise FitError("the Y matrix does not look like a common-source stage (ports swapped?)")
+    against_casc = -p["i0"] * (knee(p["vd0"], p["vc0"] + step) - knee(p["vd0"], p["vc0"] - step)) / (2 * step)
+    return against_casc, p["i0"] * p["lambda"]
+
+
+def stage_network(p, frequency=FREQUENCY):
+    """The model of model/lna_stage.va linearised at its bias. p holds the admittance
+    parameters, the transconductances, the knee's slopes gk (against V(d, casc)) and gl
+    (against V(d)), and gmb = body gm."""
+    net = Network(frequency)
+    net.admittance("g", "gi", 1 / p["rg"])
+    net.capacitance("gi", "s", p["cgs"])
+    net.capacitance("gi", "m", p["cgm"])
+    net.capacitance("gi", "0", p["cgb"])
+    net.capacitance("gi", "d", p["cgd"])
+
+    # input cells, m to s
+    for control, g in ((("gi", "s"), p["gm"]), (("0", "s"), p["gmb"]), (("d", "casc"), p["gk"]),
+                       (("d", "0"), p["gl"]), (("m", "s"), p["gds"])):
+        net.transconductance("m", "s", *control, g)
+    net.capacitance("m", "s", p["cms"])
+
+    # cascode through its lag node, x held at rx = 1 ohm here
+    net.transconductance("0", "x", "casc", "0", p["gmc"])
+    net.transconductance("0", "x", "0", "m", p["gmm"])
+    net.admittance("x", "0", 1 + net.jw * p["tau"])
+    net.transconductance("d", "m", "x", "0", 1.0)
+
+    net.capacitance("m", "0", p["cmb"])
+    net.capacitance("m", "d", p["cmd"])
+    net.capacitance("casc", "m", p["cmc"])
+    net.capacitance("casc", "d", p["cdc"])
+    net.capacitance("casc", "0", p["ccb"])
+    net.capacitance("s", "0", p["csb"])
+    net.capacitance("d", "0", p["cout"])
+    net.admittance("d", "s", p["gout"])
+    return net
+
+
+def model_y(p, frequency=FREQUENCY):
+    """The model's Y matrix at the ports, in the order of PORTS."""
+    return stage_network(p, frequency).ports()
+
+
+# admittance parameters of the fit, with their scales
+ADMITTANCE = {"rg": 1.0, "cgs": 1e-15, "cgm": 1e-15, "cgb": 1e-15, "cgd": 1e-15, "gm": 1e-3,
+              "gmb": 1e-3, "gds": 1e-3, "gmc": 1e-3, "gmm": 1e-3, "tau": 1e-12, "cms": 1e-15,
+              "cmb": 1e-15, "cmd": 1e-15, "cmc": 1e-15, "cdc": 1e-15, "ccb": 1e-15, "csb": 1e-15,
+              "cout": 1e-15, "gout": 1e-3}
+
+
+def admittance_start(y, frequency=FREQUENCY):
+    """Starting values from the Y matrix at FREQUENCY; the fit moves every one of them."""
     w = 2 * math.pi * frequency
-    start = np.array([(1 / y[0, 0]).real, y[0, 0].imag / w, -y[0, 1].imag / w,
-                      y[1, 1].imag / w, y[1, 1].real - gds])
-    scale = np.abs(start) + np.array([1.0, 1e-15, 1e-16, 1e-15, 1e-6])
-    size = {(0, 0): abs(y[0, 0]), (0, 1): math.sqrt(abs(y[0, 0] * y[1, 1])), (1, 1): abs(y[1, 1])}
+    g, d, s, c = (PORTS.index(port) for port in ("g", "d", "s", "casc"))
+    cgg = y[g, g].imag / w
+    gm = 1.07 * abs(y[d, g])
+    cdc = max(-y[c, d].imag / w, 1e-15)
+    ccasc = max(y[c, c].imag / w, 3e-15)
+    return {"rg": max((1 / y[g, g]).real, 1.0), "cgs": 0.35 * cgg, "cgm": 0.2 * cgg, "cgb": 0.2 * cgg,
+            "cgd": max(-y[g, d].imag / w, 1e-16), "gm": gm, "gmb": 0.14 * gm,
+            "gds": max(y[d, c].real, 0.02 * gm), "gmc": 0.8 * gm, "gmm": 0.8 * gm, "tau": 0.5e-12,
+            "cms": 0.2 * cgg, "cmb": 0.2 * cgg, "cmd": 0.1 * cgg, "cmc": 0.4 * ccasc, "cdc": cdc,
+            "ccb": 0.3 * ccasc, "csb": 0.1 * cgg, "cout": max(y[d, d].imag / w - cdc, 1e-15),
+            "gout": 0.0}
 
-    def residual(p):
-        model = model_y(*(p * scale), gm, gds, frequency)
-        error = [(model[ij] - y[ij]) / size[ij] for ij in size]
-        return [part for value in error for part in (value.real, value.imag)]
 
-    result = least_squares(residual, start / scale, bounds=([1e-3, 0, 0, 0, -np.inf], np.inf))
+def fit_admittance(frequencies, y, gk, gl, weights=None):
+    """The admittance parameters from the stage's Y matrices at several frequencies, with
+    the knee's slopes gk and gl held. Each entry's error is taken against sqrt(|yii yjj|)
+    at its frequency; returns the parameters and the worst weighted error."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    y = np.asarray(y)
+    if y.shape != (len(frequencies), len(PORTS), len(PORTS)) or not np.all(np.isfinite(y)):
+        raise FitError(f"the Y matrices are not {len(frequencies)} usable {len(PORTS)} x {len(PORTS)} matrices")
+    weights = np.ones(len(frequencies)) if weights is None else np.asarray(weights, dtype=float)
+    at_f0 = int(np.argmin(np.abs(frequencies - FREQUENCY)))
+    if abs(frequencies[at_f0] / FREQUENCY - 1) > 1e-6:
+        raise FitError(f"the Y matrices hold no point at {FREQUENCY:g} Hz")
+    y0 = y[at_f0]
+    g, d, s, c = (PORTS.index(port) for port in ("g", "d", "s", "casc"))
+    if not (y0[g, g].imag > 0 and y0[g, g].real > 0 and y0[d, d].imag > 0 and y0[d, g].real > 0
+            and y0[s, g].real < 0 and y0[c, c].imag > 0):
+        raise FitError("the Y matrix does not look like a cascode stage (ports swapped?)")
+
+    names = list(ADMITTANCE)
+    scale = np.array([ADMITTANCE[name] for name in names])
+    start = admittance_start(y0)
+    sizes = [np.sqrt(np.outer(np.abs(np.diag(m)), np.abs(np.diag(m)))) for m in y]
+
+    def parameters(x):
+        return dict(zip(names, x * scale), gk=gk, gl=gl)
+
+    def residual(x):
+        p = parameters(x)
+        parts = []
+        for f, measured, size, weight in zip(frequencies, y, sizes, weights):
+            error = ((model_y(p, f) - measured) / size * weight).ravel()
+            parts += [error.real, error.imag]
+        return np.concatenate(parts)
+
+    lower = np.zeros(len(names))
+    lower[names.index("rg")] = 0.1
+    lower[names.index("gout")] = -np.inf
+    x0 = np.clip(np.array([start[name] for name in names]) / scale, lower + 1e-9, np.inf)
+    result = least_squares(residual, x0, bounds=(lower, np.inf), max_nfev=20000)
     worst = float(np.max(np.abs(result.fun)))
-    if not result.success or worst > 0.02:
+    if result.status <= 0 or worst > 0.1:
         raise FitError(f"the admittance fit misses by {100 * worst:.1f} %: {result.message}")
-    rg, cgg, cgd, cout, gout = (float(p) for p in result.x * scale)
-    return {"rg": rg, "cgg": cgg, "cgd": cgd, "cout": cout, "gout": gout}, worst
+    p = parameters(result.x)
+    return {name: float(p[name]) for name in names}, worst
+
+
+def mid_pole(p):
+    """Time constant of the cascode node: every capacitance on m over the cascode's
+    conductance from m."""
+    return (p["cgm"] + p["cms"] + p["cmb"] + p["cmd"] + p["cmc"]) / p["gmm"]
+
+
+def cascode_curve(i0, gmc, slope):
+    """cspec and cvth of the cascode's curve cspec ln(1 + exp((u - cvth) / slope))^2 that
+    carries i0 at u = 0 with a slope of gmc."""
+    if not (i0 > 0 and gmc > 0 and slope > 0):
+        raise FitError(f"cascode curve needs positive i0, gmc and slope, got {i0}, {gmc}, {slope}")
+
+    # i'/i = 2 sigmoid(z) / (slope ln(1 + e^z)) falls from 2 / slope as z rises
+    def ratio(z):
+        return 2 / (slope * (1 + math.exp(-z)) * math.log1p(math.exp(z)))
+
+    target = gmc / i0
+    if target >= 2 / slope:
+        raise FitError(f"a cascode slope of {gmc} S at {i0} A is steeper than the curve allows")
+    low, high = -40.0, 40.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if ratio(middle) > target:
+            low = middle
+        else:
+            high = middle
+    z = 0.5 * (low + high)
+    return {"cspec": i0 / math.log1p(math.exp(z)) ** 2, "cvth": -z * slope, "cslope": slope}
 
 
 def fit_noise(drain_noise, gate_noise, p, temperature_c, frequency=FREQUENCY):
@@ -417,20 +598,29 @@ def fit_noise(drain_noise, gate_noise, p, temperature_c, frequency=FREQUENCY):
     short-circuit noise densities measured at drain and gate (A/sqrt(Hz))."""
     if not (drain_noise > 0 and gate_noise > 0):
         raise FitError(f"noise densities must be positive, got {drain_noise} and {gate_noise}")
-    four_kt = 4 * BOLTZMANN * (temperature_c + 273.15)
-    w = 2 * math.pi * frequency
-    divider = abs(1 + 1j * w * p["rg"] * (p["cgg"] + p["cgd"])) ** 2
-    rg_at_gate = four_kt * p["rg"] * (w * (p["cgg"] + p["cgd"])) ** 2 / divider
-    rg_at_drain = four_kt * p["rg"] * p["gm"] ** 2 / divider
+    net = stage_network(p, frequency)
+    g, d = PORTS.index("g"), PORTS.index("d")
+
+    def powers(a, b):
+        currents = net.short_circuit_currents(a, b)
+        return abs(currents[g]) ** 2, abs(currents[d]) ** 2
+
+    rg_gate, rg_drain = (4 * BOLTZMANN * (temperature_c + 273.15) / p["rg"] * power
+                         for power in powers("g", "gi"))
+    sig_gate, sig_drain = powers("gi", "s")
+    sid_gate, sid_drain = powers("m", "s")
 
     # Part of Re(y11) is the channel's non-quasi-static resistance, which is no thermal
     # resistor, so Rg's noise is scaled down where it alone would exceed the gate's.
-    rg_noise = min(1.0, gate_noise ** 2 / rg_at_gate)
-    sig = gate_noise ** 2 - rg_noise * rg_at_gate
-    sid = drain_noise ** 2 - rg_noise * rg_at_drain
+    rg_noise = min(1.0, gate_noise ** 2 / rg_gate)
+    gate_rest = gate_noise ** 2 - rg_noise * rg_gate
+    drain_rest = drain_noise ** 2 - rg_noise * rg_drain
+    sig, sid = np.linalg.solve([[sig_gate, sid_gate], [sig_drain, sid_drain]], [gate_rest, drain_rest])
+    if sig < 0:
+        sig, sid = 0.0, drain_rest / sid_drain
     if sid <= 0:
-        raise FitError(f"Rg's noise alone exceeds the drain's ({drain_noise ** 2:.3g} A^2/Hz)")
-    return {"sid": sid, "sig": max(sig, 0.0), "rgnoise": rg_noise, "fnoise": frequency}
+        raise FitError(f"Rg's and the gate's noise alone exceed the drain's ({drain_noise ** 2:.3g} A^2/Hz)")
+    return {"sid": float(sid), "sig": float(sig), "rgnoise": rg_noise, "fnoise": frequency}
 
 
 def fit_stage(folder, log, bias):
@@ -440,32 +630,54 @@ def fit_stage(folder, log, bias):
     temperature = read_temperature(log)
     op = read_figures(log, ["op_id_a", "op_irep_a"], source)
     y = read_y(log, source)
+    frequencies, y_sweep = read_y_sweep(folder)
     if abs(op["op_irep_a"] / IREF - 1) > 0.01:
         raise FitError(f"{source}: the replica carries {op['op_irep_a']} A at the circuit's V(rep)")
-    p = {"vgs0": bias["g"] - bias["s"], "vd0": bias["d"], "vc0": bias["casc"]}
+    p = {"vgs0": bias["g"] - bias["s"], "vs0": bias["s"], "vd0": bias["d"], "vc0": bias["casc"],
+         "vm0": bias["casc"] - (bias["g"] - bias["s"])}
 
     vg, current = read_sweep(folder / "gate.dat", 1, round(2 * GATE_SPAN / GATE_STEP) + 1)
-    p.update(fit_transconductance(vg - bias["g"], current))
-    if abs(p["i0"] / op["op_id_a"] - 1) > 1e-3:
-        raise FitError(f"the gate sweep gives I0 = {p['i0']} A, the operating point {op['op_id_a']} A")
-
-    vd, current = read_sweep(folder / "drain.dat", 1, round(DRAIN_STOP / DRAIN_STEP) + 1)
-    knee, knee_error = fit_knee(vd, current, bias["d"], bias["casc"], p["i0"])
-    p.update(knee)
-    gds = knee_conductance(knee, bias["d"], bias["casc"], p["i0"])
+    sweep = fit_transconductance(vg - bias["g"], current)
+    if abs(sweep["i0"] / op["op_id_a"] - 1) > 1e-3:
+        raise FitError(f"the gate sweep gives I0 = {sweep['i0']} A, the operating point {op['op_id_a']} A")
+    p["i0"] = sweep["i0"]
 
     vrep, current = read_sweep(folder / "rep.dat", 1, round(2 * REP_SPAN / REP_STEP) + 1)
     replica, rep_error = fit_replica(vrep, current, bias["rep"])
     p.update(replica)
 
-    admittance, y_error = fit_admittance(y[:2, :2], p["gm"], gds)
+    # The channel current flows through the cascode node, whose own conductance gds
+    # degenerates it at DC by gmm / (gmm + gds). The knee is fitted to the drain sweep
+    # with that undone, and the admittances are fitted with the knee's slopes, twice over.
+    vd, drain_current = read_sweep(folder / "drain.dat", 1, round(DRAIN_STOP / DRAIN_STEP) + 1)
+    degeneration = 1.0
+    for _ in range(2):
+        target = p["i0"] * (1 + (drain_current / p["i0"] - 1) / degeneration)
+        knee, knee_error = fit_knee(vd, target, bias["d"], bias["casc"], p["i0"])
+        p.update(knee)
+        gk, gl = knee_slopes(p)
+        admittance, y_error = fit_admittance(frequencies, y_sweep, gk, gl,
+                                             [FIT_FREQUENCIES[f] for f in frequencies])
+        degeneration = admittance["gmm"] / (admittance["gmm"] + admittance["gds"])
     p.update(admittance)
 
+    # gm is the admittance fit's, at 2.44 GHz; gm2 and gm3 keep their ratio to gm from the
+    # gate sweep
+    gm_sweep = sweep["gm"]
+    p["body"] = p.pop("gmb") / p["gm"]
+    p["gm2"] = sweep["gm2"] * p["gm"] / gm_sweep
+    p["gm3"] = sweep["gm3"] * p["gm"] / gm_sweep
+    p.update(cascode_curve(p["i0"], p["gmc"], p["vslope"]))
+
     noise = read_figures(log, ["drain_noise", "gate_noise"], source)
-    p.update(fit_noise(noise["drain_noise"], noise["gate_noise"], p, temperature))
+    slopes = dict(zip(("gk", "gl"), knee_slopes(p)))
+    p.update(fit_noise(noise["drain_noise"], noise["gate_noise"],
+                       dict(p, gmb=p["body"] * p["gm"], **slopes), temperature))
 
     quality = {"y_error": y_error, "knee_error": knee_error, "rep_error": rep_error,
-               "knee_gds": gds, "temperature_c": temperature}
+               "gm_sweep": gm_sweep, "gm_dc_ratio": p["gm"] * degeneration / gm_sweep,
+               "mid_pole_s": mid_pole(p), "temperature_c": temperature,
+               "fit_frequencies_hz": [float(f) for f in frequencies]}
     return p, y, quality
 
 
@@ -492,13 +704,20 @@ def write_fit(path, corner, bias, params, y, quality):
     Path(path).write_text(json.dumps(record, indent=2) + "\n")
 
 
-def read_fit(path):
-    """The model parameters of a fit file."""
+def read_fit_record(path):
+    """A fit file as written, with its parameters and the fit's quality figures."""
     try:
         record = json.loads(read_text(path))
-        params = record["params"]
+        if not isinstance(record["params"], dict) or not isinstance(record["quality"], dict):
+            raise TypeError("params and quality must be tables")
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise FitError(f"{path}: not a fit file ({error})") from None
+    return record
+
+
+def read_fit(path):
+    """The model parameters of a fit file."""
+    params = read_fit_record(path)["params"]
     for name, value in params.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise FitError(f"{path}: parameter {name} = {value!r}")
