@@ -296,7 +296,7 @@ def test_fit_file_round_trip_and_refusal(tmp_path):
 
 def recorded_fit(folder=RECORDED):
     bias = json.loads((RECORDED / "bias.json").read_text())
-    return lna_model.fit_stage(folder, (folder / "stage.log").read_text(), bias)
+    return lna_model.fit_stage(folder, (folder / "stage_log.txt").read_text(), bias)
 
 
 def test_recorded_run_sets_every_model_parameter():
