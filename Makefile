@@ -84,11 +84,12 @@ size: setup
 cells: setup
 	$(PYTHON) tools/cells_vs_fingers.py --work $(WORK)/cells --out doc/records/cells_vs_fingers.md
 
-# linearity on transistors and on the fitted model at tt, ss_cold and ff_cold, and the
-# full band on both, recorded
+# linearity and device stress on transistors and on the fitted model at the four sign-off
+# corners and the slow crossing with bcs passives at -40 C, and the full band on both, recorded
 # Both keep their raw points in build/records for the plots. JOBS sets the ngspice runs at a time.
 twotone: setup core
-	$(PYTHON) tools/twotone.py --work $(WORK)/twotone --out doc/records/twotone.md --jobs $(or $(JOBS),2)
+	$(PYTHON) tools/twotone.py --corners tt,ss_hot,ss_cold,ff_cold,ss_cold_bcs --work $(WORK)/twotone \
+		--out doc/records/twotone.md --jobs $(or $(JOBS),2)
 
 fullband: setup core
 	$(PYTHON) tools/fullband.py --work $(WORK)/fullband --out doc/records/fullband.md

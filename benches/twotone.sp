@@ -32,9 +32,13 @@ iref vdd iref 0.3m
 ven en_drive 0 pwl(0 0 5n 0 6n {vdd})
 ren en_drive en 1k
 
-* 50 ohm source
-vtone1 src tone2 sin(0 {emf} {f1} {tone_start})
-vtone2 tone2 0 sin(0 {emf * (tones - 1)} {f2} {tone_start})
+* 50 ohm source, tones ramped up over 10 ns
+* A tone switched on at full amplitude within one cycle rings the tank past its
+* steady swing and would set the device-stress peak by itself.
+.param ramp=10n
+venv env 0 pwl(0 0 {tone_start} 0 {tone_start + ramp} 1)
+btone1 src tone2 v = {emf} * v(env) * sin(2 * pi * {f1} * (time - {tone_start}))
+btone2 tone2 0 v = {emf * (tones - 1)} * v(env) * sin(2 * pi * {f2} * (time - {tone_start}))
 rs src rf_in 50
 
 xdut rf_in rf_out en iref vdd 0 coaly
@@ -45,6 +49,8 @@ rlo lo_drive lo 100
 xmix rf_out lo 0 0 mixer_standin
 
 .control
+* In its single-tone runs on transistors, tools/twotone.py adds every MOS terminal
+* node to the save line and writes them to stress.dat after twotone.dat.
 set num_threads=1
 save rf_out xdut.d
 tran $&tstep $&tstop

@@ -62,26 +62,46 @@ def test_compression_marks_p1db_on_transistors_only():
     diamonds = sorted(marks(axes, "D"))
     # tt falls 0.25 dB per dB from -24 dBm; ss_cold_bcs first rises 1 dB, then falls 0.5 dB per dB
     assert diamonds == [pytest.approx((-20.0, 15.8)), pytest.approx((-16.0, 16.0))]
-    assert marks(axes, "|") == []
-    assert "largest safe input, transistors" not in legend_texts(axes)
 
 
 def test_compression_ticks_the_largest_safe_input():
-    axes = plot_datasheet.draw_compression(runs("compression"), {"tt": -26.0, "ss_cold_bcs": -21.0})[1]
+    # the stress margin falls through zero at -26 dBm at tt and halfway from -22 to -20 dBm at ss_cold_bcs
+    axes = plot_datasheet.draw_compression(runs("compression"))[1]
     ticks = sorted(marks(axes, "|"))
     assert ticks == [pytest.approx((-26.0, 16.8)), pytest.approx((-21.0, 17.95))]
     assert "largest safe input, transistors" in legend_texts(axes)
 
 
-def test_compression_refuses_a_safe_input_it_cannot_place():
-    with pytest.raises(PlotError, match="ff_cold"):
-        plot_datasheet.draw_compression(runs("compression"), {"ff_cold": -26.0})
-    with pytest.raises(PlotError, match="outside"):
-        plot_datasheet.draw_compression(runs("compression"), {"tt": -5.0})
+def test_compression_without_a_crossing_has_no_tick(tmp_path):
+    path = tmp_path / "compression_transistors_tt.csv"
+    lines = (CASES / path.name).read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + [line.rsplit(",", 1)[0] + ",0.5" for line in lines[2:]]) + "\n")
+    axes = plot_datasheet.draw_compression([plot_datasheet.read_points(path, "compression")])[1]
+    assert marks(axes, "|") == []
+    assert "largest safe input, transistors" not in legend_texts(axes)
+
+    # unsafe from the first input on
+    path.write_text("\n".join(lines[:2] + [line.rsplit(",", 1)[0] + ",-0.1" for line in lines[2:]]) + "\n")
+    with pytest.raises(PlotError, match="below the sweep"):
+        plot_datasheet.draw_compression([plot_datasheet.read_points(path, "compression")])
+
+
+def test_stress_column_on_the_transistors_only(tmp_path):
+    for name, drop in (("compression_transistors_tt.csv", True), ("compression_model_tt.csv", False)):
+        path = tmp_path / name
+        lines = (CASES / name).read_text().splitlines()
+        if drop:
+            lines = [line.rsplit(",", 1)[0] for line in lines[1:]]
+            lines.insert(0, (CASES / name).read_text().splitlines()[0])
+        else:
+            lines = lines[:1] + [lines[1] + ",stress_margin_v"] + [line + ",0.1" for line in lines[2:]]
+        path.write_text("\n".join(lines) + "\n")
+        with pytest.raises(PlotError, match="expected the columns"):
+            plot_datasheet.read_points(path, "compression")
 
 
 def test_main_writes_five_small_plots(tmp_path):
-    plot_datasheet.main(["--points", str(CASES), "--out", str(tmp_path), "--safe-input", "tt=-26"])
+    plot_datasheet.main(["--points", str(CASES), "--out", str(tmp_path)])
     written = sorted(path.name for path in tmp_path.glob("*.png"))
     assert written == ["band_gain_s11.png", "compression.png", "fullband_gain_s11.png", "fullband_nf.png",
                        "twotone.png"]
@@ -102,6 +122,4 @@ def test_main_refuses_missing_and_garbled_points(tmp_path):
     with pytest.raises(PlotError):
         plot_datasheet.main(["--points", str(points), "--out", str(tmp_path / "out")])
 
-    with pytest.raises(SystemExit):
-        plot_datasheet.main(["--points", str(CASES), "--out", str(tmp_path / "out"), "--safe-input", "tt"])
     assert not (tmp_path / "out").exists()

@@ -2,6 +2,7 @@
 
 import math
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +13,7 @@ from twotone import MeasurementError
 F1, F2 = twotone.TWO_TONE
 SPACING = F2 - F1
 WINDOW = twotone.TWO_TONE_WINDOW
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def sampled(signal, start=0.0, stop=WINDOW, points=200001):
@@ -180,10 +182,178 @@ def test_deck_takes_the_corner_and_the_circuit_file():
     assert "set num_threads=1" in text
 
 
-def test_drain_limit_below_the_first_point():
-    assert twotone.drain_limit_dbm([-40, -30], [1.7, 1.9]) == -np.inf
-    assert twotone.drain_limit_dbm([-40, -30], [1.5, 1.7]) == pytest.approx(-35.0)
-    assert twotone.drain_limit_dbm([-40, -30], [1.4, 1.5]) is None
+def test_corners_take_the_slow_crossing_with_bcs_passives():
+    assert set(twotone.DEFAULT_CORNERS) == {"tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_bcs"}
+    text = twotone.deck_text("ss_cold_bcs", -40.0, 1, 2.44e9, 2.44e9, 230e-9, 50 / 2.44e9)
+    assert "cornerMOSlv.lib mos_ss" in text and "cornerRES.lib res_bcs" in text
+    assert "cornerCAP.lib cap_bcs" in text and ".temp -40" in text and ".param vdd=1.08" in text
+
+
+# flattening
+
+def test_flattening_names_nodes_as_ngspice_does():
+    devices = twotone.mos_devices((CASES / "stress_netlist.sp").read_text())
+    assert devices == [
+        ("xtop.xa.xm1", "rf_out", "rf_in", "xtop.tail"),
+        ("xtop.xb.xm1", "xtop.tail", "rf_in", "0"),
+        ("xtop.xp", "rf_out", "rf_in", "xtop.vdd"),
+        ("xc1.xm1", "d", "g", "0"),
+        ("xc2.xm1", "d", "g", "0"),
+    ]
+    groups = twotone.stress_groups(devices)
+    assert [(group["device"], group["count"]) for group in groups] == \
+        [("xtop.xa.xm1", 1), ("xtop.xb.xm1", 1), ("xtop.xp", 1), ("xc1.xm1", 2)]
+    assert twotone.stress_nodes(groups) == ["d", "g", "rf_in", "rf_out", "xtop.tail", "xtop.vdd"]
+
+
+def test_flattening_refuses_a_garbled_netlist():
+    with pytest.raises(twotone.SimulationError, match="2 nodes for the 3 ports"):
+        twotone.mos_devices((CASES / "stress_netlist_garbled.sp").read_text())
+    text = (CASES / "stress_netlist.sp").read_text()
+    for garbled in (text.replace(".ends pair\n", ""),
+                    text.replace("l=0.13u ng=1", "l = 0.13u ng=1"),
+                    text.replace("xm1 drain gate source 0 sg13", "xm1 drain gate 0 sg13"),
+                    text.replace("xb tail in vss cell", "xb tail in vss pair"),
+                    text.replace(".control\n", "")):
+        with pytest.raises(twotone.SimulationError):
+            twotone.mos_devices(garbled)
+
+
+def test_flattening_finds_every_device_of_the_bench():
+    # the schematic leaves, as the record's transistor circuit holds them in place of build/own
+    circuit = twotone.circuit_text([twotone.CIRCUITS / f"{name}.sp"
+                                    for name in ("lna_stage", "lna_tuning", "lna_bias", "coaly")])
+    deck = twotone.deck_text("tt", -40.0, 1, 2.44e9, 2.44e9, 230e-9, 50 / 2.44e9)
+    text = twotone.expand_text(deck.replace(".include circuit.sp", circuit), twotone.ROOT)
+    devices = twotone.mos_devices(text)
+    groups = {group["nodes"]: group["device"] for group in twotone.stress_groups(devices)}
+    expected = {
+        ("xdut.xstage.mid", "xdut.g", "xdut.s"): "xdut.xstage.xm1_01",
+        ("xdut.d", "xdut.casc", "xdut.xstage.mid"): "xdut.xstage.xm2_01",
+        ("xdut.xstage.rmid", "iref", "0"): "xdut.xstage.xmr1",
+        ("iref", "xdut.xbias.hold", "xdut.g"): "xdut.xbias.xmsn",
+        ("iref", "xdut.xbias.holdb", "xdut.g"): "xdut.xbias.xmsp",
+        ("rf_out", "lo", "xmix.if_p"): "xmix.xsw_p",
+        ("rf_out", "0", "xmix.if_n"): "xmix.xsw_n",
+        ("0", "0", "0"): "xdut.xstage.xmd1",
+    }
+    assert {nodes: groups.get(nodes) for nodes in expected} == expected
+    assert groups[("iref", "vdd", "xdut.xstage.rmid")].startswith("xdut.xstage.xmr2")
+    # every MOS line of the leaves once, and the mixer's two switches
+    lines = [line for name in ("lna_stage", "lna_bias")
+             for line in (twotone.CIRCUITS / f"{name}.sp").read_text().splitlines()
+             if line.startswith("x") and " sg13_lv_" in line]
+    assert len(devices) == len(lines) + 2
+
+
+def test_stress_output_goes_into_the_deck():
+    deck = twotone.deck_text("tt", -40.0, 1, 2.44e9, 2.44e9, 230e-9, 50 / 2.44e9)
+    text = twotone.with_stress_output(deck, ["rf_out", "xdut.g", "xmix.if_p"])
+    assert "save rf_out xdut.d xdut.g xmix.if_p\n" in text
+    assert "wrdata twotone.dat v(rf_out)\nset wr_singlescale\nset wr_vecnames\n" \
+        "wrdata stress.dat v(rf_out) v(xdut.g) v(xmix.if_p)\n" in text
+    with pytest.raises(twotone.SimulationError):
+        twotone.with_stress_output(deck.replace("wrdata twotone.dat", "wrdata other.dat"), ["xdut.g"])
+
+
+# device stress
+
+def stress_run(stop=400e-9, points=400001):
+    """Time and three nodes: a drain swinging 0.8 V about 0.9 V, a gate at 0.2 V and a
+    source at 0.3 V, with a 2 V spike on the gate at the run's first step."""
+    time_s = np.linspace(0, stop, points)
+    drain = 0.9 + 0.8 * np.sin(2 * math.pi * 2.44e9 * time_s)
+    gate = np.full_like(time_s, 0.2)
+    gate[1] = 2.2
+    return time_s, {"d": drain, "g": gate, "s": np.full_like(time_s, 0.3), "0": np.zeros_like(time_s)}
+
+
+def group(name, nodes, count=1):
+    return {"device": name, "count": count, "nodes": nodes}
+
+
+def test_stress_of_a_known_swing():
+    time_s, voltages = stress_run()
+    stresses = twotone.device_stress(time_s, voltages, [group("xm1", ("d", "g", "s"), 3)], 400e-9)
+    peaks = {stress["pair"]: stress["peak_v"] for stress in stresses}
+    # VGS -0.1 V; VGD from 0.2 - 1.7 to 0.2 - 0.1 V; VDS from -0.2 to 1.4 V
+    assert peaks == {"VGS": pytest.approx(0.1), "VGD": pytest.approx(1.5, abs=1e-4),
+                     "VDS": pytest.approx(1.4, abs=1e-4)}
+    worst = twotone.worst_device(stresses)
+    assert worst == {"device": "xm1", "count": 3, "pair": "VGD", "peak_v": pytest.approx(1.5, abs=1e-4),
+                     "stress_margin_v": pytest.approx(0.15, abs=1e-4)}
+    assert all(abs(stress["rise_v"]) < 1e-4 for stress in stresses)
+    assert twotone.device_text(worst) == "xm1 (3)"
+
+
+def test_stress_picks_the_worst_device_in_either_order():
+    time_s, voltages = stress_run()
+    # xa sees VDS up to 1.7 V (margin 0.1 V), xb VGD up to 1.5 V (margin 0.15 V)
+    groups = [group("xa", ("d", "s", "0")), group("xb", ("d", "g", "s"))]
+    for ordered in (groups, groups[::-1]):
+        worst = twotone.worst_device(twotone.device_stress(time_s, voltages, ordered, 400e-9))
+        assert (worst["device"], worst["pair"]) == ("xa", "VDS")
+        assert worst["stress_margin_v"] == pytest.approx(0.1, abs=1e-4)
+
+
+def test_a_run_still_pumping_has_not_settled():
+    time_s, voltages = stress_run()
+    settled = twotone.device_stress(time_s, voltages, [group("xm1", ("d", "g", "s"))], 400e-9)
+    # the drain's swing grows 60 mV every 100 ns
+    voltages["d"] = 0.9 + (0.8 + 0.6e6 * time_s) * np.sin(2 * math.pi * 2.44e9 * time_s)
+    pumping = twotone.device_stress(time_s, voltages, [group("xm1", ("d", "g", "s"))], 400e-9)
+    rises = {stress["pair"]: stress["rise_v"] for stress in pumping}
+    assert rises["VGD"] == pytest.approx(0.6e6 * twotone.SETTLE_WINDOW, abs=1e-3) and rises["VGS"] == pytest.approx(0.0)
+    with pytest.raises(MeasurementError, match="xm1 VGD has not settled"):
+        twotone.check_settled(pumping, settled)
+    # the same rise at the sweep's first input is the bias settling, not pumping
+    twotone.check_settled(pumping, pumping)
+    twotone.check_settled(settled, settled)
+
+
+def test_stress_refuses_a_short_run_or_no_device():
+    time_s, voltages = stress_run(stop=100e-9, points=100001)
+    with pytest.raises(MeasurementError):
+        twotone.device_stress(time_s, voltages, [group("xm1", ("d", "g", "s"))], 100e-9)
+    time_s, voltages = stress_run()
+    with pytest.raises(MeasurementError):
+        twotone.device_stress(time_s, voltages, [], 400e-9)
+
+
+def test_safe_input_where_the_margin_crosses_zero():
+    assert twotone.safe_input_dbm([-40, -30, -20], [0.3, 0.1, -0.1]) == pytest.approx(-25.0)
+    assert twotone.safe_input_dbm([-40, -30, -20], [0.3, -0.3, -0.1]) == pytest.approx(-35.0)
+    assert twotone.safe_input_dbm([-40, -30], [-0.01, -0.2]) == -np.inf
+    assert twotone.safe_input_dbm([-40, -30], [0.3, 0.2]) is None
+
+
+def write_stress(path, nodes, time_s, columns):
+    header = " ".join(["time"] + [f"v({node})" for node in nodes])
+    np.savetxt(path, np.column_stack([time_s] + columns), header=header, comments="")
+    return path
+
+
+def test_read_stress_file(tmp_path):
+    time_s = np.linspace(0, 1e-9, 200)
+    path = write_stress(tmp_path / "stress.dat", ["xdut.g", "rf_out"], time_s, [np.sin(time_s), 2 * time_s])
+    read_time, voltages = twotone.read_stress(path, ["rf_out", "xdut.g"], 1e-9)
+    assert voltages["rf_out"][-1] == pytest.approx(2e-9) and voltages["0"][-1] == 0.0
+    assert len(read_time) == 200
+
+
+def test_read_stress_refuses_missing_garbled_or_short_files(tmp_path):
+    with pytest.raises(MeasurementError):
+        twotone.read_stress(tmp_path / "absent.dat", ["xdut.g"], 1e-9)
+    time_s = np.linspace(0, 1e-9, 200)
+    path = write_stress(tmp_path / "stress.dat", ["xdut.g"], time_s, [np.sin(time_s)])
+    with pytest.raises(MeasurementError):
+        twotone.read_stress(path, ["xdut.g", "xdut.d"], 1e-9)
+    with pytest.raises(MeasurementError):
+        twotone.read_stress(path, ["xdut.g"], 2e-9)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:50] + ["1e-10 oops"] + lines[51:]) + "\n")
+    with pytest.raises(MeasurementError):
+        twotone.read_stress(path, ["xdut.g"], 1e-9)
 
 
 # raw points
@@ -194,8 +364,8 @@ def test_points_round_trip_to_the_plots(tmp_path):
     two_tone_rows = [{"pin_dbm": p, "tone_dbv": -33.0 + (p + 40), "im3_lower_dbv": -104.0 + 3 * (p + 40),
                       "im3_upper_dbv": -103.0 + 3 * (p + 40), "iip3_dbm": -5.0, "vd_max": 1.33}
                      for p in (-40.0, -34.0, -28.0)]
-    single_rows = [{"pin_dbm": p, "gain_db": 16.8 - 0.01 * (p + 40), "vd_max": 1.2 + 0.01 * (p + 40)}
-                   for p in (-40.0, -36.0, -32.0)]
+    single_rows = [{"pin_dbm": p, "gain_db": 16.8 - 0.01 * (p + 40), "vd_max": 1.2 + 0.01 * (p + 40),
+                    "stress_margin_v": 0.3 - 0.05 * (p + 40)} for p in (-40.0, -36.0, -32.0)]
     result = {"corner": "ff_cold", "two_tones": two_tone_rows, "points": single_rows}
     twotone_path, compression_path = twotone.write_points(tmp_path, "transistors", result, "a netlist")
     assert twotone_path.name == "twotone_transistors_ff_cold.csv"
@@ -206,6 +376,7 @@ def test_points_round_trip_to_the_plots(tmp_path):
     assert run["columns"]["im3_upper_dbv"][2] == pytest.approx(-67.0)
     run = plot_datasheet.read_points(compression_path, "compression")
     assert run["columns"]["gain_db"][1] == pytest.approx(16.76)
+    assert run["columns"]["stress_margin_v"][2] == pytest.approx(-0.1)
 
 
 # whole runs on a stand-in with a known answer
@@ -230,6 +401,21 @@ def test_two_tone_of_a_cubic_stand_in(tmp_path):
     assert result["gain_db"] == pytest.approx(20 * math.log10(a1), abs=0.05)
     assert result["vd_max"] == pytest.approx(1.2, abs=1e-3)
     assert (tmp_path / "tt" / "two_tone_40" / "circuit.sp").read_text().startswith("* stand-in")
+
+
+def test_single_tone_stress_of_the_mixer_switches(tmp_path):
+    # The stand-in has no MOS, so the mixer's switches are all there is: the on switch's gate
+    # sits at vdd over rf_out's swing, the off switch's at ground.
+    a1, a3 = 5.0, 40.0
+    sim = twotone.Simulator(tmp_path, CUBIC.replace("{A1}", str(a1)).replace("{A3}", str(a3)))
+    point = twotone.single_tone(sim, "tt", -20.0)
+    amplitude = a1 * twotone.incident(-20.0) - 0.75 * a3 * twotone.incident(-20.0) ** 3
+    assert (point["device"], point["count"], point["pair"]) == ("xmix.xsw_p", 1, "VGD")
+    assert point["peak_v"] == pytest.approx(1.2 + amplitude, abs=5e-3)
+    assert point["stress_margin_v"] == pytest.approx(0.45 - amplitude, abs=5e-3)
+    peaks = {(stress["device"], stress["pair"]): stress["peak_v"] for stress in point["stresses"]}
+    assert peaks[("xmix.xsw_n", "VGD")] == pytest.approx(amplitude, abs=2e-3)
+    assert len(peaks) == 6
 
 
 # limit, expansion and record
@@ -258,10 +444,13 @@ def fake_result(corner, iip3):
     run = {"pin_dbm": -40.0, "tone_dbv": -33.0, "im3_lower_dbv": -100.0, "im3_upper_dbv": -99.0,
            "gain_db": 16.8, "im3_dbc": -66.0, "floor_dbc": -100.0, "iip3_lower_dbm": iip3 + 0.5,
            "iip3_upper_dbm": iip3, "iip3_dbm": iip3, "im3_db": -99.0, "vd_max": 1.3}
-    points = [{"pin_dbm": -40, "gain_db": 16.8, "vd_max": 1.2}, {"pin_dbm": -20, "gain_db": 15.6, "vd_max": 1.9}]
+    points = [{"pin_dbm": -40, "gain_db": 16.8, "vd_max": 1.2, "device": "xdut.xstage.xm2_01", "count": 30,
+               "pair": "VGD", "peak_v": 1.3, "stress_margin_v": 0.35},
+              {"pin_dbm": -20, "gain_db": 15.6, "vd_max": 1.9, "device": "xmix.xsw_p", "count": 1,
+               "pair": "VGD", "peak_v": 1.7, "stress_margin_v": -0.05}]
     return {"corner": corner, "main": run, "check": dict(run, pin_dbm=-34.0), "two_tones": [run],
             "slope": 3.0, "points": points, "expansion": (0.0, -40), "p1db": -22.0,
-            "drain_limit": -np.inf, "runs": 3, "wall_s": 10.0, "cpu_s": 18.0}
+            "safe_input": -np.inf, "runs": 3, "wall_s": 10.0, "cpu_s": 18.0}
 
 
 def test_record_has_a_summary_row_a_corner():
@@ -269,13 +458,19 @@ def test_record_has_a_summary_row_a_corner():
                                "a netlist", "2026-12-25", 30.0, -12.0)
     assert "| tt | -5.04 | +6.96 | -22.0 | below -40 dBm |" in text
     assert "| ss_cold | -12.03 | -0.03 |" in text
+    assert "| -40 | 16.80 | 0.00 | 1.200 | xdut.xstage.xm2_01 (30) | VGD | 1.300 | +0.350 |" in text
+    assert "| -20 | 15.60 | 1.20 | 1.900 | xmix.xsw_p | VGD | 1.700 | -0.050 |" in text
+    assert "| Largest safe input | below -40 dBm |" in text
+    assert "1.6 V" not in text and "card" not in text
     assert "## tt" in text and "## ss_cold" in text
     assert "model" not in text.split("## Summary")[1]
 
 
 def fake_model(corner, iip3):
     result = fake_result(corner, iip3)
-    result["points"] = result["points"] + [{"pin_dbm": -6, "gain_db": 11.5, "vd_max": 3.1}]
+    result["points"] = [{key: point[key] for key in ("pin_dbm", "gain_db", "vd_max")}
+                        for point in result["points"]] + [{"pin_dbm": -6, "gain_db": 11.5, "vd_max": 3.1}]
+    result["safe_input"] = None
     result["fit"] = {"params": {"i0": 4.4e-3, "gm": 0.0376, "gm2": 0.1, "gm3": 0.0188},
                      "transistor_gain_db": 16.83, "model_gain_db": 16.57}
     return result
@@ -292,36 +487,86 @@ def test_record_puts_the_model_beside_the_transistors():
     assert "| IIP3 | -5.05 dBm | -6.63 dBm |" in text
     assert "| Input P1dB | -22.0 dBm | not taken |" in text
     # a model point without a transistor one leaves their cells empty
-    assert "| -6 |  |  |  | 11.50 | 3.100 |" in text
+    assert "| -6 |  |  |  |  |  |  |  | 11.50 | 3.100 |" in text
+    assert "| -20 | 15.60 | 1.20 | 1.900 | xmix.xsw_p | VGD | 1.700 | -0.050 | 15.60 | 1.900 |" in text
     assert "(-0.26 dB)" in text and "at most 3 runs at a time" in text
 
 
 class SteadyTone:
-    """A stand-in simulator whose output is the input 16 dB up, at any power."""
+    """A stand-in simulator whose output is the input 16 dB up, at any power, with no stress."""
 
-    def run(self, name, corner, tone_dbm, tones, f1, f2, settle, window):
-        time_s = np.linspace(0, twotone.TONE_START + settle + window, 40001)
-        amplitude = twotone.incident(tone_dbm) * 10 ** (16 / 20)
-        return time_s, amplitude * np.sin(2 * math.pi * f1 * time_s), 1.2
+    def gain_db(self, tone_dbm):
+        return 16.0
+
+    def stresses(self, tone_dbm):
+        return None
+
+    def run(self, name, corner, tone_dbm, tones, f1, f2, settle, window, stress=False):
+        time_s = np.linspace(0, twotone.TONE_START + settle + window, 200001)
+        amplitude = twotone.incident(tone_dbm) * 10 ** (self.gain_db(tone_dbm) / 20)
+        return time_s, amplitude * np.sin(2 * math.pi * f1 * time_s), 1.2, self.stresses(tone_dbm)
+
+
+class CompressingTone(SteadyTone):
+    """16 dB up to -24 dBm, then 0.5 dB less per dB; the margin of its one device falls
+    0.02 V per dB through zero at -26 dBm, and its peak rises by pumped_v at pumped_dbm."""
+
+    def __init__(self, pumped_dbm=None, pumped_v=0.0):
+        self.pumped_dbm, self.pumped_v = pumped_dbm, pumped_v
+
+    def gain_db(self, tone_dbm):
+        return 16.0 - 0.5 * max(tone_dbm + 24, 0)
+
+    def stresses(self, tone_dbm):
+        margin = 0.02 * (-26 - tone_dbm)
+        rise = self.pumped_v if tone_dbm == self.pumped_dbm else 0.002
+        return [{"device": "xmix.xsw_p", "count": 1, "pair": "VGD", "peak_v": 1.65 - margin,
+                 "stress_margin_v": margin, "rise_v": rise},
+                {"device": "xdut.xbias.xmrst", "count": 1, "pair": "VDS", "peak_v": 1.2,
+                 "stress_margin_v": 0.6, "rise_v": 0.13}]
+
+
+# a sweep in 2 dB steps from -32 dBm, for the stop rules below
+FINE_SWEEP_DBM = [-40, -36, -32, -30, -28, -26, -24, -22, -20, -18, -16, -14, -12, -10, -8, -6]
 
 
 def test_sweep_over_given_powers_needs_no_compression():
     powers = twotone.SWEEP_DBM[:7]
     with ThreadPoolExecutor(max_workers=3) as pool:
-        points, p1db, drain_limit = twotone.power_sweep(SteadyTone(), "tt", pool, jobs=3, powers=powers)
+        points, p1db, safe_input = twotone.power_sweep(SteadyTone(), "tt", pool, jobs=3, powers=powers)
         assert [point["pin_dbm"] for point in points] == powers
         assert points[-1]["gain_db"] == pytest.approx(16.0, abs=0.01)
-        assert p1db is None and drain_limit is None
+        assert p1db is None and safe_input is None
         # a sweep that must find P1dB fails instead
         with pytest.raises(MeasurementError):
             twotone.power_sweep(SteadyTone(), "tt", pool, jobs=3)
 
 
-def test_model_powers_stop_past_p1db_and_the_drain_limit():
+def test_sweep_stops_past_compression_and_the_first_unsafe_input(monkeypatch):
+    monkeypatch.setattr(twotone, "SWEEP_DBM", FINE_SWEEP_DBM)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        points, p1db, safe_input = twotone.power_sweep(CompressingTone(), "tt", pool, jobs=2)
+    # batches of two: -24 dBm is the first unsafe input, -22 dBm the first compressed by 1 dB
+    assert [point["pin_dbm"] for point in points] == FINE_SWEEP_DBM[:8] and points[-1]["pin_dbm"] == -22
+    assert p1db == pytest.approx(-22.0, abs=0.01) and safe_input == pytest.approx(-26.0)
+    assert (points[0]["device"], points[0]["pair"]) == ("xmix.xsw_p", "VGD")
+    assert points[-1]["stress_margin_v"] == pytest.approx(-0.08)
+
+
+def test_sweep_refuses_an_input_still_pumping(monkeypatch):
+    monkeypatch.setattr(twotone, "SWEEP_DBM", FINE_SWEEP_DBM)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        # 9 mV more than at the first input passes, 15 mV does not
+        assert twotone.power_sweep(CompressingTone(-30, 0.011), "tt", pool, jobs=2)[2] == pytest.approx(-26.0)
+        with pytest.raises(MeasurementError, match="xmix.xsw_p VGD has not settled"):
+            twotone.power_sweep(CompressingTone(-30, 0.017), "tt", pool, jobs=2)
+
+
+def test_model_powers_stop_past_p1db_and_the_largest_safe_input():
     points = [{"pin_dbm": p} for p in (-40, -30, -20, -12, -10, -8)]
-    assert twotone.model_powers({"points": points, "p1db": -10.8, "drain_limit": -21.8}) == [-40, -30, -20, -12, -10]
-    assert twotone.model_powers({"points": points, "p1db": -10.8, "drain_limit": -np.inf}) == [-40, -30, -20, -12, -10]
-    assert twotone.model_powers({"points": points, "p1db": -30.0, "drain_limit": -20.0}) == [-40, -30, -20]
+    assert twotone.model_powers({"points": points, "p1db": -10.8, "safe_input": -21.8}) == [-40, -30, -20, -12, -10]
+    assert twotone.model_powers({"points": points, "p1db": -10.8, "safe_input": -np.inf}) == [-40, -30, -20, -12, -10]
+    assert twotone.model_powers({"points": points, "p1db": -30.0, "safe_input": -20.0}) == [-40, -30, -20]
 
 
 # model circuit

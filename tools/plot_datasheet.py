@@ -19,7 +19,7 @@ from matplotlib.ticker import NullFormatter  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fullband import BAND_HZ  # noqa: E402
 from render_docs import MAX_IMAGE_BYTES  # noqa: E402
-from twotone import crossing  # noqa: E402
+from twotone import crossing, safe_input_dbm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZE_IN = (6, 4)
@@ -34,8 +34,10 @@ COMMENT = re.compile(r"^# (\S+) at (\S+), (\S+): (.+)$")
 COLUMNS = {
     "fullband": ("frequency_hz", "gain_db", "s11_db", "nf_db"),
     "twotone": ("pin_dbm", "tone_dbv", "im3_lower_dbv", "im3_upper_dbv", "iip3_dbm", "vd_max"),
-    "compression": ("pin_dbm", "gain_db", "vd_max"),
+    "compression": ("pin_dbm", "gain_db", "vd_max", "stress_margin_v"),
 }
+# figures that only the transistor runs take
+TRANSISTORS_ONLY = {"compression": ("stress_margin_v",)}
 
 
 class PlotError(Exception):
@@ -54,21 +56,24 @@ def read_points(path, kind):
     if not match:
         raise PlotError(f"{path}: the first line does not name the run and netlist")
     script, corner, label, netlist = match.groups()
+    columns = COLUMNS[kind]
+    if label != "transistors":
+        columns = tuple(column for column in columns if column not in TRANSISTORS_ONLY.get(kind, ()))
     rows = list(csv.reader(lines[1:]))
-    if not rows or tuple(rows[0]) != COLUMNS[kind]:
-        raise PlotError(f"{path}: expected the columns {', '.join(COLUMNS[kind])}")
+    if not rows or tuple(rows[0]) != columns:
+        raise PlotError(f"{path}: expected the columns {', '.join(columns)}")
     if len(rows) < 3:
         raise PlotError(f"{path}: fewer than two points")
     try:
         data = np.array([[float(value) for value in row] for row in rows[1:]])
     except ValueError as error:
         raise PlotError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS[kind]) or not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: rows of {len(COLUMNS[kind])} finite numbers expected")
+    if data.ndim != 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: rows of {len(columns)} finite numbers expected")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise PlotError(f"{path}: the first column does not rise")
     return {"script": script, "corner": corner, "label": label, "netlist": netlist,
-            "columns": dict(zip(COLUMNS[kind], data.T)), "path": path}
+            "columns": dict(zip(columns, data.T)), "path": path}
 
 
 def find_points(folder, kind):
@@ -240,12 +245,11 @@ def draw_two_tone(runs):
     return figure, axes
 
 
-def draw_compression(runs, safe_inputs=None):
-    """Gain against input at every corner, with input P1dB and any largest safe input marked
+def draw_compression(runs):
+    """Gain against input at every corner, with input P1dB and the largest safe input marked
     on the transistors."""
     runs = by_corner_then_label(runs)
     colours = corner_colours(runs)
-    safe_inputs = dict(safe_inputs or {})
     figure, axes = new_figure(POWER_SIZE_IN)
     for run in runs:
         columns = run["columns"]
@@ -261,15 +265,14 @@ def draw_compression(runs, safe_inputs=None):
         p1db = input_p1db(columns)
         if p1db is not None:
             axes.plot([p1db], [gain[0] - 1], "D", color=colour, markersize=7, markeredgecolor="k")
-        if run["corner"] in safe_inputs:
-            safe = safe_inputs.pop(run["corner"])
-            if not pin[0] <= safe <= pin[-1]:
-                raise PlotError(f"largest safe input {safe} dBm at {run['corner']} lies outside "
-                                f"the sweep, {pin[0]:g} to {pin[-1]:g} dBm")
+        # A sweep that stays safe throughout has no tick; one unsafe from its first input fails.
+        safe = safe_input_dbm(pin, columns["stress_margin_v"])
+        if safe == -np.inf:
+            raise PlotError(f"the largest safe input at {run['corner']} lies below the sweep, "
+                            f"which starts at {pin[0]:g} dBm")
+        if safe is not None:
             axes.plot([safe], [np.interp(safe, pin, gain)], "|", color=colour, markersize=18,
                       markeredgewidth=2.5)
-    if safe_inputs:
-        raise PlotError(f"no compression run of the transistors at {', '.join(sorted(safe_inputs))}")
 
     handles = axes.get_legend_handles_labels()[0]
     handles.append(Line2D([], [], marker="D", color="0.5", markeredgecolor="k", linestyle="none",
@@ -290,17 +293,8 @@ def two_tone(runs, out):
     return save(draw_two_tone(runs)[0], out / "twotone.png")
 
 
-def compression(runs, out, safe_inputs=None):
-    return save(draw_compression(runs, safe_inputs)[0], out / "compression.png")
-
-
-def safe_input(text):
-    """CORNER=DBM from the command line."""
-    corner, _, value = text.partition("=")
-    try:
-        return corner, float(value)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not CORNER=DBM") from None
+def compression(runs, out):
+    return save(draw_compression(runs)[0], out / "compression.png")
 
 
 def shown(path):
@@ -311,8 +305,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--points", default="build/records", help="folder of the records' CSV files")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
-    parser.add_argument("--safe-input", type=safe_input, action="append", default=[], metavar="CORNER=DBM",
-                        help="largest safe input of the transistors at a corner, marked on the compression plot")
     args = parser.parse_args(argv)
     points, out = ROOT / args.points, ROOT / args.out
 
@@ -325,7 +317,7 @@ def main(argv=None):
 
     written = [gain_s11(fullband, out, zoom=False), gain_s11(fullband, out, zoom=True),
                noise_figure(fullband, out), two_tone(two_tones, out),
-               compression(compressions, out, dict(args.safe_input))]
+               compression(compressions, out)]
     for path in written:
         print(f"{shown(path)}: {path.stat().st_size // 1000} kB")
 

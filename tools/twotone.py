@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Two-tone IIP3, P1dB and drain limit of Coaly on transistors and on the fitted model, from
+"""Two-tone IIP3, P1dB and device stress of Coaly on transistors and on the fitted model, from
 benches/twotone.sp, at several corners."""
 
 import argparse
@@ -21,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lna_model  # noqa: E402
 from lna_model import FitError  # noqa: E402
 from ngspice_batch import CORNERS, Ngspice, SimulationError  # noqa: E402
-from rfmeas import MeasurementError  # noqa: E402
+from rfmeas import MeasurementError, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "twotone.sp"
@@ -29,7 +29,10 @@ MODEL_BENCH = ROOT / "benches" / "model.py"
 LIMITS = ROOT / "signoff" / "coaly.limits.toml"
 RECORDS = ROOT / "build" / "records"
 JOBS = 2
-DEFAULT_CORNERS = ("tt", "ss_cold", "ff_cold")
+
+# the sign-off corners and the slow crossing with bcs passives at -40 C
+RUN_CORNERS = dict(CORNERS, ss_cold_bcs=("mos_ss", "res_bcs", "cap_bcs", 1.08, -40))
+DEFAULT_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_bcs")
 
 # the netlists that signoff/coaly.toml signs off
 OWN = ROOT / "build" / "own"
@@ -59,16 +62,31 @@ TWO_TONE_LEVELS = (TWO_TONE_DBM, SLOPE_CHECK_DBM, -28.0)
 TWO_TONE_SETTLE = 400e-9
 TWO_TONE_WINDOW = 200e-9
 
-# single tone, 50 cycles
+# single tone, gain over the last 50 cycles of about 150 ns of tone
+# The steps are 2 dB from -20 dBm on, where compression and the stress limits fall.
 SINGLE_TONE = 2.44e9
-SINGLE_TONE_SETTLE = 20e-9
+SINGLE_TONE_SETTLE = 130e-9
 SINGLE_TONE_WINDOW = 50 / SINGLE_TONE
-SWEEP_DBM = [-40, -36, -32, -30, -28, -26, -24, -22, -20, -18, -16, -14, -12, -10, -8, -6]
+SWEEP_DBM = [-40, -34, -28, -24, -20, -18, -16, -14, -12, -10, -8, -6]
 
 TONE_START = 110e-9
 COMPRESSION_DB = 1.0
-DRAIN_LIMIT_V = 1.6
 FLOOR_MARGIN_DB = 10.0
+
+# device stress, SG13G2 Process Specification, Section 2.1 (NMOS, thin oxide)
+STRESS_LIMITS_V = {"VGS": 1.65, "VGD": 1.65, "VDS": 1.8}
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+STRESS_FILE = "stress.dat"
+
+# ngspice's first time steps lift lo by tens of millivolts for a fraction of a
+# picosecond, an artefact of the start of the run, so the peaks are taken from 1 ns on.
+# The circuit holds its operating point from then until the enable edge at 5 ns.
+STRESS_START = 1e-9
+
+# A node pumped by the swing shows as a higher peak in the last window than in the one
+# before. Both windows are long against the tone's period so that a slow climb still shows.
+SETTLE_WINDOW = 60e-9
+SETTLE_TOLERANCE_V = 0.01
 
 
 # circuit under test
@@ -80,11 +98,16 @@ def expand(path, parents=()):
         raise SimulationError(f"{path} includes itself")
     if not path.is_file():
         raise SimulationError(f"{path} not found")
+    return expand_text(path.read_text(), path.parent, parents + (path,))
+
+
+def expand_text(text, folder, parents=()):
+    """A netlist text with its .include lines, relative to folder, replaced by the included text."""
     lines = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if match:
-            lines.append(expand(path.parent / match.group(1).strip("\"'"), parents + (path,)))
+            lines.append(expand(Path(folder) / match.group(1).strip("\"'"), parents))
         else:
             lines.append(line)
     return "\n".join(lines)
@@ -150,7 +173,7 @@ class ModelCircuit:
         self.params = params
         self.osdi = Path(osdi)
 
-    def deck(self, bench_text, corner):
+    def deck(self, bench_text, corner, folder=None):
         if corner != self.corner:
             raise SimulationError(f"the model was fitted at {self.corner}, not at {corner}")
         try:
@@ -160,11 +183,225 @@ class ModelCircuit:
 
 
 def place_circuit(circuit, deck, corner, folder):
-    """The deck to run: a netlist text goes beside it as circuit.sp, a model circuit into it."""
-    if isinstance(circuit, ModelCircuit):
-        return circuit.deck(deck, corner)
+    """The deck to run: a netlist text goes beside it as circuit.sp, a circuit object with
+    its own deck method (the model circuit) writes it."""
+    if hasattr(circuit, "deck"):
+        return circuit.deck(deck, corner, folder)
     (Path(folder) / "circuit.sp").write_text(circuit)
     return deck
+
+
+# transistors of the circuit and their stress
+
+def netlist_lines(text):
+    """The element and dot lines of a netlist in lower case, each as its words, with
+    comments dropped, continuations joined and .control blocks left out."""
+    lines, control = [], False
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith(".control"):
+            control = True
+        elif line.startswith(".endc"):
+            if not control:
+                raise SimulationError(".endc without .control")
+            control = False
+        elif control:
+            continue
+        elif line.startswith("+"):
+            if not lines:
+                raise SimulationError("a continuation line opens the netlist")
+            lines[-1] += line[1:].split()
+        else:
+            lines.append(line.split())
+    if control:
+        raise SimulationError("a .control block has no .endc")
+    return lines
+
+
+def names_before_parameters(words):
+    """The words up to the first parameter; a parameter written with spaces around its
+    '=' would otherwise pass as a subcircuit name."""
+    if any(word.startswith("=") or word.endswith("=") for word in words):
+        raise SimulationError(f"parameter with a spaced '=' in: {' '.join(words)}")
+    names = []
+    for word in words:
+        if word == "params:" or "=" in word:
+            break
+        names.append(word)
+    return names
+
+
+def subcircuits(lines):
+    """The subcircuit definitions (name: ports and body) and the top-level lines."""
+    definitions, top, current = {}, [], None
+    for words in lines:
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise SimulationError(".subckt without a name")
+            if current is not None:
+                raise SimulationError(f"subcircuit {words[1]} is opened inside {current}")
+            current = words[1]
+            if current in definitions:
+                raise SimulationError(f"subcircuit {current} is defined twice")
+            definitions[current] = (names_before_parameters(words[2:]), [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise SimulationError(".ends outside a subcircuit")
+            if len(words) > 1 and words[1] != current:
+                raise SimulationError(f".ends {words[1]} closes subcircuit {current}")
+            current = None
+        elif current is None:
+            top.append(words)
+        else:
+            definitions[current][1].append(words)
+    if current is not None:
+        raise SimulationError(f"subcircuit {current} has no .ends")
+    return definitions, top
+
+
+def mos_devices(text):
+    """Every sg13_lv_nmos and sg13_lv_pmos that the top level of a netlist reaches through
+    its own subcircuits, as (name, drain, gate, source) in ngspice's hierarchical names.
+
+    A subcircuit port takes its parent's node, and 0 stays ground at every level. Calls of
+    subcircuits the text does not define (the kit's rppd and cap_cmim) hold no MOS.
+    """
+    definitions, top = subcircuits(netlist_lines(text))
+    devices = []
+
+    def visit(lines, path, ports, stack):
+        for words in lines:
+            if not words[0].startswith("x"):
+                continue
+            names = names_before_parameters(words[1:])
+            if len(names) < 2:
+                raise SimulationError(f"instance {' '.join(words)} has no nodes")
+            name = f"{path}.{words[0]}" if path else words[0]
+            nodes = [ports.get(node, node if node == "0" or not path else f"{path}.{node}")
+                     for node in names[:-1]]
+            called = names[-1]
+            if called in MOS_MODELS:
+                if len(nodes) != 4:
+                    raise SimulationError(f"{name}: a MOS takes drain, gate, source and bulk, "
+                                          f"found {len(nodes)} nodes")
+                devices.append((name, *nodes[:3]))
+            elif called in definitions:
+                own_ports, body = definitions[called]
+                if len(nodes) != len(own_ports):
+                    raise SimulationError(f"{name}: {len(nodes)} nodes for the {len(own_ports)} "
+                                          f"ports of {called}")
+                if called in stack:
+                    raise SimulationError(f"subcircuit {called} instantiates itself")
+                visit(body, name, dict(zip(own_ports, nodes)), stack + (called,))
+
+    visit(top, "", {}, ())
+    return devices
+
+
+def stress_groups(devices):
+    """Devices with the same drain, gate and source share one stress, and are named by the
+    first of them with their count."""
+    groups = {}
+    for name, drain, gate, source in devices:
+        key = (drain, gate, source)
+        if key in groups:
+            groups[key]["count"] += 1
+        else:
+            groups[key] = {"device": name, "count": 1, "nodes": key}
+    return list(groups.values())
+
+
+def stress_nodes(groups):
+    return sorted({node for group in groups for node in group["nodes"]} - {"0"})
+
+
+def with_stress_output(deck, nodes):
+    """The deck with the stress nodes saved and written to their own file after the run."""
+    match = re.search(r"^save (.*)$", deck, re.MULTILINE)
+    if not match or len(re.findall(r"^save ", deck, re.MULTILINE)) != 1:
+        raise SimulationError("the deck has no single save line")
+    saved = match.group(1).split()
+    deck = deck.replace(match.group(0), " ".join(["save"] + saved + [n for n in nodes if n not in saved]))
+    write = ["set wr_singlescale", "set wr_vecnames",
+             f"wrdata {STRESS_FILE} " + " ".join(f"v({node})" for node in nodes)]
+    deck, count = re.subn(r"^(wrdata twotone\.dat .*)$", lambda found: "\n".join([found.group(1)] + write),
+                          deck, flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("the deck has no single wrdata line for twotone.dat")
+    return deck
+
+
+def read_stress(path, nodes, stop):
+    """Time and the node voltages of a stress file, with ground as zeros."""
+    time_s, data = read_wrdata(path, [f"v({node})" for node in nodes])
+    if len(time_s) < 100 or np.any(np.diff(time_s) < 0) or time_s[-1] < stop * (1 - 1e-9):
+        raise MeasurementError(f"{path}: time is not increasing up to {stop:.4g} s")
+    voltages = {node: data[f"v({node})"] for node in nodes}
+    voltages["0"] = np.zeros_like(time_s)
+    return time_s, voltages
+
+
+def device_stress(time_s, voltages, groups, stop, window=SETTLE_WINDOW):
+    """For every group and terminal pair, the peak of |VGS|, |VGD| or |VDS| from STRESS_START
+    to the end of the run, its margin to the limit, and its rise: how far its peak over the
+    last window exceeds the one over the window before."""
+    run = time_s >= STRESS_START
+    last = time_s >= stop - window
+    before = (time_s >= stop - 2 * window) & ~last
+    if not (last.any() and before.any()) or stop - 2 * window < STRESS_START:
+        raise MeasurementError(f"the run does not hold two settle windows of {window * 1e9:g} ns")
+    if not groups:
+        raise MeasurementError("the circuit has no MOS to take the stress of")
+    stresses = []
+    for group in groups:
+        drain, gate, source = (voltages[node] for node in group["nodes"])
+        for pair, wave in (("VGS", gate - source), ("VGD", gate - drain), ("VDS", drain - source)):
+            magnitude = np.abs(wave)
+            peak = magnitude[run].max()
+            stresses.append({"device": group["device"], "count": group["count"], "pair": pair,
+                             "peak_v": peak, "stress_margin_v": STRESS_LIMITS_V[pair] - peak,
+                             "rise_v": magnitude[last].max() - magnitude[before].max()})
+    return stresses
+
+
+def worst_device(stresses):
+    """The pair with the least margin; the first of equal ones."""
+    worst = min(stresses, key=lambda stress: stress["stress_margin_v"])
+    return {key: worst[key] for key in ("device", "count", "pair", "peak_v", "stress_margin_v")}
+
+
+def check_settled(stresses, reference, tolerance=SETTLE_TOLERANCE_V):
+    """Refuses a run in which a pair's peak still rises by more than the tolerance beyond
+    its rise in the reference run, the sweep's first input.
+
+    The bias block's settle delay (about 100 kohm and 2 pF) is still charging at the end of
+    every run, with or without a tone, so its own rise is taken out and only what the swing
+    pumps remains.
+    """
+    rises = {(stress["device"], stress["pair"]): stress["rise_v"] for stress in reference}
+    for stress in stresses:
+        key = (stress["device"], stress["pair"])
+        if key not in rises:
+            raise MeasurementError(f"{stress['device']} {stress['pair']} is missing from the reference run")
+        if stress["rise_v"] > rises[key] + tolerance:
+            raise MeasurementError(
+                f"{stress['device']} {stress['pair']} has not settled: its peak over the last "
+                f"{SETTLE_WINDOW * 1e9:g} ns is {1000 * stress['rise_v']:.1f} mV above the one before, "
+                f"against {1000 * rises[key]:.1f} mV at the sweep's first input")
+
+
+def safe_input_dbm(pin, margin):
+    """Input at which the circuit's stress margin first reaches zero; -inf where the first
+    point is already over, None where the margin never reaches zero."""
+    if margin[0] < 0:
+        return -np.inf
+    return crossing(pin, margin, 0.0)
+
+
+def device_text(point):
+    return point["device"] if point["count"] == 1 else f"{point['device']} ({point['count']})"
 
 
 # model fit
@@ -233,7 +470,7 @@ def iip3_limit_dbm(path=LIMITS):
 
 def deck_text(corner, tone_dbm, tones, f1, f2, settle, window):
     """The bench with the corner's sections, this run's tones and absolute include paths."""
-    mos, res, cap, vdd, temp = CORNERS[corner]
+    mos, res, cap, vdd, temp = RUN_CORNERS[corner]
     replacements = [
         (r"^\.lib (\S+/cornerMOSlv\.lib) \S+$", rf".lib \1 {mos}"),
         (r"^\.lib (\S+/cornerRES\.lib) \S+$", rf".lib \1 {res}"),
@@ -263,12 +500,21 @@ class Simulator:
         self.work = Path(work).resolve()
         self.circuit = circuit
 
-    def run(self, name, corner, tone_dbm, tones, f1, f2, settle, window):
+    def run(self, name, corner, tone_dbm, tones, f1, f2, settle, window, stress=False):
+        """The run's time, v(rf_out) and drain peak, and with stress that of every device.
+
+        The model circuit has no stage transistors, so no stress is taken on it.
+        """
         folder = self.work / corner / name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "twotone.dat").unlink(missing_ok=True)
+        for old in ("twotone.dat", STRESS_FILE):
+            (folder / old).unlink(missing_ok=True)
         deck = place_circuit(self.circuit, deck_text(corner, tone_dbm, tones, f1, f2, settle, window),
                              corner, folder)
+        groups = None
+        if stress and not isinstance(self.circuit, ModelCircuit):
+            groups = stress_groups(mos_devices(expand_text(deck, folder)))
+            deck = with_stress_output(deck, stress_nodes(groups))
         # The kit's rppd makes the first operating-point matrix singular, and gmin stepping
         # clears it, so that warning alone is no failure; a lost run still lacks its data.
         log = self.ngspice.run(folder, "run", deck, tolerated=("singular matrix",))
@@ -277,8 +523,13 @@ class Simulator:
         if len(found) != 1:
             raise MeasurementError(f"{folder}/run.log: no single vd_max line")
         vd_max = float(found[0])
-        time_s, rf_out = read_wave(folder / "twotone.dat", TONE_START + settle + window)
-        return time_s, rf_out, vd_max
+        stop = TONE_START + settle + window
+        time_s, rf_out = read_wave(folder / "twotone.dat", stop)
+        stresses = None
+        if groups is not None:
+            stress_time, voltages = read_stress(folder / STRESS_FILE, stress_nodes(groups), stop)
+            stresses = device_stress(stress_time, voltages, groups, stop)
+        return time_s, rf_out, vd_max, stresses
 
 
 def read_wave(path, stop):
@@ -341,8 +592,8 @@ def two_tone(sim, corner, tone_dbm):
     f1, f2 = TWO_TONE
     spacing = f2 - f1
     name = f"two_tone_{-tone_dbm:.0f}"
-    time_s, rf_out, vd_max = sim.run(name, corner, tone_dbm, 2, f1, f2, TWO_TONE_SETTLE,
-                                     TWO_TONE_WINDOW)
+    time_s, rf_out, vd_max, _ = sim.run(name, corner, tone_dbm, 2, f1, f2, TWO_TONE_SETTLE,
+                                        TWO_TONE_WINDOW)
     start = TONE_START + TWO_TONE_SETTLE
     lower_im3, tone1, tone2, upper_im3 = spectrum(
         time_s, rf_out, start, TWO_TONE_WINDOW, [f1 - spacing, f1, f2, f2 + spacing])
@@ -372,46 +623,58 @@ def two_tone(sim, corner, tone_dbm):
 
 def single_tone(sim, corner, tone_dbm):
     name = f"single_tone_{-tone_dbm:.0f}"
-    time_s, rf_out, vd_max = sim.run(name, corner, tone_dbm, 1, SINGLE_TONE, SINGLE_TONE,
-                                     SINGLE_TONE_SETTLE, SINGLE_TONE_WINDOW)
+    time_s, rf_out, vd_max, stresses = sim.run(name, corner, tone_dbm, 1, SINGLE_TONE, SINGLE_TONE,
+                                               SINGLE_TONE_SETTLE, SINGLE_TONE_WINDOW, stress=True)
     start = TONE_START + SINGLE_TONE_SETTLE
     (tone,) = spectrum(time_s, rf_out, start, SINGLE_TONE_WINDOW, [SINGLE_TONE])
-    return {"pin_dbm": tone_dbm, "gain_db": db(tone / incident(tone_dbm)), "vd_max": vd_max}
+    point = {"pin_dbm": tone_dbm, "gain_db": db(tone / incident(tone_dbm)), "vd_max": vd_max}
+    if stresses is not None:
+        point.update(worst_device(stresses), stresses=stresses)
+    return point
 
 
-def drain_limit_dbm(pin, vd_max):
-    """Largest input with the drain under the card's limit; -inf where the first point is over."""
-    if vd_max[0] >= DRAIN_LIMIT_V:
-        return -np.inf
-    return crossing(pin, vd_max, DRAIN_LIMIT_V)
+def point_line(corner, point):
+    line = f"{corner}, {point['pin_dbm']:g} dBm: gain {point['gain_db']:.2f} dB"
+    if "stress_margin_v" not in point:
+        return line
+    return (f"{line}, worst {device_text(point)} {point['pair']} {point['peak_v']:.3f} V, "
+            f"margin {point['stress_margin_v']:+.3f} V")
 
 
 def power_sweep(sim, corner, pool, jobs=JOBS, powers=None):
-    """Runs the sweep a batch of powers at a time until compression and the drain limit are
-    passed, or over exactly the given powers.
+    """Runs the sweep a batch of powers at a time until compression and the first unsafe
+    input are passed, or over exactly the given powers.
 
     Only a sweep that stops by itself must find both; one over given powers gives None
-    for either that it does not reach.
+    for either that it does not reach, and for the safe input where it takes no stress.
     """
     points = []
     sweep_dbm = SWEEP_DBM if powers is None else list(powers)
     for index in range(0, len(sweep_dbm), jobs):
         batch = sweep_dbm[index:index + jobs]
-        points += list(pool.map(lambda p: single_tone(sim, corner, p), batch))
+        new = list(pool.map(lambda p: single_tone(sim, corner, p), batch))
+        points += new
+        for point in new:
+            print(point_line(corner, point), flush=True)
+            if "stresses" in point:
+                check_settled(point["stresses"], points[0].get("stresses", []))
         small_signal = points[0]["gain_db"]
         compressed = points[-1]["gain_db"] <= small_signal - COMPRESSION_DB
-        over = points[-1]["vd_max"] >= DRAIN_LIMIT_V
-        if compressed and over and powers is None:
+        unsafe = points[-1].get("stress_margin_v", 0.0) < 0
+        if compressed and unsafe and powers is None:
             break
     pin = [p["pin_dbm"] for p in points]
     compression = [points[0]["gain_db"] - p["gain_db"] for p in points]
     p1db = crossing(pin, compression, COMPRESSION_DB)
-    drain_limit = drain_limit_dbm(pin, [p["vd_max"] for p in points])
+    stressed = ["stress_margin_v" in p for p in points]
+    if any(stressed) and not all(stressed):
+        raise MeasurementError("the stress was taken at some inputs of the sweep only")
+    safe_input = safe_input_dbm(pin, [p["stress_margin_v"] for p in points]) if all(stressed) else None
     if p1db is None and powers is None:
         raise MeasurementError(f"gain does not compress by {COMPRESSION_DB} dB up to {pin[-1]} dBm")
-    if drain_limit is None and powers is None:
-        raise MeasurementError(f"v(xdut.d) stays under {DRAIN_LIMIT_V} V up to {pin[-1]} dBm")
-    return points, p1db, drain_limit
+    if safe_input is None and powers is None:
+        raise MeasurementError(f"no stress margin falls below zero up to {pin[-1]} dBm")
+    return points, p1db, safe_input
 
 
 def expansion(points):
@@ -432,7 +695,7 @@ def measure(circuit, corner, work, pool, jobs=JOBS, powers=None):
     sim = Simulator(work, circuit)
     # The long two-tone runs are queued first, so the sweep fills the other slots.
     futures = [pool.submit(two_tone, sim, corner, level) for level in TWO_TONE_LEVELS]
-    points, p1db, drain_limit = power_sweep(sim, corner, pool, jobs, powers)
+    points, p1db, safe_input = power_sweep(sim, corner, pool, jobs, powers)
     two_tones = [future.result() for future in futures]
     main_run, check_run = two_tones[0], two_tones[1]
     return {
@@ -444,7 +707,7 @@ def measure(circuit, corner, work, pool, jobs=JOBS, powers=None):
         "points": points,
         "expansion": expansion(points),
         "p1db": p1db,
-        "drain_limit": drain_limit,
+        "safe_input": safe_input,
         "runs": len(two_tones) + len(points),
         "wall_s": time.monotonic() - started,
         "cpu_s": cpu_seconds() - cpu_before,
@@ -454,16 +717,20 @@ def measure(circuit, corner, work, pool, jobs=JOBS, powers=None):
 # raw points for the plots
 
 TWO_TONE_COLUMNS = ("pin_dbm", "tone_dbv", "im3_lower_dbv", "im3_upper_dbv", "iip3_dbm", "vd_max")
-COMPRESSION_COLUMNS = ("pin_dbm", "gain_db", "vd_max")
+COMPRESSION_COLUMNS = ("pin_dbm", "gain_db", "vd_max", "stress_margin_v")
 
 
 def write_points(folder, label, result, netlist):
-    """Two CSV files a corner, each headed by a comment line that names the run and netlist."""
+    """Two CSV files a corner, each headed by a comment line that names the run and netlist.
+    A sweep without stress, as on the model, has no stress_margin_v column."""
     corner = result["corner"]
     comment = f"# tools/twotone.py at {corner}, {label}: {netlist}"
+    compression_columns = COMPRESSION_COLUMNS
+    if not any("stress_margin_v" in point for point in result["points"]):
+        compression_columns = tuple(c for c in COMPRESSION_COLUMNS if c != "stress_margin_v")
     paths = []
     for kind, rows, columns in (("twotone", result["two_tones"], TWO_TONE_COLUMNS),
-                                ("compression", result["points"], COMPRESSION_COLUMNS)):
+                                ("compression", result["points"], compression_columns)):
         path = Path(folder) / f"{kind}_{label}_{corner}.csv"
         path.parent.mkdir(parents=True, exist_ok=True)
         with open(path, "w", newline="") as file:
@@ -520,7 +787,7 @@ def fit_text(model):
 
 def corner_text(result, model=None):
     corner = result["corner"]
-    mos, res, cap, vdd, temp = CORNERS[corner]
+    mos, res, cap, vdd, temp = RUN_CORNERS[corner]
     lines = [f"## {corner}", "", f"{mos}, {res} and {cap} at {vdd:g} V and {temp} C. "
              f"On transistors {time_text(result)}."]
     if model is not None:
@@ -542,30 +809,35 @@ def corner_text(result, model=None):
         + f"single tone at {SINGLE_TONE / 1e9:g} GHz |",
         f"| Largest gain expansion | {result['expansion'][0]:.2f} dB | " + ("" if model is None else "not taken | ")
         + f"at {result['expansion'][1]:g} dBm, above the gain at {SWEEP_DBM[0]} dBm |",
-        f"| Largest input with v(xdut.d) under {DRAIN_LIMIT_V:g} V | {limit_text(result['drain_limit'])} | "
-        + ("" if model is None else "not taken | ") + "single tone, over the whole run |",
+        f"| Largest safe input | {limit_text(result['safe_input'])} | "
+        + ("" if model is None else "not taken | ") + "single tone, every MOS within its stress limits |",
         "",
     ]
 
     small_signal = result["points"][0]["gain_db"]
     transistors = {p["pin_dbm"]: p for p in result["points"]}
+
+    def cells(p):
+        return [f"{p['gain_db']:.2f}", f"{round(small_signal - p['gain_db'], 2) + 0.0:.2f}",
+                f"{p['vd_max']:.3f}", device_text(p), p["pair"], f"{p['peak_v']:.3f}",
+                f"{p['stress_margin_v']:+.3f}"]
+
     if model is None:
-        lines += ["| Input (dBm) | Gain (dB) | Compression (dB) | Peak v(xdut.d) (V) |", "|---|---|---|---|"]
-        lines += [f"| {p['pin_dbm']:g} | {p['gain_db']:.2f} | "
-                  f"{round(small_signal - p['gain_db'], 2) + 0.0:.2f} | {p['vd_max']:.3f} |"
-                  for p in result["points"]]
+        lines += ["| Input (dBm) | Gain (dB) | Compression (dB) | Peak v(xdut.d) (V) | Worst device | "
+                  "Pair | Peak (V) | Margin (V) |", "|---|---|---|---|---|---|---|---|"]
+        lines += [f"| {p['pin_dbm']:g} | " + " | ".join(cells(p)) + " |" for p in result["points"]]
         return lines
 
     lines += ["The transistor sweep stops at the end of the batch of runs that has passed both P1dB "
-              "and the drain limit. The model runs at the same inputs up to the first one past both.", "",
+              "and the first unsafe input. The model runs at the same inputs up to the first one past "
+              "both, and no stress is taken on it.", "",
               "| Input (dBm) | Gain, transistors (dB) | Compression, transistors (dB) | "
-              "Peak v(xdut.d), transistors (V) | Gain, model (dB) | Peak v(xdut.d), model (V) |",
-              "|---|---|---|---|---|---|"]
+              "Peak v(xdut.d), transistors (V) | Worst device, transistors | Pair | Peak (V) | "
+              "Margin (V) | Gain, model (dB) | Peak v(xdut.d), model (V) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for point in model["points"]:
         p = transistors.get(point["pin_dbm"])
-        cells = ["", "", ""] if p is None else [
-            f"{p['gain_db']:.2f}", f"{round(small_signal - p['gain_db'], 2) + 0.0:.2f}", f"{p['vd_max']:.3f}"]
-        lines.append(f"| {point['pin_dbm']:g} | " + " | ".join(cells)
+        lines.append(f"| {point['pin_dbm']:g} | " + " | ".join([""] * 7 if p is None else cells(p))
                      + f" | {point['gain_db']:.2f} | {point['vd_max']:.3f} |")
     return lines
 
@@ -576,6 +848,7 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
     f1, f2 = TWO_TONE
     cpu_s = sum(result["cpu_s"] for result in results + list(models.values()))
     corners = ", ".join(result["corner"] for result in results)
+    single_tone_ns = (SINGLE_TONE_SETTLE + SINGLE_TONE_WINDOW) * 1e9
     lines = [
         "Generated by tools/twotone.py (`make twotone`); rerun the script to renew it.",
         "",
@@ -585,14 +858,34 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
         f"with {netlist}. The tones start {TONE_START * 1e9:.0f} ns into the run, once the "
         "bias has settled after enable. The two-tone spectrum is taken "
         f"{TWO_TONE_SETTLE * 1e9:.0f} ns later, when the gate bias has followed the rectified "
-        f"beat, and the single-tone one {SINGLE_TONE_SETTLE * 1e9:.0f} ns later. Each window "
-        "holds a whole number of cycles of every tone and product. Powers are available powers "
-        "from 50 ohm, and gain is from the incident voltage to the mixer RF node.",
+        f"beat. The single tone lasts {single_tone_ns:.0f} ns, and its gain is read over the "
+        "last 50 cycles. Each window holds a whole number of cycles of every tone and product. "
+        "Powers are available powers from 50 ohm, and gain is from the incident voltage to the "
+        "mixer RF node.",
         "",
         f"IIP3 comes from the worse IM3 product with {TWO_TONE_DBM:g} dBm per tone at "
         f"{f1 / 1e9:g} and {f2 / 1e9:g} GHz, and P1dB from a single tone at "
-        f"{SINGLE_TONE / 1e9:g} GHz. The drain limit is the largest single-tone input at which "
-        f"v(xdut.d) stays under the card's {DRAIN_LIMIT_V:g} V over the whole run.",
+        f"{SINGLE_TONE / 1e9:g} GHz.",
+        "",
+        "Every single-tone run on transistors also takes the stress of each sg13_lv_nmos and "
+        "sg13_lv_pmos in the circuit and the mixer stand-in, on or off, found by flattening the "
+        "simulated netlist. The limits are those of the SG13G2 Process Specification, Section 2.1, "
+        f"for the thin-oxide NMOS: |VGS| and |VGD| at most {STRESS_LIMITS_V['VGS']:g} V and |VDS| "
+        f"at most {STRESS_LIMITS_V['VDS']:g} V, each taken as its peak over the run from "
+        f"{STRESS_START * 1e9:g} ns on, enable edge and tone onset included. The first nanosecond "
+        "is left out because ngspice's first time steps lift the mixer's lo gate by tens of "
+        "millivolts for a fraction of a picosecond. A device's margin is the least of the three limits less "
+        "their peaks, and devices with the same drain, gate and source are listed once, by the "
+        "first name with their count in parentheses.",
+        "",
+        "A run counts only once its pumped nodes have settled. For every pair we compare its peak "
+        f"over the last {SETTLE_WINDOW * 1e9:.0f} ns of the run with its peak over the "
+        f"{SETTLE_WINDOW * 1e9:.0f} ns before, and the rise may exceed the same pair's rise at the "
+        f"sweep's first input by at most {SETTLE_TOLERANCE_V * 1e3:.0f} mV. A run that fails this stops "
+        "the record. The comparison takes out the bias block's settle delay (about 100 kohm and "
+        "2 pF), which is still charging at the end of every run, whatever the input. The "
+        "largest safe input is where the circuit's least margin crosses zero, interpolated "
+        "between the inputs of the sweep.",
         "",
     ]
     if models:
@@ -609,10 +902,10 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
             "",
             "The model's drain current is a cubic in the gate voltage, fitted over 50 mV either "
             "side of the bias, times a drain knee. It is meant for small signals and does not "
-            "compress like the transistors, so input P1dB and the drain limit are taken from the "
+            "compress like the transistors, so input P1dB and the device stress are taken from the "
             "transistors only. The model's single tone runs at the inputs of the transistor sweep "
-            "up to the first one past both P1dB and the drain limit, and it is listed beside "
-            "theirs for comparison.",
+            "up to the first one past both P1dB and the largest safe input, and it is listed "
+            "beside theirs for comparison.",
             "",
         ]
     else:
@@ -633,7 +926,7 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
         lines += [
             f"| Corner | IIP3, model (dBm) | Model margin to {limit_dbm:g} dBm (dB) | IIP3, transistors (dBm) | "
             f"Model minus transistors (dB) | Input P1dB, transistors (dBm) | "
-            f"Drain under {DRAIN_LIMIT_V:g} V up to, transistors | Gain, transistors (dB) | "
+            "Largest safe input, transistors | Gain, transistors (dB) | "
             "Gain, model (dB) |",
             "|---|---|---|---|---|---|---|---|---|",
         ]
@@ -642,7 +935,7 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
             lines.append(
                 f"| {r['corner']} | {m['iip3_dbm']:.2f} | {m['iip3_dbm'] - limit_dbm:+.2f} | "
                 f"{r['main']['iip3_dbm']:.2f} | {m['iip3_dbm'] - r['main']['iip3_dbm']:+.2f} | "
-                f"{r['p1db']:.1f} | {limit_text(r['drain_limit'])} | {r['main']['gain_db']:.2f} | "
+                f"{r['p1db']:.1f} | {limit_text(r['safe_input'])} | {r['main']['gain_db']:.2f} | "
                 f"{m['gain_db']:.2f} |")
         lines += ["", "Gain is the gain per tone of the two-tone run at "
                   f"{TWO_TONE_DBM:g} dBm. Wall and CPU times of each part:", "",
@@ -655,12 +948,12 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
     else:
         lines += [
             f"| Corner | IIP3 (dBm) | Margin to {limit_dbm:g} dBm (dB) | Input P1dB (dBm) | "
-            f"Drain under {DRAIN_LIMIT_V:g} V up to | Gain (dB) | IM3 slope (dB/dB) | Wall (s) | "
+            "Largest safe input | Gain (dB) | IM3 slope (dB/dB) | Wall (s) | "
             "ngspice CPU (s) |",
             "|---|---|---|---|---|---|---|---|---|",
         ]
         lines += [f"| {r['corner']} | {r['main']['iip3_dbm']:.2f} | {r['main']['iip3_dbm'] - limit_dbm:+.2f} | "
-                  f"{r['p1db']:.1f} | {limit_text(r['drain_limit'])} | {r['main']['gain_db']:.2f} | "
+                  f"{r['p1db']:.1f} | {limit_text(r['safe_input'])} | {r['main']['gain_db']:.2f} | "
                   f"{r['slope']:.2f} | {r['wall_s']:.0f} | {r['cpu_s']:.0f} |" for r in results]
     for result in results:
         lines += [""] + corner_text(result, models.get(result["corner"]))
@@ -668,14 +961,15 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
 
 
 def model_powers(transistors):
-    """The inputs of the transistor sweep up to the first past both P1dB and the drain limit.
+    """The inputs of the transistor sweep up to the first past both P1dB and the largest safe
+    input.
 
     Further up the model's cubic drives the drain to 3 V, and at ss_cold ngspice stops
     there on a time step too small. The transistor sweep stops only at the end of a
     batch, so the cut is made here and does not move with the batch size.
     """
     pin = [point["pin_dbm"] for point in transistors["points"]]
-    last = max(transistors["p1db"], transistors["drain_limit"])
+    last = max(transistors["p1db"], transistors["safe_input"])
     beyond = [p for p in pin if p >= last]
     return [p for p in pin if not beyond or p <= beyond[0]]
 
@@ -694,7 +988,8 @@ def measure_model(corner, work, osdi, pool, jobs, transistors):
 
 
 def summary_line(label, result):
-    p1db = "" if label == "model" else f", P1dB {result['p1db']:.1f} dBm"
+    p1db = "" if label == "model" else (f", P1dB {result['p1db']:.1f} dBm, largest safe input "
+                                        f"{limit_text(result['safe_input'])}")
     return (f"{result['corner']}, {label}: IIP3 {result['main']['iip3_dbm']:.2f} dBm, "
             f"IM3 {result['main']['im3_dbc']:.1f} dBc, gain {result['main']['gain_db']:.2f} dB{p1db}; "
             f"{result['runs']} runs, {result['wall_s']:.0f} s wall, {result['cpu_s']:.0f} s CPU")
@@ -703,7 +998,7 @@ def summary_line(label, result):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default=",".join(DEFAULT_CORNERS),
-                        help="comma-separated corners of tools/ngspice_batch.py")
+                        help=f"comma-separated corners among {', '.join(RUN_CORNERS)}")
     parser.add_argument("--work", required=True, help="folder for decks and ngspice output")
     parser.add_argument("--out", required=True, help="markdown record to write")
     parser.add_argument("--points", default=str(RECORDS), help="folder for the CSV files")
@@ -712,8 +1007,8 @@ def main():
     args = parser.parse_args()
     corners = args.corners.split(",")
     for corner in corners:
-        if corner not in CORNERS:
-            raise SimulationError(f"unknown corner {corner}; known are {', '.join(CORNERS)}")
+        if corner not in RUN_CORNERS:
+            raise SimulationError(f"unknown corner {corner}; known are {', '.join(RUN_CORNERS)}")
     if args.jobs < 1:
         raise SimulationError("--jobs must be at least 1")
 
