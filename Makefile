@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sp idle tran
 WORK ?= build/work
 
-.PHONY: all setup test pytest docs core gds magic own rules signoff bench-tt crossings extraction size cells twotone fullband plots clean
+.PHONY: all setup test pytest docs core gds magic own rules signoff bench-tt crossings extraction size cells twotone diagnosis fullband plots clean
 
 all: test
 
@@ -90,6 +90,11 @@ cells: setup
 twotone: setup core
 	$(PYTHON) tools/twotone.py --corners tt,ss_hot,ss_cold,ff_cold,ss_cold_bcs --work $(WORK)/twotone \
 		--out doc/records/twotone.md --jobs $(or $(JOBS),2)
+
+# the two-tone test with the gain stage, then the mixer stand-in, made linear, recorded
+diagnosis: setup core
+	$(PYTHON) tools/linearity_diagnosis.py --work $(WORK)/diagnosis --out doc/records/linearity_diagnosis.md \
+		--jobs $(or $(JOBS),2)
 
 fullband: setup core
 	$(PYTHON) tools/fullband.py --work $(WORK)/fullband --out doc/records/fullband.md

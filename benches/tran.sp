@@ -27,7 +27,8 @@ xmix rf_out lo 0 0 mixer_standin
 .control
 set num_threads=1
 save rf_out xdut.d xdut.g xdut.s xdut.casc xdut.xstage.mid xdut.xstage.rmid iref vdd lo xdut.xbias.hold xdut.xbias.holdb xmix.if_p xmix.if_n
-tran 20p 147n
+* With 20 ps steps ngspice lost the first time step at ss, 85 C and 1.32 V.
+tran 10p 147n
 
 * 2.44 GHz component over 50 cycles, from 16 ns after the tone starts
 let w = 2 * pi * 2.44g

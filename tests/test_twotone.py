@@ -637,3 +637,21 @@ def test_power_plots_take_the_model_points(tmp_path):
     assert [run["label"] for run in plot_datasheet.transistors_first(two_tones)] == ["transistors", "model"]
     assert plot_datasheet.two_tone(two_tones, tmp_path).is_file()
     assert plot_datasheet.compression(compressions, tmp_path).is_file()
+
+
+class SafeTone(CompressingTone):
+    """Compresses like CompressingTone, with its device 0.3 V inside its limit throughout."""
+
+    def stresses(self, tone_dbm):
+        return [dict(stress, stress_margin_v=0.3, peak_v=1.35) for stress in super().stresses(tone_dbm)[:1]]
+
+
+def test_sweep_safe_to_its_last_input_puts_the_safe_input_above_it(monkeypatch):
+    monkeypatch.setattr(twotone, "SWEEP_DBM", [-40, -30, -20, -10])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        points, p1db, safe_input = twotone.power_sweep(SafeTone(), "tt", pool, jobs=2)
+    assert [point["pin_dbm"] for point in points] == [-40, -30, -20, -10]
+    assert p1db == pytest.approx(-25.0, abs=0.01) and safe_input == np.inf
+    assert twotone.limit_text(safe_input) == "above -10 dBm"
+    assert twotone.limit_text(-np.inf) == "below -40 dBm" and twotone.limit_text(-12.34) == "-12.3 dBm"
+    assert twotone.model_powers({"points": points, "p1db": p1db, "safe_input": safe_input}) == [-40, -30, -20]

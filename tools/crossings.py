@@ -192,7 +192,9 @@ def run_crossing(config, crossing, out):
     wall_s = time.monotonic() - start
     output = result.stdout + result.stderr
     (ROOT / out / f"{crossing}.txt").write_text(output)
-    if result.returncode != 0:
+    # signoff sim exits 1 when a row is missed, which the record shows as missed. A bench
+    # that printed nothing fails below in parse_figures, and a row's missing figure in judge.
+    if result.returncode not in (0, 1):
         raise CrossingError(f"{' '.join(command)} exited with {result.returncode}")
 
     netlist = [match.group(1) for match in map(NETLIST_LINE.match, output.splitlines()) if match]

@@ -67,7 +67,7 @@ TWO_TONE_WINDOW = 200e-9
 SINGLE_TONE = 2.44e9
 SINGLE_TONE_SETTLE = 130e-9
 SINGLE_TONE_WINDOW = 50 / SINGLE_TONE
-SWEEP_DBM = [-40, -34, -28, -24, -20, -18, -16, -14, -12, -10, -8, -6]
+SWEEP_DBM = [-40, -34, -28, -24, -20, -18, -16, -14, -12, -10, -8, -6, -4, -2, 0]
 
 TONE_START = 110e-9
 COMPRESSION_DB = 1.0
@@ -672,8 +672,9 @@ def power_sweep(sim, corner, pool, jobs=JOBS, powers=None):
     safe_input = safe_input_dbm(pin, [p["stress_margin_v"] for p in points]) if all(stressed) else None
     if p1db is None and powers is None:
         raise MeasurementError(f"gain does not compress by {COMPRESSION_DB} dB up to {pin[-1]} dBm")
+    # A sweep that stays safe to its last input has its largest safe input above the sweep.
     if safe_input is None and powers is None:
-        raise MeasurementError(f"no stress margin falls below zero up to {pin[-1]} dBm")
+        safe_input = np.inf
     return points, p1db, safe_input
 
 
@@ -746,7 +747,11 @@ def write_points(folder, label, result, netlist):
 # record
 
 def limit_text(value):
-    return f"below {SWEEP_DBM[0]} dBm" if value == -np.inf else f"{value:.1f} dBm"
+    if value == -np.inf:
+        return f"below {SWEEP_DBM[0]} dBm"
+    if value == np.inf:
+        return f"above {SWEEP_DBM[-1]} dBm"
+    return f"{value:.1f} dBm"
 
 
 def time_text(result):
@@ -969,7 +974,7 @@ def model_powers(transistors):
     batch, so the cut is made here and does not move with the batch size.
     """
     pin = [point["pin_dbm"] for point in transistors["points"]]
-    last = max(transistors["p1db"], transistors["safe_input"])
+    last = max(value for value in (transistors["p1db"], transistors["safe_input"]) if np.isfinite(value))
     beyond = [p for p in pin if p >= last]
     return [p for p in pin if not beyond or p <= beyond[0]]
 
