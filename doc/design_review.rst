@@ -72,9 +72,9 @@ the whole-core drawing that they guard are not built yet.
      - major
      - R' near 600 ohm, two-tone at -40 dBm per tone, drain knee in the model,
        gate-referred intercept checked in the sizing script.
-     - ``make twotone``: the transistor two-tone at tt, ss_cold and ff_cold on
-       our own extracted netlist, recorded with P1dB and the drain limit
-       beside the model's IIP3 at the same corner. The model's knee is fitted
+     - ``make twotone``: the transistor two-tone at the four corners and the slow crossing on
+       our own extracted netlist, recorded with P1dB and the largest safe
+       input beside the model's IIP3 at the same corner. The model's knee is fitted
        from a DC sweep of the drain. P1dB and the largest safe input are in
        the datasheet.
    * - R6
@@ -107,11 +107,14 @@ the whole-core drawing that they guard are not built yet.
      - Bench times at tt in the datasheet, whole signoff run timed in CI.
    * - R9
      - At ff_cold with a -30 dBm tone the drain reaches 1.32 V plus about
-       0.4 V of swing, above the card's 1.6 V.
+       0.4 V of swing, above the 1.6 V that the first plan took for the
+       card's limit. R23 replaced that figure, which is no limit of the card
+       or of the process specification, by the device-stress figure.
      - minor
      - Main-function tone at -40 dBm, vd_max printed, input power limit in the
        datasheet.
-     - tran bench (vd_max) and ``make twotone`` (largest safe input).
+     - tran bench (vd_max and the stress margin at its -40 dBm tone) and
+       ``make twotone`` (largest safe input from the device-stress figure).
    * - R10
      - The DC drop across the winding of Ls lifts the source by about 6 mV,
        which the replica does not see, so the main current is about 5 % low.
@@ -263,8 +266,10 @@ hand arithmetic.
        the cascode, and use Ct only for the rest. Gain is judged at the ff
        crossing with wcs passives, with the low-gain devices in place.
      - ``make twotone`` at tt, ss_hot, ss_cold, ff_cold and the slow crossing
-       with bcs passives at -40 C, ``make crossings``, and the sizing script's
-       gate-referred intercept at the four corners (``make size``).
+       with bcs passives at -40 C, ``make crossings``, the sizing script's
+       gate-referred intercept at the four corners (``make size``), and the
+       two-tone test with the stage or the mixer made linear
+       (``make diagnosis``).
    * - R20
      - An assembly listed beside its own leaves hides them. With coaly_core
        listed in signoff/coaly_core.toml, ``signoff extract`` no longer yields

@@ -219,3 +219,36 @@ transistor circuit gave -5.6 dBm at ss_cold. The intercept at the slow corners
 is that of the mixer stand-in's on switch, whose gate sits at vdd (1.08 V
 there), seen through the gain to the mixer node. The stage's own third-order
 term partly cancels it, more at tt and ff_cold than at ss_cold.
+
+Model gain low by 0.2 to 0.4 dB
+-------------------------------
+
+The model's gain sat 0.21 to 0.41 dB under the transistors' at the four
+corners (model bench), because its y21 lacked the cascode's delay and was
+about 11 % off. A first-order lag on the gate voltage alone made it worse
+(0.32 dB at tt against 0.26 dB), since the error was spread over several Y
+entries that partly cancel. The model now has the cascode's source as an
+internal node, with the input cells' channel current into it, a cascode whose
+current follows its gate and source, a short lag to the drain and the
+capacitances around the node, fitted to the stage's Y parameters from 0.24 to
+9.8 GHz with gm held to the magnitude of y21 at 2.44 GHz. The gain error is now at most
+0.09 dB at the corners and the crossings.
+
+Stress peak set by the tone's switch-on
+----------------------------------------
+
+The first power sweep with the stress figure found the cascode cells' VDS
+peaking in the first cycle after the tone started, because the bench switched
+the sine on at full amplitude and the tank rang past its steady swing (tt,
+1.78 V at -10 dBm against 1.71 V once settled). A signal at the antenna does
+not start within one cycle, so the two-tone bench now ramps its tones up over
+10 ns, and the peak is the steady one.
+
+tran lost its first time step at a crossing
+-------------------------------------------
+
+With the widened cascode and the new input network, the tran bench stopped on
+"timestep too small" at 0.2 ps at ss, 85 C and 1.32 V with wcs passives
+(``make crossings``), and gear integration did not help. With 10 ps steps
+instead of 20 ps it runs at every corner and crossing, and the gain at tt
+moves from 15.47 to 15.49 dB, closer to the ac bench's figure.
