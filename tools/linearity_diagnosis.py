@@ -53,7 +53,7 @@ def linear_mixer(ron_ohm):
             continue
         else:
             lines.append(line)
-    names = [line.split()[0] for line in lines]
+    names = [line.split()[0] for line in lines if line.strip()]
     if "rsw_p" not in names or any(name.startswith("xsw") for name in names):
         raise DiagnosisError(f"{MIXER}: expected the switches xsw_p and xsw_n")
     return "\n".join(lines) + "\n"

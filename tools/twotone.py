@@ -12,7 +12,7 @@ import resource
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -921,7 +921,7 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
             "",
         ]
     lines += [
-        f"Run on {date} at {corners}, one ngspice thread a run and at most {jobs} runs at a time. "
+        f"Run on {date} at {corners}, the corners side by side, one ngspice thread a run and at most {jobs} runs at a time at each corner. "
         f"The record took {wall_s:.0f} s of wall time and {cpu_s:.0f} s of ngspice CPU time.",
         "",
         "## Summary",
@@ -1000,6 +1000,21 @@ def summary_line(label, result):
             f"{result['runs']} runs, {result['wall_s']:.0f} s wall, {result['cpu_s']:.0f} s CPU")
 
 
+def measure_corner(circuit, corner, work, osdi, points, jobs):
+    """Transistors, then the model where one is compiled, at one corner with jobs runs at a time."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        result = measure(circuit, corner, work / "transistors", pool, jobs)
+        write_points(points, "transistors", result, TRANSISTOR_NETLIST)
+        print(summary_line("transistors", result), flush=True)
+        if osdi is None:
+            return result, None
+        model = measure_model(corner, work / "model", osdi, pool, jobs, result)
+        write_points(points, "model", model, MODEL_NETLIST)
+        print(summary_line("model", model) + f"; model minus transistors "
+              f"{model['main']['iip3_dbm'] - result['main']['iip3_dbm']:+.2f} dB", flush=True)
+        return result, model
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default=",".join(DEFAULT_CORNERS),
@@ -1007,7 +1022,7 @@ def main():
     parser.add_argument("--work", required=True, help="folder for decks and ngspice output")
     parser.add_argument("--out", required=True, help="markdown record to write")
     parser.add_argument("--points", default=str(RECORDS), help="folder for the CSV files")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time at each corner")
     parser.add_argument("--no-model", action="store_true", help="transistors only")
     args = parser.parse_args()
     corners = args.corners.split(",")
@@ -1022,19 +1037,13 @@ def main():
     circuit = transistor_circuit()
     work = Path(args.work)
     osdi = None if args.no_model else compile_model(work / "model")
-    results, models = [], {}
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for corner in corners:
-            result = measure(circuit, corner, work / "transistors", pool, args.jobs)
-            write_points(args.points, "transistors", result, TRANSISTOR_NETLIST)
-            results.append(result)
-            print(summary_line("transistors", result), flush=True)
-            if osdi is not None:
-                model = measure_model(corner, work / "model", osdi, pool, args.jobs, result)
-                write_points(args.points, "model", model, MODEL_NETLIST)
-                models[corner] = model
-                print(summary_line("model", model) + f"; model minus transistors "
-                      f"{model['main']['iip3_dbm'] - result['main']['iip3_dbm']:+.2f} dB", flush=True)
+    # Each corner runs in a process of its own, so that its ngspice CPU time is its own.
+    with ProcessPoolExecutor(max_workers=len(corners)) as corner_pool:
+        futures = [corner_pool.submit(measure_corner, circuit, corner, work, osdi, args.points, args.jobs)
+                   for corner in corners]
+        done = [future.result() for future in futures]
+    results = [result for result, _ in done]
+    models = {result["corner"]: model for result, model in done if model is not None}
 
     wall_s = time.monotonic() - started
     out = Path(args.out)
