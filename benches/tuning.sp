@@ -14,7 +14,7 @@ rgi gi 0 1meg
 * kit capacitors of the schematic's sizes, at the same corner
 vexref exref 0 0
 vccref ccref 0 0
-xcexref g exref cap_cmim w=13u l=13u
+xcexref g exref cap_cmim w=14.6u l=14.6u
 xccref d ccref cap_cmim w=18u l=18u
 
 .control
