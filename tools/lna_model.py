@@ -264,15 +264,21 @@ def read_figures(log, names, source="log"):
     return values
 
 
-def read_sweep(path, vectors=1, points=None):
-    """A wrdata file of a DC sweep: the swept value and each vector written."""
+def load_table(path):
+    """The numbers of a wrdata file as rows."""
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path} not found")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise FitError(f"{path}: {error}") from None
+
+
+def read_sweep(path, vectors=1, points=None):
+    """A wrdata file of a DC sweep: the swept value and each vector written."""
+    path = Path(path)
+    data = load_table(path)
     if data.shape[1] != 2 * vectors or len(data) < 10 or not np.all(np.isfinite(data)):
         raise FitError(f"{path}: expected {2 * vectors} finite columns, got shape {data.shape}")
     # ngspice's sweep count rounds either way by one point
@@ -309,12 +315,7 @@ def read_y_sweep(folder, frequencies=FIT_FREQUENCIES):
     y = np.zeros((len(wanted), len(PORTS), len(PORTS)), dtype=complex)
     for column, driven in enumerate(PORTS):
         path = Path(folder) / f"y_{driven}.dat"
-        if not path.is_file():
-            raise FitError(f"{path} not found")
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except ValueError as error:
-            raise FitError(f"{path}: {error}") from None
+        data = load_table(path)
         # wrdata writes frequency, real and imaginary part for each vector
         if data.shape[1] != 3 * len(PORTS) or not np.all(np.isfinite(data)):
             raise FitError(f"{path}: expected {3 * len(PORTS)} finite columns, got shape {data.shape}")
