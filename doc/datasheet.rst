@@ -4,27 +4,30 @@ Coaly datasheet
 Coaly is a 2.4 GHz low-noise amplifier for IHP SG13G2. It is an inductively
 degenerated cascode of 1.2 V sg13_lv_nmos cells with the kit's RF card
 (rfmode=1), and it drives the RF node of a single-balanced nMOS passive mixer
-rather than 50 ohm. The gate, source and load inductors (Lg 7.4 nH, Ls 0.7 nH,
-Ld 6.5 nH, Q of 10) sit outside the core.
+rather than 50 ohm. The gate, source and load inductors (Lg 6.8 nH, Ls 0.79 nH,
+Ld 5.5 nH, Q of 10) sit outside the core.
 
 The core has three blocks:
 
 ============  ==========  ===========================================================
 Block         View        Contents
 ============  ==========  ===========================================================
-lna_stage     drawn       15 input cells and 15 cascode cells of 5 fingers of 2 um,
-                          the replica pair at the centre of the rows, two dummies
+lna_stage     drawn       15 input cells under two rows of 15 cascode cells, every
+                          cell 5 fingers of 2 um, the replica (one input cell under
+                          two cascode cells) at the centre of the rows, two dummies
 lna_tuning    drawn       Cdc, Cex, Ctune and Cc as cap_cmim, Rd as one rppd
 lna_bias      schematic   replica filter to the gate, enable buffer, cascode gate
                           supply, settle switch
 ============  ==========  ===========================================================
 
-The input cells carry 4.5 mA at 0.030 mA/um, set by a replica of one cell that
-sinks the 0.3 mA reference. The gate is driven through Lg and Cdc, and Cex
-from gate to source sets the input's total capacitance so that Ls gives 50 ohm
-of real input impedance at the resonance. The drain tank is Ld with Ctune, Rd
-damps it, and Cc lifts the mixer node to about 660 ohm at the drain. Enable
-switches the cascode gate, while the replica and its filter stay biased.
+The input cells carry 4.5 mA at 0.030 mA/um, set by a replica of one input cell
+that sinks the 0.3 mA reference. The cascode has two cells over each input cell,
+so it runs at half that density and leaves the input cells more headroom. The
+gate is driven through Lg and Cdc, and Cex from gate to source sets the input's
+total capacitance so that Ls gives 50 ohm of real input impedance at the
+resonance. The drain tank is Ld with Ctune, Rd damps it, and Cc lifts the mixer
+node to about 660 ohm at the drain. Enable switches the cascode gate, while the
+replica and its filter stay biased.
 
 The drawn core is shown below (``python3 layout/plot_layout.py``).
 
@@ -73,16 +76,16 @@ The two control inputs must be driven as below.
 Input    Condition
 =======  =====================================================================
 iref     0.3 mA, sunk by the pin, from a source that still holds it with the
-         pin 0.343 V below vdd
+         pin 0.347 V below vdd
 en       CMOS levels of vdd, high to enable and low (vss) to disable
 =======  =====================================================================
 
 The iref pin is the replica's diode node, so its voltage is the replica's gate
 voltage and nothing else sits in series with it. It comes closest to vdd at
-ss, 1.08 V and -40 C, with wcs and bcs passives alike (idle bench, sign-off run
-of 2026-12-25 and *Coaly at the corner crossings*). At tt it sits at 0.645 V,
-0.555 V below vdd (``make bench-tt``, 2026-12-25), and at the ff crossing with
-wcs passives 0.705 V below vdd. An on-chip pMOS source on vdd that needs 0.3 V
+ss, 1.08 V and -40 C, with wcs and bcs passives alike, 0.347 V below vdd (idle
+bench, sign-off run of 2026-12-25 and *Coaly at the corner crossings*). At tt it
+sits at 0.641 V, 0.559 V below vdd, and at ff_cold 0.707 V below vdd (same
+sign-off run). An on-chip pMOS source on vdd that needs 0.3 V
 therefore stays saturated at every corner and crossing that was run. en drives one small inverter of
 lna_bias, and the benches drive it through 1 kohm with 1 ns edges.
 
@@ -101,17 +104,16 @@ leave triode.
 ======================================================  ========  ============================
 Figure                                                  Value     Corner
 ======================================================  ========  ============================
-Supply current, enabled (vdd pin and iref)              4.685 mA  tt
+Supply current, enabled (vdd pin and iref)              4.668 mA  tt
+Supply current, enabled, worst of 16 mismatch samples   4.827 mA  tt
 Supply current, disabled (vdd pin and iref)             0.300 mA  tt
-Enable time, en edge to 90 % of the supply current      22.1 ns   tt
-Enable time, en edge to 90 % of the supply current      34 ns     ss_cold
-Current after a 30 ns disable against the first enable  0.098 %   tt, the worst sign-off corner
+Enable time, en edge to 90 % of the supply current      21.4 ns   tt
+Enable time, en edge to 90 % of the supply current      33.2 ns   ss_hot, the slowest corner
+Current after a 30 ns disable against the first enable  0.101 %   tt, the worst sign-off corner
 ======================================================  ========  ============================
 
 Every figure in the table comes from the idle bench on our own extracted
-netlist (2026-12-25). Those at tt are from ``make bench-tt`` and the one at
-ss_cold from a single idle run at that corner. The sign-off run gives the same
-re-enable figure as its worst over the four corners.
+netlist, in the sign-off run of 2026-12-25.
 
 The disabled current is the reference itself, which keeps the replica biased so
 that the stage enables in tens of nanoseconds. A system that wants no current
@@ -125,9 +127,10 @@ Stability
 
 Coaly is unconditionally stable with the mixer in place. Between 50 ohm ports,
 with port 2 on the mixer's RF node and the mixer stand-in loading it, Rollett's
-K is at least 5.88 (ff_cold) and abs(delta) at most 0.664 (ss_hot) from 0.1 to
+K is at least 6.07 (ff_cold) and abs(delta) at most 0.664 (ss_hot) from 0.1 to
 20 GHz at every sign-off corner (sp bench, sign-off run of 2026-12-25). At the
-crossings K stays at 5.02 or more and abs(delta) at 0.657 or less. No block
+crossings K stays at 5.23 or more and abs(delta) at 0.656 or less (*Coaly at
+the corner crossings*). No block
 biases itself (the replica is fed from iref), so there is no start-up state to
 show.
 
@@ -139,9 +142,10 @@ the gain stage (model/lna_stage.va), compiled by OpenVAF. The model bench
 (benches/model.py) fits it at each corner, then runs the whole circuit with the
 model in place of the transistors and compares the gain at 2.44 GHz. The model
 keeps lna_stage's ports (g, s, d, casc, rep, vdd and vss), so the rest of the
-circuit is unchanged. In the sign-off run of 2026-12-25 its gain is 0.21 to
-0.41 dB below the transistors' at the four corners, within the specification's
-0.5 dB. Its parts, and what each is fitted from, are listed below.
+circuit is unchanged. In the sign-off run of 2026-12-25 its gain is 0.04 to
+0.07 dB above the transistors' at the four corners, and at most 0.09 dB away at
+the crossings, against the specification's 0.5 dB and our own 0.2 dB. Its parts,
+and what each is fitted from, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -151,26 +155,42 @@ circuit is unchanged. In the sign-off run of 2026-12-25 its gain is 0.21 to
      - Form
      - Fitted from
    * - gate
-     - Rg to an internal gate, Cgg to s, Cgd to d
-     - Y parameters at 2.44 GHz
-   * - transconductance
-     - I0 + gm v + gm2 v^2 + gm3 v^3 of the internal gate voltage, times a soft knee in V(d) - V(casc)
-     - DC sweep of the gate, +-50 mV, degree 5
-   * - drain
-     - Cout and gout from d to vss
-     - Y parameters, less the knee's slope
+     - Rg to an internal gate, with Cgs to s, Cgm to the cascode node, Cgb to
+       vss and Cgd to d
+     - Y parameters of the stage from 0.24 to 9.8 GHz, 2.44 GHz weighted
+       double
+   * - input cells
+     - channel current from the cascode node to s, I0 + gm v + gm2 v^2 +
+       gm3 v^3 of the internal gate voltage less a body term, times a soft
+       knee in V(d) - V(casc), with an output conductance
+     - gm from the Y parameters, so that y21 holds at 2.44 GHz; gm2 and gm3
+       from a DC sweep of the gate (+-50 mV, degree 5) in their ratio to gm;
+       the knee from a DC sweep of the drain
+   * - cascode
+     - current from d into the cascode node, a smooth square law of its gate
+       and source voltages, through an internal node that delays it by tau
+     - Y parameters (its two conductances and tau), its curve from I0
+   * - cascode node and drain
+     - capacitances around the cascode node, casc, d and s, and gout from d
+       to s
+     - Y parameters
    * - noise
-     - channel current from d to s, gate current rising as f^2, and Rg's own thermal noise
+     - channel current into the cascode node, gate current rising as f^2,
+       and Rg's own thermal noise
      - .noise of the stage with the gate and drain shorted
    * - rep
-     - ispec ln(1 + exp((v - vth) / vslope))^2, through iref at the transistors' V(rep)
+     - ispec ln(1 + exp((v - vth) / vslope))^2, through iref at the
+       transistors' V(rep)
      - DC sweep of rep
 
-The stage alone is fitted at the operating point of the whole circuit, so every
-corner has its own parameters. The model circuit is coaly.sp with xstage
-pointed at a wrapper named lna_stage_model, which holds exactly one instance
-of the model. Note that nothing may define a second lna_stage: ngspice keeps
-the first definition, and the model circuit would quietly run the transistors.
+The cascode node carries the cascode's delay, whose pole the fit puts at 10.8 to
+12.4 ps, and y21 then lands within 0.03 % of the transistors' at 2.44 GHz
+(model bench, every corner). The stage alone is fitted at the operating point
+of the whole circuit, so every corner has its own parameters. The model circuit
+is coaly.sp with xstage pointed at a wrapper named lna_stage_model, which holds
+exactly one instance of the model. Note that nothing may define a second
+lna_stage: ngspice keeps the first definition, and the model circuit would
+quietly run the transistors.
 
 The polynomial is meant for small signals. It does not compress as the
 transistors do, so we take P1dB and the largest safe input from the
@@ -209,17 +229,15 @@ Full band
 
 Gain, S11 and NF from 0.1 to 20 GHz at tt (``make fullband``, recorded in
 *Coaly from 0.1 to 20 GHz*, 2026-12-25, own extracted netlist). In the band the
-least gain is 16.66 dB, the worst S11 -18.25 dB and the worst NF 1.66 dB. The
-gain peaks at 16.88 dB at 2.40 GHz and is 3 dB down at 2.12 and 2.75 GHz.
+least gain is 15.35 dB, the worst S11 -17.91 dB and the worst NF 1.72 dB. The
+gain peaks at 15.51 dB at 2.42 GHz and is 3 dB down at 2.15 and 2.74 GHz.
 
-The same sweep runs on the model circuit at tt and at ss_cold, where both model
-rows have their least margin. At tt and 2.44 GHz the model is 0.26 dB low in
-gain and 0.08 dB high in NF. Its input resonance lands at 2.413 GHz against the
-transistors' 2.467 GHz, so its S11 at 2.44 GHz reads 8.3 dB better (-28.6
-against -20.3 dB). The fit pins the admittances at 2.44 GHz only, so we use the
-model for gain and linearity in the band and the transistors for S11. Away
-from the band the model's gain differs by -1.0 to +3.3 dB from 5 to 20 GHz.
-The plots show the model at tt dashed.
+The same sweep runs on the model circuit at tt and at ss_cold. At tt and
+2.44 GHz the model is 0.07 dB high in gain, 0.04 dB low in NF and 0.41 dB
+better in S11, and its input resonance lands at 2.460 GHz against the
+transistors' 2.470 GHz. Away from the band the model's gain stays within
+0.4 dB of the transistors' at 5, 10 and 20 GHz. The plots show the model at
+tt dashed.
 
 .. image:: plots/fullband_gain_s11.png
 .. image:: plots/band_gain_s11.png
@@ -228,9 +246,9 @@ The plots show the model at tt dashed.
 Gain stage devices
 ------------------
 
-The gain stage is an input row of 15 sg13_lv_nmos cells under a cascode row of
-15 more. Every cell has 5 fingers of 2 um at L = 0.13 um, uses the kit's RF
-card and is an instance of its own. ``make size`` writes the sizing table and
+The gain stage is an input row of 15 sg13_lv_nmos cells under two cascode rows
+of 15 more each. Every cell has 5 fingers of 2 um at L = 0.13 um, uses the
+kit's RF card and is an instance of its own. ``make size`` writes the sizing table and
 ``make cells`` the record *Cells against fingers*.
 
 Cells rather than fingers
@@ -257,80 +275,109 @@ one device of 75         1          38.99 ohm        0.99 ohm     39.98 ohm
 
 *Cells against fingers* (``make cells``, 2026-12-25, tt, schematic leaves) runs
 the whole circuit with the stage written each of these ways. Every variant
-keeps 150 um in each row, the replica and the 0.3 mA reference, so the bias is
-the same. Re(1/y11) is taken on the stage alone.
+keeps the drawn width of each row (150 um of input cells, 300 um of cascode
+cells), the replica and the 0.3 mA reference, so the bias is the same.
+Re(1/y11) is taken on the stage alone.
 
-=============================  ========  =======  =================  ===========
-Stage                          Gain      NF       Worst S11 in band  Re(1/y11)
-=============================  ========  =======  =================  ===========
-15 cells of 5 (drawn)          16.43 dB  1.65 dB  -18.1 dB           9.57 ohm
-5 cells of 15                  16.31 dB  1.86 dB  -16.5 dB           14.07 ohm
-one device of 75 in each row   15.39 dB  2.90 dB  -15.0 dB           42.16 ohm
-=============================  ========  =======  =================  ===========
+=====================================  ========  =======  =================  ===========
+Stage                                  Gain      NF       Worst S11 in band  Re(1/y11)
+=====================================  ========  =======  =================  ===========
+15 and 30 cells of 5 (drawn)           14.75 dB  1.68 dB  -19.9 dB           9.83 ohm
+5 and 10 cells of 15                   14.50 dB  1.89 dB  -18.0 dB           14.41 ohm
+input row as one device of 75          13.26 dB  2.85 dB  -15.3 dB           43.08 ohm
+=====================================  ========  =======  =================  ===========
 
-Against one 75-finger device in each row, the 15 cells save 1.04 dB of gain,
-1.25 dB of NF and 3.1 dB of S11 in the band. Nearly all of it comes from the
-input row. With the input row alone as one device, gain falls by 1.17 dB and NF
-rises by 1.16 dB. Re(1/y11) grows by 32.6 ohm, about 90 % of the 36.4 ohm that
-the fit predicts, since the fit was made at 10 GHz and a VGS of 0.95 V.
+Against the input row as one 75-finger device (and the cascode rows as two),
+the cells save 1.49 dB of gain, 1.17 dB of NF and 4.6 dB of S11 in the band.
+Nearly all of it comes from the input row: with the input row alone as one
+device, gain falls by 1.00 dB and NF rises by 1.11 dB. Re(1/y11) grows by
+33.2 ohm, about 91 % of the 36.4 ohm that the fit predicts, since the fit was
+made at 10 GHz and a VGS of 0.95 V.
 
 Cgd/Cgg calls for a cascode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At its bias an input cell has a Cgd/Cgg of about 0.36 at every corner, from
-0.353 at ff_cold to 0.363 at ss_hot (sizing table, *Input cell at its bias*,
+0.351 at ff_cold to 0.361 at ss_hot (sizing table, *Input cell at its bias*,
 2.44 GHz). That is a large share, and it would tie the input to the load in a
-common-source stage. With the tank on its drain the stage swings d about 12 V
+common-source stage. With the tank on its drain the stage swings d about 11 V
 per gate volt (*Cells against fingers*, swings in the drawn stage), so without
-the cascode Cgd would be multiplied about 13 times and the input capacitance
+the cascode Cgd would be multiplied about 12 times and the input capacitance
 would come to about five times Cgg by hand. The input match would then follow the load, which moves
 over corners with the mixer switch's on-resistance. The sizing script also
 measures the reverse isolation of the 15 cells at tt: S12 is -20.6 dB as a
 common-source stage.
 
-Under the cascode row the input cells' drain (mid) moves only 1.59 V per gate
+Under the cascode rows the input cells' drain (mid) moves only 1.64 V per gate
 volt, so Cgd is multiplied about 2.6 times and the input capacitance stays near
-1.6 times Cgg. S12 falls to -45.3 dB at tt and -47.6 dB at ss_cold. The price is
-1.1 dB of S21 in the same two-port (11.2 against 12.3 dB at tt) and the
-headroom of a second device, which the choice of density below allows for.
+1.6 times Cgg. S12 falls to -44.1 dB at tt and -47.1 dB at ss_cold. The price is
+1.0 dB of S21 in the same two-port (11.2 against 12.2 dB at tt) and the
+headroom of a second device, which the cascode's width and the choice of
+density below allow for.
 
 Bias follows current density
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The input cells' gm/ID, noise and headroom all follow their current density, so
 the bias holds the density rather than a gate voltage. The replica is one input
-cell fed with 0.3 mA, so the input cells run at its 0.030 mA/um at every
-corner. The sizing script chose that density just below its headroom limit of
-0.0307 mA/um, where VDS1 stays 0.1 V plus 30 mV above VDSAT1 at ss_cold. At the
-replica's bias NFmin of one cell stays between 0.250 and 0.262 dB over the four
-corners (sizing table, *Input cell at its bias*).
+cell under two cascode cells, fed with 0.3 mA, so the input cells run at its
+0.030 mA/um at every corner. The sizing script chose that density just below
+its headroom limit of 0.0307 mA/um, where VDS1 stays 0.1 V plus 90 mV above
+VDSAT1 at ss_cold. At the replica's bias NFmin of one cell stays between 0.245
+and 0.258 dB over the four corners (sizing table, *Input cell at its bias*).
 
-A fixed gate voltage would not hold it. With tt's VGS1 of 0.642 V held at every
+A fixed gate voltage would not hold it. With tt's VGS1 of 0.638 V held at every
 corner, the same table gives the densities below.
 
 =======  ============================  =========================
-Corner   Density at a VGS1 of 0.642 V  Current of the 150 um row
+Corner   Density at a VGS1 of 0.638 V  Current of the 150 um row
 =======  ============================  =========================
 tt       0.0300 mA/um                  4.5 mA
-ss_hot   0.0212 mA/um                  3.2 mA
-ss_cold  0.0109 mA/um                  1.6 mA
-ff_cold  0.0398 mA/um                  6.0 mA
+ss_hot   0.0213 mA/um                  3.2 mA
+ss_cold  0.0107 mA/um                  1.6 mA
+ff_cold  0.0396 mA/um                  5.9 mA
 =======  ============================  =========================
 
 At ss_cold the input cells would carry about a third of their current and lose
-gm with it. At ff_cold they alone would draw 6.0 mA, more than the 5.5 mA that
+gm with it. At ff_cold they alone would draw 5.9 mA, more than the 5.5 mA that
 the specification allows the whole circuit at tt.
+
+Cascode width
+~~~~~~~~~~~~~
+
+The cascode's gate sits at vdd, so the input cells' drain sits one VGS2 below
+it, and at ss_cold and 1.08 V that leaves little for VDS1. With one cascode cell
+over each input cell, the input cells kept only 34 mV beyond VDSAT1 + 0.1 V
+there, and the stack's third-order coefficient had the opposite sign from tt's.
+The sizing script's table *Cascode width at the cold slow corner* gives both
+against the cascode's width and the density.
+
+=====================  ======================  ==============================
+Cascode cells a cell   VDS1 - VDSAT1, ss_cold  gm3 of the stack, ss_cold
+=====================  ======================  ==============================
+1                      134 mV                  -5.04 mA/V^3 a cell
+2 (drawn)              193 mV                  -0.75 mA/V^3 a cell
+3                      222 mV                  +0.29 mA/V^3 a cell
+=====================  ======================  ==============================
+
+Two cascode cells over each input cell, at 0.030 mA/um, give the input cells
+93 mV beyond VDSAT1 + 0.1 V at ss_cold. The gate-referred intercept of the stack,
+sqrt(4/3 gm/abs(gm3)), is then 1.24, 1.34, 2.20 and 0.86 V at tt, ss_hot,
+ss_cold and ff_cold. The second row costs about 0.5 dB of gain through the
+capacitance it adds at the drain, which Ld of 5.5 nH instead of 6.5 nH takes
+up. The replica's own cascode is scaled with the rows, so its input cell sees
+the same drain voltage as the input cells.
 
 Planted faults
 --------------
 
-Three deliberate slips are kept as patches in tests/faults/, each headed as a
+Four deliberate slips are kept as patches in tests/faults/, each headed as a
 deliberate test bug. They are the [[fault]] entries of signoff/coaly.toml and
 signoff/coaly_core.toml. Every sign-off run plants each one in a copy of the
 project, rebuilds what the patch touches and reruns the check that it is aimed
 at, which must turn from passing to failing. A crash does not count as a
-catch. The layout fault rebuilds the GDS, and the two circuit faults rebuild
-the whole chain from the GDS to our own extracted netlist.
+catch. The layout fault rebuilds the GDS, and the circuit faults rebuild the
+whole chain from the GDS to our own extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -345,11 +392,24 @@ the whole chain from the GDS to our own extracted netlist.
    * - source_on_vss
      - the stage's source pin on vss in coaly.sp
      - S11 (coaly)
-   * - replica_one_finger
-     - the replica pair drawn and netlisted as one finger of 2 um, in both views
+   * - replica_three_fingers
+     - the replica's input cell drawn and netlisted with 3 fingers instead of
+       5, in both views
      - model IIP3 (coaly)
+   * - replica_one_finger
+     - the replica cells drawn and netlisted as one finger of 2 um, in both
+       views
+     - not caught, a listed miss
 
 With the source on vss, Ls no longer degenerates the input cells and S11 rises
-to -2.5 dB at ff_cold. With the replica as one finger, the mirror ratio becomes 75, the input cells
-run at five times the density, and the model's IIP3 falls to -14.6 dBm at
-ff_cold. The gain also falls to 7.1 dB at ss_hot.
+to -1.8 dB at ff_cold. With the replica's input cell at 3 fingers, the mirror
+ratio becomes 25, the stage carries about 7.5 mA, the gain to the mixer node
+rises by about 1.1 dB, and the model's IIP3 falls to -12.28 dBm at ss_cold
+(sign-off run of 2026-12-25).
+
+The replica as one finger was caught on the design with one cascode row. On
+the two cascode rows it moves the model's IIP3 from -6.37 to -9.58 dBm at tt
+and from -3.80 to -10.22 dBm at ff_cold, which stays above the -12 dBm row, and
+at ss_hot and ss_cold the model's drain knee cannot be fitted to the stage
+under it, which stops the bench. It stays in the configuration as a listed
+miss in signoff/pending.

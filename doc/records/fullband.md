@@ -13,40 +13,40 @@ The model is fitted at each of its corners as the sign-off's model bench fits it
 
 Each deck sweeps 200 points a decade from 0.1 to 20 GHz, 100 MHz steps over the same span and 2.5 MHz steps from 2.3 to 2.6 GHz. The figures below are read at swept points of the linear sweeps. ngspice steps a noise decade sweep by exact decades and an ac one evenly up to 20 GHz, so on the decade sweep NF is interpolated in log frequency for the plots.
 
-Run on 2026-12-25, one ngspice thread a run and two runs at a time. The record took 6.9 s of wall time and 8.2 s of ngspice CPU time.
+Run on 2026-12-25, one ngspice thread a run and two runs at a time. The record took 17.4 s of wall time and 12.5 s of ngspice CPU time.
 
 | Run | Wall (s) | ngspice CPU (s) |
 |---|---|---|
-| transistors, tt | 1.3 | 2.6 |
-| model, tt, with its fit | 2.3 | 2.5 |
-| model, ss_cold, with its fit | 3.0 | 3.1 |
+| transistors, tt | 3.6 | 3.7 |
+| model, tt, with its fit | 4.5 | 3.7 |
+| model, ss_cold, with its fit | 8.9 | 5.1 |
 
 ## Spot frequencies
 
 | Frequency (GHz) | Gain, transistors, tt (dB) | S11, transistors, tt (dB) | NF, transistors, tt (dB) | Gain, model, tt (dB) | S11, model, tt (dB) | NF, model, tt (dB) | Gain, model, ss_cold (dB) | S11, model, ss_cold (dB) | NF, model, ss_cold (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.1 | -27.74 | -0.04 | 39.14 | -27.66 | -0.04 | 39.06 | -26.20 | -0.04 | 36.46 |
-| 1 | -6.32 | -0.55 | 11.00 | -6.26 | -0.66 | 10.94 | -4.54 | -0.73 | 8.91 |
-| 2.4 | 16.88 | -18.25 | 1.63 | 16.61 | -32.64 | 1.70 | 17.00 | -30.88 | 1.38 |
-| 2.44 | 16.83 | -20.28 | 1.64 | 16.57 | -28.62 | 1.72 | 16.82 | -23.39 | 1.41 |
-| 2.48 | 16.66 | -20.72 | 1.66 | 16.41 | -22.12 | 1.75 | 16.55 | -19.58 | 1.44 |
-| 5 | -4.04 | -1.26 | 10.82 | -5.06 | -1.23 | 12.04 | -3.81 | -1.19 | 10.85 |
-| 10 | -17.98 | -0.24 | 22.93 | -19.50 | -0.26 | 25.10 | -18.20 | -0.25 | 23.59 |
-| 20 | -32.98 | -0.03 | 36.08 | -29.64 | -0.13 | 33.45 | -28.80 | -0.13 | 31.88 |
+| 0.1 | -29.24 | -0.04 | 40.64 | -29.24 | -0.04 | 40.64 | -27.72 | -0.04 | 37.98 |
+| 1 | -7.92 | -0.64 | 12.43 | -7.93 | -0.64 | 12.43 | -6.18 | -0.73 | 10.29 |
+| 2.4 | 15.49 | -17.91 | 1.68 | 15.57 | -18.48 | 1.64 | 16.26 | -22.00 | 1.31 |
+| 2.44 | 15.49 | -19.75 | 1.69 | 15.56 | -20.16 | 1.65 | 16.12 | -22.16 | 1.33 |
+| 2.48 | 15.35 | -20.20 | 1.72 | 15.42 | -20.20 | 1.68 | 15.88 | -20.52 | 1.36 |
+| 5 | -5.48 | -1.53 | 11.72 | -5.42 | -1.54 | 11.63 | -4.02 | -1.49 | 10.30 |
+| 10 | -19.40 | -0.31 | 23.79 | -19.02 | -0.32 | 23.24 | -17.56 | -0.32 | 21.31 |
+| 20 | -36.16 | -0.03 | 38.44 | -36.26 | -0.03 | 37.88 | -35.28 | -0.03 | 35.67 |
 
 ## Band edges
 
 | Figure | transistors, tt | model, tt | model, ss_cold |
 |---|---|---|---|
-| Gain at 2.40 GHz | 16.88 dB | 16.61 dB | 17.00 dB |
-| Gain at 2.48 GHz | 16.66 dB | 16.41 dB | 16.55 dB |
-| Least gain, 2.40 to 2.48 GHz | 16.66 dB | 16.41 dB | 16.55 dB |
-| S11 at 2.40 GHz | -18.25 dB | -32.64 dB | -30.88 dB |
-| S11 at 2.48 GHz | -20.72 dB | -22.12 dB | -19.58 dB |
-| Worst S11, 2.40 to 2.48 GHz | -18.25 dB | -22.12 dB | -19.58 dB |
-| NF at 2.40 GHz | 1.63 dB | 1.70 dB | 1.38 dB |
-| NF at 2.48 GHz | 1.66 dB | 1.75 dB | 1.44 dB |
-| Worst NF, 2.40 to 2.48 GHz | 1.66 dB | 1.75 dB | 1.44 dB |
+| Gain at 2.40 GHz | 15.49 dB | 15.57 dB | 16.26 dB |
+| Gain at 2.48 GHz | 15.35 dB | 15.42 dB | 15.88 dB |
+| Least gain, 2.40 to 2.48 GHz | 15.35 dB | 15.42 dB | 15.88 dB |
+| S11 at 2.40 GHz | -17.91 dB | -18.48 dB | -22.00 dB |
+| S11 at 2.48 GHz | -20.20 dB | -20.20 dB | -20.52 dB |
+| Worst S11, 2.40 to 2.48 GHz | -17.91 dB | -18.48 dB | -20.52 dB |
+| NF at 2.40 GHz | 1.68 dB | 1.64 dB | 1.31 dB |
+| NF at 2.48 GHz | 1.72 dB | 1.68 dB | 1.36 dB |
+| Worst NF, 2.40 to 2.48 GHz | 1.72 dB | 1.68 dB | 1.36 dB |
 
 ## Resonances
 
@@ -54,12 +54,12 @@ The peak and the least S11 are read on the merged sweeps, which step 2.5 MHz fro
 
 | Figure | transistors, tt | model, tt | model, ss_cold |
 |---|---|---|---|
-| Gain peak | 16.88 dB | 16.61 dB | 17.10 dB |
-| Gain peak at | 2.402 GHz | 2.410 GHz | 2.345 GHz |
-| Gain 3 dB below the peak, low side | 2.116 GHz | 2.120 GHz | 2.032 GHz |
-| Gain 3 dB below the peak, high side | 2.752 GHz | 2.741 GHz | 2.716 GHz |
-| Least S11 | -20.80 dB | -34.91 dB | -41.57 dB |
-| Least S11 at | 2.467 GHz | 2.413 GHz | 2.375 GHz |
+| Gain peak | 15.51 dB | 15.58 dB | 16.29 dB |
+| Gain peak at | 2.420 GHz | 2.420 GHz | 2.370 GHz |
+| Gain 3 dB below the peak, low side | 2.145 GHz | 2.147 GHz | 2.075 GHz |
+| Gain 3 dB below the peak, high side | 2.744 GHz | 2.741 GHz | 2.724 GHz |
+| Least S11 | -20.25 dB | -20.41 dB | -22.39 dB |
+| Least S11 at | 2.470 GHz | 2.460 GHz | 2.422 GHz |
 
 ## Model against transistors at tt
 
@@ -67,17 +67,17 @@ Each figure is the model circuit's minus the transistor circuit's, in dB. Near t
 
 | Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |
 |---|---|---|---|
-| 0.1 | +0.09 | +0.00 | -0.09 |
-| 1 | +0.06 | -0.11 | -0.06 |
-| 2.4 | -0.27 | -14.38 | +0.07 |
-| 2.44 | -0.26 | -8.33 | +0.08 |
-| 2.48 | -0.25 | -1.41 | +0.10 |
-| 5 | -1.01 | +0.04 | +1.22 |
-| 10 | -1.52 | -0.02 | +2.17 |
-| 20 | +3.34 | -0.10 | -2.62 |
+| 0.1 | +0.00 | +0.00 | +0.00 |
+| 1 | +0.00 | +0.00 | +0.00 |
+| 2.4 | +0.08 | -0.57 | -0.04 |
+| 2.44 | +0.07 | -0.41 | -0.04 |
+| 2.48 | +0.07 | +0.00 | -0.04 |
+| 5 | +0.07 | -0.01 | -0.09 |
+| 10 | +0.38 | -0.01 | -0.56 |
+| 20 | -0.11 | +0.00 | -0.56 |
 
 | Figure | Transistors | Model | Model minus transistors |
 |---|---|---|---|
-| Least gain, 2.40 to 2.48 GHz | 16.66 dB | 16.41 dB | -0.25 dB |
-| Worst S11, 2.40 to 2.48 GHz | -18.25 dB | -22.12 dB | -3.87 dB |
-| Worst NF, 2.40 to 2.48 GHz | 1.66 dB | 1.75 dB | +0.10 dB |
+| Least gain, 2.40 to 2.48 GHz | 15.35 dB | 15.42 dB | +0.07 dB |
+| Worst S11, 2.40 to 2.48 GHz | -17.91 dB | -18.48 dB | -0.57 dB |
+| Worst NF, 2.40 to 2.48 GHz | 1.72 dB | 1.68 dB | -0.04 dB |
