@@ -655,3 +655,14 @@ def test_sweep_safe_to_its_last_input_puts_the_safe_input_above_it(monkeypatch):
     assert twotone.limit_text(safe_input) == "above -10 dBm"
     assert twotone.limit_text(-np.inf) == "below -40 dBm" and twotone.limit_text(-12.34) == "-12.3 dBm"
     assert twotone.model_powers({"points": points, "p1db": p1db, "safe_input": safe_input}) == [-40, -30, -20]
+
+
+def test_settling_is_judged_on_pairs_near_their_limit():
+    reference = [{"device": "xdut.xbias.xmsn", "pair": "VGS", "stress_margin_v": 1.0, "rise_v": 0.004}]
+    far = [dict(reference[0], rise_v=0.054)]
+    twotone.check_settled(far, reference)
+    near = [dict(reference[0], stress_margin_v=0.25, rise_v=0.054)]
+    with pytest.raises(MeasurementError, match="xdut.xbias.xmsn VGS has not settled"):
+        twotone.check_settled(near, reference)
+    with pytest.raises(MeasurementError, match="missing from the reference"):
+        twotone.check_settled(near, [])

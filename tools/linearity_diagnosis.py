@@ -21,8 +21,10 @@ DEFAULT_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_bcs")
 JOBS = 4
 
 # the fitted model's nonlinear terms, and the values that make the stage linear
-# A knee offset of 100 V puts the drain far out on the knee's flat part.
-LINEAR_STAGE = {"gm2": 0.0, "gm3": 0.0, "lambda": 0.0, "gds": 0.0, "vknee": 100.0}
+# A knee offset of 100 V puts the drain far out on the knee's flat part. The output
+# conductance is linear and stays, since without it the cascode node has no DC
+# operating point at ss_cold.
+LINEAR_STAGE = {"gm2": 0.0, "gm3": 0.0, "lambda": 0.0, "vknee": 100.0}
 
 MIXER_INSTANCE = "xmix rf_out lo 0 0 mixer_standin"
 PROBE_CURRENT = 100e-6
@@ -130,7 +132,7 @@ def diagnose(corner, work, osdi):
 TITLES = {
     "transistors": "Transistors",
     "model": "Fitted model",
-    "linear_stage": "Model with gm2, gm3, gds and the knee removed",
+    "linear_stage": "Model with gm2, gm3 and the knee removed",
     "linear_mixer": "Transistors, mixer switches as resistors",
 }
 
@@ -146,9 +148,10 @@ def record_text(results, date, wall_s, jobs):
         "circuit has lna_stage and lna_tuning from our own extracted netlist and lna_bias, coaly "
         "and the inductors from their schematics, loaded by the mixer stand-in. The fitted model "
         "replaces lna_stage by model/lna_stage.va fitted at the corner as the model bench fits it. "
-        "The linear stage is that model with its second- and third-order terms, its output "
-        "conductance and its drain knee removed, so lna_stage is linear and every IM3 product "
-        "comes from the rest of the circuit. The last version keeps the transistors and replaces "
+        "The linear stage is that model with its second- and third-order terms, its "
+        "channel-length term and its drain knee removed, so the input cells' current is linear "
+        "in their gate voltage and every IM3 product comes from the cascode and the rest of "
+        "the circuit. The last version keeps the transistors and replaces "
         "the mixer stand-in's on switch by a resistor of its on-resistance at the corner (100 uA "
         "into its RF node) and leaves out the off switch.",
         "",

@@ -87,6 +87,7 @@ STRESS_START = 1e-9
 # before. Both windows are long against the tone's period so that a slow climb still shows.
 SETTLE_WINDOW = 60e-9
 SETTLE_TOLERANCE_V = 0.01
+SETTLE_SCOPE_V = 0.3
 
 
 # circuit under test
@@ -372,20 +373,22 @@ def worst_device(stresses):
     return {key: worst[key] for key in ("device", "count", "pair", "peak_v", "stress_margin_v")}
 
 
-def check_settled(stresses, reference, tolerance=SETTLE_TOLERANCE_V):
-    """Refuses a run in which a pair's peak still rises by more than the tolerance beyond
-    its rise in the reference run, the sweep's first input.
+def check_settled(stresses, reference, tolerance=SETTLE_TOLERANCE_V, scope=SETTLE_SCOPE_V):
+    """Refuses a run in which a pair within scope of its limit still rises by more than the
+    tolerance beyond its rise in the reference run, the sweep's first input.
 
     The bias block's settle delay (about 100 kohm and 2 pF) is still charging at the end of
     every run, with or without a tone, so its own rise is taken out and only what the swing
-    pumps remains.
+    pumps remains. At the top of the sweep the rectified tone moves the gate bias through
+    Rb (about 110 ns), which takes the settle switch's VGS up by tens of millivolts about
+    1 V from its limit; a pair that far from its limit cannot set the figure, so it is let be.
     """
     rises = {(stress["device"], stress["pair"]): stress["rise_v"] for stress in reference}
     for stress in stresses:
         key = (stress["device"], stress["pair"])
         if key not in rises:
             raise MeasurementError(f"{stress['device']} {stress['pair']} is missing from the reference run")
-        if stress["rise_v"] > rises[key] + tolerance:
+        if stress["stress_margin_v"] < scope and stress["rise_v"] > rises[key] + tolerance:
             raise MeasurementError(
                 f"{stress['device']} {stress['pair']} has not settled: its peak over the last "
                 f"{SETTLE_WINDOW * 1e9:g} ns is {1000 * stress['rise_v']:.1f} mV above the one before, "
@@ -883,11 +886,14 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
         "their peaks, and devices with the same drain, gate and source are listed once, by the "
         "first name with their count in parentheses.",
         "",
-        "A run counts only once its pumped nodes have settled. For every pair we compare its peak "
+        "A run counts only once its pumped nodes have settled. For every pair within "
+        f"{SETTLE_SCOPE_V:g} V of its limit we compare its peak "
         f"over the last {SETTLE_WINDOW * 1e9:.0f} ns of the run with its peak over the "
         f"{SETTLE_WINDOW * 1e9:.0f} ns before, and the rise may exceed the same pair's rise at the "
         f"sweep's first input by at most {SETTLE_TOLERANCE_V * 1e3:.0f} mV. A run that fails this stops "
-        "the record. The comparison takes out the bias block's settle delay (about 100 kohm and "
+        "the record. Pairs further from their limit cannot set the figure, and at the top of the "
+        "sweep the gate bias, which the rectified tone moves through Rb, still drifts by tens of "
+        "millivolts there. The comparison takes out the bias block's settle delay (about 100 kohm and "
         "2 pF), which is still charging at the end of every run, whatever the input. The "
         "largest safe input is where the circuit's least margin crosses zero, interpolated "
         "between the inputs of the sweep.",

@@ -10,33 +10,33 @@ The gain stage and the tuning capacitors are drawn, and the bias block is a
 schematic. Every row of the specification is met at all four corners, on the
 extracted netlists of the drawn blocks and, for IIP3 and the model's gain, on a
 Verilog-A model of the gain stage fitted at each corner. The datasheet is
-doc/datasheet.rst.
+doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
 
 ## Block diagram
 
 ```
                      vdd ----------+--------------+
                                    |              |
-                              Ld 6.5 nH       Rd 7.8 kohm
+                              Ld 5.5 nH       Rd 7.8 kohm
                                    |              |
                                    +------+-------+--- d ---Cc---> rf_out ---> mixer
                                           |           Ctune to vss
-                                   M2: 15 cells, gate casc
+                                   M2: 30 cells in two rows, gate casc
                                           |
- rf_in ---Lg 7.4 nH--- gi ---Cdc--- g ---M1: 15 cells of 5 x 2 um, rfmode=1
+ rf_in ---Lg 6.8 nH--- gi ---Cdc--- g ---M1: 15 cells of 5 x 2 um, rfmode=1
  (50 ohm source)                    |       |
                                    Cex------+ s
                                             |
-                                         Ls 0.7 nH to vss
+                                         Ls 0.79 nH to vss
 
- iref = rep, the diode node of the replica (one M1 cell under one M2 cell gated from vdd) ---Rf---+---Rb---> g
+ iref = rep, the diode node of the replica (one M1 cell under two M2 cells gated from vdd) ---Rf---+---Rb---> g
                                                                                                     Cf
  en   ---> buffer ---Rcas---> casc (Ccas to vss); a settle switch ties g to rep for 100 ns after each rising edge of en
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| lna_stage | circuits/lna_stage.sp, layout/draw_core.py | 15 input cells, 15 cascode cells, the replica pair, two dummies |
+| lna_stage | circuits/lna_stage.sp, layout/draw_core.py | 15 input cells, 30 cascode cells in two rows, the replica (one input cell under two cascode cells), two dummies |
 | lna_tuning | circuits/lna_tuning.sp, layout/draw_core.py | Cdc, Cex, Ctune, Cc (cap_cmim) and Rd (rppd) |
 | lna_bias | circuits/lna_bias.sp | replica filter to the gate, enable buffer, cascode gate supply, settle switch |
 | inductor | circuits/inductor.sp | lumped L with the winding resistance 2 pi f0 L / q |
@@ -53,7 +53,7 @@ layout/kit_pcell.py. The script places them and draws the wires, ties and pins.
 
 | Cell | Size | Floorplan |
 |---|---|---|
-| lna_stage | 70.6 x 28.2 um | 18 cells in the input row (a dummy at each end, the replica input cell in column 9), the 15 cascode cells and the replica cascode cell in a row above, g, s, mid, casc and d buses on Metal3. Each rfnmos cell brings its own ptap guard ring, and the rings of neighbouring cells overlap, so every N+ area is within 1.8 um of a tie. |
+| lna_stage | 70.6 x 34.0 um | 18 cells in the input row (a dummy at each end, the replica input cell in column 9), and two rows of 16 cascode cells above it (15 over the input cells and the replica's two in column 9). The casc bus runs between the two cascode rows, whose gates face it, and every column's source and drain bars run through both rows to mid below and d above. g, s, mid, casc and d are buses on Metal3, and mid is bridged over the replica on a 2.6 um Metal4 strap. Each rfnmos cell brings its own ptap guard ring, and the rings of neighbouring cells overlap, so every N+ area is within 1.8 um of a tie. |
 | lna_tuning | 88.0 x 58.9 um | Cdc on the west side, Cex, Ctune and Cc in a column on the east side next to the stage's g, s and d, and Rd along the east edge |
 
 ![lna_stage](doc/layout_lna_stage.png)
@@ -74,7 +74,16 @@ signoff/coaly_core.toml signs the two drawn cells off alone: DRC with the kit's
 KLayout deck, LVS with Magic and netgen, and one row on each block, simulated on
 signoff's own extraction at the four corners. layout/rules.py measures two kit
 rules on the GDS as well, the distance from any N+ area to a substrate tie
-(LU.b) and the space beside wide metal lines.
+(LU.b) and the space beside wide metal lines. It also traces every path that
+carries the stage's DC current (s, mid, d, rep and the ties, and d and vdd
+through Rd) and prints the narrowest metal and the fewest contacts or vias on
+each, against the current densities of the SG13G2 Process Specification,
+Section 2.15 (and Rppd's, Section 2.8). A shared bus carries the whole current,
+and a cell's own strap its share. The currents are the largest of the idle
+bench at the four corners, which `make rules` runs first. The least margin is
+on mid's 2.4 um Metal3 landing at the Metal4 bridge, 4.49 mA against 4.80 mA,
+and next on the guard ring's 0.32 um Metal1 under the replica, 0.302 mA against
+0.36 mA (`make rules`, 2026-12-25).
 
 ## Pins
 
@@ -99,23 +108,32 @@ corners is given with the corner it came from.
 
 | Row | Limit | Worst | Corner | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Transient gain, typical (function_tt) | at least 12 dB | 16.80 dB | tt | tran | extracted | met |
-| Transient gain (function) | at least 12 dB | 16.65 dB | ss_hot | tran | extracted | met |
-| Gain, 2.40 to 2.48 GHz | at least 12 dB | 16.54 dB | ff_cold | ac | extracted | met |
-| Noise figure at 2.44 GHz | at most 4.0 dB | 1.99 dB | ss_hot | noise | extracted | met |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -15.5 dB | ff_cold | ac | extracted | met |
-| Rollett K, 0.1 to 20 GHz | above 1 | 5.88 | ff_cold | sp | extracted | met |
+| Transient gain, typical (function_tt) | at least 12 dB | 15.49 dB | tt | tran | extracted | met |
+| Transient gain (function) | at least 12 dB | 15.37 dB | ff_cold | tran | extracted | met |
+| Gain, 2.40 to 2.48 GHz | at least 12 dB | 15.01 dB | ff_cold | ac | extracted | met |
+| Noise figure at 2.44 GHz | at most 4.0 dB | 2.07 dB | ss_hot | noise | extracted | met |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -15.0 dB | ff_cold | ac | extracted | met |
+| Rollett K, 0.1 to 20 GHz | above 1 | 6.07 | ff_cold | sp | extracted | met |
 | Rollett abs(delta), 0.1 to 20 GHz | below 1 | 0.664 | ss_hot | sp | extracted | met |
-| Supply current at 1.2 V | at most 5.5 mA | 4.68 mA | tt | idle | extracted | met |
-| Supply current under mismatch | at most 5.5 mA | 4.84 mA | tt, sample 5 | idle | extracted | met |
-| Gain under mismatch | at least 12 dB | 16.42 dB | tt, sample 3 | ac | extracted | met |
-| Noise figure under mismatch | at most 4.0 dB | 1.66 dB | tt, sample 3 | noise | extracted | met |
-| IIP3 at 2.44 GHz, model | at least -12 dBm | -11.85 dBm | ss_cold | model | model, fitted on extracted | met |
-| Model gain against transistors | within 0.5 dB | 0.41 dB | ss_cold | model | model and extracted | met |
-| Stretch: noise figure | at most 3.0 dB | 1.99 dB | ss_hot | noise | extracted | met (gates nothing) |
-| Stretch: S11 | at most -10 dB | -15.5 dB | ff_cold | ac | extracted | met (gates nothing) |
-| iref pin below vdd (our own row) | at least 0.3 V | 0.343 V | ss_cold | idle | extracted | met |
-| Current after a 30 ns disable against the first (our own row) | within 0.2 % | 0.098 % | tt | idle | extracted | met |
+| Supply current at 1.2 V | at most 5.5 mA | 4.67 mA | tt | idle | extracted | met |
+| Supply current under mismatch | at most 5.5 mA | 4.83 mA | tt, sample 3 | idle | extracted | met |
+| Gain under mismatch | at least 12 dB | 15.16 dB | tt, sample 12 | ac | extracted | met |
+| Noise figure under mismatch | at most 4.0 dB | 1.71 dB | tt, sample 12 | noise | extracted | met |
+| IIP3 at 2.44 GHz, model | at least -12 dBm | -11.24 dBm | ss_cold | model | model, fitted on extracted | met |
+| Model gain against transistors | within 0.5 dB | 0.07 dB | tt | model | model and extracted | met |
+| Stretch: noise figure | at most 3.0 dB | 2.07 dB | ss_hot | noise | extracted | met (gates nothing) |
+| Stretch: S11 | at most -10 dB | -15.0 dB | ff_cold | ac | extracted | met (gates nothing) |
+| iref pin below vdd (our own row) | at least 0.3 V | 0.347 V | ss_cold | idle | extracted | met |
+| Current after a 30 ns disable against the first (our own row) | within 0.2 % | 0.101 % | tt | idle | extracted | met |
+| IIP3 margin, model (our own row) | at least -9 dBm | -11.24 dBm | ss_cold | model | model, fitted on extracted | missed, pending after three attempts |
+| Model gain margin (our own row) | within 0.2 dB | 0.07 dB | tt | model | model and extracted | met |
+| Device stress margin at the -40 dBm tone (our own row) | at least 0 V | 0.312 V | ff_cold | tran | extracted | met |
+
+The IIP3 margin row is also missed at ss_hot (-9.72 dBm). The stress margin is
+the least, over the run and over every MOS that the tone reaches, of 1.65 V
+less the peak of abs(VGS) or abs(VGD), or 1.8 V less the peak of abs(VDS), the
+limits of the SG13G2 Process Specification, Section 2.1. At ff_cold it is set
+by the mixer stand-in's on switch, whose gate sits at vdd.
 
 signoff/coaly_core.toml (`signoff run`, 2026-12-25) finds no DRC violation and an
 LVS match on both drawn cells, and holds two rows of our own on signoff's
@@ -123,17 +141,19 @@ extraction of each cell alone:
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Stage gm at 2.44 GHz, 0.3 mA at rep | at least 30 mS | 34.7 mS | ss_hot | stage |
-| Drawn Cex and Cc against the kit's capacitor of the same size | at most 8 % | 0.76 % | ff_cold | tuning |
+| Stage gm at 2.44 GHz, 0.3 mA at rep | at least 30 mS | 35.4 mS | ss_hot | stage |
+| Drawn Cex and Cc against the kit's capacitor of the same size | at most 8 % | 0.61 % | ff_cold | tuning |
 
-The extraction record (`make extraction`, doc/records/extraction.md) gives gain,
+The extraction record (`make extraction`, *Coaly after extraction*) gives gain,
 NF, S11 and K at tt and ss_cold on the schematic, on our own extracted netlist and
 on signoff's finger-by-finger netlist. On the finger-by-finger netlist the gain is
-0.5 to 0.6 dB lower and the input resonance 3.3 to 3.8 % lower than on ours.
-Every bench was also run once at the five corner crossings that the ranges allow
-(`make crossings`, doc/records/crossings.md), and every row is met there. The
-least margin is the iref pin's, 0.343 V below vdd at ss, -40 C with bcs
-passives.
+0.4 dB lower and the input resonance 2.9 to 3.3 % lower than on ours. Every bench,
+the model bench with it, was also run once at the five corner crossings that the
+ranges allow (`make crossings`, *Coaly at the corner crossings*). Every row of the
+specification is met there, and so is every row of our own but the IIP3 margin,
+-9.88 dBm at ss, -40 C with bcs passives. The least gain in the band is 14.33 dB
+(ff, -40 C, 1.32 V, wcs passives), the worst NF 2.09 dB, the worst S11 -13.3 dB,
+the least K 5.23 and the largest model gain error 0.09 dB.
 
 The model bench fits the Verilog-A model of lna_stage at each corner from the
 stage alone (DC sweeps of gate, drain and rep, Y parameters at 2.44 GHz and
@@ -174,28 +194,33 @@ The project needs these on the machine:
 - Magic, Netgen and KLayout, which signoff runs for extraction, LVS and DRC, and
   a Python with KLayout's module at `$PYTHON_EXE` for the kit's PCells.
 - Python 3 with the packages in requirements.txt (numpy, scipy, scikit-rf,
-  pytest, matplotlib, gdstk, and klayout for the rule script).
+  pytest, matplotlib, gdstk, docutils for the documents, and klayout for the
+  rule script).
 
 ## Use
 
 ```
 make bench-tt    # every testbench once at tt, with its figures and time
-make test        # pytest, the rule script, then signoff run on each configuration in signoff/
+make test        # pytest, the documents, the rule script, then signoff run on each configuration in signoff/
 ```
 
 Both install the Python packages (`make setup`) and build the drawn core first
 (`make core`: the GDS, Magic's extraction, then our own extracted netlist).
-`make test` is the test command, and CI (`.ci/run`) calls it.
+`make test` is the test command, and CI (`.ci/run`) calls it. Its `docs` step
+renders every document in doc/ with docutils at halt level warning, so a table
+that does not parse fails, and checks that every image a document names exists,
+is under 150 kB, and that doc/ holds at most 8 PNG files.
 
 Other targets write records, failures too:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossings` | every bench once at the corner crossings that the ranges allow beyond the sign-off corners (ff hot at 1.08 V, ff cold with wcs passives, ss cold and hot with bcs passives, ss hot at 1.32 V) | doc/records/crossings.md |
+| `make crossings` | every bench, the model bench with them, once at the corner crossings that the ranges allow beyond the sign-off corners (ff hot at 1.08 V, ff cold with wcs passives, ss cold and hot with bcs passives, ss hot at 1.32 V) | doc/records/crossings.md |
 | `make extraction` | ac, noise and sp at tt and ss_cold on the schematic and on both extracted netlists | doc/records/extraction.md |
-| `make size` | the sizing script, with each two-port also written as a Touchstone file in build/ | tools/sizing_table.md |
-| `make cells` | the stage as drawn against 5 cells of 15 fingers and one device of 75, at tt | doc/records/cells_vs_fingers.md |
-| `make twotone` | the two-tone and single-tone sweeps on transistors at tt, ss_cold and ff_cold, with the model's IIP3 beside | doc/records/twotone.md |
+| `make size` | the sizing script, with the cascode's width against the density at ss_cold and the gate-referred intercept at the four corners, and each two-port also written as a Touchstone file in build/ | tools/sizing_table.md |
+| `make cells` | the stage as drawn against cells of 15 fingers and devices of 75, at tt | doc/records/cells_vs_fingers.md |
+| `make twotone` | the two-tone test and the single-tone sweep with the stress of every MOS, on transistors at tt, ss_hot, ss_cold, ff_cold and the crossing ss_cold_bcs, with the model beside; the corners run side by side, `JOBS` runs at a time each | doc/records/twotone.md |
+| `make diagnosis` | the two-tone test on transistors, on the model, on the model made linear and on the transistors with the mixer stand-in's switches as resistors, at the same five corners | doc/records/linearity_diagnosis.md |
 | `make fullband` | gain, S11 and NF from 0.1 to 20 GHz on transistors at tt and on the model at tt and ss_cold | doc/records/fullband.md |
 | `make plots` | the datasheet's plots from the last twotone and fullband runs | doc/plots/ |
 
