@@ -209,16 +209,17 @@ tools/twotone.py's functions at -40 dBm per tone.
    with wcs passives, against the aim of 14 dB, so the last 1.9 dB at ss_cold
    would take it to about 12.4 dB. The design keeps this step.
 
-The reason shows on the model circuit. With the fitted model's gm2, gm3 and
-channel-length term set to zero and its knee flattened, so that lna_stage is
-exactly linear, the
-circuit of the one-row design still gave -12.26 dBm at ss_cold and -8.3 dBm at
-tt, against -11.85 and -6.63 dBm with the fitted terms. With the mixer
-stand-in's switches replaced by linear resistors on the schematic, the
-transistor circuit gave -5.6 dBm at ss_cold. The intercept at the slow corners
-is that of the mixer stand-in's on switch, whose gate sits at vdd (1.08 V
-there), seen through the gain to the mixer node. The stage's own third-order
-term partly cancels it, more at tt and ff_cold than at ss_cold.
+The reason shows in *Where the IIP3 comes from* (``make diagnosis``,
+2026-12-25). With the fitted model's gm2, gm3 and channel-length term set to
+zero and its knee flattened, so that the input cells' current is linear, the
+circuit still gives -11.31 dBm at ss_cold, -9.99 at ss_hot and -7.00 at tt,
+within 0.6 dB of the fitted model. With the mixer stand-in's on switch replaced
+by a resistor of its on-resistance, the transistor circuit gives -2.03 dBm at
+ss_cold, -0.86 at ss_hot and -2.64 at tt. The intercept at the slow corners is
+that of the mixer stand-in's on switch, whose gate sits at vdd (1.08 V there),
+seen through the gain to the mixer node. At ff_cold the stage's own
+third-order term cancels part of the switch's, so the whole circuit (-3.24 dBm)
+does better than with the switch made linear (-5.29 dBm).
 
 Model gain low by 0.2 to 0.4 dB
 -------------------------------
