@@ -86,7 +86,8 @@ cells: setup
 
 # linearity and device stress on transistors and on the fitted model at the four sign-off
 # corners and the slow crossing with bcs passives at -40 C, and the full band on both, recorded
-# Both keep their raw points in build/records for the plots. JOBS sets the ngspice runs at a time.
+# Both keep their raw points in build/records for the plots. JOBS sets the ngspice runs at a
+# time, at each corner for twotone, whose corners run side by side.
 twotone: setup core
 	$(PYTHON) tools/twotone.py --corners tt,ss_hot,ss_cold,ff_cold,ss_cold_bcs --work $(WORK)/twotone \
 		--out doc/records/twotone.md --jobs $(or $(JOBS),2)

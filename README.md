@@ -166,20 +166,22 @@ the specification sets on the model. doc/failures.rst says what we tried. The
 drain stays under the card's 1.6 V up to an input of -31.2 dBm at every corner,
 and input P1dB is -16.9 dBm at tt.
 
-Figures at tt from `make bench-tt` (2026-12-25), extracted, no mismatch:
+Figures at tt from the same sign-off run, extracted, no mismatch (`make bench-tt`
+prints the same with each bench's wall time):
 
-| Bench | Figures | Wall time |
-|---|---|---|
-| ac | gain 16.83 dB at 2.44 GHz, 16.88 and 16.66 dB at the band edges, S11 -18.3 dB, input resonance 2.469 GHz, switch on-resistance 34.1 ohm | 2.1 s |
-| noise | NF 1.64 dB, half of the added noise from the winding of Lg | 1.9 s |
-| sp | K 5.92, abs(delta) 0.639 | 2.1 s |
-| idle | 4.685 mA, 0.300 mA before enable, 90 % of the current 22.1 ns after en, iref pin at 0.645 V, 0.098 % after a 30 ns disable | 4.7 s |
-| tran | 16.80 dB, drain peak 1.247 V | 14.0 s |
+| Bench | Figures |
+|---|---|
+| ac | gain 15.49 dB at 2.44 GHz, 15.49 and 15.35 dB at the band edges, S11 -17.9 dB, input resonance 2.470 GHz, switch on-resistance 34.1 ohm |
+| noise | NF 1.69 dB, 45 % of the added noise from the winding of Lg and 43 % from the core |
+| sp | K 6.14, abs(delta) 0.639 |
+| idle | 4.668 mA, 0.300 mA before enable, 90 % of the current 21.4 ns after en, iref pin at 0.641 V, 0.101 % after a 30 ns disable |
+| tran | 15.49 dB, drain peak 1.242 V, stress margin 0.432 V (the mixer stand-in's on switch) |
 
-A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the rule
-script, and `signoff run` on both configurations with the model bench and the
-three planted faults) took 108 s of wall time on 8 cores from a fresh clone with
-an empty HOME (2026-12-25).
+A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the
+documents, the rule script with its idle runs, and `signoff run` on both
+configurations with the model bench and the four planted faults) took 456 s
+of wall time on 8 cores from a fresh clone with an empty HOME (2026-12-25),
+while `make twotone` ran beside it on the same cores.
 
 ## Tools
 
