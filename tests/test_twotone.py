@@ -562,11 +562,11 @@ def test_sweep_refuses_an_input_still_pumping(monkeypatch):
             twotone.power_sweep(CompressingTone(-30, 0.017), "tt", pool, jobs=2)
 
 
-def test_model_powers_stop_past_p1db_and_the_largest_safe_input():
+def test_model_powers_stop_past_p1db():
     points = [{"pin_dbm": p} for p in (-40, -30, -20, -12, -10, -8)]
     assert twotone.model_powers({"points": points, "p1db": -10.8, "safe_input": -21.8}) == [-40, -30, -20, -12, -10]
     assert twotone.model_powers({"points": points, "p1db": -10.8, "safe_input": -np.inf}) == [-40, -30, -20, -12, -10]
-    assert twotone.model_powers({"points": points, "p1db": -30.0, "safe_input": -20.0}) == [-40, -30, -20]
+    assert twotone.model_powers({"points": points, "p1db": -30.0, "safe_input": -9.0}) == [-40, -30]
 
 
 # model circuit

@@ -838,7 +838,7 @@ def corner_text(result, model=None):
 
     lines += ["The transistor sweep stops at the end of the batch of runs that has passed both P1dB "
               "and the first unsafe input. The model runs at the same inputs up to the first one past "
-              "both, and no stress is taken on it.", "",
+              "P1dB, and no stress is taken on it.", "",
               "| Input (dBm) | Gain, transistors (dB) | Compression, transistors (dB) | "
               "Peak v(xdut.d), transistors (V) | Worst device, transistors | Pair | Peak (V) | "
               "Margin (V) | Gain, model (dB) | Peak v(xdut.d), model (V) |",
@@ -915,7 +915,7 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
             "side of the bias, times a drain knee. It is meant for small signals and does not "
             "compress like the transistors, so input P1dB and the device stress are taken from the "
             "transistors only. The model's single tone runs at the inputs of the transistor sweep "
-            "up to the first one past both P1dB and the largest safe input, and it is listed "
+            "up to the first one past P1dB, and it is listed "
             "beside theirs for comparison.",
             "",
         ]
@@ -972,16 +972,15 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
 
 
 def model_powers(transistors):
-    """The inputs of the transistor sweep up to the first past both P1dB and the largest safe
-    input.
+    """The inputs of the transistor sweep up to the first past P1dB.
 
-    Further up the model's cubic drives the drain to 3 V, and at ss_cold ngspice stops
-    there on a time step too small. The transistor sweep stops only at the end of a
-    batch, so the cut is made here and does not move with the batch size.
+    The model is meant for small signals and takes no stress, and further up its cubic
+    drives the drain to 3 V, where ngspice stops on a time step too small. The transistor
+    sweep stops only at the end of a batch, so the cut is made here and does not move with
+    the batch size.
     """
     pin = [point["pin_dbm"] for point in transistors["points"]]
-    last = max(value for value in (transistors["p1db"], transistors["safe_input"]) if np.isfinite(value))
-    beyond = [p for p in pin if p >= last]
+    beyond = [p for p in pin if p >= transistors["p1db"]]
     return [p for p in pin if not beyond or p <= beyond[0]]
 
 
