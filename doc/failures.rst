@@ -253,3 +253,12 @@ With the widened cascode and the new input network, the tran bench stopped on
 (``make crossings``), and gear integration did not help. With 10 ps steps
 instead of 20 ps it runs at every corner and crossing, and the gain at tt
 moves from 15.47 to 15.49 dB, closer to the ac bench's figure.
+
+Two fault builds at once lost a PCell
+-------------------------------------
+
+With two planted faults that redraw lna_stage, signoff built them side by side
+and one build stopped in the kit's PCell library: it writes a file of fixed
+name in the temporary folder while it loads and deletes it after, so one
+process deleted the other's (CI, 2026-12-25). Each PCell run now gets a
+temporary folder of its own.

@@ -3,6 +3,7 @@ import hashlib
 import json
 import os
 import subprocess
+import tempfile
 import sys
 from pathlib import Path
 
@@ -53,10 +54,14 @@ def device(pcell, cell_name, **params):
     DEVICE_DIR.mkdir(parents=True, exist_ok=True)
     path = DEVICE_DIR / f"{pcell}_{digest}.gds"
     if not path.exists():
-        result = subprocess.run(
-            [python_with_klayout(), str(Path(__file__).with_name("kit_pcell.py")),
-             pcell, json.dumps(params), cell_name, str(path)],
-            capture_output=True, text=True)
+        # The kit's PCell library writes and then deletes files of fixed names in the
+        # temporary folder as it loads, so two builds side by side (the planted faults)
+        # delete each other's. Each run gets a temporary folder of its own.
+        with tempfile.TemporaryDirectory() as scratch:
+            result = subprocess.run(
+                [python_with_klayout(), str(Path(__file__).with_name("kit_pcell.py")),
+                 pcell, json.dumps(params), cell_name, str(path)],
+                capture_output=True, text=True, env=dict(os.environ, TMPDIR=scratch))
         if result.returncode != 0 or not path.exists():
             raise RuntimeError(f"PCell {pcell} {params} failed: {result.stderr.strip()}")
     # the cached file keeps the name of its first caller
