@@ -196,30 +196,66 @@ The polynomial is meant for small signals. It does not compress as the
 transistors do, so we take P1dB and the largest safe input from the
 transistors only.
 
-Linearity on transistors
-------------------------
+Linearity and device stress
+---------------------------
 
-The two-tone and single-tone sweeps run on the transistors at three corners
-(``make twotone``, recorded in *Coaly linearity on transistors and on the model*, 2026-12-25,
-own extracted netlist). IIP3 is from the worse IM3 product with -40 dBm per
-tone at 2.435 and 2.445 GHz.
+The two-tone test and a single-tone sweep run on the transistors at the four
+sign-off corners and at the slow crossing with bcs passives at -40 C
+(``make twotone``, 2026-12-25, own extracted netlist). IIP3 is from the worse
+IM3 product with -40 dBm per tone at 2.435 and 2.445 GHz, and the model beside
+it is fitted at the same corner as the model bench fits it. The run of the
+final design stopped before writing its record: at ss_hot and ss_cold the
+cascode cells' VDS was still rising at the end of the 150 ns tone from -12 and
+-14 dBm on, which the sweep refuses, because the gate bias follows the
+rectified tone through Rb (about 110 ns). The figures below are those of the
+runs that completed, and the two-tone figures at ss_hot and ss_cold come from
+*Where the IIP3 comes from*, which runs the same test. The item stands in
+signoff/pending.
 
-=======  ====================  ================  ==============  ======================
-Corner   IIP3, transistors     IIP3, model       Input P1dB      Drain under 1.6 V up to
-=======  ====================  ================  ==============  ======================
-tt       -5.05 dBm             -6.63 dBm         -16.9 dBm       -26.1 dBm
-ss_cold  -12.03 dBm            -11.85 dBm        -10.8 dBm       -21.8 dBm
-ff_cold  -6.23 dBm             -4.78 dBm         -21.2 dBm       -31.2 dBm
-=======  ====================  ================  ==============  ======================
+===========  =================  ===========  ==========  ==================  ==========================
+Corner       IIP3, transistors  IIP3, model  Input P1dB  Largest safe input  First device at its limit
+===========  =================  ===========  ==========  ==================  ==========================
+tt           -5.26 dBm          -6.37 dBm    -14.4 dBm   -3.6 dBm            cascode cells, VDS
+ss_hot       -9.43 dBm          -9.72 dBm    above -12   at least -14 dBm    cascode cells, VDS
+ss_cold      -10.87 dBm         -11.24 dBm   above -14   at least -16 dBm    cascode cells, VDS
+ff_cold      -3.24 dBm          -3.80 dBm    -19.5 dBm   -12.6 dBm           cascode cells, VDS
+ss_cold_bcs  -9.60 dBm          -9.88 dBm    -11.6 dBm   -13.6 dBm           cascode cells, VDS
+===========  =================  ===========  ==========  ==================  ==========================
 
-The model's IIP3 here is the sign-off run's, and ``make twotone`` gives the
-same figures with its own fit. Note that at ss_cold the
-transistors come 0.03 dB short of the -12 dBm that the specification sets on
-the model, and the model is 0.18 dB more optimistic there. ss_cold is the
-corner with the least headroom (1.08 V at -40 C), and the gain first expands
-by up to 1.2 dB with drive before it compresses. The specification's row is
-met on the model at every corner. We record the transistors' figure here so
-that a user planning for a blocker at ss_cold does not count on more.
+The model's IIP3 beside the transistors' is within 1.11 dB at every corner. At
+ss_hot and ss_cold the gain still expands at the last settled input, so P1dB
+lies above it, and the largest safe input is at least the last settled input:
+the cascode cells' VDS margin was 0.32 V at -14 dBm at ss_hot and 0.31 V at
+-16 dBm at ss_cold.
+
+The specification's -12 dBm is held on the model and met at every corner, with
+0.76 dB to spare at ss_cold. Our own aim of -9 dBm is met at tt and ff_cold
+only. At the slow corners the intercept is not the gain stage's: *Where the
+IIP3 comes from* (``make diagnosis``, 2026-12-25) runs the same test with the
+model's nonlinear terms removed and gets within 0.6 dB of the fitted model,
+and with the mixer stand-in's on switch as a resistor it gets -2.0 dBm at
+ss_cold and -0.9 dBm at ss_hot. The on switch's gate sits at vdd, 1.08 V at
+the slow corners, and the gain to the mixer node sets how hard it is driven.
+A mixer whose LO swings further, or a little less gain, buys IIP3 there dB for
+dB. The design failures note on the slow corners gives the three attempts that
+were made.
+
+The largest safe input is the highest single-tone input at which every MOS
+that the signal reaches, on or off, holds the SG13G2 Process Specification's
+limits (Section 2.1): abs(VGS) and abs(VGD) at most 1.65 V and abs(VDS) at
+most 1.8 V, as peaks over the run. The tone is ramped up over 10 ns and held
+for 150 ns, and a run in which a pair near its limit was still rising is
+refused. At small inputs the closest device is the mixer stand-in's on switch,
+whose gate at vdd faces an RF node near ground. From about -14 dBm on, the
+cascode cells' VDS takes over, because the drain swings up while the cascode
+node swings down. In high gain Coaly therefore takes inputs up to about
+-13.6 dBm at the worst corner that completed (the slow crossing with bcs
+passives), short of the -10 dBm at which a Bluetooth receiver must still work,
+and the low-gain mode is planned for that.
+
+The tran bench prints the same margin at its -40 dBm tone at every sign-off
+corner, and a row of our own holds it above zero: the least is 0.312 V at
+ff_cold, set by the mixer stand-in's on switch (sign-off run of 2026-12-25).
 
 .. image:: plots/twotone.png
 .. image:: plots/compression.png

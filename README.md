@@ -156,15 +156,21 @@ specification is met there, and so is every row of our own but the IIP3 margin,
 the least K 5.23 and the largest model gain error 0.09 dB.
 
 The model bench fits the Verilog-A model of lna_stage at each corner from the
-stage alone (DC sweeps of gate, drain and rep, Y parameters at 2.44 GHz and
-.noise), then runs the whole circuit with xstage pointed at the model. Its IIP3
-is -6.63, -10.28, -11.85 and -4.78 dBm at tt, ss_hot, ss_cold and ff_cold. The
-transistor two-tone on our own extracted netlist (`make twotone`,
-doc/records/twotone.md) gives -5.05, -12.03 and -6.23 dBm at tt, ss_cold and
-ff_cold, so at ss_cold the transistors sit 0.03 dB short of the -12 dBm that
-the specification sets on the model. doc/failures.rst says what we tried. The
-drain stays under the card's 1.6 V up to an input of -31.2 dBm at every corner,
-and input P1dB is -16.9 dBm at tt.
+stage alone (DC sweeps of gate, drain and rep, Y parameters from 0.24 to 9.8 GHz
+and .noise), then runs the whole circuit with xstage pointed at the model. Its
+IIP3 is -6.37, -9.72, -11.24 and -3.80 dBm at tt, ss_hot, ss_cold and ff_cold,
+and its gain is within 0.07 dB of the transistors'. The transistor two-tone on
+our own extracted netlist (`make twotone`, 2026-12-25) gives -5.26, -9.43, -10.87, -3.24 and -9.60 dBm at tt, ss_hot, ss_cold, ff_cold and
+the crossing ss_cold_bcs, within 1.1 dB of the model. Our own aim of -9 dBm is
+missed at the slow corners, where the mixer stand-in's on switch sets the
+intercept (`make diagnosis`, *Where the IIP3 comes from*; doc/failures.rst
+gives the three attempts). Input P1dB is -14.4, -19.5 and -11.6 dBm at tt, ff_cold and ss_cold_bcs, and
+the largest input at which every MOS holds the process specification's stress
+limits is -3.6, -12.6 and -13.6 dBm there, where the cascode cells' VDS reaches
+its limit first. The run stopped at ss_hot and ss_cold, where the cascode cells'
+VDS was still rising at the end of the tone from -12 and -14 dBm on, so its
+record was not written and the item stands in signoff/pending; up to -14 and
+-16 dBm there every device kept 0.3 V of margin.
 
 Figures at tt from the same sign-off run, extracted, no mismatch (`make bench-tt`
 prints the same with each bench's wall time):
@@ -221,7 +227,7 @@ Other targets write records, failures too:
 | `make extraction` | ac, noise and sp at tt and ss_cold on the schematic and on both extracted netlists | doc/records/extraction.md |
 | `make size` | the sizing script, with the cascode's width against the density at ss_cold and the gate-referred intercept at the four corners, and each two-port also written as a Touchstone file in build/ | tools/sizing_table.md |
 | `make cells` | the stage as drawn against cells of 15 fingers and devices of 75, at tt | doc/records/cells_vs_fingers.md |
-| `make twotone` | the two-tone test and the single-tone sweep with the stress of every MOS, on transistors at tt, ss_hot, ss_cold, ff_cold and the crossing ss_cold_bcs, with the model beside; the corners run side by side, `JOBS` runs at a time each | doc/records/twotone.md |
+| `make twotone` | the two-tone test and the single-tone sweep with the stress of every MOS, on transistors at tt, ss_hot, ss_cold, ff_cold and the crossing ss_cold_bcs, with the model beside; the corners run side by side, `JOBS` runs at a time each | doc/records/twotone.md (not renewed for the current design, see Open items) |
 | `make diagnosis` | the two-tone test on transistors, on the model, on the model made linear and on the transistors with the mixer stand-in's switches as resistors, at the same five corners | doc/records/linearity_diagnosis.md |
 | `make fullband` | gain, S11 and NF from 0.1 to 20 GHz on transistors at tt and on the model at tt and ss_cold | doc/records/fullband.md |
 | `make plots` | the datasheet's plots from the last twotone and fullband runs | doc/plots/ |
@@ -229,4 +235,8 @@ Other targets write records, failures too:
 ## Open items
 
 signoff/pending lists every row that is not met and every part of the
-specification that is not built yet, each with its reason. CI prints it.
+specification that is not built yet, each with its reason. CI prints it. Now it
+holds the IIP3 margin row of our own (three attempts, doc/failures.rst), the
+planted fault replica_one_finger as a listed miss, the linearity record that
+stopped at ss_hot and ss_cold, and the low-gain mode and the whole-core drawing,
+which are not built yet.
