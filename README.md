@@ -185,9 +185,8 @@ prints the same with each bench's wall time):
 
 A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the
 documents, the rule script with its idle runs, and `signoff run` on both
-configurations with the model bench and the four planted faults) took 456 s
-of wall time on 8 cores from a fresh clone with an empty HOME (2026-12-25),
-while `make twotone` ran beside it on the same cores.
+configurations with the model bench and the four planted faults) took 183 s
+of wall time on 8 cores from a fresh clone with an empty HOME (2026-12-25).
 
 ## Tools
 
