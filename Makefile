@@ -33,15 +33,19 @@ own: magic
 
 # our own rule measurements, with the current density of the DC paths at the idle bench's
 # largest currents
+# The process specification's current limits hold at 105 C, so the hottest crossing with
+# the largest current (ff, 85 C, 1.32 V, bcs passives) joins the sign-off corners; its
+# corner comes from the crossings' configuration, which includes the sign-off corners.
 # The corners run in one signoff call, two at a time, because a second call on the same
 # bench is refused while the first holds its output folder.
-RULE_CORNERS := tt,ss_hot,ss_cold,ff_cold
+RULE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot_1v32
 RULE_NETS := --nets lna_stage:s,mid,d=main --nets lna_stage:vss,rep=reference --unlabelled mid=s,d \
 	--nets lna_tuning:d=main --nets lna_tuning:vdd=supply
 
 rules: gds own
 	@mkdir -p build/rules
-	signoff sim signoff/coaly.toml idle --corner $(RULE_CORNERS) --samples 0 -j 2 \
+	$(PYTHON) tools/crossings.py --out build/rules --config-only
+	signoff sim build/rules/crossings.toml idle --corner $(RULE_CORNERS) --samples 0 -j 2 \
 		--out build/rules/idle > build/rules/idle.log 2>&1 || { cat build/rules/idle.log; exit 1; }
 	grep '^idle ' build/rules/idle.log > build/rules/idle.txt || { cat build/rules/idle.log; exit 1; }
 	$(PYTHON) layout/rules.py $(foreach cell,$(CORE_CELLS),build/gds/$(cell).gds) \

@@ -40,18 +40,19 @@ D_BAR = (3.32, 3.90)
 # through both rows.
 CASCODE_Y = (9.20, 16.60)
 G_BUS = (-2.80, -0.80)
-S_BUS = (-6.40, -3.40)
-MID_BUS = (6.00, 8.60)
+S_BUS = (-6.80, -3.40)
+MID_BUS = (6.00, 9.20)
 RMID_BAND = (6.00, 7.00)
 REP_BAND = (7.60, 8.60)
 CASC_BUS = (15.00, 16.00)
 REP_UP = (22.40, 23.40)
-D_BUS = (24.00, 27.00)
+D_BUS = (24.00, 27.40)
+VSS_STRAP = (1.10, 2.10)
 TOP = 27.60
 
 # mid bridge over rmid, wide enough for the whole stage current on Metal4
-BRIDGE = (4.60, 7.20)
-BRIDGE_LANDING = 2.4
+BRIDGE = (3.80, 7.20)
+BRIDGE_LANDING = 3.2
 
 # row positions: dummies at the ends, replica pair in the middle
 INPUT_ROW = ["dummy"] + ["input"] * 8 + ["replica"] + ["input"] * 7 + ["dummy"]
@@ -201,6 +202,11 @@ def draw_stage():
     rect(top, METAL4, pair + GATE_STUB[0], REP_BAND[0], pair + GATE_STUB[1], TOP)
     rect(top, METAL4, pair + GATE_STUB[0], REP_UP[0], pair + D_BAR[1], REP_UP[1])
 
+    # The replica's source current leaves on its own Metal3 strap to the vss pin, since
+    # the guard ring's 0.32 um of Metal1 is too narrow to carry it there.
+    rect(top, METAL3, 0.0, VSS_STRAP[0], pair + S_BAR[1], VSS_STRAP[1])
+    cuts(top, VIA2, pair + S_BAR[0], VSS_STRAP[0], pair + S_BAR[1], VSS_STRAP[1])
+
     # guard rings of the three rows joined at every cell boundary
     rows = (0.0,) + CASCODE_Y
     for index in range(CASCODE_COLUMNS[0], CASCODE_COLUMNS[-1] + 2):
@@ -217,7 +223,7 @@ def draw_stage():
     kit.label(top, "casc", METAL3, middle, sum(CASC_BUS) / 2)
     kit.label(top, "rep", METAL4, pair + sum(GATE_STUB) / 2, TOP - 0.3)
     kit.label(top, "vdd", METAL2, pair + sum(GATE_STUB) / 2, TOP - 0.3)
-    kit.label(top, "vss", METAL1, sum(RING_SIDE) / 2, CELL_HEIGHT / 2)
+    kit.label(top, "vss", METAL3, 0.5, sum(VSS_STRAP) / 2)
     return top
 
 

@@ -178,8 +178,10 @@ IDLE_LINE = re.compile(r"idle (\w+): (\S.*)")
 # top supply over its lowest resistance. A part (one merged piece of metal, or the cuts
 # that join two pieces) carries what lies beyond it, seen from the pin, or from the
 # heaviest side on a net without one, capped at the net's current. A part on a loop
-# carries the whole of it. Each source or drain strip takes its cell's whole share, and a
-# width is the narrowest anywhere on the piece, for a rectangle its narrow side.
+# carries the whole of it. A source or drain strip takes the part of its cell's share
+# that the fingers beside it conduct (two of five for an inner strip of a five-finger
+# cell), and a cell with source and drain on one net (a dummy) none. A width is the
+# narrowest anywhere on the piece, for a rectangle its narrow side.
 
 
 class TraceError(Exception):
@@ -281,11 +283,16 @@ class Tracing:
             if not local.is_empty():
                 placed = local.transformed(walk.trans() * walk.inst_trans())
                 covered += placed
-                self.devices.append((placed.bbox(), self.pieces.touching(placed, "Activ")))
+                strips = self.pieces.touching(placed, "Activ")
+                fingers = {strip: sum(1 for channel in placed.each()
+                                      if not kdb.Region(channel).interacting(
+                                          kdb.Region(self.pieces.polygon[strip])).is_empty())
+                           for strip in strips}
+                self.devices.append((placed.bbox(), strips, fingers, placed.count()))
             walk.next()
         self.stray = not (((activ & poly) - marks) - covered).is_empty()
         self.device_nets = [frozenset(self.net[piece] for piece in strips)
-                            for _, strips in self.devices]
+                            for _, strips, _, _ in self.devices]
 
         # resistors: a marked body between poly heads
         implants = [region(cell, layer) for layer in (PSD, SALBLOCK, NSD)]
@@ -391,10 +398,13 @@ def net_parts(tracing, name, net, current):
     for index in on_net:
         share[tracing.device_nets[index] - {net}] += 1
     for index in on_net:
-        items["cell", index] = current / share[tracing.device_nets[index] - {net}]
-        for piece in tracing.devices[index][1]:
+        others = tracing.device_nets[index] - {net}
+        _, strips, fingers, channels = tracing.devices[index]
+        cell_current = current / share[others] if others else 0.0
+        for piece in strips:
             if tracing.net[piece] == net:
-                holders[piece].add(("cell", index))
+                items["cell", index, piece] = cell_current * fingers[piece] / channels
+                holders[piece].add(("cell", index, piece))
 
     resistors = []
     for index, (box, heads, rppd, width, length) in enumerate(tracing.resistors):
@@ -410,7 +420,7 @@ def net_parts(tracing, name, net, current):
                           RPPD_DENSITY * width, box, 1))
         for piece in here:
             holders[piece].add(("resistor", index))
-    devices = len(items)
+    devices = len({key[:2] for key in items})
     if not devices:
         raise TraceError(f"no transistor cell or resistor on {name}, so no DC path to trace")
 
@@ -434,7 +444,7 @@ def net_parts(tracing, name, net, current):
                 looped.add(key)
 
     def carried(served):
-        count = sum(1 for key in served if key[0] != "pin")
+        count = len({key[:2] for key in served if key[0] != "pin"})
         return min(cap, sum(items[key] for key in served)), count
 
     def beyond(groups, own):
@@ -510,7 +520,7 @@ def dc_paths(cell, asked, currents, unlabelled):
             where = tracing.where(box)
             text = f"{size} at {where}, {load:.3f} mA for {count} of {devices} devices, "
             text += "no figure below the narrowest line of Section 2.15" if limit is None \
-                else f"at most {limit:.3f} mA"
+                else f"at most {limit:.3f} mA, {100 * load / limit:.0f} % of it"
             if over > 1:
                 text += f", {over} parts over"
             print(f"  {name + ' ' + layer:36} {text}: {'ok' if not over else 'BROKEN'}")

@@ -175,7 +175,7 @@ def test_clean_paths(tmp_path, capsys):
     lines = path_lines(capsys)
     # 2.0 mA at ff_cold, one half in each cell, all of it in the bus
     assert "0.60 um wide" in lines["s Metal2"] and "1.000 mA for 1 of 2 devices" in lines["s Metal2"]
-    assert "3 cuts" in lines["s Via2"] and "at most 1.200 mA: ok" in lines["s Via2"]
+    assert "3 cuts" in lines["s Via2"] and "at most 1.200 mA, 83 % of it: ok" in lines["s Via2"]
     assert "4 cuts" in lines["s Cont"] and "1.000 mA" in lines["s Cont"]
     assert "1.60 um wide" in lines["s Metal3"] and "2.000 mA for 2 of 2 devices" in lines["s Metal3"]
     assert "1.000 mA" in lines["d Metal2"] and lines["d Metal3"].endswith("ok")
@@ -193,7 +193,7 @@ def test_narrow_strap(tmp_path, capsys, narrow):
 def test_few_cuts(tmp_path, capsys, few_cuts):
     assert run_paths(draw_paths(tmp_path, few_cuts=few_cuts)) != 0
     lines = path_lines(capsys)
-    assert "2 cuts" in lines["s Via2"] and "at most 0.800 mA: BROKEN" in lines["s Via2"]
+    assert "2 cuts" in lines["s Via2"] and "at most 0.800 mA, 125 % of it: BROKEN" in lines["s Via2"]
     assert lines["d Via2"].endswith("ok") and lines["s Metal2"].endswith("ok")
 
 
@@ -269,3 +269,54 @@ def test_missing_currents(tmp_path):
 
 def test_missing_corner_asked(tmp_path):
     assert run_paths(draw_paths(tmp_path), corners=CORNERS + ",fs_hot") != 0
+
+
+def draw_two_fingers(tmp_path, dummy=False):
+    """A cell of two fingers, S D S, with the outer strips on s and the inner one on d,
+    or with dummy every strip on s."""
+    device = gdstk.Cell("two_fingers")
+    box(device, "activ", 0, 0, 3.0, 1.2)
+    for left in (0.935, 1.935):
+        box(device, "poly", left, -0.3, left + 0.13, 1.5)
+    for x0 in (0.2, 1.2, 2.3):
+        for dx in (0.0, 0.34):
+            for y in (0.2, 0.52, 0.84):
+                box(device, "cont", x0 + dx, y, x0 + dx + 0.16, y + 0.16)
+    top = gdstk.Cell("fingers")
+    top.add(gdstk.Reference(device))
+    box(top, "activ", -2.0, 0, -1.0, 1.0)
+    box(top, "psd", -2.1, -0.1, -0.9, 1.1)
+    box(top, "cont", -1.58, 0.42, -1.42, 0.58)
+    box(top, "metal1", -1.7, 0.3, -1.3, 0.7)
+    for x0, x1 in ((0.1, 0.8), (2.2, 2.9)):
+        box(top, "metal1", x0, -2.0, x1, 1.2)
+    box(top, "metal1", 0.1, -2.0, 2.9, -1.0)
+    if dummy:
+        box(top, "metal1", 1.1, -2.0, 1.8, 1.2)
+    else:
+        box(top, "metal1", 1.1, 0.0, 1.8, 3.2)
+        box(top, "metal1", 0.1, 2.2, 2.9, 3.2)
+        top.add(gdstk.Label("d", (1.5, 2.7), layer=8, texttype=25))
+    top.add(gdstk.Label("s", (1.5, -1.5), layer=8, texttype=25))
+    library = gdstk.Library()
+    library.add(top, device)
+    path = tmp_path / "fingers.gds"
+    library.write_gds(str(path))
+    return path
+
+
+def test_strip_carries_its_fingers(tmp_path, capsys):
+    # 2.0 mA in the cell: each outer source strip borders one finger, the drain strip both
+    assert run_paths(draw_two_fingers(tmp_path), nets=["fingers:s,d=main"]) != 0
+    lines = path_lines(capsys)
+    assert "6 cuts" in lines["s Cont"] and "1.000 mA for 1 of 1 devices" in lines["s Cont"]
+    assert lines["s Cont"].endswith("ok")
+    assert "6 cuts" in lines["d Cont"] and "2.000 mA for 1 of 1 devices" in lines["d Cont"]
+    assert "at most 1.800 mA, 111 % of it: BROKEN" in lines["d Cont"]
+
+
+def test_dummy_carries_nothing(tmp_path, capsys):
+    assert run_paths(draw_two_fingers(tmp_path, dummy=True), nets=["fingers:s=main"]) == 0
+    output = capsys.readouterr().out
+    assert "s: main current 2.000 mA, 1 transistor cell, 1 pin, at most 0.000 mA through them" in output
+    assert "  s Cont" not in output

@@ -26,6 +26,7 @@ CROSSINGS = {
     "ss_cold_bcs": ("ss", 1.08, -40, "bcs"),
     "ss_hot_bcs": ("ss", 1.08, 85, "bcs"),
     "ss_hot_1v32": ("ss", 1.32, 85, "wcs"),
+    "ff_hot_1v32": ("ff", 1.32, 85, "bcs"),
 }
 
 # entries of the sign-off configuration that the crossings share
@@ -298,12 +299,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/crossings", help="work folder, relative to the root")
     parser.add_argument("--record", default="doc/records/crossings.md")
+    parser.add_argument("--config-only", action="store_true",
+                        help="write the crossings' configuration to OUT/crossings.toml and stop")
     args = parser.parse_args()
 
     out = Path(args.out)
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     config = out / "crossings.toml"
     (ROOT / config).write_text(crossing_config(CONFIG))
+    if args.config_only:
+        print(f"crossings: wrote {config}")
+        return 0
     rows, left_out = crossing_rows(spec_rows(load(CONFIG)))
     if not rows:
         raise CrossingError(f"{CONFIG} has no row to judge at the crossings")
