@@ -53,7 +53,7 @@ layout/kit_pcell.py. The script places them and draws the wires, ties and pins.
 
 | Cell | Size | Floorplan |
 |---|---|---|
-| lna_stage | 70.6 x 34.0 um | 18 cells in the input row (a dummy at each end, the replica input cell in column 9), and two rows of 16 cascode cells above it (15 over the input cells and the replica's two in column 9). The casc bus runs between the two cascode rows, whose gates face it, and every column's source and drain bars run through both rows to mid below and d above. g, s, mid, casc and d are buses on Metal3, and mid is bridged over the replica on a 2.6 um Metal4 strap. Each rfnmos cell brings its own ptap guard ring, and the rings of neighbouring cells overlap, so every N+ area is within 1.8 um of a tie. |
+| lna_stage | 70.6 x 34.4 um | 18 cells in the input row (a dummy at each end, the replica input cell in column 9), and two rows of 16 cascode cells above it (15 over the input cells and the replica's two in column 9). The casc bus runs between the two cascode rows, whose gates face it, and every column's source and drain bars run through both rows to mid below and d above. g, s, mid, casc and d are buses on Metal3, and mid is bridged over the replica on a 3.4 um Metal4 strap. The replica's source reaches the vss pin on a Metal3 strap of its own under the input row. Each rfnmos cell brings its own ptap guard ring, and the rings of neighbouring cells overlap, so every N+ area is within 1.8 um of a tie. |
 | lna_tuning | 88.0 x 58.9 um | Cdc on the west side, Cex, Ctune and Cc in a column on the east side next to the stage's g, s and d, and Rd along the east edge |
 
 ![lna_stage](doc/layout_lna_stage.png)
@@ -77,13 +77,15 @@ rules on the GDS as well, the distance from any N+ area to a substrate tie
 (LU.b) and the space beside wide metal lines. It also traces every path that
 carries the stage's DC current (s, mid, d, rep and the ties, and d and vdd
 through Rd) and prints the narrowest metal and the fewest contacts or vias on
-each, against the current densities of the SG13G2 Process Specification,
-Section 2.15 (and Rppd's, Section 2.8). A shared bus carries the whole current,
-and a cell's own strap its share. The currents are the largest of the idle
-bench at the four corners, which `make rules` runs first. The least margin is
-on mid's 2.4 um Metal3 landing at the Metal4 bridge, 4.49 mA against 4.80 mA,
-and next on the guard ring's 0.32 um Metal1 under the replica, 0.302 mA against
-0.36 mA (`make rules`, 2026-12-25).
+each, with its share of the current densities of the SG13G2 Process
+Specification, Section 2.15 (and Rppd's, Section 2.8). A shared bus carries the
+whole current, a cell's own strap its share, and a diffusion strip the part of
+it that the fingers beside it conduct. The currents are the largest of the idle
+bench at the four sign-off corners and at the crossing ff, 85 C, 1.32 V with
+bcs passives, which `make rules` runs first. The section's limits hold at
+105 C, so this hottest crossing, 4.761 mA in the stage, is the one that counts.
+The largest share is 74 %, on mid's 3.2 um Metal3 bus and its landing at the
+Metal4 bridge, and next 70 % on the s and d buses (`make rules`, 2026-12-25).
 
 ## Pins
 

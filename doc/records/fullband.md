@@ -13,40 +13,40 @@ The model is fitted at each of its corners as the sign-off's model bench fits it
 
 Each deck sweeps 200 points a decade from 0.1 to 20 GHz, 100 MHz steps over the same span and 2.5 MHz steps from 2.3 to 2.6 GHz. The figures below are read at swept points of the linear sweeps. ngspice steps a noise decade sweep by exact decades and an ac one evenly up to 20 GHz, so on the decade sweep NF is interpolated in log frequency for the plots.
 
-Run on 2026-12-25, one ngspice thread a run and two runs at a time. The record took 17.4 s of wall time and 12.5 s of ngspice CPU time.
+Run on 2026-12-25, one ngspice thread a run and two runs at a time. The record took 8.5 s of wall time and 9.3 s of ngspice CPU time.
 
 | Run | Wall (s) | ngspice CPU (s) |
 |---|---|---|
-| transistors, tt | 3.6 | 3.7 |
-| model, tt, with its fit | 4.5 | 3.7 |
-| model, ss_cold, with its fit | 8.9 | 5.1 |
+| transistors, tt | 1.4 | 2.7 |
+| model, tt, with its fit | 3.3 | 3.2 |
+| model, ss_cold, with its fit | 3.5 | 3.4 |
 
 ## Spot frequencies
 
 | Frequency (GHz) | Gain, transistors, tt (dB) | S11, transistors, tt (dB) | NF, transistors, tt (dB) | Gain, model, tt (dB) | S11, model, tt (dB) | NF, model, tt (dB) | Gain, model, ss_cold (dB) | S11, model, ss_cold (dB) | NF, model, ss_cold (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.1 | -29.24 | -0.04 | 40.64 | -29.24 | -0.04 | 40.64 | -27.72 | -0.04 | 37.98 |
-| 1 | -7.92 | -0.64 | 12.43 | -7.93 | -0.64 | 12.43 | -6.18 | -0.73 | 10.29 |
-| 2.4 | 15.49 | -17.91 | 1.68 | 15.57 | -18.48 | 1.64 | 16.26 | -22.00 | 1.31 |
-| 2.44 | 15.49 | -19.75 | 1.69 | 15.56 | -20.16 | 1.65 | 16.12 | -22.16 | 1.33 |
-| 2.48 | 15.35 | -20.20 | 1.72 | 15.42 | -20.20 | 1.68 | 15.88 | -20.52 | 1.36 |
-| 5 | -5.48 | -1.53 | 11.72 | -5.42 | -1.54 | 11.63 | -4.02 | -1.49 | 10.30 |
-| 10 | -19.40 | -0.31 | 23.79 | -19.02 | -0.32 | 23.24 | -17.56 | -0.32 | 21.31 |
-| 20 | -36.16 | -0.03 | 38.44 | -36.26 | -0.03 | 37.88 | -35.28 | -0.03 | 35.67 |
+| 0.1 | -29.24 | -0.04 | 40.64 | -29.25 | -0.04 | 40.65 | -27.72 | -0.04 | 37.98 |
+| 1 | -7.92 | -0.64 | 12.43 | -7.92 | -0.64 | 12.43 | -6.18 | -0.73 | 10.29 |
+| 2.4 | 15.49 | -17.93 | 1.68 | 15.56 | -18.50 | 1.64 | 16.25 | -21.95 | 1.31 |
+| 2.44 | 15.48 | -19.73 | 1.69 | 15.56 | -20.13 | 1.66 | 16.11 | -22.05 | 1.34 |
+| 2.48 | 15.34 | -20.14 | 1.72 | 15.41 | -20.13 | 1.68 | 15.86 | -20.42 | 1.37 |
+| 5 | -5.51 | -1.53 | 11.75 | -5.45 | -1.54 | 11.65 | -4.05 | -1.49 | 10.31 |
+| 10 | -19.45 | -0.31 | 23.84 | -19.08 | -0.32 | 23.27 | -17.62 | -0.32 | 21.35 |
+| 20 | -36.40 | -0.03 | 38.68 | -36.54 | -0.03 | 38.15 | -35.55 | -0.03 | 35.94 |
 
 ## Band edges
 
 | Figure | transistors, tt | model, tt | model, ss_cold |
 |---|---|---|---|
-| Gain at 2.40 GHz | 15.49 dB | 15.57 dB | 16.26 dB |
-| Gain at 2.48 GHz | 15.35 dB | 15.42 dB | 15.88 dB |
-| Least gain, 2.40 to 2.48 GHz | 15.35 dB | 15.42 dB | 15.88 dB |
-| S11 at 2.40 GHz | -17.91 dB | -18.48 dB | -22.00 dB |
-| S11 at 2.48 GHz | -20.20 dB | -20.20 dB | -20.52 dB |
-| Worst S11, 2.40 to 2.48 GHz | -17.91 dB | -18.48 dB | -20.52 dB |
+| Gain at 2.40 GHz | 15.49 dB | 15.56 dB | 16.25 dB |
+| Gain at 2.48 GHz | 15.34 dB | 15.41 dB | 15.86 dB |
+| Least gain, 2.40 to 2.48 GHz | 15.34 dB | 15.41 dB | 15.86 dB |
+| S11 at 2.40 GHz | -17.93 dB | -18.50 dB | -21.95 dB |
+| S11 at 2.48 GHz | -20.14 dB | -20.13 dB | -20.42 dB |
+| Worst S11, 2.40 to 2.48 GHz | -17.93 dB | -18.50 dB | -20.42 dB |
 | NF at 2.40 GHz | 1.68 dB | 1.64 dB | 1.31 dB |
-| NF at 2.48 GHz | 1.72 dB | 1.68 dB | 1.36 dB |
-| Worst NF, 2.40 to 2.48 GHz | 1.72 dB | 1.68 dB | 1.36 dB |
+| NF at 2.48 GHz | 1.72 dB | 1.68 dB | 1.37 dB |
+| Worst NF, 2.40 to 2.48 GHz | 1.72 dB | 1.68 dB | 1.37 dB |
 
 ## Resonances
 
@@ -55,10 +55,10 @@ The peak and the least S11 are read on the merged sweeps, which step 2.5 MHz fro
 | Figure | transistors, tt | model, tt | model, ss_cold |
 |---|---|---|---|
 | Gain peak | 15.51 dB | 15.58 dB | 16.29 dB |
-| Gain peak at | 2.420 GHz | 2.420 GHz | 2.370 GHz |
-| Gain 3 dB below the peak, low side | 2.145 GHz | 2.147 GHz | 2.075 GHz |
-| Gain 3 dB below the peak, high side | 2.744 GHz | 2.741 GHz | 2.724 GHz |
-| Least S11 | -20.25 dB | -20.41 dB | -22.39 dB |
+| Gain peak at | 2.417 GHz | 2.417 GHz | 2.370 GHz |
+| Gain 3 dB below the peak, low side | 2.144 GHz | 2.146 GHz | 2.074 GHz |
+| Gain 3 dB below the peak, high side | 2.742 GHz | 2.739 GHz | 2.723 GHz |
+| Least S11 | -20.20 dB | -20.35 dB | -22.30 dB |
 | Least S11 at | 2.470 GHz | 2.460 GHz | 2.422 GHz |
 
 ## Model against transistors at tt
@@ -69,15 +69,15 @@ Each figure is the model circuit's minus the transistor circuit's, in dB. Near t
 |---|---|---|---|
 | 0.1 | +0.00 | +0.00 | +0.00 |
 | 1 | +0.00 | +0.00 | +0.00 |
-| 2.4 | +0.08 | -0.57 | -0.04 |
-| 2.44 | +0.07 | -0.41 | -0.04 |
-| 2.48 | +0.07 | +0.00 | -0.04 |
-| 5 | +0.07 | -0.01 | -0.09 |
+| 2.4 | +0.07 | -0.57 | -0.04 |
+| 2.44 | +0.07 | -0.40 | -0.04 |
+| 2.48 | +0.07 | +0.01 | -0.04 |
+| 5 | +0.06 | -0.01 | -0.09 |
 | 10 | +0.38 | -0.01 | -0.56 |
-| 20 | -0.11 | +0.00 | -0.56 |
+| 20 | -0.15 | +0.00 | -0.53 |
 
 | Figure | Transistors | Model | Model minus transistors |
 |---|---|---|---|
-| Least gain, 2.40 to 2.48 GHz | 15.35 dB | 15.42 dB | +0.07 dB |
-| Worst S11, 2.40 to 2.48 GHz | -17.91 dB | -18.48 dB | -0.57 dB |
+| Least gain, 2.40 to 2.48 GHz | 15.34 dB | 15.41 dB | +0.07 dB |
+| Worst S11, 2.40 to 2.48 GHz | -17.93 dB | -18.50 dB | -0.57 dB |
 | Worst NF, 2.40 to 2.48 GHz | 1.72 dB | 1.68 dB | -0.04 dB |
