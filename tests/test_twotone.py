@@ -1,7 +1,8 @@
 """Known-answer and bad-input tests of the two-tone measurement in tools/twotone.py."""
 
 import math
-from concurrent.futures import ThreadPoolExecutor
+import pickle
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -77,6 +78,97 @@ def test_intercept_moves_with_the_product():
 def test_intercept_refuses_a_value_in_db():
     with pytest.raises(MeasurementError):
         twotone.intercept_dbm(-40.0, 16.4, -72.7)
+
+
+# IM3 slopes and intercepts
+
+class Polynomial:
+    """A stand-in simulator whose output is a1 x + a3 x^3 + a5 x^5 of its input x, sampled
+    on the spectrum's own grid over the two-tone window."""
+
+    def __init__(self, a1, a3, a5=0.0):
+        self.a1, self.a3, self.a5 = a1, a3, a5
+
+    def run(self, name, corner, tone_dbm, tones, f1, f2, settle, window, stress=False):
+        start = twotone.TONE_START + settle
+        time_s = np.concatenate([[0.0], start + np.arange((1 << 15) + 1) * (window / (1 << 15))])
+        x = tones_at(time_s, twotone.incident(tone_dbm), f1, f2)
+        return time_s, self.a1 * x + self.a3 * x ** 3 + self.a5 * x ** 5, 1.2, None
+
+    def tone(self, amplitude):
+        return abs(self.a1 * amplitude + 9 / 4 * self.a3 * amplitude ** 3 + 25 / 4 * self.a5 * amplitude ** 5)
+
+    def im3(self, amplitude):
+        return abs(3 / 4 * self.a3 * amplitude ** 3 + 25 / 8 * self.a5 * amplitude ** 5)
+
+
+def tones_at(time_s, amplitude, f1, f2):
+    return amplitude * (np.cos(2 * math.pi * f1 * time_s) + np.cos(2 * math.pi * f2 * time_s))
+
+
+def polynomial_runs(circuit):
+    return [twotone.two_tone(circuit, "tt", level) for level in twotone.TWO_TONE_LEVELS]
+
+
+def expected_intercept(circuit, level):
+    amplitude = twotone.incident(level)
+    return level + 10 * math.log10(circuit.tone(amplitude) / circuit.im3(amplitude))
+
+
+def test_slopes_of_a_cubic():
+    # IM3 is (3/4) a3 A^3 exactly, so it rises 3 dB per dB and the intercept stays at
+    # sqrt(4/3 a1/a3) in amplitude, less the tone's own 9/4 a3 A^3, at every level
+    a1, a3 = 5.0, -40.0
+    circuit = Polynomial(a1, a3)
+    slopes, intercepts = twotone.im3_slopes(polynomial_runs(circuit))
+    assert slopes == [pytest.approx(3.0, abs=1e-4)] * 2
+    textbook = 10 * math.log10((4 / 3 * a1 / -a3) / 100 / 1e-3)
+    for level, intercept in zip(twotone.TWO_TONE_LEVELS, intercepts):
+        assert intercept == pytest.approx(expected_intercept(circuit, level), abs=1e-3)
+        assert intercept == pytest.approx(textbook, abs=0.02)
+    assert not any(twotone.slope_is_off(slope) for slope in slopes)
+
+
+def test_slopes_of_a_fifth_order_term():
+    # IM3 gains (25/8) a5 A^5, which adds to the cubic's product and steepens the slope
+    circuit = Polynomial(5.0, -40.0, -1e5)
+    runs = polynomial_runs(circuit)
+    slopes, intercepts = twotone.im3_slopes(runs)
+    levels = twotone.TWO_TONE_LEVELS
+    im3 = [circuit.im3(twotone.incident(level)) for level in levels]
+    expected = [20 * math.log10(im3[i + 1] / im3[i]) / (levels[i + 1] - levels[i]) for i in range(2)]
+    assert slopes == [pytest.approx(value, abs=1e-3) for value in expected]
+    assert expected[0] == pytest.approx(3.36, abs=0.01) and expected[1] == pytest.approx(3.91, abs=0.01)
+    assert intercepts == [pytest.approx(expected_intercept(circuit, level), abs=1e-3) for level in levels]
+    assert [twotone.slope_is_off(slope) for slope in slopes] == [False, True]
+
+    # the record says so at the corner and marks it in the summary
+    result = {"slopes": slopes}
+    assert twotone.slope_notes(result) == [
+        f"The IM3 slope from -34 to -28 dBm per tone is {slopes[1]:.2f} dB/dB, which departs from 3 "
+        "by more than 0.5 dB/dB."]
+    assert twotone.slope_text(slopes[1]).endswith(" (off)") and "off" not in twotone.slope_text(slopes[0])
+
+
+def test_slopes_refuse_missing_disordered_or_garbled_levels():
+    runs = polynomial_runs(Polynomial(5.0, -40.0))
+    garbled = [
+        runs[:2],
+        runs[:1] + runs[2:],
+        [runs[1], runs[0], runs[2]],
+        runs + [runs[2]],
+        [],
+        [runs[0], dict(runs[1], pin_dbm=-33.0), runs[2]],
+    ]
+    for key in ("tone_v", "im3_v"):
+        for value in (math.nan, math.inf, 0.0, -1e-6, None):
+            garbled.append([runs[0], dict(runs[1], **{key: value}), runs[2]])
+        missing = dict(runs[2])
+        del missing[key]
+        garbled.append(runs[:2] + [missing])
+    for case in garbled:
+        with pytest.raises(MeasurementError):
+            twotone.im3_slopes(case)
 
 
 # crossing
@@ -440,16 +532,18 @@ def test_expansion_of_the_sweep():
     assert twotone.expansion(points[::2]) == (0.0, -40)
 
 
-def fake_result(corner, iip3):
-    run = {"pin_dbm": -40.0, "tone_dbv": -33.0, "im3_lower_dbv": -100.0, "im3_upper_dbv": -99.0,
-           "gain_db": 16.8, "im3_dbc": -66.0, "floor_dbc": -100.0, "iip3_lower_dbm": iip3 + 0.5,
-           "iip3_upper_dbm": iip3, "iip3_dbm": iip3, "im3_db": -99.0, "vd_max": 1.3}
+def fake_result(corner, iip3, slopes=(3.0, 3.0)):
+    run = {"pin_dbm": -40.0, "tone_v": 0.0224, "im3_v": 1.1e-5, "tone_dbv": -33.0, "im3_lower_dbv": -100.0,
+           "im3_upper_dbv": -99.0, "gain_db": 16.8, "im3_dbc": -66.0, "floor_dbc": -100.0,
+           "iip3_lower_dbm": iip3 + 0.5, "iip3_upper_dbm": iip3, "iip3_dbm": iip3, "im3_db": -99.0, "vd_max": 1.3}
     points = [{"pin_dbm": -40, "gain_db": 16.8, "vd_max": 1.2, "device": "xdut.xstage.xm2_01", "count": 30,
                "pair": "VGD", "peak_v": 1.3, "stress_margin_v": 0.35},
               {"pin_dbm": -20, "gain_db": 15.6, "vd_max": 1.9, "device": "xmix.xsw_p", "count": 1,
                "pair": "VGD", "peak_v": 1.7, "stress_margin_v": -0.05}]
-    return {"corner": corner, "main": run, "check": dict(run, pin_dbm=-34.0), "two_tones": [run],
-            "slope": 3.0, "points": points, "expansion": (0.0, -40), "p1db": -22.0,
+    intercepts = [iip3, iip3 - 0.01, iip3 - 0.12]
+    two_tones = [dict(run, pin_dbm=level, iip3_dbm=value) for level, value in zip(twotone.TWO_TONE_LEVELS, intercepts)]
+    return {"corner": corner, "main": run, "two_tones": two_tones, "slopes": list(slopes),
+            "intercepts": intercepts, "points": points, "expansion": (0.0, -40), "p1db": -22.0,
             "safe_input": -np.inf, "runs": 3, "wall_s": 10.0, "cpu_s": 18.0}
 
 
@@ -464,6 +558,19 @@ def test_record_has_a_summary_row_a_corner():
     assert "1.6 V" not in text and "card" not in text
     assert "## tt" in text and "## ss_cold" in text
     assert "model" not in text.split("## Summary")[1]
+
+
+def test_record_marks_a_slope_off_three():
+    text = twotone.record_text([fake_result("tt", -5.04, slopes=(3.62, 2.41)), fake_result("ss_cold", -12.03)],
+                               "a netlist", "2026-12-25", 30.0, -12.0)
+    assert "| tt | transistors | -5.04 | -5.05 | -5.16 | 3.62 (off) | 2.41 (off) |" in text
+    assert "| ss_cold | transistors | -12.03 | -12.04 | -12.15 | 3.00 | 3.00 |" in text
+    tt = text.split("## tt")[1].split("## ss_cold")[0]
+    assert "| IM3 slope from -34 to -28 dBm per tone | 2.41 dB/dB | 3 expected |" in tt
+    assert "| IIP3 at -28 dBm per tone | -5.16 dBm |" in tt
+    assert "The IM3 slope from -40 to -34 dBm per tone is 3.62 dB/dB, which departs from 3 by more than " \
+        "0.5 dB/dB. The IM3 slope from -34 to -28 dBm per tone is 2.41 dB/dB" in tt
+    assert "departs" not in text.split("## ss_cold")[1]
 
 
 def fake_model(corner, iip3):
@@ -492,6 +599,60 @@ def test_record_puts_the_model_beside_the_transistors():
     assert "(-0.26 dB)" in text and "at most 3 runs at a time" in text
 
 
+def finished(value=None, error=None):
+    future = Future()
+    if error is None:
+        future.set_result(value)
+    else:
+        future.set_exception(error)
+    return future
+
+
+def test_a_failed_corner_keeps_the_others():
+    corners = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    futures = [finished((fake_result("tt", -5.05), fake_model("tt", -6.63))),
+               finished(error=MeasurementError("xdut.xstage.xm2_01 VDS has not settled")),
+               finished(error=KeyError("gain_db")),
+               finished((fake_result("ff_cold", -3.24), fake_model("ff_cold", -3.8)))]
+    results, models, failures = twotone.collect(corners, futures)
+    assert [result["corner"] for result in results] == ["tt", "ff_cold"] and set(models) == {"tt", "ff_cold"}
+    assert failures == [("ss_hot", "xdut.xstage.xm2_01 VDS has not settled"), ("ss_cold", "KeyError: 'gain_db'")]
+
+    text = twotone.record_text(results, "a netlist", "2026-12-25", 30.0, -12.0, models, failures=failures)
+    assert "at tt, ff_cold, the corners side by side" in text
+    assert "| ff_cold | -3.80 | +8.20 | -3.24 |" in text and "## ff_cold" in text
+    assert "The run at ss_hot stopped on an error, so it has no figures in this record. The error reads " \
+        '"xdut.xstage.xm2_01 VDS has not settled". The run at ss_cold' in text
+    assert "## ss_hot" not in text and "| ss_cold |" not in text
+
+
+def corner_or_failure(circuit, corner, work, osdi, points, jobs):
+    if corner == "ss_hot":
+        raise MeasurementError("xdut.xstage.xm2_01 VDS has not settled")
+    return fake_result(corner, -5.05), None
+
+
+def test_main_writes_the_finished_corners_and_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(twotone, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(twotone, "measure_corner", corner_or_failure)
+    monkeypatch.setattr(twotone, "transistor_circuit", lambda: "* circuit\n")
+    out = tmp_path / "twotone.md"
+    monkeypatch.setattr("sys.argv", ["twotone.py", "--corners", "tt,ss_hot,ff_cold", "--work", str(tmp_path),
+                                     "--out", str(out), "--no-model"])
+    with pytest.raises(twotone.SimulationError, match="1 of 3 corners failed: ss_hot"):
+        twotone.main()
+    text = out.read_text()
+    assert "## tt" in text and "## ff_cold" in text and "The run at ss_hot stopped on an error" in text
+
+
+def test_a_finished_corner_is_kept_on_disk(tmp_path):
+    path = tmp_path / "results" / "tt.pkl"
+    twotone.keep(path, (fake_result("tt", -5.05), None))
+    result, model = pickle.loads(path.read_bytes())
+    assert result["intercepts"][0] == -5.05 and model is None
+    assert not path.with_suffix(".part").exists()
+
+
 class SteadyTone:
     """A stand-in simulator whose output is the input 16 dB up, at any power, with no stress."""
 
@@ -508,14 +669,18 @@ class SteadyTone:
 
 
 class CompressingTone(SteadyTone):
-    """16 dB up to -24 dBm, then 0.5 dB less per dB; the margin of its one device falls
-    0.02 V per dB through zero at -26 dBm, and its peak rises by pumped_v at pumped_dbm."""
+    """16 dB up to -24 dBm, then 0.5005 dB less per dB; the margin of its one device falls
+    0.02 V per dB through zero at -26 dBm, and its peak rises by pumped_v at pumped_dbm.
+
+    At exactly 0.5 dB per dB, -22 dBm would sit on the 1 dB line, and the rounding of the
+    spectrum alone would decide whether it counts as compressed.
+    """
 
     def __init__(self, pumped_dbm=None, pumped_v=0.0):
         self.pumped_dbm, self.pumped_v = pumped_dbm, pumped_v
 
     def gain_db(self, tone_dbm):
-        return 16.0 - 0.5 * max(tone_dbm + 24, 0)
+        return 16.0 - 0.5005 * max(tone_dbm + 24, 0)
 
     def stresses(self, tone_dbm):
         margin = 0.02 * (-26 - tone_dbm)

@@ -7,9 +7,11 @@ import csv
 import datetime
 import importlib.util
 import os
+import pickle
 import re
 import resource
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -57,15 +59,22 @@ MODEL_NETLIST = ("lna_stage as one instance of model/lna_stage.va fitted at the 
 # 2 dB low until that has settled, so the window starts 400 ns after the tones.
 TWO_TONE = (2.435e9, 2.445e9)
 TWO_TONE_DBM = -40.0
-SLOPE_CHECK_DBM = -34.0
-TWO_TONE_LEVELS = (TWO_TONE_DBM, SLOPE_CHECK_DBM, -28.0)
+TWO_TONE_LEVELS = (TWO_TONE_DBM, -34.0, -28.0)
 TWO_TONE_SETTLE = 400e-9
 TWO_TONE_WINDOW = 200e-9
 
-# single tone, gain over the last 50 cycles of about 150 ns of tone
+# IM3 slope from one level to the next, flagged past this distance from 3 dB/dB
+SLOPE_TOLERANCE = 0.5
+
+# single tone, gain over the last 50 cycles of about 320 ns of tone
 # The steps are 2 dB from -20 dBm on, where compression and the stress limits fall.
+# The tone is this long for the slow corners, where the gate bias follows the rectified
+# tone through Rb and the cascode cells' VDS keeps climbing. After 150 ns of tone it still
+# rose 11.6 mV (ss_cold, -14 dBm) and 11.7 mV (ss_hot, -12 dBm) more than at -40 dBm, which
+# the settle check refuses. After 320 ns it rose 4.6 and 3.8 mV there, and at most 7.7 mV
+# (ss_cold, -10 dBm) at the higher inputs we ran, up to -6 dBm.
 SINGLE_TONE = 2.44e9
-SINGLE_TONE_SETTLE = 130e-9
+SINGLE_TONE_SETTLE = 300e-9
 SINGLE_TONE_WINDOW = 50 / SINGLE_TONE
 SWEEP_DBM = [-40, -34, -28, -24, -20, -18, -16, -14, -12, -10, -8, -6, -4, -2, 0]
 
@@ -502,6 +511,20 @@ class Simulator:
         self.ngspice = Ngspice()
         self.work = Path(work).resolve()
         self.circuit = circuit
+        self.stress_found = None
+        self.stress_lock = threading.Lock()
+
+    def stress_devices(self, deck, folder):
+        """The circuit's stress groups and their nodes, from the first deck that asks.
+
+        Every run's deck differs from the others only in its parameters, so the circuit
+        is flattened once.
+        """
+        with self.stress_lock:
+            if self.stress_found is None:
+                groups = stress_groups(mos_devices(expand_text(deck, folder)))
+                self.stress_found = (groups, stress_nodes(groups))
+            return self.stress_found
 
     def run(self, name, corner, tone_dbm, tones, f1, f2, settle, window, stress=False):
         """The run's time, v(rf_out) and drain peak, and with stress that of every device.
@@ -516,8 +539,8 @@ class Simulator:
                              corner, folder)
         groups = None
         if stress and not isinstance(self.circuit, ModelCircuit):
-            groups = stress_groups(mos_devices(expand_text(deck, folder)))
-            deck = with_stress_output(deck, stress_nodes(groups))
+            groups, nodes = self.stress_devices(deck, folder)
+            deck = with_stress_output(deck, nodes)
         # The kit's rppd makes the first operating-point matrix singular, and gmin stepping
         # clears it, so that warning alone is no failure; a lost run still lacks its data.
         log = self.ngspice.run(folder, "run", deck, tolerated=("singular matrix",))
@@ -530,7 +553,7 @@ class Simulator:
         time_s, rf_out = read_wave(folder / "twotone.dat", stop)
         stresses = None
         if groups is not None:
-            stress_time, voltages = read_stress(folder / STRESS_FILE, stress_nodes(groups), stop)
+            stress_time, voltages = read_stress(folder / STRESS_FILE, nodes, stop)
             stresses = device_stress(stress_time, voltages, groups, stop)
         return time_s, rf_out, vd_max, stresses
 
@@ -583,6 +606,31 @@ def intercept_dbm(tone_dbm, tone, im3):
     return tone_dbm + db(tone / im3) / 2
 
 
+def im3_slopes(two_tones, levels=TWO_TONE_LEVELS):
+    """IM3 slope (dB/dB) from each two-tone level to the next and IIP3 at every level, from
+    the worse IM3 product and the weaker tone of each run."""
+    found = [run.get("pin_dbm") for run in two_tones]
+    if found != list(levels):
+        raise MeasurementError(f"two-tone runs at {found} dBm, expected {list(levels)} dBm in that order")
+    for run in two_tones:
+        for key in ("tone_v", "im3_v"):
+            try:
+                value = float(run[key])
+            except (KeyError, TypeError, ValueError):
+                raise MeasurementError(f"two-tone run at {run['pin_dbm']:g} dBm has no {key}") from None
+            if not (np.isfinite(value) and value > 0):
+                raise MeasurementError(f"two-tone run at {run['pin_dbm']:g} dBm has {key} {value}, "
+                                       "expected a finite positive amplitude")
+    im3_db = [db(run["im3_v"]) for run in two_tones]
+    slopes = [(im3_db[i + 1] - im3_db[i]) / (levels[i + 1] - levels[i]) for i in range(len(levels) - 1)]
+    intercepts = [intercept_dbm(run["pin_dbm"], run["tone_v"], run["im3_v"]) for run in two_tones]
+    return slopes, intercepts
+
+
+def slope_is_off(slope, tolerance=SLOPE_TOLERANCE):
+    return abs(slope - 3) > tolerance
+
+
 def crossing(x, y, level):
     """First x at which y, sampled in order, reaches level, by linear interpolation."""
     for i in range(1, len(x)):
@@ -610,6 +658,8 @@ def two_tone(sim, corner, tone_dbm):
     iip3 = [intercept_dbm(tone_dbm, tone, im3) for im3 in (lower_im3, upper_im3)]
     return {
         "pin_dbm": tone_dbm,
+        "tone_v": tone,
+        "im3_v": max(lower_im3, upper_im3),
         "tone_dbv": db(tone),
         "im3_lower_dbv": db(lower_im3),
         "im3_upper_dbv": db(upper_im3),
@@ -701,13 +751,13 @@ def measure(circuit, corner, work, pool, jobs=JOBS, powers=None):
     futures = [pool.submit(two_tone, sim, corner, level) for level in TWO_TONE_LEVELS]
     points, p1db, safe_input = power_sweep(sim, corner, pool, jobs, powers)
     two_tones = [future.result() for future in futures]
-    main_run, check_run = two_tones[0], two_tones[1]
+    slopes, intercepts = im3_slopes(two_tones)
     return {
         "corner": corner,
-        "main": main_run,
-        "check": check_run,
+        "main": two_tones[0],
         "two_tones": two_tones,
-        "slope": (check_run["im3_db"] - main_run["im3_db"]) / (SLOPE_CHECK_DBM - TWO_TONE_DBM),
+        "slopes": slopes,
+        "intercepts": intercepts,
         "points": points,
         "expansion": expansion(points),
         "p1db": p1db,
@@ -762,6 +812,21 @@ def time_text(result):
             f"{result['cpu_s']:.0f} s of ngspice CPU time")
 
 
+def slope_spans():
+    return list(zip(TWO_TONE_LEVELS[:-1], TWO_TONE_LEVELS[1:]))
+
+
+def slope_text(slope):
+    return f"{slope:.2f}" + (" (off)" if slope_is_off(slope) else "")
+
+
+def slope_notes(result, opening="The"):
+    """A sentence for every IM3 slope that departs from 3 by more than the tolerance."""
+    return [f"{opening} IM3 slope from {low:g} to {high:g} dBm per tone is {slope:.2f} dB/dB, which "
+            f"departs from 3 by more than {SLOPE_TOLERANCE:g} dB/dB."
+            for (low, high), slope in zip(slope_spans(), result["slopes"]) if slope_is_off(slope)]
+
+
 def two_tone_rows(result):
     """The two-tone figures of one circuit at one corner: name, value, unit and condition."""
     main_run = result["main"]
@@ -774,11 +839,11 @@ def two_tone_rows(result):
         ("Gain per tone", f"{main_run['gain_db']:.2f}", "dB", f"{TWO_TONE_DBM:g} dBm per tone"),
         ("IM3", f"{main_run['im3_dbc']:.1f}", "dBc", f"{TWO_TONE_DBM:g} dBm per tone"),
         ("Spectrum floor", f"{main_run['floor_dbc']:.1f}", "dBc", "empty bins between the products"),
-        ("IM3 slope", f"{result['slope']:.2f}", "dB/dB",
-         f"from {TWO_TONE_DBM:g} to {SLOPE_CHECK_DBM:g} dBm per tone (3 expected)"),
     ]
-    rows += [(f"IIP3 at {run['pin_dbm']:g} dBm per tone", f"{run['iip3_dbm']:.1f}", "dBm", "")
-             for run in result["two_tones"][1:]]
+    rows += [(f"IM3 slope from {low:g} to {high:g} dBm per tone", f"{slope:.2f}", "dB/dB", "3 expected")
+             for (low, high), slope in zip(slope_spans(), result["slopes"])]
+    rows += [(f"IIP3 at {level:g} dBm per tone", f"{intercept:.2f}", "dBm", "worse of the two IM3 products")
+             for level, intercept in zip(TWO_TONE_LEVELS[1:], result["intercepts"][1:])]
     rows.append(("Drain peak with two tones", f"{main_run['vd_max']:.3f}", "V", f"{TWO_TONE_DBM:g} dBm per tone"))
     return rows
 
@@ -821,6 +886,12 @@ def corner_text(result, model=None):
         + ("" if model is None else "not taken | ") + "single tone, every MOS within its stress limits |",
         "",
     ]
+    if model is None:
+        notes = slope_notes(result)
+    else:
+        notes = slope_notes(result, "On transistors, the") + slope_notes(model, "On the model, the")
+    if notes:
+        lines += [" ".join(notes), ""]
 
     small_signal = result["points"][0]["gain_db"]
     transistors = {p["pin_dbm"]: p for p in result["points"]}
@@ -850,12 +921,38 @@ def corner_text(result, model=None):
     return lines
 
 
-def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOBS):
-    """The record; models maps a corner to the model's result there, with its fit."""
+def slope_table_intro():
+    return (f"The two-tone test also runs at {TWO_TONE_LEVELS[1]:g} and {TWO_TONE_LEVELS[2]:g} dBm per tone. "
+            "The table below gives IIP3 at each level and the IM3 slope between neighbouring levels, "
+            f"which is 3 dB/dB for a third-order product. A slope marked (off) departs from 3 by more "
+            f"than {SLOPE_TOLERANCE:g} dB/dB.")
+
+
+def slope_table(results, models):
+    levels = [f"IIP3 at {level:g} dBm (dBm)" for level in TWO_TONE_LEVELS]
+    spans = [f"IM3 slope, {low:g} to {high:g} dBm (dB/dB)" for low, high in slope_spans()]
+    columns = ["Corner", "Circuit"] + levels + spans
+    lines = ["", "| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+    for result in results:
+        for label, run in (("transistors", result), ("model", models.get(result["corner"]))):
+            if run is not None:
+                cells = [result["corner"], label] + [f"{value:.2f}" for value in run["intercepts"]]
+                lines.append("| " + " | ".join(cells + [slope_text(slope) for slope in run["slopes"]]) + " |")
+    return lines
+
+
+def failure_text(failures):
+    return [f"The run at {corner} stopped on an error, so it has no figures in this record. "
+            f"The error reads \"{text}\"." for corner, text in failures]
+
+
+def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOBS, failures=()):
+    """The record of the finished corners; models maps a corner to the model's result there,
+    with its fit, and failures lists each failed corner with its error."""
     models = models or {}
     f1, f2 = TWO_TONE
     cpu_s = sum(result["cpu_s"] for result in results + list(models.values()))
-    corners = ", ".join(result["corner"] for result in results)
+    corners = ", ".join(result["corner"] for result in results) or "no corner"
     single_tone_ns = (SINGLE_TONE_SETTLE + SINGLE_TONE_WINDOW) * 1e9
     lines = [
         "Generated by tools/twotone.py (`make twotone`); rerun the script to renew it.",
@@ -959,13 +1056,15 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
     else:
         lines += [
             f"| Corner | IIP3 (dBm) | Margin to {limit_dbm:g} dBm (dB) | Input P1dB (dBm) | "
-            "Largest safe input | Gain (dB) | IM3 slope (dB/dB) | Wall (s) | "
-            "ngspice CPU (s) |",
-            "|---|---|---|---|---|---|---|---|---|",
+            "Largest safe input | Gain (dB) | Wall (s) | ngspice CPU (s) |",
+            "|---|---|---|---|---|---|---|---|",
         ]
         lines += [f"| {r['corner']} | {r['main']['iip3_dbm']:.2f} | {r['main']['iip3_dbm'] - limit_dbm:+.2f} | "
                   f"{r['p1db']:.1f} | {limit_text(r['safe_input'])} | {r['main']['gain_db']:.2f} | "
-                  f"{r['slope']:.2f} | {r['wall_s']:.0f} | {r['cpu_s']:.0f} |" for r in results]
+                  f"{r['wall_s']:.0f} | {r['cpu_s']:.0f} |" for r in results]
+    lines += ["", slope_table_intro()] + slope_table(results, models)
+    if failures:
+        lines += ["", "## Failed corners", "", " ".join(failure_text(failures))]
     for result in results:
         lines += [""] + corner_text(result, models.get(result["corner"]))
     return "\n".join(lines) + "\n"
@@ -1000,24 +1099,65 @@ def measure_model(corner, work, osdi, pool, jobs, transistors):
 def summary_line(label, result):
     p1db = "" if label == "model" else (f", P1dB {result['p1db']:.1f} dBm, largest safe input "
                                         f"{limit_text(result['safe_input'])}")
+    intercepts = ", ".join(f"{value:.2f}" for value in result["intercepts"])
+    slopes = " and ".join(f"{slope_text(slope)} from {low:g} to {high:g} dBm"
+                          for (low, high), slope in zip(slope_spans(), result["slopes"]))
     return (f"{result['corner']}, {label}: IIP3 {result['main']['iip3_dbm']:.2f} dBm, "
             f"IM3 {result['main']['im3_dbc']:.1f} dBc, gain {result['main']['gain_db']:.2f} dB{p1db}; "
+            f"IIP3 {intercepts} dBm at {', '.join(f'{level:g}' for level in TWO_TONE_LEVELS)} dBm per tone; "
+            f"IM3 slope (dB/dB) {slopes}; "
             f"{result['runs']} runs, {result['wall_s']:.0f} s wall, {result['cpu_s']:.0f} s CPU")
+
+
+def keep(path, result):
+    """Pickles a finished result beside the runs, so that a later failure cannot lose it."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_suffix(".part")
+    part.write_bytes(pickle.dumps(result))
+    part.replace(path)
 
 
 def measure_corner(circuit, corner, work, osdi, points, jobs):
     """Transistors, then the model where one is compiled, at one corner with jobs runs at a time."""
+    kept = Path(work) / "results" / f"{corner}.pkl"
+    kept.unlink(missing_ok=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         result = measure(circuit, corner, work / "transistors", pool, jobs)
         write_points(points, "transistors", result, TRANSISTOR_NETLIST)
         print(summary_line("transistors", result), flush=True)
+        keep(kept, (result, None))
         if osdi is None:
             return result, None
         model = measure_model(corner, work / "model", osdi, pool, jobs, result)
         write_points(points, "model", model, MODEL_NETLIST)
         print(summary_line("model", model) + f"; model minus transistors "
               f"{model['main']['iip3_dbm'] - result['main']['iip3_dbm']:+.2f} dB", flush=True)
+        keep(kept, (result, model))
         return result, model
+
+
+def error_text(error):
+    text = " ".join(str(error).split())
+    if isinstance(error, (SimulationError, MeasurementError, FitError)):
+        return text
+    return f"{type(error).__name__}: {text}" if text else type(error).__name__
+
+
+def collect(corners, futures):
+    """The finished corners' results and models, and every failed corner with its error, in the
+    order of the corners."""
+    results, models, failures = [], {}, []
+    for corner, future in zip(corners, futures):
+        try:
+            result, model = future.result()
+        except Exception as error:
+            failures.append((corner, error_text(error)))
+            print(f"twotone: {corner} failed: {error_text(error)}", file=sys.stderr, flush=True)
+            continue
+        results.append(result)
+        if model is not None:
+            models[corner] = model
+    return results, models, failures
 
 
 def main():
@@ -1046,18 +1186,19 @@ def main():
     with ProcessPoolExecutor(max_workers=len(corners)) as corner_pool:
         futures = [corner_pool.submit(measure_corner, circuit, corner, work, osdi, args.points, args.jobs)
                    for corner in corners]
-        done = [future.result() for future in futures]
-    results = [result for result, _ in done]
-    models = {result["corner"]: model for result, model in done if model is not None}
+        results, models, failures = collect(corners, futures)
 
     wall_s = time.monotonic() - started
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(record_text(results, TRANSISTOR_NETLIST, datetime.date.today().isoformat(), wall_s,
-                               limit_dbm, models, jobs=args.jobs))
+                               limit_dbm, models, jobs=args.jobs, failures=failures))
     everything = results + list(models.values())
     print(f"{sum(r['runs'] for r in everything)} ngspice runs, "
           f"{sum(r['cpu_s'] for r in everything):.0f} s CPU, {wall_s:.0f} s wall; record written to {out}")
+    if failures:
+        raise SimulationError(f"{len(failures)} of {len(corners)} corners failed: "
+                              + ", ".join(corner for corner, _ in failures))
 
 
 if __name__ == "__main__":
