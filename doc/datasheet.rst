@@ -65,10 +65,10 @@ ss_cold  ss       1.08 V  -40 C        wcs
 ff_cold  ff       1.32 V  -40 C        bcs
 =======  =======  ======  ===========  ========
 
-The ranges also allow five crossings of these, such as slow transistors with
+The ranges also allow six crossings of these, such as slow transistors with
 bcs passives or the fast corner hot at 1.08 V. Every bench was run once at each
-of them and every row is met there (``make crossings``, recorded in *Coaly at
-the corner crossings*, 2026-12-25).
+of them and every row of the specification is met there (``make crossings``,
+recorded in *Coaly at the corner crossings*, 2026-12-25).
 
 The two control inputs must be driven as below.
 
@@ -129,7 +129,7 @@ Coaly is unconditionally stable with the mixer in place. Between 50 ohm ports,
 with port 2 on the mixer's RF node and the mixer stand-in loading it, Rollett's
 K is at least 6.07 (ff_cold) and abs(delta) at most 0.664 (ss_hot) from 0.1 to
 20 GHz at every sign-off corner (sp bench, sign-off run of 2026-12-25). At the
-crossings K stays at 5.23 or more and abs(delta) at 0.656 or less (*Coaly at
+crossings K stays at 5.25 or more and abs(delta) at 0.656 or less (*Coaly at
 the corner crossings*). No block
 biases itself (the replica is fed from iref), so there is no start-up state to
 show.
@@ -143,7 +143,7 @@ the gain stage (model/lna_stage.va), compiled by OpenVAF. The model bench
 model in place of the transistors and compares the gain at 2.44 GHz. The model
 keeps lna_stage's ports (g, s, d, casc, rep, vdd and vss), so the rest of the
 circuit is unchanged. In the sign-off run of 2026-12-25 its gain is 0.04 to
-0.07 dB above the transistors' at the four corners, and at most 0.09 dB away at
+0.07 dB above the transistors' at the four corners, and at most 0.10 dB away at
 the crossings, against the specification's 0.5 dB and our own 0.2 dB. Its parts,
 and what each is fitted from, are listed below.
 
@@ -201,38 +201,40 @@ Linearity and device stress
 
 The two-tone test and a single-tone sweep run on the transistors at the four
 sign-off corners and at the slow crossing with bcs passives at -40 C
-(``make twotone``, 2026-12-25, own extracted netlist). IIP3 is from the worse
-IM3 product with -40 dBm per tone at 2.435 and 2.445 GHz, and the model beside
-it is fitted at the same corner as the model bench fits it. The run of the
-final design stopped before writing its record: at ss_hot and ss_cold the
-cascode cells' VDS was still rising at the end of the 150 ns tone from -12 and
--14 dBm on, which the sweep refuses, because the gate bias follows the
-rectified tone through Rb (about 110 ns). The figures below are those of the
-runs that completed, and the two-tone figures at ss_hot and ss_cold come from
-*Where the IIP3 comes from*, which runs the same test. The item stands in
-signoff/pending.
+(``make twotone``, 2026-12-25, own extracted netlist, *Coaly linearity on
+transistors and on the model*). IIP3 is from the worse IM3 product with -40 dBm
+per tone at 2.435 and 2.445 GHz, and the model beside it is fitted at the same
+corner as the model bench fits it. The test also runs at -34 and -28 dBm per
+tone, and the IM3 slope between neighbouring levels tells over which range the
+intercept holds.
 
-===========  =================  ===========  ==========  ==================  ==========================
-Corner       IIP3, transistors  IIP3, model  Input P1dB  Largest safe input  First device at its limit
-===========  =================  ===========  ==========  ==================  ==========================
-tt           -5.26 dBm          -6.37 dBm    -14.4 dBm   -3.6 dBm            cascode cells, VDS
-ss_hot       -9.43 dBm          -9.72 dBm    above -12   at least -14 dBm    cascode cells, VDS
-ss_cold      -10.87 dBm         -11.24 dBm   above -14   at least -16 dBm    cascode cells, VDS
-ff_cold      -3.24 dBm          -3.80 dBm    -19.5 dBm   -12.6 dBm           cascode cells, VDS
-ss_cold_bcs  -9.60 dBm          -9.88 dBm    -11.6 dBm   -13.6 dBm           cascode cells, VDS
-===========  =================  ===========  ==========  ==================  ==========================
+===========  =================  ==============  ===========  ==========  ==================  ==========================
+Corner       IIP3, transistors  IM3 slope       IIP3, model  Input P1dB  Largest safe input  First device at its limit
+===========  =================  ==============  ===========  ==========  ==================  ==========================
+tt           -5.27 dBm          2.85 and 2.93   -6.38 dBm    -14.4 dBm   -3.6 dBm            cascode cells, VDS
+ss_hot       -9.43 dBm          2.99 and 3.10   -9.73 dBm    -8.2 dBm    -8.9 dBm            cascode cells, VDS
+ss_cold      -10.87 dBm         3.09 and 3.13   -11.24 dBm   -9.1 dBm    -12.3 dBm           cascode cells, VDS
+ff_cold      -3.24 dBm          3.74 and 5.97   -3.83 dBm    -19.6 dBm   -12.6 dBm           cascode cells, VDS
+ss_cold_bcs  -9.61 dBm          3.06 and 3.00   -9.90 dBm    -11.6 dBm   -13.5 dBm           cascode cells, VDS
+===========  =================  ==============  ===========  ==========  ==================  ==========================
 
-The model's IIP3 beside the transistors' is within 1.11 dB at every corner. At
-ss_hot and ss_cold the gain still expands at the last settled input, so P1dB
-lies above it, and the largest safe input is at least the last settled input:
-the cascode cells' VDS margin was 0.32 V at -14 dBm at ss_hot and 0.31 V at
--16 dBm at ss_cold.
+The slopes are in dB per dB, from -40 to -34 and from -34 to -28 dBm per tone.
+At tt and at the slow corners both lie within 0.15 of 3, so the intercept holds
+from -40 to -28 dBm per tone and moves by at most 0.7 dB over that range. At
+ff_cold the IM3 rises 3.74 dB per dB and then 5.97 dB per dB, and the
+intercept taken at -34 and -28 dBm is -5.46 and -14.48 dBm. The -3.24 dBm
+quoted there holds at -40 dBm per tone alone, where the stage's third-order
+term cancels part of the mixer switch's. At ff_cold the usable linearity is set
+by drain compression instead: input P1dB is -19.6 dBm, about 16 dB below the
+-40 dBm intercept, where a third-order term alone would put it about 10 dB
+below. The model is within 1.12 dB of the transistors at -40 dBm at every
+corner.
 
 The specification's -12 dBm is held on the model and met at every corner, with
 0.76 dB to spare at ss_cold. Our own aim of -9 dBm is met at tt and ff_cold
 only. At the slow corners the intercept is not the gain stage's: *Where the
 IIP3 comes from* (``make diagnosis``, 2026-12-25) runs the same test with the
-model's nonlinear terms removed and gets within 0.6 dB of the fitted model,
+model's nonlinear terms removed and gets within 0.7 dB of the fitted model,
 and with the mixer stand-in's on switch as a resistor it gets -2.0 dBm at
 ss_cold and -0.9 dBm at ss_hot. The on switch's gate sits at vdd, 1.08 V at
 the slow corners, and the gain to the mixer node sets how hard it is driven.
@@ -244,14 +246,16 @@ The largest safe input is the highest single-tone input at which every MOS
 that the signal reaches, on or off, holds the SG13G2 Process Specification's
 limits (Section 2.1): abs(VGS) and abs(VGD) at most 1.65 V and abs(VDS) at
 most 1.8 V, as peaks over the run. The tone is ramped up over 10 ns and held
-for 150 ns, and a run in which a pair near its limit was still rising is
+for 320 ns, and a run in which a pair near its limit was still rising is
 refused. At small inputs the closest device is the mixer stand-in's on switch,
-whose gate at vdd faces an RF node near ground. From about -14 dBm on, the
-cascode cells' VDS takes over, because the drain swings up while the cascode
-node swings down. In high gain Coaly therefore takes inputs up to about
--13.6 dBm at the worst corner that completed (the slow crossing with bcs
-passives), short of the -10 dBm at which a Bluetooth receiver must still work,
-and the low-gain mode is planned for that.
+whose gate at vdd faces an RF node near ground. From -18 to -12 dBm on,
+depending on the corner, the cascode cells' VDS takes over, because the drain
+swings up while the cascode node swings down. At the slow corners the gain
+first expands by up to 1.6 dB (ss_cold, -16 dBm) as the rectified tone lifts
+the gate bias. In high gain Coaly therefore takes inputs up to about -13.5 dBm
+at the worst corner (the slow crossing with bcs passives), short of the
+-10 dBm at which a Bluetooth receiver must still work, and the low-gain mode is
+planned for that.
 
 The tran bench prints the same margin at its -40 dBm tone at every sign-off
 corner, and a row of our own holds it above zero: the least is 0.312 V at

@@ -337,3 +337,55 @@ low gain (it moves about 2 %), stability in both modes, the stress limits as
 transcribed from the process specification, Ct raising IIP3 dB for dB, the
 model's RC node under OpenVAF (gm refitted to abs(y21)), and the sign-off rows
 kept on the leaves with the assembly as a record.
+
+Review of the linearity work
+----------------------------
+
+The linearity work was reviewed once it was built, from its circuits, records,
+plots and rule-script output, with twelve corner crossings run beside them.
+Every row of the specification held there, and two findings were repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The IIP3 quoted at ff_cold holds over a narrow range. The transistors'
+       IM3 there rises 3.5 dB per dB from -40 to -34 dBm per tone and about
+       6 dB per dB above, so the intercept falls from about -4.8 dBm (taken at
+       -34 dBm) to about -14 dBm (taken at -28 dBm). The single-tone P1dB of
+       -19.5 dBm sits about 16 dB below the -40 dBm intercept, where the
+       usual relation puts it about 10 dB below. The -40 dBm figure lies where
+       the stage's third-order term cancels part of the mixer switch's.
+     - minor
+     - The two-tone test gives the IM3 slope from -40 to -34 and from -34 to
+       -28 dBm and the intercept at each level, and says where a slope departs
+       from 3 by more than 0.5 dB per dB. The datasheet gives each intercept
+       with its slope and the range over which it holds, and says that drain
+       compression sets the usable linearity at ff_cold.
+     - ``make twotone`` (slopes and intercepts at every corner it runs) and
+       its tests of the slope code on a known cubic and a known fifth-order
+       case.
+   * - R25
+     - The current density was judged at the wrong corner. layout/rules.py
+       took the largest idle current of the sign-off corners, 4.486 mA in the
+       stage at ff_cold. The process specification's limits hold at 105 C,
+       and ff, 85 C and 1.32 V with bcs passives draws 4.761 mA in the stage,
+       where mid's 2.4 um Metal3 landing ran at 99 % of its limit and the
+       Metal4 bridge at 85 %.
+     - minor
+     - The rule script takes that crossing's idle current too and prints each
+       part's share of its limit. The landing and the mid bus were widened to
+       3.2 um, the bridge and the s and d buses to 3.4 um, and the replica's
+       source got its own Metal3 strap to vss in place of the guard ring's
+       0.32 um of Metal1 (84 %). The kit cells' 0.28 um Metal1 strips showed
+       88 % only because the script put a cell's whole current on each strip.
+       A strip now takes the part that the fingers beside it conduct (two of
+       five at most), 35 %, and a dummy takes none.
+     - ``make rules`` in CI, whose largest share at that crossing is 74 %
+       (mid's Metal3), and ``make crossings``, which runs every bench there.

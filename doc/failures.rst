@@ -233,7 +233,7 @@ internal node, with the input cells' channel current into it, a cascode whose
 current follows its gate and source, a short lag to the drain and the
 capacitances around the node, fitted to the stage's Y parameters from 0.24 to
 9.8 GHz with gm held to the magnitude of y21 at 2.44 GHz. The gain error is now at most
-0.09 dB at the corners and the crossings.
+0.10 dB at the corners and the crossings.
 
 Stress peak set by the tone's switch-on
 ----------------------------------------
@@ -262,3 +262,45 @@ and one build stopped in the kit's PCell library: it writes a file of fixed
 name in the temporary folder while it loads and deletes it after, so one
 process deleted the other's (CI, 2026-12-25). Each PCell run now gets a
 temporary folder of its own.
+
+Single tone too short at the slow corners
+-----------------------------------------
+
+On the two-row cascode, ``make twotone`` refused the single tones from -12 dBm
+at ss_hot and from -14 dBm at ss_cold, so the run wrote no record
+(2026-12-25). The cascode cells' VDS was still rising at the end of the 150 ns
+tone, 11.6 mV (ss_cold, -14 dBm) and 11.7 mV (ss_hot, -12 dBm) over its last
+60 ns beyond the rise at -40 dBm, against the 10 mV that the sweep allows. The
+gate bias follows the rectified tone through Rb, which takes about 110 ns, and
+the climb slowed steadily, so it was a drift and not a pumped node. The tone is
+now held for 320 ns at every corner. The excess rise is then 4.6 and 3.8 mV at
+those inputs and at most 7.7 mV up to -6 dBm at the slow corners, at about
+twice the run time of a single tone.
+
+Current density at the hottest crossing
+---------------------------------------
+
+layout/rules.py judged the stage's DC paths at the largest idle current of the
+sign-off corners, 4.486 mA at ff_cold. The process specification's current
+limits hold at 105 C, and ff, 85 C and 1.32 V with bcs passives draws 4.761 mA
+in the stage. There mid's 2.4 um Metal3 landing at the Metal4 bridge ran at
+99 % of its limit and the 2.6 um bridge at 85 %. The rule script now takes that
+crossing's current as well and prints each part's share. The landing and the
+mid bus are 3.2 um, the bridge 3.4 um and the s and d buses 3.4 um, and the
+replica's source reaches the vss pin on a Metal3 strap of its own rather than
+along the guard ring's 0.32 um of Metal1. The script had also put a cell's
+whole current on each of its diffusion strips and current on the dummies. A
+strip now takes the part that the fingers beside it conduct (two of five for
+an inner strip), and a dummy none. The largest share is now 74 %, on mid's
+Metal3 (``make rules``, 2026-12-25).
+
+Model single tone past P1dB
+---------------------------
+
+With the longer tone the transistor sweep at ss_cold reached its P1dB
+(-9.1 dBm), and the model's single tone then ran at the next input, -8 dBm, as
+the record's rule had it. The model's cubic drove the drain to 2.8 V and
+ngspice stopped on a time step too small (``make twotone``, 2026-12-25). The
+model is a small-signal model, so its single tone now stops at the
+transistors' P1dB. The transistor results of that run were kept, and the model
+was run again at every corner with them (``--reuse``).

@@ -115,3 +115,14 @@ def test_toml_values():
         '{VPB = "vdd - fbb", "a b" = [1, 2.5, true]}'
     with pytest.raises(CrossingError):
         crossings.toml_value(float("inf"))
+
+
+def test_config_only_writes_the_hottest_crossing(tmp_path, monkeypatch):
+    # the rule script's currents come from this corner, the largest stage current at 85 C
+    monkeypatch.setattr("sys.argv", ["crossings.py", "--out", str(tmp_path), "--config-only"])
+    assert crossings.main() == 0
+    config = tomllib.loads((tmp_path / "crossings.toml").read_text())
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    assert corners["ff_hot_1v32"] == {"name": "ff_hot_1v32", "process": "ff", "vdd": 1.32,
+                                      "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"}
+    assert not (tmp_path / "ff_hot_1v32.txt").exists()

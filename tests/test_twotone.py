@@ -560,6 +560,16 @@ def test_record_has_a_summary_row_a_corner():
     assert "model" not in text.split("## Summary")[1]
 
 
+def test_record_lists_transistor_inputs_past_the_model():
+    transistors = fake_result("tt", -5.04)
+    model = dict(fake_result("tt", -6.2), points=[{"pin_dbm": -40, "gain_db": 16.9, "vd_max": 1.21}],
+                 fit={"params": {"i0": 4.5e-3, "gm": 0.16, "gm2": 0.1, "gm3": 1.0},
+                      "model_gain_db": 16.9, "transistor_gain_db": 16.8})
+    text = twotone.record_text([transistors], "a netlist", "2026-12-25", 30.0, -12.0, models={"tt": model})
+    assert "| -40 | 16.80 | 0.00 | 1.200 | xdut.xstage.xm2_01 (30) | VGD | 1.300 | +0.350 | 16.90 | 1.210 |" in text
+    assert "| -20 | 15.60 | 1.20 | 1.900 | xmix.xsw_p | VGD | 1.700 | -0.050 | | |" in text
+
+
 def test_record_marks_a_slope_off_three():
     text = twotone.record_text([fake_result("tt", -5.04, slopes=(3.62, 2.41)), fake_result("ss_cold", -12.03)],
                                "a netlist", "2026-12-25", 30.0, -12.0)
@@ -626,7 +636,7 @@ def test_a_failed_corner_keeps_the_others():
     assert "## ss_hot" not in text and "| ss_cold |" not in text
 
 
-def corner_or_failure(circuit, corner, work, osdi, points, jobs):
+def corner_or_failure(circuit, corner, work, osdi, points, jobs, reuse=False):
     if corner == "ss_hot":
         raise MeasurementError("xdut.xstage.xm2_01 VDS has not settled")
     return fake_result(corner, -5.05), None
@@ -645,10 +655,28 @@ def test_main_writes_the_finished_corners_and_fails(tmp_path, monkeypatch):
     assert "## tt" in text and "## ff_cold" in text and "The run at ss_hot stopped on an error" in text
 
 
+def test_a_kept_corner_is_reused_only_with_the_same_key(tmp_path, monkeypatch, capsys):
+    def no_run(*args, **kwargs):
+        raise AssertionError("a kept corner ran again")
+
+    monkeypatch.setattr(twotone, "measure", no_run)
+    kept = fake_result("tt", -5.05)
+    twotone.keep(tmp_path / "results" / "tt.pkl", (twotone.run_key("* circuit\n"), kept, None))
+    result, model = twotone.measure_corner("* circuit\n", "tt", tmp_path, None, tmp_path, 1, reuse=True)
+    assert result["intercepts"] == kept["intercepts"] and result["kept"] and model is None
+    text = twotone.record_text([result], "netlist", "2026-12-25", 1.0, -12.0)
+    assert "kept from an earlier run" in text and "transistors at tt" in text
+
+    # another circuit, or no --reuse, runs the corner afresh
+    for circuit, reuse in (("* another circuit\n", True), ("* circuit\n", False)):
+        with pytest.raises(AssertionError, match="ran again"):
+            twotone.measure_corner(circuit, "tt", tmp_path, None, tmp_path, 1, reuse=reuse)
+
+
 def test_a_finished_corner_is_kept_on_disk(tmp_path):
     path = tmp_path / "results" / "tt.pkl"
-    twotone.keep(path, (fake_result("tt", -5.05), None))
-    result, model = pickle.loads(path.read_bytes())
+    twotone.keep(path, ("key", fake_result("tt", -5.05), None))
+    _, result, model = pickle.loads(path.read_bytes())
     assert result["intercepts"][0] == -5.05 and model is None
     assert not path.with_suffix(".part").exists()
 
@@ -727,10 +755,10 @@ def test_sweep_refuses_an_input_still_pumping(monkeypatch):
             twotone.power_sweep(CompressingTone(-30, 0.017), "tt", pool, jobs=2)
 
 
-def test_model_powers_stop_past_p1db():
+def test_model_powers_stop_at_p1db():
     points = [{"pin_dbm": p} for p in (-40, -30, -20, -12, -10, -8)]
-    assert twotone.model_powers({"points": points, "p1db": -10.8, "safe_input": -21.8}) == [-40, -30, -20, -12, -10]
-    assert twotone.model_powers({"points": points, "p1db": -10.8, "safe_input": -np.inf}) == [-40, -30, -20, -12, -10]
+    assert twotone.model_powers({"points": points, "p1db": -10.8, "safe_input": -21.8}) == [-40, -30, -20, -12]
+    assert twotone.model_powers({"points": points, "p1db": -10.8, "safe_input": -np.inf}) == [-40, -30, -20, -12]
     assert twotone.model_powers({"points": points, "p1db": -30.0, "safe_input": -9.0}) == [-40, -30]
 
 
@@ -819,7 +847,7 @@ def test_sweep_safe_to_its_last_input_puts_the_safe_input_above_it(monkeypatch):
     assert p1db == pytest.approx(-25.0, abs=0.01) and safe_input == np.inf
     assert twotone.limit_text(safe_input) == "above -10 dBm"
     assert twotone.limit_text(-np.inf) == "below -40 dBm" and twotone.limit_text(-12.34) == "-12.3 dBm"
-    assert twotone.model_powers({"points": points, "p1db": p1db, "safe_input": safe_input}) == [-40, -30, -20]
+    assert twotone.model_powers({"points": points, "p1db": p1db, "safe_input": safe_input}) == [-40, -30]
 
 
 def test_settling_is_judged_on_pairs_near_their_limit():

@@ -7,6 +7,7 @@ import csv
 import datetime
 import importlib.util
 import os
+import hashlib
 import pickle
 import re
 import resource
@@ -908,16 +909,17 @@ def corner_text(result, model=None):
         return lines
 
     lines += ["The transistor sweep stops at the end of the batch of runs that has passed both P1dB "
-              "and the first unsafe input. The model runs at the same inputs up to the first one past "
-              "P1dB, and no stress is taken on it.", "",
+              "and the first unsafe input. The model runs at the same inputs up to the "
+              "transistors' P1dB, and no stress is taken on it.", "",
               "| Input (dBm) | Gain, transistors (dB) | Compression, transistors (dB) | "
               "Peak v(xdut.d), transistors (V) | Worst device, transistors | Pair | Peak (V) | "
               "Margin (V) | Gain, model (dB) | Peak v(xdut.d), model (V) |",
               "|---|---|---|---|---|---|---|---|---|---|"]
-    for point in model["points"]:
-        p = transistors.get(point["pin_dbm"])
-        lines.append(f"| {point['pin_dbm']:g} | " + " | ".join([""] * 7 if p is None else cells(p))
-                     + f" | {point['gain_db']:.2f} | {point['vd_max']:.3f} |")
+    modelled = {p["pin_dbm"]: p for p in model["points"]}
+    for pin in sorted(set(transistors) | set(modelled)):
+        p, m = transistors.get(pin), modelled.get(pin)
+        lines.append(f"| {pin:g} | " + " | ".join([""] * 7 if p is None else cells(p))
+                     + (" | | |" if m is None else f" | {m['gain_db']:.2f} | {m['vd_max']:.3f} |"))
     return lines
 
 
@@ -1012,7 +1014,7 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
             "side of the bias, times a drain knee. It is meant for small signals and does not "
             "compress like the transistors, so input P1dB and the device stress are taken from the "
             "transistors only. The model's single tone runs at the inputs of the transistor sweep "
-            "up to the first one past P1dB, and it is listed "
+            "up to their P1dB, and it is listed "
             "beside theirs for comparison.",
             "",
         ]
@@ -1027,6 +1029,19 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
         f"Run on {date} at {corners}, the corners side by side, one ngspice thread a run and at most {jobs} runs at a time at each corner. "
         f"The record took {wall_s:.0f} s of wall time and {cpu_s:.0f} s of ngspice CPU time.",
         "",
+    ]
+    kept = [(result["corner"], label) for result in results
+            for label, run in (("transistors", result), ("model", models.get(result["corner"])))
+            if run is not None and run.get("kept")]
+    if kept:
+        lines += [
+            "These results were kept from an earlier run of the same circuit, deck, model and "
+            "settings (`--reuse`), and their times and CPU figures are that run's: "
+            + ", ".join(f"{label} at {corner}" for corner, label in kept) + ". The wall time above "
+            "is this run's alone.",
+            "",
+        ]
+    lines += [
         "## Summary",
         "",
     ]
@@ -1071,16 +1086,14 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
 
 
 def model_powers(transistors):
-    """The inputs of the transistor sweep up to the first past P1dB.
+    """The inputs of the transistor sweep up to the transistors' P1dB.
 
-    The model is meant for small signals and takes no stress, and further up its cubic
-    drives the drain to 3 V, where ngspice stops on a time step too small. The transistor
-    sweep stops only at the end of a batch, so the cut is made here and does not move with
-    the batch size.
+    The model is meant for small signals and takes no stress. Past P1dB its cubic drives
+    the drain towards 3 V, where ngspice stops on a time step too small (ss_cold, -8 dBm).
+    The transistor sweep stops only at the end of a batch, so the cut is made here and does
+    not move with the batch size.
     """
-    pin = [point["pin_dbm"] for point in transistors["points"]]
-    beyond = [p for p in pin if p >= transistors["p1db"]]
-    return [p for p in pin if not beyond or p <= beyond[0]]
+    return [point["pin_dbm"] for point in transistors["points"] if point["pin_dbm"] <= transistors["p1db"]]
 
 
 def measure_model(corner, work, osdi, pool, jobs, transistors):
@@ -1117,22 +1130,55 @@ def keep(path, result):
     part.replace(path)
 
 
-def measure_corner(circuit, corner, work, osdi, points, jobs):
-    """Transistors, then the model where one is compiled, at one corner with jobs runs at a time."""
+def run_key(circuit):
+    """What a kept result must have been made with to be reused: the circuit, the model's
+    source, the deck and every setting of the runs."""
+    settings = (TWO_TONE, TWO_TONE_LEVELS, TWO_TONE_SETTLE, TWO_TONE_WINDOW, SINGLE_TONE,
+                SINGLE_TONE_SETTLE, SINGLE_TONE_WINDOW, SWEEP_DBM, TONE_START, COMPRESSION_DB,
+                STRESS_LIMITS_V, STRESS_START, SETTLE_WINDOW, SETTLE_TOLERANCE_V, SETTLE_SCOPE_V)
+    digest = hashlib.sha256(repr(settings).encode())
+    for text in (circuit, DECK.read_text(), lna_model.MODEL_SOURCE.read_text()):
+        digest.update(text.encode())
+    return digest.hexdigest()
+
+
+def kept_result(path, key):
+    """The transistor result and model result (or None) kept at path with the same key, or None."""
+    if not path.is_file():
+        return None
+    kept_key, result, model = pickle.loads(path.read_bytes())
+    return (result, model) if kept_key == key else None
+
+
+def measure_corner(circuit, corner, work, osdi, points, jobs, reuse=False):
+    """Transistors, then the model where one is compiled, at one corner with jobs runs at a
+    time. With reuse, a result kept from an earlier run with the same key is taken as it is,
+    and a corner kept without its model runs the model alone."""
     kept = Path(work) / "results" / f"{corner}.pkl"
-    kept.unlink(missing_ok=True)
+    key = run_key(circuit)
+    found = kept_result(kept, key) if reuse else None
+    if found is not None and (found[1] is not None or osdi is None):
+        result, model = found
+        print(f"{corner}: kept from an earlier run", flush=True)
+        return dict(result, kept=True), None if model is None else dict(model, kept=True)
+    if found is None:
+        kept.unlink(missing_ok=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        result = measure(circuit, corner, work / "transistors", pool, jobs)
-        write_points(points, "transistors", result, TRANSISTOR_NETLIST)
-        print(summary_line("transistors", result), flush=True)
-        keep(kept, (result, None))
+        if found is None:
+            result = measure(circuit, corner, work / "transistors", pool, jobs)
+            write_points(points, "transistors", result, TRANSISTOR_NETLIST)
+            print(summary_line("transistors", result), flush=True)
+            keep(kept, (key, result, None))
+        else:
+            result = dict(found[0], kept=True)
+            print(f"{corner}: transistors kept from an earlier run", flush=True)
         if osdi is None:
             return result, None
         model = measure_model(corner, work / "model", osdi, pool, jobs, result)
         write_points(points, "model", model, MODEL_NETLIST)
         print(summary_line("model", model) + f"; model minus transistors "
               f"{model['main']['iip3_dbm'] - result['main']['iip3_dbm']:+.2f} dB", flush=True)
-        keep(kept, (result, model))
+        keep(kept, (key, {k: v for k, v in result.items() if k != "kept"}, model))
         return result, model
 
 
@@ -1169,6 +1215,9 @@ def main():
     parser.add_argument("--points", default=str(RECORDS), help="folder for the CSV files")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time at each corner")
     parser.add_argument("--no-model", action="store_true", help="transistors only")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take each corner's result kept in WORK/results by an earlier run of the "
+                             "same circuit, model and settings")
     args = parser.parse_args()
     corners = args.corners.split(",")
     for corner in corners:
@@ -1184,7 +1233,8 @@ def main():
     osdi = None if args.no_model else compile_model(work / "model")
     # Each corner runs in a process of its own, so that its ngspice CPU time is its own.
     with ProcessPoolExecutor(max_workers=len(corners)) as corner_pool:
-        futures = [corner_pool.submit(measure_corner, circuit, corner, work, osdi, args.points, args.jobs)
+        futures = [corner_pool.submit(measure_corner, circuit, corner, work, osdi, args.points, args.jobs,
+                                      args.reuse)
                    for corner in corners]
         results, models, failures = collect(corners, futures)
 

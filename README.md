@@ -150,29 +150,31 @@ The extraction record (`make extraction`, *Coaly after extraction*) gives gain,
 NF, S11 and K at tt and ss_cold on the schematic, on our own extracted netlist and
 on signoff's finger-by-finger netlist. On the finger-by-finger netlist the gain is
 0.4 dB lower and the input resonance 2.9 to 3.3 % lower than on ours. Every bench,
-the model bench with it, was also run once at the five corner crossings that the
-ranges allow (`make crossings`, *Coaly at the corner crossings*). Every row of the
+the model bench with it, was also run once at the six corner crossings that the
+ranges allow (`make crossings`, *Coaly at the corner crossings*, 2026-12-25). Every row of the
 specification is met there, and so is every row of our own but the IIP3 margin,
--9.88 dBm at ss, -40 C with bcs passives. The least gain in the band is 14.33 dB
+-9.90 dBm at ss, -40 C with bcs passives. The least gain in the band is 14.31 dB
 (ff, -40 C, 1.32 V, wcs passives), the worst NF 2.09 dB, the worst S11 -13.3 dB,
-the least K 5.23 and the largest model gain error 0.09 dB.
+the least K 5.25 and the largest model gain error 0.10 dB.
 
 The model bench fits the Verilog-A model of lna_stage at each corner from the
 stage alone (DC sweeps of gate, drain and rep, Y parameters from 0.24 to 9.8 GHz
 and .noise), then runs the whole circuit with xstage pointed at the model. Its
 IIP3 is -6.37, -9.72, -11.24 and -3.80 dBm at tt, ss_hot, ss_cold and ff_cold,
 and its gain is within 0.07 dB of the transistors'. The transistor two-tone on
-our own extracted netlist (`make twotone`, 2026-12-25) gives -5.26, -9.43, -10.87, -3.24 and -9.60 dBm at tt, ss_hot, ss_cold, ff_cold and
-the crossing ss_cold_bcs, within 1.1 dB of the model. Our own aim of -9 dBm is
-missed at the slow corners, where the mixer stand-in's on switch sets the
-intercept (`make diagnosis`, *Where the IIP3 comes from*; doc/failures.rst
-gives the three attempts). Input P1dB is -14.4, -19.5 and -11.6 dBm at tt, ff_cold and ss_cold_bcs, and
-the largest input at which every MOS holds the process specification's stress
-limits is -3.6, -12.6 and -13.6 dBm there, where the cascode cells' VDS reaches
-its limit first. The run stopped at ss_hot and ss_cold, where the cascode cells'
-VDS was still rising at the end of the tone from -12 and -14 dBm on, so its
-record was not written and the item stands in signoff/pending; up to -14 and
--16 dBm there every device kept 0.3 V of margin.
+our own extracted netlist (`make twotone`, 2026-12-25, *Coaly linearity on
+transistors and on the model*) gives -5.27, -9.43, -10.87, -3.24 and -9.61 dBm
+at tt, ss_hot, ss_cold, ff_cold and the crossing ss_cold_bcs, within 1.12 dB of
+the model. The IM3 slope stays within 0.15 of 3 from -40 to -28 dBm per tone at
+every corner but ff_cold, where it is 3.74 and then 5.97 dB per dB, so the
+-3.24 dBm there holds at -40 dBm per tone alone and drain compression sets the
+usable linearity. Our own aim of -9 dBm is missed at the slow corners, where
+the mixer stand-in's on switch sets the intercept (`make diagnosis`, *Where the
+IIP3 comes from*; doc/failures.rst gives the three attempts). Input P1dB is
+-14.4, -8.2, -9.1, -19.6 and -11.6 dBm at those corners, and the largest input
+at which every MOS holds the process specification's stress limits is -3.6,
+-8.9, -12.3, -12.6 and -13.5 dBm, where the cascode cells' VDS reaches its
+limit first.
 
 Figures at tt from the same sign-off run, extracted, no mismatch (`make bench-tt`
 prints the same with each bench's wall time):
@@ -224,11 +226,11 @@ Other targets write records, failures too:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossings` | every bench, the model bench with them, once at the corner crossings that the ranges allow beyond the sign-off corners (ff hot at 1.08 V, ff cold with wcs passives, ss cold and hot with bcs passives, ss hot at 1.32 V) | doc/records/crossings.md |
+| `make crossings` | every bench, the model bench with them, once at the corner crossings that the ranges allow beyond the sign-off corners (ff hot at 1.08 V, ff cold with wcs passives, ss cold and hot with bcs passives, ss hot at 1.32 V, ff hot at 1.32 V with bcs passives) | doc/records/crossings.md |
 | `make extraction` | ac, noise and sp at tt and ss_cold on the schematic and on both extracted netlists | doc/records/extraction.md |
 | `make size` | the sizing script, with the cascode's width against the density at ss_cold and the gate-referred intercept at the four corners, and each two-port also written as a Touchstone file in build/ | tools/sizing_table.md |
 | `make cells` | the stage as drawn against cells of 15 fingers and devices of 75, at tt | doc/records/cells_vs_fingers.md |
-| `make twotone` | the two-tone test and the single-tone sweep with the stress of every MOS, on transistors at tt, ss_hot, ss_cold, ff_cold and the crossing ss_cold_bcs, with the model beside; the corners run side by side, `JOBS` runs at a time each | doc/records/twotone.md (not renewed for the current design, see Open items) |
+| `make twotone` | the two-tone test and the single-tone sweep with the stress of every MOS, on transistors at tt, ss_hot, ss_cold, ff_cold and the crossing ss_cold_bcs, with the model beside; the IM3 slope and intercept at -40, -34 and -28 dBm per tone; the corners run side by side, `JOBS` runs at a time each (tools/twotone.py --reuse takes a corner kept by an earlier run of the same circuit and settings) | doc/records/twotone.md |
 | `make diagnosis` | the two-tone test on transistors, on the model, on the model made linear and on the transistors with the mixer stand-in's switches as resistors, at the same five corners | doc/records/linearity_diagnosis.md |
 | `make fullband` | gain, S11 and NF from 0.1 to 20 GHz on transistors at tt and on the model at tt and ss_cold | doc/records/fullband.md |
 | `make plots` | the datasheet's plots from the last twotone and fullband runs | doc/plots/ |
@@ -238,6 +240,5 @@ Other targets write records, failures too:
 signoff/pending lists every row that is not met and every part of the
 specification that is not built yet, each with its reason. CI prints it. Now it
 holds the IIP3 margin row of our own (three attempts, doc/failures.rst), the
-planted fault replica_one_finger as a listed miss, the linearity record that
-stopped at ss_hot and ss_cold, and the low-gain mode and the whole-core drawing,
-which are not built yet.
+planted fault replica_one_finger as a listed miss, and the low-gain mode and the
+whole-core drawing, which are not built yet.
