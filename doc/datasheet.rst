@@ -29,6 +29,10 @@ resonance. The drain tank is Ld with Ctune, Rd damps it, and Cc lifts the mixer
 node to about 660 ohm at the drain. Enable switches the cascode gate, while the
 replica and its filter stay biased.
 
+Where a figure below cites the sign-off run of 2026-12-25, it is the
+``signoff run signoff/coaly.toml`` of the CI run of commit cba5391 on a clean
+clone. The records cite their own make targets.
+
 The drawn core is shown below (``python3 layout/plot_layout.py``).
 
 .. image:: layout_lna_stage.png
@@ -127,7 +131,7 @@ Stability
 
 Coaly is unconditionally stable with the mixer in place. Between 50 ohm ports,
 with port 2 on the mixer's RF node and the mixer stand-in loading it, Rollett's
-K is at least 6.07 (ff_cold) and abs(delta) at most 0.664 (ss_hot) from 0.1 to
+K is at least 6.09 (ff_cold) and abs(delta) at most 0.664 (ss_hot) from 0.1 to
 20 GHz at every sign-off corner (sp bench, sign-off run of 2026-12-25). At the
 crossings K stays at 5.25 or more and abs(delta) at 0.656 or less (*Coaly at
 the corner crossings*). No block
@@ -448,8 +452,8 @@ rises by about 1.1 dB, and the model's IIP3 falls to -12.28 dBm at ss_cold
 (sign-off run of 2026-12-25).
 
 The replica as one finger was caught on the design with one cascode row. On
-the two cascode rows it moves the model's IIP3 from -6.37 to -9.58 dBm at tt
-and from -3.80 to -10.22 dBm at ff_cold, which stays above the -12 dBm row, and
+the two cascode rows it moves the model's IIP3 from -6.38 to -9.59 dBm at tt
+and from -3.83 to -10.24 dBm at ff_cold, which stays above the -12 dBm row, and
 at ss_hot and ss_cold the model's drain knee cannot be fitted to the stage
 under it, which stops the bench. It stays in the configuration as a listed
 miss in signoff/pending.

@@ -101,21 +101,21 @@ Metal4 bridge, and next 70 % on the s and d buses (`make rules`, 2026-12-25).
 ## Results
 
 All figures below come from one `signoff run signoff/coaly.toml` of the
-committed design (2026-12-25). lna_stage and lna_tuning are simulated on our own
-extracted netlist and lna_bias on its schematic, so signoff's table says 'met on
-the schematic' for every row. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
+committed design (the CI run of commit cba5391, 2026-12-25). lna_stage and
+lna_tuning are simulated on our own extracted netlist and lna_bias on its
+schematic, so signoff's table says 'met on the schematic' for every row. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C,
 bcs). Mismatch rows use 16 fixed-seed samples at tt. The worst value over the
 corners is given with the corner it came from.
 
 | Row | Limit | Worst | Corner | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Transient gain, typical (function_tt) | at least 12 dB | 15.49 dB | tt | tran | extracted | met |
+| Transient gain, typical (function_tt) | at least 12 dB | 15.48 dB | tt | tran | extracted | met |
 | Transient gain (function) | at least 12 dB | 15.37 dB | ff_cold | tran | extracted | met |
-| Gain, 2.40 to 2.48 GHz | at least 12 dB | 15.01 dB | ff_cold | ac | extracted | met |
+| Gain, 2.40 to 2.48 GHz | at least 12 dB | 15.02 dB | ff_cold | ac | extracted | met |
 | Noise figure at 2.44 GHz | at most 4.0 dB | 2.07 dB | ss_hot | noise | extracted | met |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -15.0 dB | ff_cold | ac | extracted | met |
-| Rollett K, 0.1 to 20 GHz | above 1 | 6.07 | ff_cold | sp | extracted | met |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -15.1 dB | ff_cold | ac | extracted | met |
+| Rollett K, 0.1 to 20 GHz | above 1 | 6.09 | ff_cold | sp | extracted | met |
 | Rollett abs(delta), 0.1 to 20 GHz | below 1 | 0.664 | ss_hot | sp | extracted | met |
 | Supply current at 1.2 V | at most 5.5 mA | 4.67 mA | tt | idle | extracted | met |
 | Supply current under mismatch | at most 5.5 mA | 4.83 mA | tt, sample 3 | idle | extracted | met |
@@ -124,14 +124,14 @@ corners is given with the corner it came from.
 | IIP3 at 2.44 GHz, model | at least -12 dBm | -11.24 dBm | ss_cold | model | model, fitted on extracted | met |
 | Model gain against transistors | within 0.5 dB | 0.07 dB | tt | model | model and extracted | met |
 | Stretch: noise figure | at most 3.0 dB | 2.07 dB | ss_hot | noise | extracted | met (gates nothing) |
-| Stretch: S11 | at most -10 dB | -15.0 dB | ff_cold | ac | extracted | met (gates nothing) |
+| Stretch: S11 | at most -10 dB | -15.1 dB | ff_cold | ac | extracted | met (gates nothing) |
 | iref pin below vdd (our own row) | at least 0.3 V | 0.347 V | ss_cold | idle | extracted | met |
 | Current after a 30 ns disable against the first (our own row) | within 0.2 % | 0.101 % | tt | idle | extracted | met |
 | IIP3 margin, model (our own row) | at least -9 dBm | -11.24 dBm | ss_cold | model | model, fitted on extracted | missed, pending after three attempts |
 | Model gain margin (our own row) | within 0.2 dB | 0.07 dB | tt | model | model and extracted | met |
 | Device stress margin at the -40 dBm tone (our own row) | at least 0 V | 0.312 V | ff_cold | tran | extracted | met |
 
-The IIP3 margin row is also missed at ss_hot (-9.72 dBm). The stress margin is
+The IIP3 margin row is also missed at ss_hot (-9.73 dBm). The stress margin is
 the least, over the run and over every MOS that the tone reaches, of 1.65 V
 less the peak of abs(VGS) or abs(VGD), or 1.8 V less the peak of abs(VDS), the
 limits of the SG13G2 Process Specification, Section 2.1. At ff_cold it is set
@@ -160,7 +160,7 @@ the least K 5.25 and the largest model gain error 0.10 dB.
 The model bench fits the Verilog-A model of lna_stage at each corner from the
 stage alone (DC sweeps of gate, drain and rep, Y parameters from 0.24 to 9.8 GHz
 and .noise), then runs the whole circuit with xstage pointed at the model. Its
-IIP3 is -6.37, -9.72, -11.24 and -3.80 dBm at tt, ss_hot, ss_cold and ff_cold,
+IIP3 is -6.38, -9.73, -11.24 and -3.83 dBm at tt, ss_hot, ss_cold and ff_cold,
 and its gain is within 0.07 dB of the transistors'. The transistor two-tone on
 our own extracted netlist (`make twotone`, 2026-12-25, *Coaly linearity on
 transistors and on the model*) gives -5.27, -9.43, -10.87, -3.24 and -9.61 dBm
@@ -181,16 +181,17 @@ prints the same with each bench's wall time):
 
 | Bench | Figures |
 |---|---|
-| ac | gain 15.49 dB at 2.44 GHz, 15.49 and 15.35 dB at the band edges, S11 -17.9 dB, input resonance 2.470 GHz, switch on-resistance 34.1 ohm |
+| ac | gain 15.49 dB at 2.44 GHz, 15.49 and 15.34 dB at the band edges, S11 -17.9 dB, input resonance 2.469 GHz, switch on-resistance 34.1 ohm |
 | noise | NF 1.69 dB, 45 % of the added noise from the winding of Lg and 43 % from the core |
-| sp | K 6.14, abs(delta) 0.639 |
+| sp | K 6.16, abs(delta) 0.639 |
 | idle | 4.668 mA, 0.300 mA before enable, 90 % of the current 21.4 ns after en, iref pin at 0.641 V, 0.101 % after a 30 ns disable |
-| tran | 15.49 dB, drain peak 1.242 V, stress margin 0.432 V (the mixer stand-in's on switch) |
+| tran | 15.48 dB, drain peak 1.242 V, stress margin 0.432 V (the mixer stand-in's on switch) |
 
 A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the
 documents, the rule script with its idle runs, and `signoff run` on both
-configurations with the model bench and the four planted faults) took 183 s
-of wall time on 8 cores from a fresh clone with an empty HOME (2026-12-25).
+configurations with the model bench and the four planted faults) took 257 s
+of wall time on 8 cores from a fresh clone of commit cba5391 with an empty
+HOME (2026-12-25); the figures above come from that run.
 
 ## Tools
 
