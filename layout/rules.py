@@ -284,9 +284,7 @@ class Tracing:
                 placed = local.transformed(walk.trans() * walk.inst_trans())
                 covered += placed
                 strips = self.pieces.touching(placed, "Activ")
-                fingers = {strip: sum(1 for channel in placed.each()
-                                      if not kdb.Region(channel).interacting(
-                                          kdb.Region(self.pieces.polygon[strip])).is_empty())
+                fingers = {strip: placed.interacting(kdb.Region(self.pieces.polygon[strip])).count()
                            for strip in strips}
                 self.devices.append((placed.bbox(), strips, fingers, placed.count()))
             walk.next()
