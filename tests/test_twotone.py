@@ -535,7 +535,7 @@ def test_expansion_of_the_sweep():
 def fake_result(corner, iip3, slopes=(3.0, 3.0)):
     run = {"pin_dbm": -40.0, "tone_v": 0.0224, "im3_v": 1.1e-5, "tone_dbv": -33.0, "im3_lower_dbv": -100.0,
            "im3_upper_dbv": -99.0, "gain_db": 16.8, "im3_dbc": -66.0, "floor_dbc": -100.0,
-           "iip3_lower_dbm": iip3 + 0.5, "iip3_upper_dbm": iip3, "iip3_dbm": iip3, "im3_db": -99.0, "vd_max": 1.3}
+           "iip3_lower_dbm": iip3 + 0.5, "iip3_upper_dbm": iip3, "iip3_dbm": iip3, "vd_max": 1.3}
     points = [{"pin_dbm": -40, "gain_db": 16.8, "vd_max": 1.2, "device": "xdut.xstage.xm2_01", "count": 30,
                "pair": "VGD", "peak_v": 1.3, "stress_margin_v": 0.35},
               {"pin_dbm": -20, "gain_db": 15.6, "vd_max": 1.9, "device": "xmix.xsw_p", "count": 1,

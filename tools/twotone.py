@@ -670,7 +670,6 @@ def two_tone(sim, corner, tone_dbm):
         "iip3_lower_dbm": iip3[0],
         "iip3_upper_dbm": iip3[1],
         "iip3_dbm": min(iip3),
-        "im3_db": db(max(lower_im3, upper_im3)),
         "vd_max": vd_max,
     }
 
