@@ -441,9 +441,12 @@ def net_parts(tracing, name, net, current):
             if group[key[1]] == group[key[2]]:
                 looped.add(key)
 
+    # The loads are sums over sets, whose order follows the string hash of each run, so
+    # they are taken with fsum: a plain sum would differ in its last bits from run to run
+    # and pick a different one of equally loaded parts as the worst.
     def carried(served):
         count = len({key[:2] for key in served if key[0] != "pin"})
-        return min(cap, sum(items[key] for key in served)), count
+        return min(cap, math.fsum(items[key] for key in served)), count
 
     def beyond(groups, own):
         loads = [set().union(*(holders[piece] for piece in members)) for members in groups]
@@ -451,7 +454,7 @@ def net_parts(tracing, name, net, current):
             pin = ("pin", next(iter(pins)))
             anchor = next((index for index, load in enumerate(loads) if pin in load), None)
         else:
-            weights = [sum(items[key] for key in load) for load in loads]
+            weights = [math.fsum(items[key] for key in load) for load in loads]
             anchor = weights.index(max(weights)) if weights else None
         return carried(own.union(*(load for index, load in enumerate(loads) if index != anchor)))
 
