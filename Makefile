@@ -39,7 +39,7 @@ own: magic
 # The corners run in one signoff call, two at a time, because a second call on the same
 # bench is refused while the first holds its output folder.
 RULE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot_1v32
-RULE_NETS := --nets lna_stage:s,mid,d=main --nets lna_stage:vss,rep=reference --unlabelled mid=s,d \
+RULE_NETS := --nets lna_stage:s,mid,d,dump,vdd=main --nets lna_stage:vss,rep=reference --unlabelled mid=s,d \
 	--nets lna_tuning:d=main --nets lna_tuning:vdd=supply
 
 rules: gds own

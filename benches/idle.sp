@@ -11,11 +11,14 @@ iref vdd iref 0.3m
 ven en_drive 0 pwl(0 0 20n 0 21n {vdd} 1025n {vdd} 1026n 0 1055n 0 1056n {vdd})
 ren en_drive en 1k
 
+* high gain
+vlg lg 0 0
+
 * 50 ohm source, no signal
 vs src 0 0
 rs src rf_in 50
 
-xdut rf_in rf_out en iref vdd 0 coaly
+xdut rf_in rf_out en lg iref vdd 0 coaly
 
 * mixer held static, lo from a 100 ohm driver
 vlo lo_drive 0 {vdd}

@@ -9,13 +9,16 @@ iref vdd iref 0.3m
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 
+* high gain
+vlg lg 0 0
+
 * 50 ohm source, noiseless
 * The deck runs at the corner's temperature, so the source's own noise is left out
 * and added back below at 290 K.
 vs src 0 dc 0 ac 1
 rs src rf_in 50 noisy=0
 
-xdut rf_in rf_out en iref vdd 0 coaly
+xdut rf_in rf_out en lg iref vdd 0 coaly
 
 * mixer held static, lo from a 100 ohm driver
 vlo lo_drive 0 {vdd}

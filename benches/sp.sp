@@ -9,13 +9,16 @@ iref vdd iref 0.3m
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 
+* high gain
+vlg lg 0 0
+
 * 50 ohm ports at 0 V DC
 * rf_in is DC-blocked inside and rf_out sits at 0 V through the on switch, so
 * neither port moves the bias.
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut rf_in rf_out en iref vdd 0 coaly
+xdut rf_in rf_out en lg iref vdd 0 coaly
 
 * mixer held static, lo from a 100 ohm driver
 vlo lo_drive 0 {vdd}

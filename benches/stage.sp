@@ -9,12 +9,13 @@ rbias rep g 20k
 vsig sig 0 dc 0 ac 1
 csig sig g 100p
 
-* source to ground, cascode gate at vdd
+* source to ground, high gain: both cascode groups at vdd, dump cells off
 * The drain is held at vdd by a source whose current is the output.
 vcasc casc 0 {vdd}
+vdump casc_lg 0 0
 vd vdd d 0
 
-xdut g 0 d casc rep vdd 0 lna_stage
+xdut g 0 d casc casc casc_lg rep vdd 0 lna_stage
 
 .control
 set num_threads=1

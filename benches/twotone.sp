@@ -32,6 +32,10 @@ iref vdd iref 0.3m
 ven en_drive 0 pwl(0 0 5n 0 6n {vdd})
 ren en_drive en 1k
 
+* gain mode, 0 for high gain and 1 for low gain
+.param lg=0
+vlg lg 0 {lg * vdd}
+
 * 50 ohm source, tones ramped up over 10 ns
 * A tone switched on at full amplitude within one cycle rings the tank past its
 * steady swing and would set the device-stress peak by itself.
@@ -41,7 +45,7 @@ btone1 src tone2 v = {emf} * v(env) * sin(2 * pi * {f1} * (time - {tone_start}))
 btone2 tone2 0 v = {emf * (tones - 1)} * v(env) * sin(2 * pi * {f2} * (time - {tone_start}))
 rs src rf_in 50
 
-xdut rf_in rf_out en iref vdd 0 coaly
+xdut rf_in rf_out en lg iref vdd 0 coaly
 
 * mixer held static, lo from a 100 ohm driver
 vlo lo_drive 0 {vdd}

@@ -2,7 +2,7 @@
 
 .include inductor.sp
 
-.subckt coaly rf_in rf_out en iref vdd vss
+.subckt coaly rf_in rf_out en lg iref vdd vss
 
 * off-core inductors, Q = 10 at 2.44 GHz
 * Ls sets Re(Zin) to 50 ohm with the windings' losses included.
@@ -14,8 +14,8 @@ xls s vss inductor l=0.79n
 xld vdd d inductor l=5.5n
 
 * iref is the replica's diode node
-xstage g s d casc iref vdd vss lna_stage
+xstage g s d casc casc_hg casc_lg iref vdd vss lna_stage
 xtune gi g s d rf_out vdd vss lna_tuning
-xbias en iref g casc vdd vss lna_bias
+xbias en lg iref g casc casc_hg casc_lg vdd vss lna_bias
 
 .ends coaly

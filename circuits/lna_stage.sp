@@ -1,6 +1,6 @@
 * Coaly gain stage: input and cascode cells, replica pair, dummies
 
-.subckt lna_stage g s d casc rep vdd vss
+.subckt lna_stage g s d casc casc_hg casc_lg rep vdd vss
 
 * input cells, 15 x (5 x 2 um), rfmode=1
 * Cells, not fingers: each cell carries the card's 40 ohm gate term, so 15 cells
@@ -25,36 +25,88 @@ xm1_15 mid g s vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 * cascode cells, 30 x (5 x 2 um), two over each input cell
 * Half the density of the input cells lowers VGS2 by about 60 mV at ss_cold, so
 * the input cells keep about 90 mV beyond VDSAT1 + 0.1 V there instead of 30 mV.
-xm2_01 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_02 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_03 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_04 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_05 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_06 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_07 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_08 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_09 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_10 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_11 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_12 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_13 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_14 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_15 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_16 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_17 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_18 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_19 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_20 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_21 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_22 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_23 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_24 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_25 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_26 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_27 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_28 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_29 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2_30 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+* Low gain steers the current at this row: 4 of the 30 stay on d and the other
+* 26 hand their current to 26 dump cells on vdd, so the step is 20 log(30/4) =
+* 17.5 dB at every corner, with mid, the match and the current unchanged.
+
+* always on, 4 cells in the middle two columns
+* 4 of 30 keeps the drain swing at -10 dBm near 0.35 V at ff_cold, inside the
+* 1.65 V gate-drain limit for the parked cells below and on the drain's headroom.
+xm2a_1 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2a_2 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2a_3 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2a_4 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+
+* on in high gain, gates parked near vdd / 3 in low gain
+xm2b_01 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_02 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_03 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_04 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_05 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_06 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_07 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_08 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_09 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_10 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_11 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_12 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_13 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_14 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_15 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_16 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_17 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_18 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_19 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_20 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_21 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_22 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_23 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_24 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_25 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2b_26 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+
+* dump cells, on in low gain, gates parked in high gain
+* Like the cascode cells, so the current splits by count. Off they add about
+* 7 fF each to mid.
+xm3_01 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_02 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_03 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_04 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_05 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_06 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_07 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_08 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_09 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_10 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_11 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_12 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_13 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_14 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_15 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_16 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_17 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_18 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_19 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_20 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_21 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_22 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_23 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_24 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_25 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm3_26 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+
+* dump drain resistor, about 24 ohm
+* The 4 cells on d lose part of their share to their own output conductance
+* against the tank, and the tank sits about 4 % higher in low gain, where 26 of
+* its cells are off. Both make the step about 1 dB larger than 20 log(30/4).
+* This resistor takes the same kind of share from the dump cells and centres the
+* step on its design value. 3.9 mA over 8 um keeps rppd at 0.49 mA/um.
+xrdump vdd dump vss rppd w=8u l=0.5u
+
+* return for the dump current, about 2.9 pF
+* The dump cells put their share of the RF current into vdd. This brings it back
+* to vss beside them rather than through the supply's bond wire.
+xcdump vdd vss cap_cmim w=64u l=30u
 
 * replica pair
 * One input cell under two cascode cells gated from vdd, the same ratio as the

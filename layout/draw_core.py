@@ -6,7 +6,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from kit import METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, VIA3  # noqa: E402
+from kit import (CONT, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1,  # noqa: E402
+                 VIA1, VIA2, VIA3, VIA4)
 
 GDS_DIR = kit.ROOT / "build" / "gds"
 
@@ -35,20 +36,40 @@ GATE_STUB = (1.30, 3.00)
 D_BAR = (3.32, 3.90)
 
 # rows and buses (um, absolute y)
-# Two cascode rows share the casc bus between them: the lower row's gates come up
-# to it and the upper row's come down. Each column's source and drain bars run
-# through both rows.
+# Two cascode rows share their gate buses between them: the lower row's gates come
+# up to them and the upper row's come down. Each column's source and drain bars run
+# through both rows. The dump rows above the d bus repeat that pattern with casc_lg.
 CASCODE_Y = (9.20, 16.60)
 G_BUS = (-2.80, -0.80)
 S_BUS = (-6.80, -3.40)
 MID_BUS = (6.00, 9.20)
 RMID_BAND = (6.00, 7.00)
 REP_BAND = (7.60, 8.60)
-CASC_BUS = (15.00, 16.00)
+CASC_HG_BUS = (14.70, 15.45)
+CASC_BUS = (15.75, 16.50)
 REP_UP = (22.40, 23.40)
 D_BUS = (24.00, 27.40)
+DUMP_Y = (28.00, 35.40)
+MID_TOP = (28.20, 31.60)             # the dump cells' mid strap, 3.4 um for their whole current
+CASC_LG_BUS = (33.80, 34.80)
+DUMP_BUS = (41.20, 44.60)            # 3.4 um, up to the whole stage current in low gain
+VDD_BUS = (50.70, 54.10)             # the same current, from Rdump to the supply stack
 VSS_STRAP = (1.10, 2.10)
-TOP = 27.60
+TOP = VDD_BUS[1]                     # the replica's vdd gate wire ends in the vdd bus
+
+# Rdump sits above the dump bus over columns 10 and 11, clear of the replica's
+# wires, with its dump head below and its vdd head above. Each head's Metal1 and Metal2 pads are 6 um
+# deep, because a pad is rated by its narrow side and carries all of the current.
+RDUMP_PARAMS = dict(w="8u", l="0.5u", b=0)
+RDUMP_ORIGIN = (38.50, 47.40)
+RDUMP_PAD = 6.0
+
+# Cdump over the dump rows and Rdump, vdd on top, its Metal5 plate on vss
+CDUMP_PARAMS = dict(w="64u", l="30u")
+CDUMP_ORIGIN = (0.70, 28.40)         # MIM corner; Metal5 reaches 0.6 um beyond
+EDGE = CDUMP_ORIGIN[1] + 30.6        # top edge of the cell, where rep leaves
+VDD_STACK = (66.40, 69.80)           # Metal3 to TopMetal1, 1.1 um clear of the plate
+VSS_STACK = (35.60, 40.40)           # plate down to the guard ring, in column 8
 
 # mid bridge over rmid, wide enough for the whole stage current on Metal4
 BRIDGE = (3.80, 7.20)
@@ -58,6 +79,10 @@ BRIDGE_LANDING = 3.2
 INPUT_ROW = ["dummy"] + ["input"] * 8 + ["replica"] + ["input"] * 7 + ["dummy"]
 REPLICA = INPUT_ROW.index("replica")
 CASCODE_COLUMNS = range(1, len(INPUT_ROW) - 1)
+
+# cascode groups: the always-on columns flank the replica, on the array's centroid
+ALWAYS_ON = (REPLICA - 1, REPLICA + 1)
+DUMP_COLUMNS = [index for index in CASCODE_COLUMNS if abs(index - REPLICA) > 1]
 
 CUT = 0.19
 CUT_SPACE = 0.29                     # V*.b1 spacing, so every array size is legal
@@ -82,11 +107,40 @@ def cuts(cell, layer, x0, y0, x1, y1):
             rect(cell, layer, x, y, x + CUT, y + CUT)
 
 
+def topvias(cell, x0, y0, x1, y1):
+    """TopVia1 0.42 um at 0.84 um pitch, centred in a box and 0.42 um inside it (TV1.d)."""
+    columns, rows = (int((high - low - 1.26) // 0.84) + 1 for low, high in ((x0, x1), (y0, y1)))
+    left = round((x0 + x1 - 0.84 * (columns - 1) - 0.42) / 2 / 0.005) * 0.005
+    bottom = round((y0 + y1 - 0.84 * (rows - 1) - 0.42) / 2 / 0.005) * 0.005
+    for i in range(columns):
+        for j in range(rows):
+            x, y = left + 0.84 * i, bottom + 0.84 * j
+            rect(cell, TOPVIA1, x, y, x + 0.42, y + 0.42)
+
+
 def bare(cell):
     """A kit device without its pin shapes and texts (63/0), so that only the
     top cell's labels name nets in the extraction."""
     cell.remove(*cell.labels)
     cell.remove(*[shape for shape in cell.polygons if shape.datatype != 0])
+    return cell
+
+
+def square_contacts(cell):
+    """Replace each contact bar of a kit resistor by a row of 0.16 um contacts.
+
+    The current limit of Section 2.15 is given per contact, so 20 squares on a
+    7 um head are rated for 6 mA, and a bar only as one.
+    """
+    bars = [shape for shape in cell.polygons if (shape.layer, shape.datatype) == CONT]
+    cell.remove(*bars)
+    for bar in bars:
+        (x0, y0), (x1, y1) = bar.bounding_box()
+        count = int((x1 - x0 + 0.18) // 0.34)
+        start = round((x0 + x1 - 0.34 * count + 0.18) / 2 / 0.005) * 0.005
+        for index in range(count):
+            x = start + 0.34 * index
+            rect(cell, CONT, x, y0, x + 0.16, y1)
     return cell
 
 
@@ -158,7 +212,7 @@ def draw_stage():
             gate_pad(x0, lower, GATE_TOP)
             gate_pad(x0, upper, GATE_BOTTOM)
             wire(x0, GATE_STUB, lower + GATE_TOP[0], upper + GATE_BOTTOM[1])
-            landing(x0, GATE_STUB, CASC_BUS)
+            landing(x0, GATE_STUB, CASC_BUS if index in ALWAYS_ON else CASC_HG_BUS)
             wire(x0, S_BAR, MID_BUS[0], upper + S_STRIPS[-1] + STRIP)
             landing(x0, S_BAR, MID_BUS)
             wire(x0, D_BAR, lower + D_STRIPS[0], D_BUS[1])
@@ -176,11 +230,28 @@ def draw_stage():
             wire(x0, D_BAR, lower + D_STRIPS[0], REP_UP[1])
             landing(x0, D_BAR, REP_UP)
 
+    # dump rows
+    lower, upper = DUMP_Y
+    for index in DUMP_COLUMNS:
+        x0 = index * PITCH
+        for y0 in DUMP_Y:
+            place(index, y0)
+            strips(x0, y0)
+        gate_pad(x0, lower, GATE_TOP)
+        gate_pad(x0, upper, GATE_BOTTOM)
+        wire(x0, GATE_STUB, lower + GATE_TOP[0], upper + GATE_BOTTOM[1])
+        landing(x0, GATE_STUB, CASC_LG_BUS)
+        wire(x0, S_BAR, MID_TOP[0], upper + S_STRIPS[-1] + STRIP)
+        landing(x0, S_BAR, MID_TOP)
+        wire(x0, D_BAR, lower + D_STRIPS[0], DUMP_BUS[1])
+        landing(x0, D_BAR, DUMP_BUS)
+
     # buses
     left = CASCODE_COLUMNS[0] * PITCH
     right = (CASCODE_COLUMNS[-1] + 1) * PITCH
-    for band in (G_BUS, S_BUS, CASC_BUS, D_BUS):
+    for band in (G_BUS, S_BUS, CASC_HG_BUS, D_BUS, MID_TOP, CASC_LG_BUS, DUMP_BUS):
         rect(top, METAL3, left, band[0], right, band[1])
+    rect(top, METAL3, ALWAYS_ON[0] * PITCH, CASC_BUS[0], (ALWAYS_ON[1] + 1) * PITCH, CASC_BUS[1])
 
     # mid, split around the replica pair and bridged on Metal4 over rmid
     gap_left = REPLICA * PITCH
@@ -192,6 +263,12 @@ def draw_stage():
         rect(top, METAL3, x0, BRIDGE[0], x0 + BRIDGE_LANDING, MID_BUS[0])
         cuts(top, VIA3, x0, BRIDGE[0], x0 + BRIDGE_LANDING, BRIDGE[1])
 
+    # The dump rows' mid strap comes down to the bridge on its own Metal4 riser over
+    # column 10. Joined to the cascode bars instead, each bar would carry four cells
+    # through the 0.2 um source strips, 0.68 mA against their 0.6 mA.
+    rect(top, METAL4, gap_right, BRIDGE[0], gap_right + BRIDGE_LANDING, MID_TOP[1])
+    cuts(top, VIA3, gap_right, MID_TOP[0], gap_right + BRIDGE_LANDING, MID_TOP[1])
+
     # replica links: rmid and rep on Metal3, rep up to the top edge on Metal4
     pair = REPLICA * PITCH
     rect(top, METAL3, pair + S_BAR[0], RMID_BAND[0], pair + D_BAR[1], RMID_BAND[1])
@@ -199,17 +276,63 @@ def draw_stage():
     cuts(top, VIA3, pair + GATE_STUB[0], REP_BAND[0], pair + GATE_STUB[1], REP_BAND[1])
     rect(top, METAL3, pair + D_BAR[0], REP_UP[0], pair + D_BAR[1], REP_UP[1])
     cuts(top, VIA3, pair + D_BAR[0], REP_UP[0], pair + D_BAR[1], REP_UP[1])
-    rect(top, METAL4, pair + GATE_STUB[0], REP_BAND[0], pair + GATE_STUB[1], TOP)
+    rect(top, METAL4, pair + GATE_STUB[0], REP_BAND[0], pair + GATE_STUB[1], EDGE)
     rect(top, METAL4, pair + GATE_STUB[0], REP_UP[0], pair + D_BAR[1], REP_UP[1])
+    landing(pair, GATE_STUB, VDD_BUS)
 
     # The replica's source current leaves on its own Metal3 strap to the vss pin, since
     # the guard ring's 0.32 um of Metal1 is too narrow to carry it there.
     rect(top, METAL3, 0.0, VSS_STRAP[0], pair + S_BAR[1], VSS_STRAP[1])
     cuts(top, VIA2, pair + S_BAR[0], VSS_STRAP[0], pair + S_BAR[1], VSS_STRAP[1])
 
-    # guard rings of the three rows joined at every cell boundary
+    # Rdump, dump head down to the dump bus, vdd head up to the vdd bus
+    rdump = square_contacts(bare(kit.device("rppd", "lna_rdump", **RDUMP_PARAMS)))
+    top.add(gdstk.Reference(rdump, RDUMP_ORIGIN))
+    heads = sorted(shape.bounding_box() for shape in rdump.polygons
+                   if (shape.layer, shape.datatype) == METAL1)
+    x0, x1 = (RDUMP_ORIGIN[0] + heads[0][0][0], RDUMP_ORIGIN[0] + heads[0][1][0])
+    dump_head = RDUMP_ORIGIN[1] + heads[0][1][1]
+    vdd_head = RDUMP_ORIGIN[1] + heads[-1][0][1]
+    for (y0, y1), bus in (((dump_head - RDUMP_PAD, dump_head), DUMP_BUS),
+                          ((vdd_head, vdd_head + RDUMP_PAD), VDD_BUS)):
+        rect(top, METAL1, x0, y0, x1, y1)
+        rect(top, METAL2, x0, y0, x1, y1)
+        cuts(top, VIA1, x0, y0, x1, y1)
+        cuts(top, VIA2, x0, max(y0, bus[0]), x1, min(y1, bus[1]))
+
+    # vdd: bus from the replica's gate wire past Rdump to the stack at the east edge
+    rect(top, METAL3, pair + GATE_STUB[0], VDD_BUS[0], VDD_STACK[1], VDD_BUS[1])
+    for via, metal in ((VIA3, METAL4), (VIA4, METAL5)):
+        rect(top, metal, VDD_STACK[0], VDD_BUS[0], VDD_STACK[1], VDD_BUS[1])
+        cuts(top, via, VDD_STACK[0], VDD_BUS[0], VDD_STACK[1], VDD_BUS[1])
+    topvias(top, VDD_STACK[0], VDD_BUS[0], VDD_STACK[1], VDD_BUS[1])
+
+    # Cdump, its top plate joined to the stack on TopMetal1
+    cdump = bare(kit.device("cmim", "lna_cdump", **CDUMP_PARAMS))
+    top.add(gdstk.Reference(cdump, CDUMP_ORIGIN))
+    plate_right = CDUMP_ORIGIN[0] + max(shape.bounding_box()[1][0] for shape in cdump.polygons
+                                        if (shape.layer, shape.datatype) == TOPMETAL1)
+    rect(top, TOPMETAL1, plate_right - 1.0, VDD_BUS[0], VDD_STACK[1], VDD_BUS[1])
+
+    # Cdump's plate down to the guard ring of column 7 in the empty column 8
+    x0 = ALWAYS_ON[0] * PITCH
+    rect(top, METAL1, x0 + RING_SIDE[0], VSS_STACK[0], x0 + 3.40, VSS_STACK[1])
+    for metal in (METAL2, METAL3, METAL4):
+        rect(top, metal, x0 + 0.40, VSS_STACK[0], x0 + 3.40, VSS_STACK[1])
+    for via in (VIA1, VIA2, VIA3, VIA4):
+        cuts(top, via, x0 + 0.40, VSS_STACK[0], x0 + 3.40, VSS_STACK[1])
+
+    # guard rings of the input and cascode rows joined at every cell boundary
     rows = (0.0,) + CASCODE_Y
     for index in range(CASCODE_COLUMNS[0], CASCODE_COLUMNS[-1] + 2):
+        x0 = index * PITCH
+        for below, above in zip(rows, rows[1:]):
+            rect(top, METAL1, x0 + RING_SIDE[0], below + RING_TOP[1] - 0.1, x0 + RING_SIDE[1],
+                 above + RING_BOTTOM[0] + 0.1)
+
+    # and the dump rows onto the upper cascode row, beside every dump cell
+    rows = CASCODE_Y[1:] + DUMP_Y
+    for index in sorted({side for column in DUMP_COLUMNS for side in (column, column + 1)}):
         x0 = index * PITCH
         for below, above in zip(rows, rows[1:]):
             rect(top, METAL1, x0 + RING_SIDE[0], below + RING_TOP[1] - 0.1, x0 + RING_SIDE[1],
@@ -220,10 +343,16 @@ def draw_stage():
     kit.label(top, "g", METAL3, middle, sum(G_BUS) / 2)
     kit.label(top, "s", METAL3, middle, sum(S_BUS) / 2)
     kit.label(top, "d", METAL3, middle, sum(D_BUS) / 2)
-    kit.label(top, "casc", METAL3, middle, sum(CASC_BUS) / 2)
-    kit.label(top, "rep", METAL4, pair + sum(GATE_STUB) / 2, TOP - 0.3)
-    kit.label(top, "vdd", METAL2, pair + sum(GATE_STUB) / 2, TOP - 0.3)
+    kit.label(top, "casc", METAL3, pair + PITCH / 2, sum(CASC_BUS) / 2)
+    kit.label(top, "casc_hg", METAL3, left + 1.0, sum(CASC_HG_BUS) / 2)
+    kit.label(top, "casc_lg", METAL3, left + 1.0, sum(CASC_LG_BUS) / 2)
+    kit.label(top, "rep", METAL4, pair + sum(GATE_STUB) / 2, EDGE - 0.3)
+    kit.label(top, "vdd", TOPMETAL1, sum(VDD_STACK) / 2, sum(VDD_BUS) / 2)
     kit.label(top, "vss", METAL3, 0.5, sum(VSS_STRAP) / 2)
+
+    # The dump net is named for layout/rules.py, which traces its current from this
+    # text. Datatype 0 keeps it a plain net name, not a port, for Magic.
+    top.add(gdstk.Label("dump", (left + 1.0, sum(DUMP_BUS) / 2), layer=METAL3[0], texttype=0))
     return top
 
 

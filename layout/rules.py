@@ -304,6 +304,11 @@ class Tracing:
             rppd = inside_psd and inside_salblock and (kdb.Region(body) & implants[2]).is_empty()
             box = body.bbox()
             width = min(box.width(), box.height()) * self.dbu
+            if len(heads) == 2:
+                # current runs from head to head, so the width is the body's other side
+                first, second = (self.pieces.polygon[head].bbox().center() for head in heads)
+                along_y = abs(second.y - first.y) >= abs(second.x - first.x)
+                width = (box.width() if along_y else box.height()) * self.dbu
             length = body.area() * self.dbu ** 2 / width
             self.resistors.append((box, heads, rppd, width, length))
 

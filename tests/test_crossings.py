@@ -12,6 +12,9 @@ sp ss_cold_bcs: k_min=6.67, delta_max=0.6268, s21_db=10.2
 idle ss_cold_bcs: idd_ma=4.62, iref_headroom_v=0.343, reenable_gap_pct=0.086
 tran ss_cold_bcs: gain_db=17.18, vd_max=1.2
 model ss_cold_bcs: transistor_gain_db=17.53, model_gain_db=17.41, gain_error_db=0.12, iip3_dbm=-11.9, mid_pole_ps=9.1
+ac_lg ss_cold_bcs: hg_gain_db=16.9, lg_gain_db=-0.4, lg_s11_max_db=-19.8, step_db=17.3, step_error_db=-0.2
+noise_lg ss_cold_bcs: nf_db=8.1
+sp_lg ss_cold_bcs: k_min=131.2, delta_max=0.6599, s21_db=-5.2
 row gain, met on the schematic: 16.78 dB (at least 12) at ss_cold_bcs
 Not a sign-off. Schematic of lna_stage, lna_tuning, lna_bias; runs in build/crossings/x/spec
 """

@@ -171,7 +171,7 @@ def test_decks_take_the_corner_and_the_circuit_file():
 
 # 150 ohm at the input (S11 = 1/2) and rf_out held at twice v(rf_in)
 RESISTIVE = """* stand-in for coaly: 150 ohm input, rf_out at twice the input
-.subckt coaly rf_in rf_out en iref vdd vss
+.subckt coaly rf_in rf_out en lg iref vdd vss
 rin rf_in vss 150
 eout rf_out vss rf_in vss 2
 rref iref vss 1k

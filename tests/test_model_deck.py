@@ -145,7 +145,7 @@ def test_wrapper_holds_one_instance_with_every_parameter():
 
 def test_netlist_that_defines_the_model_names_is_refused(netlist, tmp_path):
     bad = tmp_path / "bad.spice"
-    bad.write_text(netlist.read_text() + "\n.subckt lna_stage_model g s d casc rep vdd vss\n.ends\n")
+    bad.write_text(netlist.read_text() + "\n.subckt lna_stage_model g s d casc casc_hg casc_lg rep vdd vss\n.ends\n")
     with pytest.raises(FitError):
         lna_model.circuit_deck((ROOT / "benches" / "ac.sp").read_text(), CASES / "model_header.spice",
                                bad, PARAMS, "/tmp/m.osdi")
@@ -159,7 +159,7 @@ def test_netlist_missing_a_leaf_is_refused(tmp_path):
 
 
 def test_stage_deck_sweeps_every_port_over_the_fit_band():
-    bias = {"g": 0.64, "s": 0.005, "d": 1.16, "casc": 1.2, "rep": 0.64}
+    bias = {"g": 0.64, "s": 0.005, "d": 1.16, "casc": 1.2, "casc_lg": 0.4, "rep": 0.64}
     deck = lna_model.stage_deck(CASES / "model_header.spice", "cells.spice", bias)
     sweeps = re.findall(r"^ac lin (\d+) (\S+) (\S+)$", deck, re.MULTILINE)
     assert sweeps.count((str(lna_model.SWEEP_POINTS), "2.44e+08", "9.76e+09")) == len(lna_model.PORTS)

@@ -314,9 +314,10 @@ def test_recorded_run_matches_y21_and_the_gate_sweep():
     model = lna_model.model_y(dict(params, gmb=params["body"] * params["gm"], **slopes))
     assert abs(model[d, g]) == pytest.approx(abs(y[d, g]), rel=0.005)
     assert math.degrees(np.angle(model[d, g] / y[d, g])) == pytest.approx(0.0, abs=0.5)
-    # the transistors' y21 lags by about 9 degrees at 2.44 GHz, most of it the cascode node
-    assert -11 < math.degrees(np.angle(y[d, g])) < -7
-    assert 8e-12 < quality["mid_pole_s"] < 15e-12
+    # the transistors' y21 lags by about 14 degrees at 2.44 GHz, most of it the cascode node,
+    # which carries the parked dump cells too
+    assert -16 < math.degrees(np.angle(y[d, g])) < -12
+    assert 15e-12 < quality["mid_pole_s"] < 20e-12
     assert quality["gm_dc_ratio"] == pytest.approx(1.0, abs=0.01)
     # gm2 and gm3 keep their ratio to gm from the gate sweep
     bias = json.loads((RECORDED / "bias.json").read_text())

@@ -11,6 +11,8 @@ import own_stage_layout  # noqa: E402
 from own_netlist import NetlistError, own_netlist, spice_number  # noqa: E402
 
 SCHEMATIC = CASES / "own_stage.sp"
+GROUPS = CASES / "own_groups.sp"
+FULL = {"casc": 4, "casc_hg": 26, "casc_lg": 26}
 
 
 def build(tmp_path, cells, fingers, heading="* own_stage, extracted by Magic"):
@@ -18,6 +20,14 @@ def build(tmp_path, cells, fingers, heading="* own_stage, extracted by Magic"):
     magic = tmp_path / "own_stage.spice"
     own_stage_layout.write_layout(gds, cells, fingers)
     magic.write_text(own_stage_layout.magic_netlist(cells * fingers, heading))
+    return magic, gds
+
+
+def build_groups(tmp_path, drawn, extracted):
+    gds = tmp_path / "own_groups.gds"
+    magic = tmp_path / "own_groups.spice"
+    own_stage_layout.write_layout(gds, drawn, 5, cell="own_groups")
+    magic.write_text(own_stage_layout.magic_groups(extracted))
     return magic, gds
 
 
@@ -80,3 +90,33 @@ def test_missing_layout_fails(tmp_path):
     gds.unlink()
     with pytest.raises(OSError):
         own_netlist("own_stage", magic, gds, SCHEMATIC)
+
+
+def test_three_gate_groups_counted_apart(tmp_path):
+    text = own_netlist("own_groups", *build_groups(tmp_path, 56, FULL), GROUPS)
+    lines = transistor_lines(text)
+    nets = [" ".join(line.split()[1:4]) for line in lines]
+    assert nets.count("d casc mid") == 4
+    assert nets.count("d casc_hg mid") == 26
+    assert nets.count("dump casc_lg mid") == 26
+    assert nets.count("vss vss vss") == 1
+    # each group's diffusion goes to its own cells only: 5 fingers of 0.38 pF a side per cell
+    for line in lines[:56]:
+        values = dict(token.split("=") for token in line.split()[6:])
+        assert spice_number(values["ad"]) == pytest.approx(1.9e-12)
+        assert spice_number(values["as"]) == pytest.approx(1.9e-12)
+
+
+def test_missing_cell_of_one_group_fails(tmp_path):
+    with pytest.raises(NetlistError, match="drawn cells"):
+        own_netlist("own_groups", *build_groups(tmp_path, 55, dict(FULL, casc_lg=25)), GROUPS)
+
+
+def test_missing_fingers_of_one_group_fail(tmp_path):
+    with pytest.raises(NetlistError, match="125 drawn fingers on the nets of xm3_01"):
+        own_netlist("own_groups", *build_groups(tmp_path, 56, dict(FULL, casc_lg=25)), GROUPS)
+
+
+def test_cell_on_the_wrong_gate_net_fails(tmp_path):
+    with pytest.raises(NetlistError, match="135 drawn fingers on the nets of xm2b_01"):
+        own_netlist("own_groups", *build_groups(tmp_path, 56, dict(FULL, casc_hg=27, casc_lg=25)), GROUPS)

@@ -217,6 +217,16 @@ def test_rppd(tmp_path, capsys, width, length, current, passes):
     assert f"at most {1.2 * width:.3f} mA" in line and line.endswith("ok" if passes else "BROKEN")
 
 
+def test_rppd_shorter_than_wide(tmp_path, capsys):
+    # The width is taken across the current, from head to head. The heads' one contact
+    # and narrow Metal1 fail at the main current, the body passes.
+    path = draw_resistor(tmp_path, 7.0, 0.5)
+    assert run_paths(path, nets=["resistor:d=main"]) != 0
+    line = path_lines(capsys)["d Rppd"]
+    assert "7.00 um wide" in line and "2.000 mA" in line and "at most 8.400 mA" in line
+    assert line.endswith("ok")
+
+
 def test_unlabelled_between(tmp_path, capsys):
     path = draw_paths(tmp_path, stacked=True)
     assert run_paths(path, nets=["paths:s,mid,d=main"], unlabelled=["mid=s,d"]) == 0

@@ -321,7 +321,9 @@ def test_flattening_finds_every_device_of_the_bench():
     groups = {group["nodes"]: group["device"] for group in twotone.stress_groups(devices)}
     expected = {
         ("xdut.xstage.mid", "xdut.g", "xdut.s"): "xdut.xstage.xm1_01",
-        ("xdut.d", "xdut.casc", "xdut.xstage.mid"): "xdut.xstage.xm2_01",
+        ("xdut.d", "xdut.casc", "xdut.xstage.mid"): "xdut.xstage.xm2a_1",
+        ("xdut.d", "xdut.casc_hg", "xdut.xstage.mid"): "xdut.xstage.xm2b_01",
+        ("xdut.xstage.dump", "xdut.casc_lg", "xdut.xstage.mid"): "xdut.xstage.xm3_01",
         ("xdut.xstage.rmid", "iref", "0"): "xdut.xstage.xmr1",
         ("iref", "xdut.xbias.hold", "xdut.g"): "xdut.xbias.xmsn",
         ("iref", "xdut.xbias.holdb", "xdut.g"): "xdut.xbias.xmsp",
@@ -475,7 +477,7 @@ def test_points_round_trip_to_the_plots(tmp_path):
 
 # The cube is written out, because ngspice's x ^ 3 in a B source drops the sign of x.
 CUBIC = """* stand-in for coaly: 50 ohm input, a cubic into rf_out and a drain held at vdd
-.subckt coaly rf_in rf_out en iref vdd vss
+.subckt coaly rf_in rf_out en lg iref vdd vss
 rin rf_in vss 50
 bout rf_out vss v = {A1} * v(rf_in) - {A3} * v(rf_in) * v(rf_in) * v(rf_in)
 rd vdd d 1k
@@ -788,7 +790,7 @@ def test_model_circuit_goes_into_the_deck(tmp_path, leaves):
     header = write(tmp_path / "header.spice", "* tt\n.temp 27\n.param vdd=1.2\n")
     model = twotone.ModelCircuit("tt", header, leaves, {"gm": 0.0376, "i0": 4.4e-3}, tmp_path / "m.osdi")
     deck = twotone.place_circuit(model, twotone.deck_text("tt", -40.0, 2, F1, F2, 400e-9, 200e-9), "tt", tmp_path)
-    assert "xdut rf_in rf_out en iref vdd 0 coaly_model" in deck
+    assert "xdut rf_in rf_out en lg iref vdd 0 coaly_model" in deck
     assert f"pre_osdi '{tmp_path / 'm.osdi'}'" in deck and f".include {header}" in deck
     assert ".subckt lna_stage_model" in deck and "mixer_standin.sp" in deck
     # the corner comes from the header alone

@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/coaly.toml")
-BENCHES = ("ac", "noise", "sp", "idle", "tran", "model")
+BENCHES = ("ac", "noise", "sp", "idle", "tran", "model", "ac_lg", "noise_lg", "sp_lg")
 PARALLEL = 3
 
 # crossings that the ranges allow and the sign-off corners leave out:

@@ -26,13 +26,18 @@ GATE_SPAN = 0.1
 GATE_STEP = 1e-3
 GATE_FIT_SPAN = 0.05
 GATE_FIT_ORDER = 5
+# The drain sweep starts at 0.2 V. Below it mid falls far enough for the parked dump
+# cells to turn on and feed d from vdd through the cascode cells in reverse, which no
+# knee describes; the drain comes down to about 0.5 V at ff_cold at the input P1dB.
+DRAIN_START = 0.2
 DRAIN_STOP = 1.6
 DRAIN_STEP = 10e-3
 REP_SPAN = 0.1
 REP_STEP = 2e-3
 
 # operating point of the whole circuit, read from the transistor run
-OP_NODES = {"g": "xdut.g", "s": "xdut.s", "d": "xdut.d", "casc": "xdut.casc", "rep": "iref"}
+OP_NODES = {"g": "xdut.g", "s": "xdut.s", "d": "xdut.d", "casc": "xdut.casc", "casc_lg": "xdut.casc_lg",
+            "rep": "iref"}
 LEAVES = ("lna_stage", "lna_tuning", "lna_bias")
 
 # ports of the stage's Y parameters; vss is the reference
@@ -93,9 +98,11 @@ def wrapper_text(params):
     values = " ".join(f"{name}={value:.10g}" for name, value in sorted(params.items()))
     return "\n".join([
         f"* {WRAPPER}: the fitted Verilog-A model of lna_stage",
-        f".subckt {WRAPPER} g s d casc rep vdd vss",
+        f".subckt {WRAPPER} g s d casc casc_hg casc_lg rep vdd vss",
         f".model {MODEL_NAME}_fit {MODEL_NAME} {values}",
         f"nstage g s d casc rep vdd vss {MODEL_NAME}_fit",
+        "* high gain: both cascode groups on one gate, the dump cells off inside the fit",
+        "rjoin casc casc_hg 1",
         f".ends {WRAPPER}",
         ""])
 
@@ -190,8 +197,9 @@ def stage_deck(header, netlist, bias, cell="lna_stage", extra="", osdi=None, ful
         f"vs s 0 dc {b['s']:.9g} ac 0",
         f"vd d 0 dc {b['d']:.9g} ac 0",
         f"vc casc 0 dc {b['casc']:.9g} ac 0",
+        f"vl casc_lg 0 dc {b['casc_lg']:.9g}",
         f"vr rep 0 dc {b['rep']:.9g}",
-        f"xdut g s d casc rep vdd 0 {cell}",
+        f"xdut g s d casc casc casc_lg rep vdd 0 {cell}",
         "* port currents as voltages, for .noise",
         "hgate gate_current 0 vg 1",
         "hdrain drain_current 0 vd 1",
@@ -228,7 +236,7 @@ def stage_deck(header, netlist, bias, cell="lna_stage", extra="", osdi=None, ful
             "* DC sweeps of gate, drain and rep",
             f"dc vg {b['g'] - GATE_SPAN:.9g} {b['g'] + GATE_SPAN:.9g} {GATE_STEP:g}",
             "wrdata gate.dat -i(vd)",
-            f"dc vd 0 {DRAIN_STOP:g} {DRAIN_STEP:g}",
+            f"dc vd {DRAIN_START:g} {DRAIN_STOP:g} {DRAIN_STEP:g}",
             "wrdata drain.dat -i(vd)",
             f"dc vr {b['rep'] - REP_SPAN:.9g} {b['rep'] + REP_SPAN:.9g} {REP_STEP:g}",
             "wrdata rep.dat -i(vr)",
@@ -363,7 +371,7 @@ def fit_knee(vd, current, vd0, vc0, i0):
     """Knee offset, width and sharpness and the channel-length term from a drain sweep."""
     vd = np.asarray(vd, dtype=float)
     current = np.asarray(current, dtype=float)
-    if vd.min() > 0.1 or vd.max() < vd0:
+    if vd.min() > DRAIN_START + 1e-6 or vd.max() < vd0:
         raise FitError("the drain sweep does not reach from the knee to the bias")
 
     def residual(p):
@@ -650,7 +658,7 @@ def fit_stage(folder, log, bias):
     # The channel current flows through the cascode node, whose own conductance gds
     # degenerates it at DC by gmm / (gmm + gds). The knee is fitted to the drain sweep
     # with that undone, and the admittances are fitted with the knee's slopes, twice over.
-    vd, drain_current = read_sweep(folder / "drain.dat", 1, round(DRAIN_STOP / DRAIN_STEP) + 1)
+    vd, drain_current = read_sweep(folder / "drain.dat", 1, round((DRAIN_STOP - DRAIN_START) / DRAIN_STEP) + 1)
     degeneration = 1.0
     for _ in range(2):
         target = p["i0"] * (1 + (drain_current / p["i0"] - 1) / degeneration)

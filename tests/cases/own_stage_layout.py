@@ -32,14 +32,34 @@ def write_layout(path, cells, fingers, cell="own_stage", dummy=True):
     library.write_gds(str(path))
 
 
+def finger_lines(groups):
+    """Magic's lines for groups of (drain, gate, source, fingers), then a five-finger dummy.
+
+    Neighbouring fingers share a strip, so drain and source swap from one to the next.
+    """
+    lines, index = [], 0
+    for drain, gate, source, fingers in groups + [("vss", "vss", "vss", 5)]:
+        for finger in range(fingers):
+            left, right = (drain, source) if finger % 2 else (source, drain)
+            lines.append(f"X{index} {left} {gate} {right} vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p "
+                         "ps=2.38u w=2u l=0.13u pre_layout=0 rfmode=1")
+            index += 1
+    return lines
+
+
 def magic_netlist(fingers, heading="* own_stage, extracted by Magic"):
-    lines = [heading, ".subckt own_stage d g s vss"]
-    for index in range(fingers):
-        drain, source = ("d", "s") if index % 2 else ("s", "d")
-        lines.append(f"X{index} {drain} g {source} vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u "
-                     "w=2u l=0.13u pre_layout=0 rfmode=1")
-    for index in range(5):
-        lines.append(f"X{fingers + index} vss vss vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p "
-                     "ps=2.38u w=2u l=0.13u pre_layout=0 rfmode=1")
+    lines = [heading, ".subckt own_stage d g s vss", *finger_lines([("d", "g", "s", fingers)])]
     lines += ["Cw0 d g 7.9e-16", "Cw1 g s 2.1e-14", "Cw2 d vss 1.2e-14", ".ends own_stage", ""]
+    return "\n".join(lines)
+
+
+# the stage's cascode and dump cells on three gate nets, as in tests/cases/own_groups.sp
+GROUPS_PORTS = "d dump casc casc_hg casc_lg mid vss"
+
+
+def magic_groups(cells, heading="* own_groups, extracted by Magic"):
+    """Magic's netlist of own_groups with cells[gate] five-finger cells on each gate net."""
+    groups = [("dump" if gate == "casc_lg" else "d", gate, "mid", 5 * count) for gate, count in cells.items()]
+    lines = [heading, f".subckt own_groups {GROUPS_PORTS}", *finger_lines(groups)]
+    lines += ["Cw0 d mid 3.1e-14", "Cw1 dump vss 2.4e-14", ".ends own_groups", ""]
     return "\n".join(lines)
