@@ -47,9 +47,9 @@ meas ac lg_gain_min_db min gain from=2.40g to=2.48g
 meas ac lg_gain_max_db max gain from=2.40g to=2.48g
 meas ac lg_s11_max_db max s11 from=2.40g to=2.48g
 
-* step against 20 log(30 / 4), the cascode cells left on d
+* step against 20 log(30 / 6), the cascode cells left on d
 let step_db = $hg_gain_db - lg_gain_db
-let step_error_db = step_db - 20 * log10(30 / 4)
+let step_error_db = step_db - 20 * log10(30 / 6)
 echo step_db = $&step_db
 echo step_error_db = $&step_error_db
 

@@ -18,8 +18,9 @@ iref vdd iref 0.3m
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 
-* high gain
-vlg lg 0 0
+* gain mode, 0 for high gain and 1 for low gain
+.param lg=0
+vlg lg 0 {lg * vdd}
 
 * 50 ohm source, noiseless
 * The deck runs at the corner's temperature, so the source's own noise is left out

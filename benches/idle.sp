@@ -20,6 +20,12 @@ rs src rf_in 50
 
 xdut rf_in rf_out en lg iref vdd 0 coaly
 
+* At a relative tolerance of 1e-4 this deck ran for about ten minutes at ss_cold, once
+* the parked dump cells were in. At 1e-3 it takes seconds, and the current, the iref
+* headroom and the re-enable gap moved by at most 0.0003 % of the current (ss_cold,
+* ff_cold).
+.option reltol=1e-3
+
 * mixer held static, lo from a 100 ohm driver
 vlo lo_drive 0 {vdd}
 rlo lo_drive lo 100

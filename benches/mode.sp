@@ -9,9 +9,9 @@ iref vdd iref 0.3m
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 
-* gain mode: high, low from 30 ns, high again from 150 ns, 1 ns edges
+* gain mode: high, low from 20 ns, high again from 130 ns, 1 ns edges
 * vlg_dc puts the operating point in low gain for the reference sweep only.
-.param edge_low=30n edge_high=150n stop=270n
+.param edge_low=20n edge_high=130n stop=240n
 .csparam edge_low={edge_low} edge_high={edge_high} stop={stop}
 vlg_dc lg_dc 0 0
 vlg_step lg_drive lg_dc pwl(0 0 {edge_low} 0 {edge_low + 1n} {vdd} {edge_high} {vdd} {edge_high + 1n} 0)
@@ -24,6 +24,10 @@ vsmall src tone dc 0 ac 1
 rs src rf_in 50
 
 xdut rf_in rf_out en lg iref vdd 0 coaly
+
+* At a relative tolerance of 1e-3 this deck gave the same settle times and stress
+* margin as at 1e-4 and a supply gap 0.002 % apart (tt), in two thirds of the time.
+.option reltol=1e-3
 
 * mixer held static, lo from a 100 ohm driver
 vlo lo_drive 0 {vdd}
@@ -58,7 +62,7 @@ let w = 2 * pi * 2.44g
 let i_part = 2 * v(rf_out) * cos(w * time)
 let q_part = 2 * v(rf_out) * sin(w * time)
 let span = 12 / 2.44g
-let windows = 24
+let windows = 22
 let settle_ns = vector(2)
 let edges = vector(2)
 let edges[0] = $&edge_low + 1n
@@ -90,11 +94,11 @@ echo settle_low_ns = $&settle_low_ns
 echo settle_high_ns = $&settle_high_ns
 echo settle_max_ns = $&settle_max_ns
 
-* supply current in each mode, over 48 cycles before the next edge
+* supply current in each mode, over 24 cycles before the next edge
 * Ld carries several mA of the tone, so the windows hold whole cycles.
 let idd_ma_t = -1000 * vdd#branch
-let t_high = $&edge_low - 48 / 2.44g
-let t_low = $&edge_high - 48 / 2.44g
+let t_high = $&edge_low - 24 / 2.44g
+let t_low = $&edge_high - 24 / 2.44g
 meas tran idd_hg_ma avg idd_ma_t from=$&t_high to=$&edge_low
 meas tran idd_lg_ma avg idd_ma_t from=$&t_low to=$&edge_high
 let idd_gap_pct = 100 * (idd_lg_ma - idd_hg_ma) / idd_hg_ma

@@ -22,6 +22,11 @@ rs src rf_in 50
 
 xdut rf_in rf_out en lg iref vdd 0 coaly
 
+* A relative tolerance of 1e-4 takes ngspice to steps of about 1 ps once the parked
+* dump cells sit well below threshold, and past 20 minutes at ff_cold. At 1e-3 the
+* gain moved by at most 0.0008 dB and the stress margin by 0.03 mV (tt, ss_hot, ss_cold).
+.option reltol=1e-3
+
 * mixer held static, lo from a 100 ohm driver
 vlo lo_drive 0 {vdd}
 rlo lo_drive lo 100

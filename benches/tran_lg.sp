@@ -22,6 +22,11 @@ rs src rf_in 50
 
 xdut rf_in rf_out en lg iref vdd 0 coaly
 
+* A relative tolerance of 1e-4 takes ngspice to 0.1 ps steps at ff_cold under this
+* tone, about 16,900 of them in the first 14 ns. At 1e-3 the compression moved by 0.013 dB at
+* tt and 0.017 dB at ss_cold, and the stress margin by less than 0.1 mV.
+.option reltol=1e-3
+
 * gate level held until 40 ns
 * A strong tone moves the average charge on g, and Rb brings g back to rep with
 * a time constant of about 180 ns. A choke from g to rep's operating point does

@@ -19,9 +19,9 @@ xmi2p drv enb vdd vdd sg13_lv_pmos w=2u l=0.13u
 * cascode gates
 * Each group follows its drive with a 10 ns time constant both ways, so the 4.5 mA
 * in Ld starts and stops slowly and the drain does not ring above vdd. The caps
-* scale with the cells they ground at RF, 0.13 pF a cell as before the split.
+* scale with the cells they ground at RF, about 0.15 pF a cell.
 
-* the 4 cells always on, about 10 kohm and 1 pF
+* the 6 cells always on, about 10 kohm and 1 pF
 xrcas drv casc vss rppd w=1u l=38u
 xccas casc vss cap_cmim w=25.8u l=25.8u
 
@@ -50,7 +50,7 @@ xrpark drv park vss rppd w=0.5u l=194u
 xmpark park park vss vss sg13_lv_nmos w=4u l=0.13u
 xmprst park enb vss vss sg13_lv_nmos w=1u l=0.13u
 
-* high-gain group, 26 cells, about 2.9 kohm and 3.5 pF
+* high-gain group, 24 cells, about 2.9 kohm and 3.5 pF
 * The nMOS to park has only vdd less park on its gate, about 0.57 V at ss_cold, so
 * a pMOS gated from the select's inverse pulls the line down beside it. Alone it
 * took casc_hg 20 mV down in 120 ns there.
@@ -62,7 +62,7 @@ xmdh1p dhg hgsel vdd vdd sg13_lv_pmos w=2u l=0.13u
 xrcash dhg casc_hg vss rppd w=1u l=11u
 xccash casc_hg vss cap_cmim w=48.3u l=48.3u
 
-* dump group, 26 cells, the same
+* dump group, 24 cells, the same
 xmli1n lgon lgsel vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmli1p lgon lgsel vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmdl1n dlg lgsel park vss sg13_lv_nmos w=1u l=0.13u

@@ -25,19 +25,23 @@ xm1_15 mid g s vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 * cascode cells, 30 x (5 x 2 um), two over each input cell
 * Half the density of the input cells lowers VGS2 by about 60 mV at ss_cold, so
 * the input cells keep about 90 mV beyond VDSAT1 + 0.1 V there instead of 30 mV.
-* Low gain steers the current at this row: 4 of the 30 stay on d and the other
-* 26 hand their current to 26 dump cells on vdd, so the step is 20 log(30/4) =
-* 17.5 dB at every corner, with mid, the match and the current unchanged.
+* Low gain steers the current at this row: 6 of the 30 stay on d and the other
+* 24 hand their current to 24 dump cells on vdd, so the step is 20 log(30/6) =
+* 14.0 dB at every corner, with mid, the match and the current unchanged.
 
-* always on, 4 cells in the middle two columns
-* 4 of 30 keeps the drain swing at -10 dBm near 0.35 V at ff_cold, inside the
-* 1.65 V gate-drain limit for the parked cells below and on the drain's headroom.
+* always on, 6 cells in three columns beside the replica
+* The split adds the steering cells' partition noise in low gain, which grows as
+* N (N - K) / K referred to the input. With 4 of 30 low gain's NF reached 10 dB at
+* ss_hot; 6 of 30 keeps it near 8 dB and the drain swing at -10 dBm near 0.45 V
+* at ff_cold, inside the 1.65 V gate-drain limit of the parked cells.
 xm2a_1 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2a_2 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2a_3 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2a_4 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2a_5 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm2a_6 d casc mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 
-* on in high gain, gates parked near vdd / 3 in low gain
+* on in high gain, gates parked one threshold above vss in low gain
 xm2b_01 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2b_02 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2b_03 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
@@ -62,8 +66,6 @@ xm2b_21 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2b_22 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2b_23 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm2b_24 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2b_25 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm2b_26 d casc_hg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 
 * dump cells, on in low gain, gates parked in high gain
 * Like the cascode cells, so the current splits by count. Off they add about
@@ -92,16 +94,14 @@ xm3_21 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm3_22 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm3_23 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm3_24 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm3_25 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-xm3_26 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 
-* dump drain resistor, about 24 ohm
-* The 4 cells on d lose part of their share to their own output conductance
-* against the tank, and the tank sits about 4 % higher in low gain, where 26 of
-* its cells are off. Both make the step about 1 dB larger than 20 log(30/4).
-* This resistor takes the same kind of share from the dump cells and centres the
-* step on its design value. 3.9 mA over 8 um keeps rppd at 0.49 mA/um.
-xrdump vdd dump vss rppd w=8u l=0.5u
+* dump drain resistor, about 38 ohm
+* The 6 cells on d lose part of their share to their own output conductance
+* against the tank, and the tank sits higher in low gain, where 24 of its cells
+* are off. Both make the step larger than 20 log(30/6). This resistor takes the
+* same kind of share from the dump cells and centres the step on its design
+* value. 3.6 mA over 5 um keeps rppd at 0.72 mA/um.
+xrdump vdd dump vss rppd w=5u l=0.5u
 
 * return for the dump current, about 2.9 pF
 * The dump cells put their share of the RF current into vdd. This brings it back

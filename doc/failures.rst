@@ -304,3 +304,99 @@ ngspice stopped on a time step too small (``make twotone``, 2026-12-25). The
 model is a small-signal model, so its single tone now stops at the
 transistors' P1dB. The transistor results of that run were kept, and the model
 was run again at every corner with them (``--reuse``).
+
+Low-gain step larger than the cell ratio
+----------------------------------------
+
+With 4 of the 30 cascode cells on d in low gain and the 26 dump cells straight
+on vdd, the step at 2.44 GHz came to 18.37 dB at tt, 17.93 dB at ss_hot,
+17.87 dB at ss_cold and 19.19 dB at ff_cold, against 20 log(30/4) = 17.50 dB
+(``ac_lg``, schematic leaves). Two effects add. The cells on d lose part of
+their share to their own output conductance against the tank, while the dump
+cells see vdd. The tank also sits about 4 % higher in low gain, where most of
+its cells are off, so the drain's impedance at 2.44 GHz drops. Leaving 2 of 30
+on d halved the first effect but not the second, and ff_cold still came to
+1.23 dB over. A resistor in the dump cells' drains takes a like share from
+them and centres the step on its design value. With 24 ohm the step on our own
+extracted netlist came to 0.14 to 0.47 dB under 17.50 dB at the four corners.
+
+Noise figure in low gain at its limit
+-------------------------------------
+
+With 4 of 30 cells on d, low gain's NF was 10.04 dB at ss_hot against the
+10 dB row (sign-off run on the working tree, 2026-12-25). The dump cells alone
+gave 42 % of the added noise there. Steering splits each cascode cell's
+channel noise between d and vdd as it splits the signal, so the cells'
+partition noise reaches d, where in high gain it circulates back into the
+drain. Referred to the input it grows as N (N - K) / K, 195 for 4 of 30 and
+120 for 6 of 30, and a larger K also lifts the signal over the tank's and the
+mixer's noise. Six cells now stay on d in three columns beside the replica,
+the step's design value is 20 log(30/6) = 14.0 dB, and Rdump is 5 um wide
+(about 38 ohm) to centre it. Low gain's NF is 7.8 dB at ss_hot.
+
+Parked cascode gates left too slowly at the slow corners
+--------------------------------------------------------
+
+The mode bench's gain never came within 0.5 dB of the new mode's in the 118 ns
+after either lg edge at ss_cold and ss_hot (tt 64 ns). casc_hg fell by 20 mV
+in the 120 ns after lg rose at ss_cold. Each group's drive pulled its line down
+to the park level through an nMOS whose source sits on park, so its gate had
+vdd less park, about 0.57 V at ss_cold, which is about its threshold there. A
+pMOS from the line to park, gated from the select's inverse, now pulls beside
+it. The slower edge, into low gain, settles in 74 ns at ss_cold and 79 ns at
+ss_hot.
+
+Supply current read over part of a cycle
+----------------------------------------
+
+The mode bench first read the supply current over 20 ns in each mode and found
+low gain 1.0 % above high gain at tt (4.825 and 4.873 mA), against 0.16 % in
+the operating points. Ld carries several mA of the tone, and 20 ns holds 48.8
+of its cycles. The windows now hold whole cycles, and the gap is 0.13 %.
+
+Gate bias pulled down under a strong tone
+-----------------------------------------
+
+The first low-gain tone bench started the -10 dBm tone while the settle switch
+still tied g to rep. The tone reached rep through the switch and pulled it down,
+and after the switch opened g rose back with the 180 ns of Rb and the gate's
+capacitance, from 0.598 V at 130 ns to 0.638 V at 579 ns (tt). The gain moved
+by 1.2 dB over that time. The bench now holds g at rep's operating point
+through a 2 uH choke and 1 kohm until 40 ns, with the switch long open. Run to
+1.2 us without the hold, the deck read a compression within 0.003 dB of the
+held run's (tt, schematic leaves).
+
+Time steps with the parked cells far below threshold
+----------------------------------------------------
+
+At ff_cold the low-gain tone bench ran for more than ten minutes and was
+stopped. Under the -10 dBm tone ngspice took steps of about 0.1 ps with a
+relative tolerance of 1e-4, 16,862 accepted points in the first 14 ns against
+767 in the first 6 ns. The high-gain tran bench then ran past 20 minutes at
+ff_cold and the idle bench for about ten at ss_cold. It is the parked cells
+of the RF card: with the dump cells' rfmode set to 0, or at 1e-3, the high-gain
+tran bench's first 60 ns at ss_cold took 6,000 points against 25,000. An
+ideal resistor for Rdump changed nothing, and Gear integration made it three
+times worse. The transient benches (tran, tran_lg, idle and mode) now run at
+1e-3. The tran bench's gain moved by at most 0.0008 dB and its stress margin by
+0.03 mV at tt, ss_hot and ss_cold, the low-gain compression by 0.013 dB at tt
+and 0.017 dB at ss_cold, the idle figures by at most 0.0003 % at ss_cold and
+ff_cold, and the mode bench's settle times not at all at tt.
+
+Model drain sweep below the knee
+--------------------------------
+
+With the dump cells in place the model bench stopped at ff_cold, because the
+knee fit missed the drain sweep by 6.5 % of I0. Below about 0.15 V at the drain,
+mid falls far enough that the parked dump cells turn on and feed d from vdd
+through the cascode cells in reverse, so the drain current goes negative at
+0 V, which no knee describes. The drain never comes that low in use (about
+0.5 V at ff_cold at the input P1dB), so the sweep now starts at 0.2 V. The knee
+fit misses by 0.57 % at ff_cold.
+
+Resistor width taken along its length
+-------------------------------------
+
+layout/rules.py took a resistor's width as the narrower side of its body. Rdump
+is 8 um wide and 0.5 um long, so the script rated it as 0.5 um of rppd. It now
+takes the width across the line between the resistor's two heads.

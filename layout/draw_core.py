@@ -60,7 +60,7 @@ TOP = VDD_BUS[1]                     # the replica's vdd gate wire ends in the v
 # Rdump sits above the dump bus over columns 10 and 11, clear of the replica's
 # wires, with its dump head below and its vdd head above. Each head's Metal1 and Metal2 pads are 6 um
 # deep, because a pad is rated by its narrow side and carries all of the current.
-RDUMP_PARAMS = dict(w="8u", l="0.5u", b=0)
+RDUMP_PARAMS = dict(w="5u", l="0.5u", b=0)
 RDUMP_ORIGIN = (38.50, 47.40)
 RDUMP_PAD = 6.0
 
@@ -69,7 +69,7 @@ CDUMP_PARAMS = dict(w="64u", l="30u")
 CDUMP_ORIGIN = (0.70, 28.40)         # MIM corner; Metal5 reaches 0.6 um beyond
 EDGE = CDUMP_ORIGIN[1] + 30.6        # top edge of the cell, where rep leaves
 VDD_STACK = (66.40, 69.80)           # Metal3 to TopMetal1, 1.1 um clear of the plate
-VSS_STACK = (35.60, 40.40)           # plate down to the guard ring, in column 8
+VSS_STACK = (35.60, 40.40)           # plate down to the guard ring, beside the dump rows
 
 # mid bridge over rmid, wide enough for the whole stage current on Metal4
 BRIDGE = (3.80, 7.20)
@@ -80,9 +80,9 @@ INPUT_ROW = ["dummy"] + ["input"] * 8 + ["replica"] + ["input"] * 7 + ["dummy"]
 REPLICA = INPUT_ROW.index("replica")
 CASCODE_COLUMNS = range(1, len(INPUT_ROW) - 1)
 
-# cascode groups: the always-on columns flank the replica, on the array's centroid
-ALWAYS_ON = (REPLICA - 1, REPLICA + 1)
-DUMP_COLUMNS = [index for index in CASCODE_COLUMNS if abs(index - REPLICA) > 1]
+# cascode groups: the three always-on columns beside the replica, near the array's centroid
+ALWAYS_ON = (REPLICA - 2, REPLICA - 1, REPLICA + 1)
+DUMP_COLUMNS = [index for index in CASCODE_COLUMNS if index not in ALWAYS_ON and index != REPLICA]
 
 CUT = 0.19
 CUT_SPACE = 0.29                     # V*.b1 spacing, so every array size is legal
@@ -251,7 +251,7 @@ def draw_stage():
     right = (CASCODE_COLUMNS[-1] + 1) * PITCH
     for band in (G_BUS, S_BUS, CASC_HG_BUS, D_BUS, MID_TOP, CASC_LG_BUS, DUMP_BUS):
         rect(top, METAL3, left, band[0], right, band[1])
-    rect(top, METAL3, ALWAYS_ON[0] * PITCH, CASC_BUS[0], (ALWAYS_ON[1] + 1) * PITCH, CASC_BUS[1])
+    rect(top, METAL3, ALWAYS_ON[0] * PITCH, CASC_BUS[0], (ALWAYS_ON[-1] + 1) * PITCH, CASC_BUS[1])
 
     # mid, split around the replica pair and bridged on Metal4 over rmid
     gap_left = REPLICA * PITCH
@@ -314,7 +314,7 @@ def draw_stage():
                                         if (shape.layer, shape.datatype) == TOPMETAL1)
     rect(top, TOPMETAL1, plate_right - 1.0, VDD_BUS[0], VDD_STACK[1], VDD_BUS[1])
 
-    # Cdump's plate down to the guard ring of column 7 in the empty column 8
+    # Cdump's plate down to the last dump cell's guard ring, in the first empty column
     x0 = ALWAYS_ON[0] * PITCH
     rect(top, METAL1, x0 + RING_SIDE[0], VSS_STACK[0], x0 + 3.40, VSS_STACK[1])
     for metal in (METAL2, METAL3, METAL4):

@@ -142,6 +142,12 @@ def test_points_for_the_plots(tmp_path):
     assert (points["script"], points["corner"], points["label"]) == ("tools/fullband.py", "tt", "transistors")
     assert points["columns"]["nf_db"] == pytest.approx(run["merged"]["nf"], abs=1e-6)
 
+    # the low-gain run in a file of its own, its label whole
+    low = fullband.write_points(tmp_path, dict(run, label=fullband.LOW_GAIN), "a netlist")
+    assert low.name == "fullband_transistors_low_gain_tt.csv"
+    points = plot_datasheet.read_points(low, "fullband")
+    assert (points["corner"], points["label"], points["netlist"]) == ("tt", "transistors, low gain", "a netlist")
+
     # the plots refuse a file without its run line, a garbled one and a missing one
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[1:]) + "\n")
@@ -165,6 +171,16 @@ def test_decks_take_the_corner_and_the_circuit_file():
         assert ".temp -40" in text and ".param vdd=1.32" in text
         assert ".include circuit.sp" in text and "set num_threads=1" in text
         assert "../circuits/" not in text
+        assert ".param lg=0\nvlg lg 0 {lg * vdd}" in text
+
+
+def test_decks_take_the_gain_mode():
+    for kind in ("ac", "noise"):
+        assert ".param lg=1\n" in fullband.deck_text(kind, "tt", lg=1)
+        assert ".param lg=0\n" not in fullband.deck_text(kind, "tt", lg=1)
+    assert fullband.LG == {"transistors": 0, "transistors, low gain": 1, "model": 0}
+    with pytest.raises(SimulationError):
+        fullband.sweep(RESISTIVE, "model, low gain", "tt", "unused", None)
 
 
 # a whole run on a stand-in with a known answer
@@ -195,6 +211,21 @@ def test_decks_on_a_resistive_stand_in(tmp_path):
     assert len(merged["frequency"]) > 700
 
 
+# rf_out at twice v(rf_in) with lg low and once with lg at vdd
+SWITCHED = RESISTIVE.replace("eout rf_out vss rf_in vss 2",
+                             "bout rf_out vss v = v(rf_in) * (2 - v(lg, vss) / v(vdd, vss))")
+
+
+def test_low_gain_drives_lg(tmp_path):
+    ngspice = fullband.Ngspice()
+    gains = {}
+    for lg in (0, 1):
+        ac = fullband.run_deck(ngspice, SWITCHED, "ac", "tt", tmp_path / str(lg), lg)
+        gains[lg] = np.concatenate([ac[sweep][1]["gain"] for sweep in fullband.SWEEPS])
+    assert gains[0] == pytest.approx(20 * math.log10(3.0), abs=1e-6)
+    assert gains[1] == pytest.approx(20 * math.log10(1.5), abs=1e-6)
+
+
 def test_a_failed_deck_fails(tmp_path):
     with pytest.raises(SimulationError):
         fullband.run_deck(fullband.Ngspice(), RESISTIVE.replace("150", "nonsense_model"), "ac", "tt", tmp_path)
@@ -216,6 +247,7 @@ def test_record_gives_model_minus_transistors_where_both_ran():
     runs = [fake_run("transistors", "tt"), fake_run("model", "tt", -0.25), fake_run("model", "ss_cold", -0.5)]
     assert [(model["corner"], reference["corner"]) for model, reference in fullband.pairs(runs)] == [("tt", "tt")]
     text = fullband.record_text(runs, {"transistors": "leaves", "model": "fitted stage"}, "2026-12-25", 9.0)
+    assert "low gain" not in text
     assert "## Model against transistors at tt" in text
     assert "Model against transistors at ss_cold" not in text
     assert "| 2.44 | -0.25 | +0.00 | +0.00 |" in text
@@ -225,16 +257,38 @@ def test_record_gives_model_minus_transistors_where_both_ran():
     assert "| model | fitted stage |" in text and "ss_cold is the corner" in text
 
 
-def test_plots_put_the_model_beside_the_transistors(tmp_path):
+def test_record_puts_low_gain_beside_high_gain():
+    runs = [fake_run("transistors", "tt"), fake_run(fullband.LOW_GAIN, "tt", -17.5),
+            fake_run(fullband.LOW_GAIN, "ss_cold", -17.0), fake_run("model", "tt", -0.25)]
+    assert [(low["corner"], high["corner"]) for low, high in fullband.mode_pairs(runs)] == [("tt", "tt")]
+    text = fullband.record_text(runs, {"transistors": "leaves", fullband.LOW_GAIN: "leaves", "model": "fitted stage"},
+                                "2026-12-25", 9.0)
+    assert "| transistors, low gain | leaves |" in text and "lg at vdd" in text
+    assert "| Figure | transistors, tt | transistors, low gain, tt | transistors, low gain, ss_cold | model, tt |" \
+        in text
+    assert "Gain, transistors, low gain, tt (dB)" in text
+    assert "## Low gain against high gain at tt" in text and "against high gain at ss_cold" not in text
+    assert "| 2.44 | -17.50 | +0.00 | +0.00 |" in text and "| 2.44 | -0.25 | +0.00 | +0.00 |" in text
+    least = min(resonance(np.array([2.40e9, 2.48e9])))
+    assert f"| Least gain, 2.40 to 2.48 GHz | {least:.2f} dB | {least - 17.5:.2f} dB | -17.50 dB |" in text
+    assert "| transistors, low gain, tt | 2.0 | 3.0 |" in text
+
+
+def test_plots_put_the_model_and_low_gain_beside_the_transistors(tmp_path):
     points = tmp_path / "points"
-    for label, corner, shift in (("transistors", "tt", 0.0), ("model", "tt", -0.25), ("model", "ss_cold", -0.5)):
+    for label, corner, shift in (("transistors", "tt", 0.0), (fullband.LOW_GAIN, "tt", -17.5),
+                                 ("model", "tt", -0.25), ("model", "ss_cold", -0.5)):
         fullband.write_points(points, fake_run(label, corner, shift), f"{label} netlist")
     runs = plot_datasheet.at_corner(plot_datasheet.find_points(points, "fullband"), "tt")
-    assert [(run["label"], run["corner"]) for run in runs] == [("transistors", "tt"), ("model", "tt")]
-    assert [plot_datasheet.line_style(run) for run in runs] == ["-", "--"]
-    for path in (plot_datasheet.gain_s11(runs, tmp_path, zoom=False), plot_datasheet.noise_figure(runs, tmp_path)):
+    assert [(run["label"], run["corner"]) for run in runs] == \
+        [("transistors", "tt"), ("model", "tt"), ("transistors, low gain", "tt")]
+    assert [plot_datasheet.line_style(run) for run in runs] == ["-", "--", ":"]
+    assert [run["label"] for run in plot_datasheet.high_gain(runs)] == ["transistors", "model"]
+    for path in (plot_datasheet.gain_s11(runs, tmp_path, zoom=False),
+                 plot_datasheet.noise_figure(plot_datasheet.high_gain(runs), tmp_path)):
         assert path.stat().st_size > 10_000
 
-    # the transistors must be there
-    with pytest.raises(plot_datasheet.PlotError):
-        plot_datasheet.at_corner(runs[1:], "tt")
+    # the transistors must be there in both modes
+    for missing in ("transistors", fullband.LOW_GAIN):
+        with pytest.raises(plot_datasheet.PlotError, match=missing):
+            plot_datasheet.at_corner([run for run in runs if run["label"] != missing], "tt")

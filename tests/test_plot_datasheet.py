@@ -1,4 +1,4 @@
-"""Tests of the merged two-tone and compression plots of tools/plot_datasheet.py on tests/cases/plot_points."""
+"""Tests of the gain, two-tone and compression plots of tools/plot_datasheet.py on tests/cases/plot_points."""
 
 import shutil
 from pathlib import Path
@@ -34,6 +34,26 @@ def close_figures():
 def test_corners_in_sign_off_order_then_crossings():
     order = plot_datasheet.corner_order([{"corner": name} for name in ("zz_x", "ss_cold_bcs", "ff_cold", "tt")])
     assert order == ["tt", "ff_cold", "ss_cold_bcs", "zz_x"]
+
+
+def test_gain_plots_show_both_gain_modes():
+    fullband = plot_datasheet.at_corner(runs("fullband"), "tt")
+    for zoom in (False, True):
+        axes = plot_datasheet.draw_gain_s11(fullband, zoom)[1]
+        assert legend_texts(axes) == ["gain, transistors, tt", "gain, transistors, low gain, tt",
+                                      "S11, transistors, tt", "S11, transistors, low gain, tt"]
+        styles = {line.get_label(): line.get_linestyle() for line in axes.get_legend().legend_handles}
+        assert styles["gain, transistors, tt"] == "-" and styles["gain, transistors, low gain, tt"] == ":"
+
+    # the low-gain curve is the stand-in's gain 17.5 dB down
+    axes = plot_datasheet.draw_gain_s11(fullband, zoom=True)[1]
+    curves = {line.get_label(): line.get_ydata() for line in axes.get_lines()}
+    assert curves["gain, transistors, low gain, tt"] == pytest.approx(curves["gain, transistors, tt"] - 17.5)
+
+    # one footnote line for both modes, as they share the netlist
+    figure = axes.get_figure()
+    assert [text.get_text() for text in figure.texts] == \
+        ["tools/fullband.py at tt, transistors and transistors, low gain: a netlist of transistors"]
 
 
 def test_two_tone_marks_each_intercept():
@@ -112,6 +132,11 @@ def test_main_writes_five_small_plots(tmp_path):
 def test_main_refuses_missing_and_garbled_points(tmp_path):
     points = tmp_path / "points"
     shutil.copytree(CASES, points)
+    (points / "fullband_transistors_low_gain_tt.csv").unlink()
+    with pytest.raises(PlotError, match="low gain at tt"):
+        plot_datasheet.main(["--points", str(points), "--out", str(tmp_path / "out")])
+
+    shutil.copy(CASES / "fullband_transistors_low_gain_tt.csv", points)
     (points / "compression_transistors_ss_cold_bcs.csv").unlink()
     with pytest.raises(PlotError, match="differ"):
         plot_datasheet.main(["--points", str(points), "--out", str(tmp_path / "out")])

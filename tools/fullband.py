@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Coaly's gain, S11 and noise figure from 0.1 to 20 GHz on transistors and on the fitted model,
-from benches/fullband_ac.sp and fullband_noise.sp."""
+"""Coaly's gain, S11 and noise figure from 0.1 to 20 GHz on transistors in both gain modes and on
+the fitted model in high gain, from benches/fullband_ac.sp and fullband_noise.sp."""
 
 import argparse
 import csv
@@ -33,11 +33,16 @@ BAND_HZ = (2.40e9, 2.48e9)
 CENTRE_HZ = 2.44e9
 SAME_POINT = 1e-9
 
+# lg of each run label
+# The model is a model of high gain only, so no label runs it in low gain.
+LOW_GAIN = "transistors, low gain"
+LG = {"transistors": 0, LOW_GAIN: 1, "model": 0}
+
 
 # decks
 
-def deck_text(kind, corner):
-    """One of the two decks with the corner's sections and absolute include paths."""
+def deck_text(kind, corner, lg=0):
+    """One of the two decks with the corner's sections, the gain mode and absolute include paths."""
     mos, res, cap, vdd, temp = CORNERS[corner]
     replacements = [
         (r"^\.lib (\S+/cornerMOSlv\.lib) \S+$", rf".lib \1 {mos}"),
@@ -45,6 +50,7 @@ def deck_text(kind, corner):
         (r"^\.lib (\S+/cornerCAP\.lib) \S+$", rf".lib \1 {cap}"),
         (r"^\.temp \S+$", f".temp {temp}"),
         (r"^\.param vdd=\S+$", f".param vdd={vdd}"),
+        (r"^\.param lg=\S+$", f".param lg={lg}"),
         (r"^\.include circuit\.sp$", ".include circuit.sp"),
     ]
     deck = DECKS[kind]
@@ -59,12 +65,12 @@ def deck_text(kind, corner):
     return text.replace("../circuits/", f"{ROOT / 'circuits'}/")
 
 
-def run_deck(ngspice, circuit, kind, corner, folder):
+def run_deck(ngspice, circuit, kind, corner, folder, lg=0):
     """Runs one deck on the circuit and returns its three sweeps, each a scale and vectors."""
     folder.mkdir(parents=True, exist_ok=True)
     for sweep in SWEEPS:
         (folder / f"fullband_{kind}_{sweep}.dat").unlink(missing_ok=True)
-    deck = place_circuit(circuit, deck_text(kind, corner), corner, folder)
+    deck = place_circuit(circuit, deck_text(kind, corner, lg), corner, folder)
     # The kit's rppd makes the first operating-point matrix singular, and gmin stepping
     # clears it, so that warning alone is no failure; a lost run still lacks its data.
     ngspice.run(folder, kind, deck, tolerated=("singular matrix",))
@@ -180,13 +186,16 @@ def figures(ac, noise, merged):
 # one run
 
 def sweep(circuit, label, corner, work, pool):
-    """Runs both decks on one circuit at one corner; label names the circuit in files and records."""
+    """Runs both decks on one circuit at one corner; label names the circuit and its gain mode
+    in files and records."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner}")
+    if label not in LG:
+        raise SimulationError(f"unknown run {label}; known are {', '.join(LG)}")
     ngspice = Ngspice()
-    folder = Path(work).resolve() / label / corner
+    folder = Path(work).resolve() / file_label(label) / corner
     started, cpu_before = time.monotonic(), cpu_seconds()
-    ac, noise = pool.map(lambda kind: run_deck(ngspice, circuit, kind, corner, folder / kind),
+    ac, noise = pool.map(lambda kind: run_deck(ngspice, circuit, kind, corner, folder / kind, LG[label]),
                          ("ac", "noise"))
     merged = merge(ac, noise)
     return {
@@ -199,8 +208,12 @@ def sweep(circuit, label, corner, work, pool):
     }
 
 
+def file_label(label):
+    return label.replace(", ", "_").replace(" ", "_")
+
+
 def write_points(folder, run, netlist):
-    path = Path(folder) / f"fullband_{run['label']}_{run['corner']}.csv"
+    path = Path(folder) / f"fullband_{file_label(run['label'])}_{run['corner']}.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
     merged = run["merged"]
     with open(path, "w", newline="") as file:
@@ -236,6 +249,12 @@ def record_text(runs, netlists, date, wall_s):
         "|---|---|",
     ]
     lines += [f"| {label} | {netlist} |" for label, netlist in netlists.items()]
+    if any(run["label"] == LOW_GAIN for run in runs):
+        lines += [
+            "",
+            "The low-gain run is the transistor circuit with lg at vdd. The model is a model of "
+            "high gain only and never runs in low gain.",
+        ]
     model_corners = [run["corner"] for run in runs if run["label"] == "model"]
     if model_corners:
         lines += [
@@ -306,6 +325,8 @@ def record_text(runs, netlists, date, wall_s):
               "from 2.3 to 2.6 GHz and at most 1.2 % elsewhere. The 3 dB points are "
               "interpolated in log frequency.", ""] + figure_table(runs, rows)
 
+    for low, high in mode_pairs(runs):
+        lines += [""] + mode_text(low, high)
     for model, reference in pairs(runs):
         lines += [""] + difference_text(model, reference)
     return "\n".join(lines) + "\n"
@@ -316,6 +337,31 @@ def pairs(runs):
     transistors = {run["corner"]: run for run in runs if run["label"] == "transistors"}
     return [(run, transistors[run["corner"]]) for run in runs
             if run["label"] == "model" and run["corner"] in transistors]
+
+
+def mode_pairs(runs):
+    """Each low-gain run with the high-gain transistor run at its corner."""
+    high = {run["corner"]: run for run in runs if run["label"] == "transistors"}
+    return [(run, high[run["corner"]]) for run in runs
+            if run["label"] == LOW_GAIN and run["corner"] in high]
+
+
+def mode_text(low, high):
+    """Low gain minus high gain on transistors at one corner."""
+    spot_low, spot_high = low["figures"]["spot"], high["figures"]["spot"]
+    lines = [f"## Low gain against high gain at {low['corner']}", "",
+             "Each figure is the transistor circuit's in low gain minus its figure in high gain, in dB.",
+             "", "| Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |", "|---|---|---|---|"]
+    for frequency in SPOT_HZ:
+        cells = [signed(spot_low[frequency][name] - spot_high[frequency][name])
+                 for name in ("gain", "s11", "nf")]
+        lines.append(f"| {frequency / 1e9:g} | " + " | ".join(cells) + " |")
+    band_low, band_high = low["figures"]["band"], high["figures"]["band"]
+    lines += ["", "| Figure | High gain | Low gain | Low minus high |", "|---|---|---|---|"]
+    for name, key in BAND_ROWS:
+        lines.append(f"| {name} | {band_high[key]:.2f} dB | {band_low[key]:.2f} dB | "
+                     f"{signed(band_low[key] - band_high[key])} dB |")
+    return lines
 
 
 BAND_ROWS = (
@@ -381,7 +427,8 @@ def summary_line(run):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS), help="corner of the transistor run")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
+                        help="corner of the transistor runs, high and low gain")
     parser.add_argument("--model-corners", default="tt,ss_cold",
                         help="comma-separated corners of the model runs, none for no model")
     parser.add_argument("--work", required=True, help="folder for decks and ngspice output")
@@ -397,15 +444,22 @@ def main():
     work = Path(args.work)
     runs = []
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs.append(sweep(transistor_circuit(), "transistors", args.corner, work, pool))
-        print(summary_line(runs[-1]), flush=True)
+        circuit = transistor_circuit()
+        for label in ("transistors", LOW_GAIN):
+            runs.append(sweep(circuit, label, args.corner, work, pool))
+            print(summary_line(runs[-1]), flush=True)
         if model_corners:
             osdi = compile_model(work / "model")
             for corner in model_corners:
                 runs.append(model_sweep(corner, work, osdi, pool))
                 print(summary_line(runs[-1]), flush=True)
-    netlists = {"transistors": TRANSISTOR_NETLIST, "model": MODEL_NETLIST}
+    netlists = {"transistors": TRANSISTOR_NETLIST, LOW_GAIN: TRANSISTOR_NETLIST, "model": MODEL_NETLIST}
     paths = [write_points(args.points, run, netlists[run["label"]]) for run in runs]
+    for low, high in mode_pairs(runs):
+        steps = [low["figures"]["spot"][CENTRE_HZ][name] - high["figures"]["spot"][CENTRE_HZ][name]
+                 for name in ("gain", "s11", "nf")]
+        print(f"low minus high gain at {low['corner']}, 2.44 GHz: gain {steps[0]:+.2f} dB, "
+              f"S11 {steps[1]:+.2f} dB, NF {steps[2]:+.2f} dB")
     for model, reference in pairs(runs):
         differences = [model["figures"]["spot"][CENTRE_HZ][name] - reference["figures"]["spot"][CENTRE_HZ][name]
                        for name in ("gain", "s11", "nf")]

@@ -17,12 +17,13 @@ from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.ticker import NullFormatter  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fullband import BAND_HZ  # noqa: E402
+from fullband import BAND_HZ, LOW_GAIN  # noqa: E402
 from render_docs import MAX_IMAGE_BYTES  # noqa: E402
 from twotone import crossing, safe_input_dbm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZE_IN = (6, 4)
+GAIN_SIZE_IN = (6, 5)
 POWER_SIZE_IN = (7, 5)
 DPI = 100
 ZOOM_HZ = (2.3e9, 2.6e9)
@@ -30,7 +31,8 @@ LOG_TICKS_GHZ = (0.1, 0.2, 0.5, 1, 2, 5, 10, 20)
 FULLBAND_CORNER = "tt"
 CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
-COMMENT = re.compile(r"^# (\S+) at (\S+), (\S+): (.+)$")
+# A label may name a gain mode after the circuit, as in "transistors, low gain".
+COMMENT = re.compile(r"^# (\S+) at (\S+), ([^:]+): (.+)$")
 COLUMNS = {
     "fullband": ("frequency_hz", "gain_db", "s11_db", "nf_db"),
     "twotone": ("pin_dbm", "tone_dbv", "im3_lower_dbv", "im3_upper_dbv", "iip3_dbm", "vd_max"),
@@ -90,14 +92,18 @@ def new_figure(size=SIZE_IN):
 
 
 def footnote(figure, runs):
-    """Names the script, corners and netlist of every curve under the axes."""
-    groups = {}
+    """Names the script, corners and netlist of every curve under the axes, once for labels
+    that share all three."""
+    runs_corners = {}
     for run in runs:
-        corners = groups.setdefault((run["script"], run["label"], run["netlist"]), [])
+        corners = runs_corners.setdefault((run["script"], run["label"], run["netlist"]), [])
         if run["corner"] not in corners:
             corners.append(run["corner"])
-    texts = [f"{script} at {', '.join(corners)}, {label}: {netlist}"
-             for (script, label, netlist), corners in groups.items()]
+    groups = {}
+    for (script, label, netlist), corners in runs_corners.items():
+        groups.setdefault((script, tuple(corners), netlist), []).append(label)
+    texts = [f"{script} at {', '.join(corners)}, {' and '.join(labels)}: {netlist}"
+             for (script, corners, netlist), labels in groups.items()]
     wrapped = "\n".join(textwrap.fill(text, 120) for text in texts)
     figure.text(0.01, 0.01, wrapped, fontsize=6, va="bottom", ha="left", color="0.3")
     line_height = 0.1 / figure.get_figheight()
@@ -130,22 +136,29 @@ def transistors_first(runs):
 
 
 def line_style(run):
-    """Transistors solid, the model dashed."""
+    """Transistors solid, the model dashed, the transistors in low gain dotted."""
+    if run["label"] == LOW_GAIN:
+        return ":"
     return "-" if run["label"] == "transistors" else "--"
 
 
 def at_corner(runs, corner):
-    """The full-band runs at one corner; the transistors must be among them."""
+    """The full-band runs at one corner; the transistors in both gain modes must be among them."""
     chosen = transistors_first([run for run in runs if run["corner"] == corner])
-    if not any(run["label"] == "transistors" for run in chosen):
-        raise PlotError(f"no full-band run of the transistors at {corner}")
+    for label in ("transistors", LOW_GAIN):
+        if not any(run["label"] == label for run in chosen):
+            raise PlotError(f"no full-band run of the {label} at {corner}")
     return chosen
+
+
+def high_gain(runs):
+    return [run for run in runs if run["label"] != LOW_GAIN]
 
 
 # frequency plots
 
-def gain_s11(runs, out, zoom):
-    figure, gain_axes = new_figure()
+def draw_gain_s11(runs, zoom):
+    figure, gain_axes = new_figure(GAIN_SIZE_IN)
     s11_axes = gain_axes.twinx()
     for run in runs:
         frequency = run["columns"]["frequency_hz"]
@@ -166,8 +179,14 @@ def gain_s11(runs, out, zoom):
     s11_axes.set_ylabel("S11 (dB)", color="C1")
     gain_axes.grid(True, which="both", alpha=0.3)
     handles = gain_axes.get_legend_handles_labels()[0] + s11_axes.get_legend_handles_labels()[0]
-    gain_axes.legend(handles=handles, fontsize=7, loc="lower right" if zoom else "lower left")
+    # Six curves leave no free corner inside the axes, so the legend goes under them.
+    gain_axes.legend(handles=handles, fontsize=7, ncol=2, loc="upper center", bbox_to_anchor=(0.5, -0.15))
     footnote(figure, runs)
+    return figure, gain_axes
+
+
+def gain_s11(runs, out, zoom):
+    figure = draw_gain_s11(runs, zoom)[0]
     return save(figure, out / ("band_gain_s11.png" if zoom else "fullband_gain_s11.png"))
 
 
@@ -180,7 +199,7 @@ def noise_figure(runs, out):
     log_frequency_axis(axes)
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Noise figure, 50 ohm source at 290 K (dB)")
-    axes.set_title("Noise figure, 0.1 to 20 GHz (band shaded)")
+    axes.set_title("Noise figure in high gain, 0.1 to 20 GHz (band shaded)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
     footnote(figure, runs)
@@ -316,7 +335,7 @@ def main(argv=None):
                         f"{corner_order(compressions)} differ")
 
     written = [gain_s11(fullband, out, zoom=False), gain_s11(fullband, out, zoom=True),
-               noise_figure(fullband, out), two_tone(two_tones, out),
+               noise_figure(high_gain(fullband), out), two_tone(two_tones, out),
                compression(compressions, out)]
     for path in written:
         print(f"{shown(path)}: {path.stat().st_size // 1000} kB")

@@ -15,13 +15,16 @@ doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
 ## Block diagram
 
 ```
-                     vdd ----------+--------------+
-                                   |              |
-                              Ld 5.5 nH       Rd 7.8 kohm
-                                   |              |
-                                   +------+-------+--- d ---Cc---> rf_out ---> mixer
-                                          |           Ctune to vss
-                                   M2: 30 cells in two rows, gate casc
+                     vdd ----------+--------------+-------------------------+
+                                   |              |                         |
+                              Ld 5.5 nH       Rd 7.8 kohm              Rdump 24 ohm, Cdump to vss
+                                   |              |                         |
+                                   +------+-------+--- d ---Cc---> rf_out   + dump
+                                          |           Ctune to vss          |
+                                   M2: 30 cells on d                  M3: 26 dump cells,
+                                   (4 on casc, 26 on casc_hg)         gate casc_lg
+                                          |                                 |
+                                          +------------- mid ---------------+
                                           |
  rf_in ---Lg 6.8 nH--- gi ---Cdc--- g ---M1: 15 cells of 5 x 2 um, rfmode=1
  (50 ohm source)                    |       |
@@ -31,14 +34,15 @@ doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
 
  iref = rep, the diode node of the replica (one M1 cell under two M2 cells gated from vdd) ---Rf---+---Rb---> g
                                                                                                     Cf
- en   ---> buffer ---Rcas---> casc (Ccas to vss); a settle switch ties g to rep for 100 ns after each rising edge of en
+ en ---> buffer ---Rcas---> casc (Ccas); a settle switch ties g to rep for 100 ns after each rising edge of en
+ en, lg ---> selects ---Rcas---> casc_hg (high gain) and casc_lg (low gain), each parked one threshold above vss when off
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| lna_stage | circuits/lna_stage.sp, layout/draw_core.py | 15 input cells, 30 cascode cells in two rows, the replica (one input cell under two cascode cells), two dummies |
+| lna_stage | circuits/lna_stage.sp, layout/draw_core.py | 15 input cells, 30 cascode cells in two rows (4 always on, 26 on in high gain), 26 dump cells on vdd for low gain with Rdump and Cdump, the replica (one input cell under two cascode cells), two dummies |
 | lna_tuning | circuits/lna_tuning.sp, layout/draw_core.py | Cdc, Cex, Ctune, Cc (cap_cmim) and Rd (rppd) |
-| lna_bias | circuits/lna_bias.sp | replica filter to the gate, enable buffer, cascode gate supply, settle switch |
+| lna_bias | circuits/lna_bias.sp | replica filter to the gate, enable buffer, the three cascode gate drives with the gain-mode selects and the park level, settle switch |
 | inductor | circuits/inductor.sp | lumped L with the winding resistance 2 pi f0 L / q |
 | coaly | circuits/coaly.sp | top level, with Lg, Ls and Ld |
 | mixer_standin | circuits/mixer_standin.sp | next-stage load of every testbench |
@@ -53,7 +57,7 @@ layout/kit_pcell.py. The script places them and draws the wires, ties and pins.
 
 | Cell | Size | Floorplan |
 |---|---|---|
-| lna_stage | 70.6 x 34.4 um | 18 cells in the input row (a dummy at each end, the replica input cell in column 9), and two rows of 16 cascode cells above it (15 over the input cells and the replica's two in column 9). The casc bus runs between the two cascode rows, whose gates face it, and every column's source and drain bars run through both rows to mid below and d above. g, s, mid, casc and d are buses on Metal3, and mid is bridged over the replica on a 3.4 um Metal4 strap. The replica's source reaches the vss pin on a Metal3 strap of its own under the input row. Each rfnmos cell brings its own ptap guard ring, and the rings of neighbouring cells overlap, so every N+ area is within 1.8 um of a tie. |
+| lna_stage | 70.6 x 65.8 um | 18 cells in the input row (a dummy at each end, the replica input cell in column 9), and two rows of 16 cascode cells above it (15 over the input cells and the replica's two in column 9). Two gate buses run between the cascode rows: casc for columns 8 and 10, either side of the replica, and casc_hg for the other 13. Every column's source and drain bars run through both rows to mid below and d above. Above the d bus two rows of 13 dump cells sit over the high-gain columns, with the casc_lg bus between them and the dump bus above; their sources reach mid on a Metal3 strap and a Metal4 riser onto the mid bridge. Rdump stands between the dump bus and a vdd bus at the top, and Cdump (64 x 30 um) lies over the dump rows with its lower edge clear of d. g, s, mid, the gate buses, d and dump are buses on Metal3, and mid is bridged over the replica on a 3.4 um Metal4 strap. The replica's source reaches the vss pin on a Metal3 strap of its own under the input row. Each rfnmos cell brings its own ptap guard ring, and the rings of neighbouring cells overlap, so every N+ area is within 1.8 um of a tie. |
 | lna_tuning | 88.0 x 58.9 um | Cdc on the west side, Cex, Ctune and Cc in a column on the east side next to the stage's g, s and d, and Rd along the east edge |
 
 ![lna_stage](doc/layout_lna_stage.png)
@@ -94,6 +98,7 @@ Metal4 bridge, and next 70 % on the s and d buses (`make rules`, 2026-12-25).
 | rf_in | input | RF input from a 50 ohm source, DC-blocked inside |
 | rf_out | output | to the mixer's RF node, AC-coupled by Cc |
 | en | input | enable, active high, 1.2 V CMOS |
+| lg | input | low gain, active high, 1.2 V CMOS |
 | iref | input | bias reference current of 0.3 mA, sunk by the replica's diode node, which sits at least 0.3 V below vdd |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |

@@ -7,59 +7,84 @@ Gain, S11 and noise figure are simulated across the whole range in which the spe
 | Circuit | Netlist |
 |---|---|
 | transistors | lna_stage and lna_tuning from our own extracted netlist (build/own), lna_bias, coaly and the inductors from their schematics (circuits/) |
+| transistors, low gain | lna_stage and lna_tuning from our own extracted netlist (build/own), lna_bias, coaly and the inductors from their schematics (circuits/) |
 | model | lna_stage as one instance of model/lna_stage.va fitted at the corner on our own extracted lna_stage, lna_tuning from our own extracted netlist (build/own), lna_bias, coaly and the inductors from their schematics (circuits/) |
+
+The low-gain run is the transistor circuit with lg at vdd. The model is a model of high gain only and never runs in low gain.
 
 The model is fitted at each of its corners as the sign-off's model bench fits it (tools/lna_model.py), on the same corner lines and leaves as the transistor runs, and that fit's three runs are counted in the model's times below. The model runs at tt and ss_cold, and only a corner that has both circuits gets a difference section. ss_cold is the corner where both model rows of the specification (IIP3 and gain against the transistors) have their least margin in the model bench.
 
 Each deck sweeps 200 points a decade from 0.1 to 20 GHz, 100 MHz steps over the same span and 2.5 MHz steps from 2.3 to 2.6 GHz. The figures below are read at swept points of the linear sweeps. ngspice steps a noise decade sweep by exact decades and an ac one evenly up to 20 GHz, so on the decade sweep NF is interpolated in log frequency for the plots.
 
-Run on 2026-12-25, one ngspice thread a run and two runs at a time. The record took 8.5 s of wall time and 9.3 s of ngspice CPU time.
+Run on 2026-12-25, one ngspice thread a run and two runs at a time. The record took 17.0 s of wall time and 20.9 s of ngspice CPU time.
 
 | Run | Wall (s) | ngspice CPU (s) |
 |---|---|---|
-| transistors, tt | 1.4 | 2.7 |
-| model, tt, with its fit | 3.3 | 3.2 |
-| model, ss_cold, with its fit | 3.5 | 3.4 |
+| transistors, tt | 2.2 | 4.2 |
+| transistors, low gain, tt | 2.2 | 4.2 |
+| model, tt, with its fit | 5.8 | 5.7 |
+| model, ss_cold, with its fit | 6.7 | 6.8 |
 
 ## Spot frequencies
 
-| Frequency (GHz) | Gain, transistors, tt (dB) | S11, transistors, tt (dB) | NF, transistors, tt (dB) | Gain, model, tt (dB) | S11, model, tt (dB) | NF, model, tt (dB) | Gain, model, ss_cold (dB) | S11, model, ss_cold (dB) | NF, model, ss_cold (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| 0.1 | -29.24 | -0.04 | 40.64 | -29.25 | -0.04 | 40.65 | -27.72 | -0.04 | 37.98 |
-| 1 | -7.92 | -0.64 | 12.43 | -7.92 | -0.64 | 12.43 | -6.18 | -0.73 | 10.29 |
-| 2.4 | 15.49 | -17.93 | 1.68 | 15.56 | -18.50 | 1.64 | 16.25 | -21.95 | 1.31 |
-| 2.44 | 15.48 | -19.73 | 1.69 | 15.56 | -20.13 | 1.66 | 16.11 | -22.05 | 1.34 |
-| 2.48 | 15.34 | -20.14 | 1.72 | 15.41 | -20.13 | 1.68 | 15.86 | -20.42 | 1.37 |
-| 5 | -5.51 | -1.53 | 11.75 | -5.45 | -1.54 | 11.65 | -4.05 | -1.49 | 10.31 |
-| 10 | -19.45 | -0.31 | 23.84 | -19.08 | -0.32 | 23.27 | -17.62 | -0.32 | 21.35 |
-| 20 | -36.40 | -0.03 | 38.68 | -36.54 | -0.03 | 38.15 | -35.55 | -0.03 | 35.94 |
+| Frequency (GHz) | Gain, transistors, tt (dB) | S11, transistors, tt (dB) | NF, transistors, tt (dB) | Gain, transistors, low gain, tt (dB) | S11, transistors, low gain, tt (dB) | NF, transistors, low gain, tt (dB) | Gain, model, tt (dB) | S11, model, tt (dB) | NF, model, tt (dB) | Gain, model, ss_cold (dB) | S11, model, ss_cold (dB) | NF, model, ss_cold (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.1 | -29.24 | -0.04 | 40.64 | -46.16 | -0.04 | 57.56 | -29.26 | -0.04 | 40.66 | -27.74 | -0.04 | 38.00 |
+| 1 | -7.89 | -0.65 | 12.40 | -24.67 | -0.70 | 28.75 | -7.90 | -0.65 | 12.42 | -6.17 | -0.73 | 10.28 |
+| 2.4 | 15.34 | -22.13 | 1.76 | -1.82 | -16.23 | 8.56 | 15.41 | -22.81 | 1.69 | 16.07 | -25.36 | 1.35 |
+| 2.44 | 15.19 | -24.86 | 1.78 | -1.94 | -18.54 | 8.78 | 15.25 | -24.47 | 1.71 | 15.83 | -24.11 | 1.38 |
+| 2.48 | 14.92 | -23.99 | 1.82 | -2.18 | -21.61 | 9.06 | 14.96 | -22.76 | 1.74 | 15.50 | -21.41 | 1.42 |
+| 5 | -6.33 | -1.57 | 12.41 | -22.59 | -1.54 | 26.94 | -6.32 | -1.58 | 12.26 | -4.81 | -1.52 | 10.81 |
+| 10 | -21.14 | -0.32 | 25.51 | -35.04 | -0.31 | 38.45 | -20.99 | -0.33 | 24.87 | -19.39 | -0.32 | 22.77 |
+| 20 | -39.88 | -0.03 | 42.17 | -48.82 | -0.03 | 50.26 | -40.79 | -0.02 | 42.09 | -39.61 | -0.02 | 39.65 |
 
 ## Band edges
 
-| Figure | transistors, tt | model, tt | model, ss_cold |
-|---|---|---|---|
-| Gain at 2.40 GHz | 15.49 dB | 15.56 dB | 16.25 dB |
-| Gain at 2.48 GHz | 15.34 dB | 15.41 dB | 15.86 dB |
-| Least gain, 2.40 to 2.48 GHz | 15.34 dB | 15.41 dB | 15.86 dB |
-| S11 at 2.40 GHz | -17.93 dB | -18.50 dB | -21.95 dB |
-| S11 at 2.48 GHz | -20.14 dB | -20.13 dB | -20.42 dB |
-| Worst S11, 2.40 to 2.48 GHz | -17.93 dB | -18.50 dB | -20.42 dB |
-| NF at 2.40 GHz | 1.68 dB | 1.64 dB | 1.31 dB |
-| NF at 2.48 GHz | 1.72 dB | 1.68 dB | 1.37 dB |
-| Worst NF, 2.40 to 2.48 GHz | 1.72 dB | 1.68 dB | 1.37 dB |
+| Figure | transistors, tt | transistors, low gain, tt | model, tt | model, ss_cold |
+|---|---|---|---|---|
+| Gain at 2.40 GHz | 15.34 dB | -1.82 dB | 15.41 dB | 16.07 dB |
+| Gain at 2.48 GHz | 14.92 dB | -2.18 dB | 14.96 dB | 15.50 dB |
+| Least gain, 2.40 to 2.48 GHz | 14.92 dB | -2.18 dB | 14.96 dB | 15.50 dB |
+| S11 at 2.40 GHz | -22.13 dB | -16.23 dB | -22.81 dB | -25.36 dB |
+| S11 at 2.48 GHz | -23.99 dB | -21.61 dB | -22.76 dB | -21.41 dB |
+| Worst S11, 2.40 to 2.48 GHz | -22.13 dB | -16.23 dB | -22.76 dB | -21.41 dB |
+| NF at 2.40 GHz | 1.76 dB | 8.56 dB | 1.69 dB | 1.35 dB |
+| NF at 2.48 GHz | 1.82 dB | 9.06 dB | 1.74 dB | 1.42 dB |
+| Worst NF, 2.40 to 2.48 GHz | 1.82 dB | 9.06 dB | 1.74 dB | 1.42 dB |
 
 ## Resonances
 
 The peak and the least S11 are read on the merged sweeps, which step 2.5 MHz from 2.3 to 2.6 GHz and at most 1.2 % elsewhere. The 3 dB points are interpolated in log frequency.
 
-| Figure | transistors, tt | model, tt | model, ss_cold |
+| Figure | transistors, tt | transistors, low gain, tt | model, tt | model, ss_cold |
+|---|---|---|---|---|
+| Gain peak | 15.36 dB | -1.81 dB | 15.43 dB | 16.23 dB |
+| Gain peak at | 2.380 GHz | 2.382 GHz | 2.377 GHz | 2.337 GHz |
+| Gain 3 dB below the peak, low side | 2.115 GHz | 2.104 GHz | 2.115 GHz | 2.052 GHz |
+| Gain 3 dB below the peak, high side | 2.694 GHz | 2.714 GHz | 2.689 GHz | 2.679 GHz |
+| Least S11 | -25.00 dB | -31.87 dB | -24.48 dB | -25.42 dB |
+| Least S11 at | 2.450 GHz | 2.570 GHz | 2.438 GHz | 2.405 GHz |
+
+## Low gain against high gain at tt
+
+Each figure is the transistor circuit's in low gain minus its figure in high gain, in dB.
+
+| Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |
 |---|---|---|---|
-| Gain peak | 15.51 dB | 15.58 dB | 16.29 dB |
-| Gain peak at | 2.417 GHz | 2.417 GHz | 2.370 GHz |
-| Gain 3 dB below the peak, low side | 2.144 GHz | 2.146 GHz | 2.074 GHz |
-| Gain 3 dB below the peak, high side | 2.742 GHz | 2.739 GHz | 2.723 GHz |
-| Least S11 | -20.20 dB | -20.35 dB | -22.30 dB |
-| Least S11 at | 2.470 GHz | 2.460 GHz | 2.422 GHz |
+| 0.1 | -16.91 | +0.00 | +16.91 |
+| 1 | -16.78 | -0.05 | +16.35 |
+| 2.4 | -17.16 | +5.90 | +6.81 |
+| 2.44 | -17.13 | +6.31 | +7.00 |
+| 2.48 | -17.09 | +2.38 | +7.24 |
+| 5 | -16.25 | +0.03 | +14.53 |
+| 10 | -13.90 | +0.01 | +12.94 |
+| 20 | -8.94 | +0.00 | +8.09 |
+
+| Figure | High gain | Low gain | Low minus high |
+|---|---|---|---|
+| Least gain, 2.40 to 2.48 GHz | 14.92 dB | -2.18 dB | -17.09 dB |
+| Worst S11, 2.40 to 2.48 GHz | -22.13 dB | -16.23 dB | +5.90 dB |
+| Worst NF, 2.40 to 2.48 GHz | 1.82 dB | 9.06 dB | +7.24 dB |
 
 ## Model against transistors at tt
 
@@ -67,17 +92,17 @@ Each figure is the model circuit's minus the transistor circuit's, in dB. Near t
 
 | Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |
 |---|---|---|---|
-| 0.1 | +0.00 | +0.00 | +0.00 |
-| 1 | +0.00 | +0.00 | +0.00 |
-| 2.4 | +0.07 | -0.57 | -0.04 |
-| 2.44 | +0.07 | -0.40 | -0.04 |
-| 2.48 | +0.07 | +0.01 | -0.04 |
-| 5 | +0.06 | -0.01 | -0.09 |
-| 10 | +0.38 | -0.01 | -0.56 |
-| 20 | -0.15 | +0.00 | -0.53 |
+| 0.1 | -0.02 | +0.00 | +0.02 |
+| 1 | -0.02 | +0.00 | +0.02 |
+| 2.4 | +0.07 | -0.68 | -0.07 |
+| 2.44 | +0.05 | +0.39 | -0.07 |
+| 2.48 | +0.04 | +1.22 | -0.08 |
+| 5 | +0.01 | +0.00 | -0.15 |
+| 10 | +0.15 | -0.01 | -0.63 |
+| 20 | -0.91 | +0.00 | -0.08 |
 
 | Figure | Transistors | Model | Model minus transistors |
 |---|---|---|---|
-| Least gain, 2.40 to 2.48 GHz | 15.34 dB | 15.41 dB | +0.07 dB |
-| Worst S11, 2.40 to 2.48 GHz | -17.93 dB | -18.50 dB | -0.57 dB |
-| Worst NF, 2.40 to 2.48 GHz | 1.72 dB | 1.68 dB | -0.04 dB |
+| Least gain, 2.40 to 2.48 GHz | 14.92 dB | 14.96 dB | +0.04 dB |
+| Worst S11, 2.40 to 2.48 GHz | -22.13 dB | -22.76 dB | -0.63 dB |
+| Worst NF, 2.40 to 2.48 GHz | 1.82 dB | 1.74 dB | -0.08 dB |
