@@ -95,13 +95,14 @@ xm3_22 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm3_23 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 xm3_24 dump casc_lg mid vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 
-* dump drain resistor, about 38 ohm
+* dump drain resistor, about 40 ohm
 * The 6 cells on d lose part of their share to their own output conductance
 * against the tank, and the tank sits higher in low gain, where 24 of its cells
 * are off. Both make the step larger than 20 log(30/6). This resistor takes the
 * same kind of share from the dump cells and centres the step on its design
-* value. 3.6 mA over 5 um keeps rppd at 0.72 mA/um.
-xrdump vdd dump vss rppd w=5u l=0.5u
+* value. It is 8 um by 0.95 um rather than 5 um by 0.5 um, so that each head
+* holds 23 contacts, and at 3.6 mA no contact carries more than 0.16 mA.
+xrdump vdd dump vss rppd w=8u l=0.95u
 
 * return for the dump current, about 2.9 pF
 * The dump cells put their share of the RF current into vdd. This brings it back

@@ -331,8 +331,8 @@ partition noise reaches d, where in high gain it circulates back into the
 drain. Referred to the input it grows as N (N - K) / K, 195 for 4 of 30 and
 120 for 6 of 30, and a larger K also lifts the signal over the tank's and the
 mixer's noise. Six cells now stay on d in three columns beside the replica,
-the step's design value is 20 log(30/6) = 14.0 dB, and Rdump is 5 um wide
-(about 38 ohm) to centre it. Low gain's NF is 7.8 dB at ss_hot.
+the step's design value is 20 log(30/6) = 14.0 dB, and Rdump is 8 um by
+0.95 um (about 40 ohm) to centre it. Low gain's NF is 7.8 dB at ss_hot.
 
 Parked cascode gates left too slowly at the slow corners
 --------------------------------------------------------
@@ -398,5 +398,5 @@ Resistor width taken along its length
 -------------------------------------
 
 layout/rules.py took a resistor's width as the narrower side of its body. Rdump
-is 8 um wide and 0.5 um long, so the script rated it as 0.5 um of rppd. It now
+was then 8 um wide and 0.5 um long, so the script rated it as 0.5 um of rppd. It now
 takes the width across the line between the resistor's two heads.

@@ -57,11 +57,12 @@ VDD_BUS = (50.70, 54.10)             # the same current, from Rdump to the suppl
 VSS_STRAP = (1.10, 2.10)
 TOP = VDD_BUS[1]                     # the replica's vdd gate wire ends in the vdd bus
 
-# Rdump sits above the dump bus over columns 10 and 11, clear of the replica's
-# wires, with its dump head below and its vdd head above. Each head's Metal1 and Metal2 pads are 6 um
-# deep, because a pad is rated by its narrow side and carries all of the current.
-RDUMP_PARAMS = dict(w="5u", l="0.5u", b=0)
-RDUMP_ORIGIN = (38.50, 47.40)
+# Rdump sits above the dump bus over the empty columns 7 and 8, between the last dump
+# column's drain bar and the replica's vdd gate wire, with its dump head below and its
+# vdd head above. Each head's Metal1 and Metal2 pads are 6 um deep, because a pad is
+# rated by its narrow side and carries all of the current.
+RDUMP_PARAMS = dict(w="8u", l="0.95u", b=0)
+RDUMP_ORIGIN = (27.75, 47.40)
 RDUMP_PAD = 6.0
 
 # Cdump over the dump rows and Rdump, vdd on top, its Metal5 plate on vss
@@ -300,8 +301,8 @@ def draw_stage():
         cuts(top, VIA1, x0, y0, x1, y1)
         cuts(top, VIA2, x0, max(y0, bus[0]), x1, min(y1, bus[1]))
 
-    # vdd: bus from the replica's gate wire past Rdump to the stack at the east edge
-    rect(top, METAL3, pair + GATE_STUB[0], VDD_BUS[0], VDD_STACK[1], VDD_BUS[1])
+    # vdd: bus from Rdump past the replica's gate wire to the stack at the east edge
+    rect(top, METAL3, min(RDUMP_ORIGIN[0], pair + GATE_STUB[0]), VDD_BUS[0], VDD_STACK[1], VDD_BUS[1])
     for via, metal in ((VIA3, METAL4), (VIA4, METAL5)):
         rect(top, metal, VDD_STACK[0], VDD_BUS[0], VDD_STACK[1], VDD_BUS[1])
         cuts(top, via, VDD_STACK[0], VDD_BUS[0], VDD_STACK[1], VDD_BUS[1])
