@@ -9,8 +9,8 @@ the work it concerns was done. No limit was eased.
 
 The last column names the run that covers each finding. Where that run is not
 built yet, the finding is marked pending and the same item stands in
-``signoff/pending``. R20, R21 and R22 are pending, because the low-gain mode and
-the whole-core drawing that they guard are not built yet.
+``signoff/pending``. R20 is pending, because the whole-core drawing that it
+guards is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -295,9 +295,12 @@ hand arithmetic.
      - Set the step by a ratio of like parts. Current is steered at the
        cascode, with K of the N cascode cells on d in low gain, so the step is
        20 log(N/K) at every corner.
-     - Pending, with the low-gain mode. A row of our own holds the step within
-       1 dB of its design value at every corner, and ``make crossings`` runs it
-       at the crossings.
+     - The row lg_step of signoff/coaly.toml (ac_lg bench) holds the step
+       within 1 dB of 20 log(30/6) = 14.0 dB at the four sign-off corners, and
+       ``make crossings`` runs it at the six crossings. Six of the 30 cells stay
+       on d rather than 2 of 15 (the design failure notes on the step and on
+       low gain's noise figure give why), and a 40 ohm resistor in the dump
+       cells' drains centres the step.
    * - R22
      - The shunt's cost in high gain was under-budgeted, and sign-off could not
        see it. The plate-to-substrate capacitance of the shunt's MIM (about
@@ -309,8 +312,10 @@ hand arithmetic.
      - The shunt is replaced by current steering, and the dump cells'
        capacitance on mid (about 7 fF a cell) is budgeted. Where a MIM hangs on
        an RF node, its substrate network is taken from the kit's RF MIM model.
-     - Pending, with the low-gain mode. ac, noise and sp at every corner with
-       the low-gain devices in place and off.
+     - ac, noise, sp, tran and the model bench at every sign-off corner with
+       the low-gain devices in place and off (the high-gain rows of
+       signoff/coaly.toml), and ``make crossings``. No MIM hangs on an RF node
+       for the mode: Cdump sits between vdd and vss.
    * - R23
      - The stress figure missed pumped nodes, parked gates and current
        density. An off switch whose drain has no DC path pumps to about
@@ -327,9 +332,12 @@ hand arithmetic.
        reaches, on or off, and the wires and resistors that carry the stage's
        current are measured against the current densities of the SG13G2
        Process Specification (sections 2.8 and 2.15).
-     - The device-stress figures of the power sweep in ``make twotone`` and of
-       the tran bench, and the current-density figures that layout/rules.py
-       prints.
+     - The device-stress figures of the power sweep in ``make twotone`` (both
+       modes) and of the tran, tran_lg and mode benches at every sign-off
+       corner (rows stress, lg_stress and mode_stress), with every MOS that a
+       signal reaches, parked cells and dump cells included. Off cells' gates
+       sit one threshold above vss. The current-density figures of
+       layout/rules.py cover the dump path and Rdump.
 
 Checked with no fault found: the mode change with en low or during the enable
 settle (no DC path changes, and the settle switch holds g), the input match in

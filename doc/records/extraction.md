@@ -8,26 +8,26 @@ lna_stage and lna_tuning are drawn and extracted, lna_bias stays a schematic. Th
 - Own extracted: the netlist that signoff/coaly.toml signs off, written by layout/own_netlist.py. It holds one sg13_lv_nmos per drawn cell with rfmode=1, its drawn ng and pre_layout=0, and every capacitor of Magic's extraction.
 - signoff's finger by finger: signoff's own extraction of the same layouts, which simulates every finger as a device of its own, so the per-cell gate resistance term is divided by the finger count.
 
-Run on 2026-12-25, 42 s of wall time, the three netlists side by side.
+Run on 2026-12-25, 90 s of wall time, the three netlists side by side.
 
 ## tt
 
 | Figure | Schematic (pre_layout=1) | Own extracted | signoff's finger by finger | Own minus schematic | Fingers minus own |
 |---|---|---|---|---|---|
-| Gain, 2.40 to 2.48 GHz (worst) | 14.609 dB | 15.341 dB | 14.937 dB | +0.732 dB | -0.404 dB |
-| Gain at 2.44 GHz | 14.754 dB | 15.485 dB | 15.108 dB | +0.731 dB | -0.377 dB |
-| Noise figure at 2.44 GHz | 1.685 dB | 1.694 dB | 1.694 dB | +0.009 dB | -0.000 dB |
-| S11, 2.40 to 2.48 GHz (worst) | -19.933 dB | -17.933 dB | -16.053 dB | +2.000 dB | +1.880 dB |
-| Input resonance (S11 minimum) | 2.483 GHz | 2.469 GHz | 2.397 GHz | -0.014 GHz | -0.072 GHz |
-| Rollett K, 0.1 to 20 GHz (least) | 7.114 | 6.162 | 6.526 | -0.953 | +0.364 |
+| Gain, 2.40 to 2.48 GHz (worst) | 14.508 dB | 14.979 dB | 14.531 dB | +0.471 dB | -0.448 dB |
+| Gain at 2.44 GHz | 14.601 dB | 15.245 dB | 14.820 dB | +0.644 dB | -0.425 dB |
+| Noise figure at 2.44 GHz | 1.729 dB | 1.777 dB | 1.786 dB | +0.047 dB | +0.009 dB |
+| S11, 2.40 to 2.48 GHz (worst) | -20.839 dB | -21.659 dB | -17.546 dB | -0.820 dB | +4.113 dB |
+| Input resonance (S11 minimum) | 2.474 GHz | 2.453 GHz | 2.386 GHz | -0.022 GHz | -0.067 GHz |
+| Rollett K, 0.1 to 20 GHz (least) | 7.892 | 6.747 | 7.249 | -1.144 | +0.502 |
 
 ## ss_cold
 
 | Figure | Schematic (pre_layout=1) | Own extracted | signoff's finger by finger | Own minus schematic | Fingers minus own |
 |---|---|---|---|---|---|
-| Gain, 2.40 to 2.48 GHz (worst) | 15.485 dB | 15.826 dB | 15.385 dB | +0.341 dB | -0.441 dB |
-| Gain at 2.44 GHz | 15.583 dB | 16.068 dB | 15.651 dB | +0.485 dB | -0.417 dB |
-| Noise figure at 2.44 GHz | 1.334 dB | 1.365 dB | 1.382 dB | +0.030 dB | +0.017 dB |
-| S11, 2.40 to 2.48 GHz (worst) | -24.748 dB | -20.621 dB | -15.552 dB | +4.127 dB | +5.069 dB |
-| Input resonance (S11 minimum) | 2.453 GHz | 2.431 GHz | 2.350 GHz | -0.022 GHz | -0.081 GHz |
-| Rollett K, 0.1 to 20 GHz (least) | 7.960 | 6.735 | 7.105 | -1.225 | +0.370 |
+| Gain, 2.40 to 2.48 GHz (worst) | 15.319 dB | 15.560 dB | 15.081 dB | +0.241 dB | -0.479 dB |
+| Gain at 2.44 GHz | 15.447 dB | 15.877 dB | 15.420 dB | +0.430 dB | -0.457 dB |
+| Noise figure at 2.44 GHz | 1.370 dB | 1.430 dB | 1.454 dB | +0.060 dB | +0.024 dB |
+| S11, 2.40 to 2.48 GHz (worst) | -24.367 dB | -22.315 dB | -16.311 dB | +2.052 dB | +6.004 dB |
+| Input resonance (S11 minimum) | 2.450 GHz | 2.421 GHz | 2.343 GHz | -0.029 GHz | -0.078 GHz |
+| Rollett K, 0.1 to 20 GHz (least) | 8.730 | 7.134 | 7.632 | -1.596 | +0.498 |
