@@ -16,41 +16,41 @@ The model is fitted at each of its corners as the sign-off's model bench fits it
 
 Each deck sweeps 200 points a decade from 0.1 to 20 GHz, 100 MHz steps over the same span and 2.5 MHz steps from 2.3 to 2.6 GHz. The figures below are read at swept points of the linear sweeps. ngspice steps a noise decade sweep by exact decades and an ac one evenly up to 20 GHz, so on the decade sweep NF is interpolated in log frequency for the plots.
 
-Run on 2026-12-25, one ngspice thread a run and two runs at a time. The record took 17.0 s of wall time and 20.9 s of ngspice CPU time.
+Run on 2026-12-25, one ngspice thread a run and two runs at a time. The record took 19.0 s of wall time and 23.9 s of ngspice CPU time.
 
 | Run | Wall (s) | ngspice CPU (s) |
 |---|---|---|
-| transistors, tt | 2.2 | 4.2 |
-| transistors, low gain, tt | 2.2 | 4.2 |
-| model, tt, with its fit | 5.8 | 5.7 |
-| model, ss_cold, with its fit | 6.7 | 6.8 |
+| transistors, tt | 2.8 | 5.5 |
+| transistors, low gain, tt | 2.8 | 5.4 |
+| model, tt, with its fit | 6.2 | 6.1 |
+| model, ss_cold, with its fit | 6.9 | 6.9 |
 
 ## Spot frequencies
 
 | Frequency (GHz) | Gain, transistors, tt (dB) | S11, transistors, tt (dB) | NF, transistors, tt (dB) | Gain, transistors, low gain, tt (dB) | S11, transistors, low gain, tt (dB) | NF, transistors, low gain, tt (dB) | Gain, model, tt (dB) | S11, model, tt (dB) | NF, model, tt (dB) | Gain, model, ss_cold (dB) | S11, model, ss_cold (dB) | NF, model, ss_cold (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.1 | -29.24 | -0.04 | 40.64 | -46.16 | -0.04 | 57.56 | -29.26 | -0.04 | 40.66 | -27.74 | -0.04 | 38.00 |
-| 1 | -7.89 | -0.65 | 12.40 | -24.67 | -0.70 | 28.75 | -7.90 | -0.65 | 12.42 | -6.17 | -0.73 | 10.28 |
-| 2.4 | 15.34 | -22.13 | 1.76 | -1.82 | -16.23 | 8.56 | 15.41 | -22.81 | 1.69 | 16.07 | -25.36 | 1.35 |
-| 2.44 | 15.19 | -24.86 | 1.78 | -1.94 | -18.54 | 8.78 | 15.25 | -24.47 | 1.71 | 15.83 | -24.11 | 1.38 |
-| 2.48 | 14.92 | -23.99 | 1.82 | -2.18 | -21.61 | 9.06 | 14.96 | -22.76 | 1.74 | 15.50 | -21.41 | 1.42 |
-| 5 | -6.33 | -1.57 | 12.41 | -22.59 | -1.54 | 26.94 | -6.32 | -1.58 | 12.26 | -4.81 | -1.52 | 10.81 |
-| 10 | -21.14 | -0.32 | 25.51 | -35.04 | -0.31 | 38.45 | -20.99 | -0.33 | 24.87 | -19.39 | -0.32 | 22.77 |
-| 20 | -39.88 | -0.03 | 42.17 | -48.82 | -0.03 | 50.26 | -40.79 | -0.02 | 42.09 | -39.61 | -0.02 | 39.65 |
+| 0.1 | -29.25 | -0.04 | 40.64 | -42.38 | -0.04 | 53.78 | -29.26 | -0.04 | 40.66 | -27.74 | -0.04 | 38.00 |
+| 1 | -7.89 | -0.65 | 12.40 | -20.96 | -0.70 | 25.06 | -7.91 | -0.65 | 12.42 | -6.17 | -0.73 | 10.28 |
+| 2.4 | 15.38 | -21.66 | 1.75 | 1.27 | -16.50 | 6.55 | 15.42 | -22.34 | 1.68 | 16.08 | -24.87 | 1.35 |
+| 2.44 | 15.24 | -24.36 | 1.78 | 1.18 | -18.92 | 6.71 | 15.27 | -23.85 | 1.71 | 15.84 | -23.68 | 1.38 |
+| 2.48 | 14.98 | -23.78 | 1.81 | 0.98 | -22.13 | 6.91 | 14.99 | -22.32 | 1.74 | 15.52 | -21.13 | 1.42 |
+| 5 | -6.27 | -1.57 | 12.37 | -19.25 | -1.53 | 23.78 | -6.27 | -1.57 | 12.22 | -4.76 | -1.51 | 10.79 |
+| 10 | -21.01 | -0.32 | 25.38 | -32.69 | -0.32 | 36.21 | -20.87 | -0.33 | 24.77 | -19.28 | -0.32 | 22.68 |
+| 20 | -39.60 | -0.03 | 41.89 | -47.95 | -0.03 | 49.49 | -40.57 | -0.02 | 41.89 | -39.41 | -0.02 | 39.46 |
 
 ## Band edges
 
 | Figure | transistors, tt | transistors, low gain, tt | model, tt | model, ss_cold |
 |---|---|---|---|---|
-| Gain at 2.40 GHz | 15.34 dB | -1.82 dB | 15.41 dB | 16.07 dB |
-| Gain at 2.48 GHz | 14.92 dB | -2.18 dB | 14.96 dB | 15.50 dB |
-| Least gain, 2.40 to 2.48 GHz | 14.92 dB | -2.18 dB | 14.96 dB | 15.50 dB |
-| S11 at 2.40 GHz | -22.13 dB | -16.23 dB | -22.81 dB | -25.36 dB |
-| S11 at 2.48 GHz | -23.99 dB | -21.61 dB | -22.76 dB | -21.41 dB |
-| Worst S11, 2.40 to 2.48 GHz | -22.13 dB | -16.23 dB | -22.76 dB | -21.41 dB |
-| NF at 2.40 GHz | 1.76 dB | 8.56 dB | 1.69 dB | 1.35 dB |
-| NF at 2.48 GHz | 1.82 dB | 9.06 dB | 1.74 dB | 1.42 dB |
-| Worst NF, 2.40 to 2.48 GHz | 1.82 dB | 9.06 dB | 1.74 dB | 1.42 dB |
+| Gain at 2.40 GHz | 15.38 dB | 1.27 dB | 15.42 dB | 16.08 dB |
+| Gain at 2.48 GHz | 14.98 dB | 0.98 dB | 14.99 dB | 15.52 dB |
+| Least gain, 2.40 to 2.48 GHz | 14.98 dB | 0.98 dB | 14.99 dB | 15.52 dB |
+| S11 at 2.40 GHz | -21.66 dB | -16.50 dB | -22.34 dB | -24.87 dB |
+| S11 at 2.48 GHz | -23.78 dB | -22.13 dB | -22.32 dB | -21.13 dB |
+| Worst S11, 2.40 to 2.48 GHz | -21.66 dB | -16.50 dB | -22.32 dB | -21.13 dB |
+| NF at 2.40 GHz | 1.75 dB | 6.55 dB | 1.68 dB | 1.35 dB |
+| NF at 2.48 GHz | 1.81 dB | 6.91 dB | 1.74 dB | 1.42 dB |
+| Worst NF, 2.40 to 2.48 GHz | 1.81 dB | 6.91 dB | 1.74 dB | 1.42 dB |
 
 ## Resonances
 
@@ -58,12 +58,12 @@ The peak and the least S11 are read on the merged sweeps, which step 2.5 MHz fro
 
 | Figure | transistors, tt | transistors, low gain, tt | model, tt | model, ss_cold |
 |---|---|---|---|---|
-| Gain peak | 15.36 dB | -1.81 dB | 15.43 dB | 16.23 dB |
-| Gain peak at | 2.380 GHz | 2.382 GHz | 2.377 GHz | 2.337 GHz |
-| Gain 3 dB below the peak, low side | 2.115 GHz | 2.104 GHz | 2.115 GHz | 2.052 GHz |
-| Gain 3 dB below the peak, high side | 2.694 GHz | 2.714 GHz | 2.689 GHz | 2.679 GHz |
-| Least S11 | -25.00 dB | -31.87 dB | -24.48 dB | -25.42 dB |
-| Least S11 at | 2.450 GHz | 2.570 GHz | 2.438 GHz | 2.405 GHz |
+| Gain peak | 15.40 dB | 1.27 dB | 15.44 dB | 16.23 dB |
+| Gain peak at | 2.382 GHz | 2.390 GHz | 2.380 GHz | 2.337 GHz |
+| Gain 3 dB below the peak, low side | 2.118 GHz | 2.093 GHz | 2.117 GHz | 2.053 GHz |
+| Gain 3 dB below the peak, high side | 2.698 GHz | 2.741 GHz | 2.692 GHz | 2.682 GHz |
+| Least S11 | -24.58 dB | -30.98 dB | -23.86 dB | -24.91 dB |
+| Least S11 at | 2.453 GHz | 2.562 GHz | 2.438 GHz | 2.405 GHz |
 
 ## Low gain against high gain at tt
 
@@ -71,20 +71,20 @@ Each figure is the transistor circuit's in low gain minus its figure in high gai
 
 | Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |
 |---|---|---|---|
-| 0.1 | -16.91 | +0.00 | +16.91 |
-| 1 | -16.78 | -0.05 | +16.35 |
-| 2.4 | -17.16 | +5.90 | +6.81 |
-| 2.44 | -17.13 | +6.31 | +7.00 |
-| 2.48 | -17.09 | +2.38 | +7.24 |
-| 5 | -16.25 | +0.03 | +14.53 |
-| 10 | -13.90 | +0.01 | +12.94 |
-| 20 | -8.94 | +0.00 | +8.09 |
+| 0.1 | -13.13 | +0.00 | +13.13 |
+| 1 | -13.07 | -0.05 | +12.66 |
+| 2.4 | -14.11 | +5.16 | +4.80 |
+| 2.44 | -14.07 | +5.45 | +4.93 |
+| 2.48 | -14.00 | +1.65 | +5.09 |
+| 5 | -12.98 | +0.04 | +11.41 |
+| 10 | -11.67 | +0.00 | +10.83 |
+| 20 | -8.35 | +0.00 | +7.60 |
 
 | Figure | High gain | Low gain | Low minus high |
 |---|---|---|---|
-| Least gain, 2.40 to 2.48 GHz | 14.92 dB | -2.18 dB | -17.09 dB |
-| Worst S11, 2.40 to 2.48 GHz | -22.13 dB | -16.23 dB | +5.90 dB |
-| Worst NF, 2.40 to 2.48 GHz | 1.82 dB | 9.06 dB | +7.24 dB |
+| Least gain, 2.40 to 2.48 GHz | 14.98 dB | 0.98 dB | -14.00 dB |
+| Worst S11, 2.40 to 2.48 GHz | -21.66 dB | -16.50 dB | +5.16 dB |
+| Worst NF, 2.40 to 2.48 GHz | 1.81 dB | 6.91 dB | +5.09 dB |
 
 ## Model against transistors at tt
 
@@ -94,15 +94,15 @@ Each figure is the model circuit's minus the transistor circuit's, in dB. Near t
 |---|---|---|---|
 | 0.1 | -0.02 | +0.00 | +0.02 |
 | 1 | -0.02 | +0.00 | +0.02 |
-| 2.4 | +0.07 | -0.68 | -0.07 |
-| 2.44 | +0.05 | +0.39 | -0.07 |
-| 2.48 | +0.04 | +1.22 | -0.08 |
-| 5 | +0.01 | +0.00 | -0.15 |
-| 10 | +0.15 | -0.01 | -0.63 |
-| 20 | -0.91 | +0.00 | -0.08 |
+| 2.4 | +0.04 | -0.68 | -0.07 |
+| 2.44 | +0.02 | +0.52 | -0.07 |
+| 2.48 | +0.01 | +1.46 | -0.07 |
+| 5 | +0.01 | +0.00 | -0.14 |
+| 10 | +0.14 | -0.01 | -0.61 |
+| 20 | -0.97 | +0.00 | -0.01 |
 
 | Figure | Transistors | Model | Model minus transistors |
 |---|---|---|---|
-| Least gain, 2.40 to 2.48 GHz | 14.92 dB | 14.96 dB | +0.04 dB |
-| Worst S11, 2.40 to 2.48 GHz | -22.13 dB | -22.76 dB | -0.63 dB |
-| Worst NF, 2.40 to 2.48 GHz | 1.82 dB | 1.74 dB | -0.08 dB |
+| Least gain, 2.40 to 2.48 GHz | 14.98 dB | 14.99 dB | +0.01 dB |
+| Worst S11, 2.40 to 2.48 GHz | -21.66 dB | -22.32 dB | -0.66 dB |
+| Worst NF, 2.40 to 2.48 GHz | 1.81 dB | 1.74 dB | -0.07 dB |
