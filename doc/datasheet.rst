@@ -14,10 +14,13 @@ Block         View        Contents
 ============  ==========  ===========================================================
 lna_stage     drawn       15 input cells under two rows of 15 cascode cells, every
                           cell 5 fingers of 2 um, the replica (one input cell under
-                          two cascode cells) at the centre of the rows, two dummies
+                          two cascode cells) at the centre of the rows, two dummies,
+                          24 dump cells above the rows for low gain, with Rdump and
+                          Cdump
 lna_tuning    drawn       Cdc, Cex, Ctune and Cc as cap_cmim, Rd as one rppd
-lna_bias      schematic   replica filter to the gate, enable buffer, cascode gate
-                          supply, settle switch
+lna_bias      schematic   replica filter to the gate, enable buffer, the three
+                          cascode gate drives with the gain-mode selects and the
+                          park level, settle switch
 ============  ==========  ===========================================================
 
 The input cells carry 4.5 mA at 0.030 mA/um, set by a replica of one input cell
@@ -26,12 +29,14 @@ so it runs at half that density and leaves the input cells more headroom. The
 gate is driven through Lg and Cdc, and Cex from gate to source sets the input's
 total capacitance so that Ls gives 50 ohm of real input impedance at the
 resonance. The drain tank is Ld with Ctune, Rd damps it, and Cc lifts the mixer
-node to about 660 ohm at the drain. Enable switches the cascode gate, while the
-replica and its filter stay biased.
+node to about 660 ohm at the drain. Enable switches the cascode gates, while the
+replica and its filter stay biased. In low gain 24 of the 30 cascode cells hand
+their current to dump cells on vdd, and the gain steps down by 14 dB.
 
 Where a figure below cites the sign-off run of 2026-12-25, it is the
-``signoff run signoff/coaly.toml`` of the CI run of commit cba5391 on a clean
-clone. The records cite their own make targets.
+``signoff run signoff/coaly.toml`` of commit 373923d, which the CI run on a
+clean clone repeats (README, Results). The records cite their own make
+targets.
 
 The drawn core is shown below (``python3 layout/plot_layout.py``).
 
@@ -47,6 +52,7 @@ Pin      Direction  Meaning
 rf_in    input      RF input from a 50 ohm source, DC-blocked inside by Cdc
 rf_out   output     to the mixer's RF node, AC-coupled by Cc
 en       input      enable, active high, CMOS levels of vdd
+lg       input      low gain, active high, CMOS levels of vdd
 iref     input      reference current of 0.3 mA into the replica's diode node
 vdd      supply     1.08 to 1.32 V
 vss      ground
@@ -82,6 +88,7 @@ Input    Condition
 iref     0.3 mA, sunk by the pin, from a source that still holds it with the
          pin 0.347 V below vdd
 en       CMOS levels of vdd, high to enable and low (vss) to disable
+lg       CMOS levels of vdd, high for low gain and low for high gain
 =======  =====================================================================
 
 The iref pin is the replica's diode node, so its voltage is the replica's gate
@@ -98,26 +105,27 @@ Bias and enable
 
 The input cells mirror the replica 15 to 1, so 0.3 mA at iref sets 4.5 mA in
 the stage. The replica's voltage reaches the input gate through Rf, Cf and Rb,
-which filter its noise. en switches only the cascode gate. When en is low an
-nMOS of the enable buffer pulls casc to vss and the stage carries no current,
-while the replica and its filter stay biased. When en rises, casc charges
-through Rcas into Ccas in about 10 ns, and a settle switch ties g to rep for
-about 100 ns after the edge, so the gate keeps its bias while the input cells
-leave triode.
+which filter its noise. en switches only the cascode gates. When en is low the
+enable buffer pulls casc to vss, the park level falls to vss with it, and the
+stage carries no current, while the replica and its filter stay biased. When en
+rises, the gates of the groups that the mode selects charge through their Rcas
+into their Ccas in about 10 ns, and a settle switch ties g to rep for about
+100 ns after the edge, so the gate keeps its bias while the input cells leave
+triode.
 
 ======================================================  ========  ============================
 Figure                                                  Value     Corner
 ======================================================  ========  ============================
-Supply current, enabled (vdd pin and iref)              4.668 mA  tt
-Supply current, enabled, worst of 16 mismatch samples   4.827 mA  tt
+Supply current, enabled (vdd pin and iref)              4.673 mA  tt
+Supply current, enabled, worst of 16 mismatch samples   4.956 mA  tt
 Supply current, disabled (vdd pin and iref)             0.300 mA  tt
-Enable time, en edge to 90 % of the supply current      21.4 ns   tt
-Enable time, en edge to 90 % of the supply current      33.2 ns   ss_hot, the slowest corner
-Current after a 30 ns disable against the first enable  0.101 %   tt, the worst sign-off corner
+Enable time, en edge to 90 % of the supply current      18.6 ns   tt
+Enable time, en edge to 90 % of the supply current      28.6 ns   ss_hot, the slowest corner
+Current after a 30 ns disable against the first enable  0.092 %   tt, the worst sign-off corner
 ======================================================  ========  ============================
 
 Every figure in the table comes from the idle bench on our own extracted
-netlist, in the sign-off run of 2026-12-25.
+netlist, in high gain, in the sign-off run of 2026-12-25.
 
 The disabled current is the reference itself, which keeps the replica biased so
 that the stage enables in tens of nanoseconds. A system that wants no current
@@ -126,14 +134,95 @@ holds, because the gate must first settle through Rb. The re-enable figure shows
 the same settling as a long one, because the settle delay is emptied within a
 few nanoseconds of en falling.
 
+Modes
+-----
+
+lg selects the gain. In high gain all 30 cascode cells carry the stage's
+current to d. In low gain 24 of them are parked and 24 dump cells beside them
+take their current into vdd, so 6 of the 30 stay on d and the gain steps down
+by 20 log(30/6) = 14.0 dB. The step is made after the input cells, so their
+bias, the supply current and the input match do not depend on the mode. The
+dump cells' drains return through Rdump (about 40 ohm), which centres the step
+on its design value, and Cdump (2.9 pF from vdd to vss beside them) returns
+their share of the RF current on the spot. The model of lna_stage is a model
+of high gain, where the model rows are, so low gain is judged on the
+transistors alone.
+
+A group that is off has its gate parked one threshold above vss by a diode in
+lna_bias rather than at vss. The drain can then swing well above vdd without
+exceeding 1.65 V from a parked cell's drain to its gate. Each group's gate
+follows its select through its own Rcas and Ccas, in about 10 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - High gain
+     - Low gain
+     - Corner
+   * - Gain at 2.44 GHz
+     - 15.24 dB
+     - 1.18 dB
+     - tt
+   * - Step at 2.44 GHz, against 14.0 dB
+     - 
+     - 13.77 to 14.45 dB
+     - ss_hot to ff_cold
+   * - Least gain, 2.40 to 2.48 GHz
+     - 14.98 dB (tt)
+     - 0.79 dB (ff_cold)
+     - worst corner
+   * - Worst S11, 2.40 to 2.48 GHz
+     - -18.0 dB (ff_cold)
+     - -13.6 dB (ff_cold)
+     - worst corner
+   * - Noise figure at 2.44 GHz
+     - 2.19 dB (ss_hot)
+     - 7.76 dB (ss_hot)
+     - worst corner
+   * - Least Rollett K, 0.1 to 20 GHz
+     - 6.65 (ff_cold)
+     - 86.7 (ss_hot)
+     - worst corner
+   * - Supply current at 1.2 V
+     - 4.673 mA
+     - 0.19 % lower
+     - tt; the gap at ss_hot, the worst corner
+   * - Largest safe input
+     - -13.5 dBm (record before the mode)
+     - above -10 dBm
+     - worst corner
+   * - Compression at a -10 dBm tone
+     - 
+     - 0.05 dB (ff_cold)
+     - worst corner
+   * - Least stress margin at a -10 dBm tone
+     - 
+     - 0.205 V (ff_cold)
+     - worst corner
+
+Every figure in the table is from the sign-off run of 2026-12-25 on our own
+extracted netlist (ac, ac_lg, noise, noise_lg, sp, sp_lg, idle, tran_lg and
+mode benches). A negative compression is expansion: at tt and the slow corners
+the gain at -10 dBm is about 0.2 dB above the small-signal gain.
+
+The mode bench toggles lg under a -30 dBm tone and times each edge until the
+gain stays within 0.5 dB of the new mode's. The change into low gain is the
+slower one, because the high-gain group's line must come down to the park
+level, and it takes at most 78.7 ns (ss_hot). The way back takes at most
+29.5 ns. The device peaks through both changes leave 0.274 V of margin
+(ff_cold).
+
 Stability
 ---------
 
 Coaly is unconditionally stable with the mixer in place. Between 50 ohm ports,
 with port 2 on the mixer's RF node and the mixer stand-in loading it, Rollett's
-K is at least 6.09 (ff_cold) and abs(delta) at most 0.664 (ss_hot) from 0.1 to
-20 GHz at every sign-off corner (sp bench, sign-off run of 2026-12-25). At the
-crossings K stays at 5.25 or more and abs(delta) at 0.656 or less (*Coaly at
+K is at least 6.65 (ff_cold) and abs(delta) at most 0.664 (ss_hot) from 0.1 to
+20 GHz at every sign-off corner (sp bench, sign-off run of 2026-12-25). In low
+gain K is at least 86.7 and abs(delta) at most 0.664 (sp_lg bench). At the
+crossings K stays at 5.92 or more and abs(delta) at 0.656 or less (*Coaly at
 the corner crossings*). No block
 biases itself (the replica is fed from iref), so there is no start-up state to
 show.
@@ -146,10 +235,13 @@ the gain stage (model/lna_stage.va), compiled by OpenVAF. The model bench
 (benches/model.py) fits it at each corner, then runs the whole circuit with the
 model in place of the transistors and compares the gain at 2.44 GHz. The model
 keeps lna_stage's ports (g, s, d, casc, rep, vdd and vss), so the rest of the
-circuit is unchanged. In the sign-off run of 2026-12-25 its gain is 0.04 to
-0.07 dB above the transistors' at the four corners, and at most 0.10 dB away at
-the crossings, against the specification's 0.5 dB and our own 0.2 dB. Its parts,
-and what each is fitted from, are listed below.
+circuit is unchanged. It is a model of high gain: the wrapper that holds it
+joins casc and casc_hg, whose groups are both on then, and leaves casc_lg to
+the parked dump cells, whose capacitance on the cascode node the fit takes in.
+In the sign-off run of 2026-12-25 its gain is within 0.01 to 0.04 dB of the
+transistors' at the four corners, and at most 0.10 dB away at the crossings,
+against the specification's 0.5 dB and our own 0.2 dB. Its parts, and what each
+is fitted from, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +261,7 @@ and what each is fitted from, are listed below.
        knee in V(d) - V(casc), with an output conductance
      - gm from the Y parameters, so that y21 holds at 2.44 GHz; gm2 and gm3
        from a DC sweep of the gate (+-50 mV, degree 5) in their ratio to gm;
-       the knee from a DC sweep of the drain
+       the knee from a DC sweep of the drain from 0.2 V up
    * - cascode
      - current from d into the cascode node, a smooth square law of its gate
        and source voltages, through an internal node that delays it by tau
@@ -187,9 +279,13 @@ and what each is fitted from, are listed below.
        transistors' V(rep)
      - DC sweep of rep
 
-The cascode node carries the cascode's delay, whose pole the fit puts at 10.8 to
-12.4 ps, and y21 then lands within 0.03 % of the transistors' at 2.44 GHz
-(model bench, every corner). The stage alone is fitted at the operating point
+The cascode node carries the cascode's delay, whose pole the fit puts at 15.8 to
+18.3 ps with the parked dump cells on it (10.8 to 12.4 ps before the low-gain
+mode), and y21 then lands within 0.03 % of the transistors' at 2.44 GHz (model
+bench, every corner). The drain sweep starts at 0.2 V, because below it the
+parked dump cells turn on and feed d from vdd through the cascode cells in
+reverse, which no knee describes. The drain comes no lower than about 0.5 V at
+the input P1dB. The stage alone is fitted at the operating point
 of the whole circuit, so every corner has its own parameters. The model circuit
 is coaly.sp with xstage pointed at a wrapper named lna_stage_model, which holds
 exactly one instance of the model. Note that nothing may define a second
@@ -203,10 +299,18 @@ transistors only.
 Linearity and device stress
 ---------------------------
 
-The two-tone test and a single-tone sweep run on the transistors at the four
+The two-tone test and a single-tone sweep ran on the transistors at the four
 sign-off corners and at the slow crossing with bcs passives at -40 C
 (``make twotone``, 2026-12-25, own extracted netlist, *Coaly linearity on
-transistors and on the model*). IIP3 is from the worse IM3 product with -40 dBm
+transistors and on the model*). That record was made on the design before the
+low-gain mode, in high gain, and has not been renewed: with the parked dump
+cells in place ngspice takes steps of about 1 ps at a relative tolerance of
+1e-4, and a single run at ff_cold did not finish in 19 minutes. The table below
+is that record's. On the present design the model bench gives IIP3 of -7.06,
+-10.02, -11.45 and -4.58 dBm at tt, ss_hot, ss_cold and ff_cold (sign-off run of
+2026-12-25), 0.2 to 0.8 dB under the model's figures in the table, and the
+transistors' two-tone at tt gives -4.88 dBm at -40 dBm per tone against
+-5.27 dBm in the table (one run, reltol 1e-4). IIP3 is from the worse IM3 product with -40 dBm
 per tone at 2.435 and 2.445 GHz, and the model beside it is fitted at the same
 corner as the model bench fits it. The test also runs at -34 and -28 dBm per
 tone, and the IM3 slope between neighbouring levels tells over which range the
@@ -235,9 +339,10 @@ below. The model is within 1.12 dB of the transistors at -40 dBm at every
 corner.
 
 The specification's -12 dBm is held on the model and met at every corner, with
-0.76 dB to spare at ss_cold. Our own aim of -9 dBm is met at tt and ff_cold
+0.55 dB to spare at ss_cold (sign-off run of 2026-12-25). Our own aim of -9 dBm is met at tt and ff_cold
 only. At the slow corners the intercept is not the gain stage's: *Where the
-IIP3 comes from* (``make diagnosis``, 2026-12-25) runs the same test with the
+IIP3 comes from* (``make diagnosis``, 2026-12-25, on the design before the
+low-gain mode) runs the same test with the
 model's nonlinear terms removed and gets within 0.7 dB of the fitted model,
 and with the mixer stand-in's on switch as a resistor it gets -2.0 dBm at
 ss_cold and -0.9 dBm at ss_hot. The on switch's gate sits at vdd, 1.08 V at
@@ -258,8 +363,14 @@ swings up while the cascode node swings down. At the slow corners the gain
 first expands by up to 1.6 dB (ss_cold, -16 dBm) as the rectified tone lifts
 the gate bias. In high gain Coaly therefore takes inputs up to about -13.5 dBm
 at the worst corner (the slow crossing with bcs passives), short of the
--10 dBm at which a Bluetooth receiver must still work, and the low-gain mode is
-planned for that.
+-10 dBm at which a Bluetooth receiver must still work, and the low-gain mode
+serves there. In low gain the tran_lg bench holds a -10 dBm tone at every
+sign-off corner with at most 0.05 dB of compression (ff_cold) and 0.205 V of
+stress margin (ff_cold), so its input P1dB and its largest safe input both lie
+above -10 dBm. Low gain's IIP3 and P1dB themselves have not been recorded:
+``make twotone`` was extended to run low gain at tt, ss_cold and ff_cold, but
+no whole run of it was made, for the reason above, and the item stands in
+signoff/pending.
 
 The tran bench prints the same margin at its -40 dBm tone at every sign-off
 corner, and a row of our own holds it above zero: the least is 0.312 V at
@@ -271,17 +382,22 @@ ff_cold, set by the mixer stand-in's on switch (sign-off run of 2026-12-25).
 Full band
 ---------
 
-Gain, S11 and NF from 0.1 to 20 GHz at tt (``make fullband``, recorded in
-*Coaly from 0.1 to 20 GHz*, 2026-12-25, own extracted netlist). In the band the
-least gain is 15.35 dB, the worst S11 -17.91 dB and the worst NF 1.72 dB. The
-gain peaks at 15.51 dB at 2.42 GHz and is 3 dB down at 2.15 and 2.74 GHz.
+Gain, S11 and NF from 0.1 to 20 GHz at tt in both modes (``make fullband``,
+recorded in *Coaly from 0.1 to 20 GHz*, 2026-12-25, own extracted netlist). In
+high gain the least gain in the band is 14.98 dB, the worst S11 -21.66 dB and
+the worst NF 1.81 dB. The gain peaks at 15.40 dB at 2.38 GHz and is 3 dB down
+at 2.12 and 2.70 GHz. In low gain the least gain in the band is 0.98 dB, the
+worst S11 -16.50 dB and the worst NF 6.91 dB. The low-gain curve lies 14.0 to
+14.1 dB under the high-gain one in the band and 8 to 13 dB under it from 1 to
+20 GHz. Its S11 minimum moves up from 2.45 to 2.56 GHz, because the drain's
+swing, part of which feeds back to the gate, is 14 dB smaller.
 
-The same sweep runs on the model circuit at tt and at ss_cold. At tt and
-2.44 GHz the model is 0.07 dB high in gain, 0.04 dB low in NF and 0.41 dB
-better in S11, and its input resonance lands at 2.460 GHz against the
-transistors' 2.470 GHz. Away from the band the model's gain stays within
-0.4 dB of the transistors' at 5, 10 and 20 GHz. The plots show the model at
-tt dashed.
+The same sweep runs on the model circuit at tt and at ss_cold, in high gain.
+At tt and 2.44 GHz the model is 0.02 dB high in gain and 0.07 dB low in NF, and
+its input resonance lands at 2.438 GHz against the transistors' 2.453 GHz. Away
+from the band the model's gain stays within 1 dB of the transistors' at 5, 10
+and 20 GHz. The plots show the model at tt dashed and low gain dotted; the NF
+plot is of high gain.
 
 .. image:: plots/fullband_gain_s11.png
 .. image:: plots/band_gain_s11.png
@@ -291,9 +407,12 @@ Gain stage devices
 ------------------
 
 The gain stage is an input row of 15 sg13_lv_nmos cells under two cascode rows
-of 15 more each. Every cell has 5 fingers of 2 um at L = 0.13 um, uses the
-kit's RF card and is an instance of its own. ``make size`` writes the sizing table and
-``make cells`` the record *Cells against fingers*.
+of 15 more each, with 24 dump cells above them for low gain. Every cell has 5
+fingers of 2 um at L = 0.13 um, uses the kit's RF card and is an instance of
+its own. ``make size`` writes the sizing table and ``make cells`` the record
+*Cells against fingers*. That record was made on the stage before the low-gain
+mode and has not been renewed, because its script rewrites the cascode row as
+one group and refuses the grouped rows of the stage as it stands.
 
 Cells rather than fingers
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -415,7 +534,7 @@ the same drain voltage as the input cells.
 Planted faults
 --------------
 
-Four deliberate slips are kept as patches in tests/faults/, each headed as a
+Five deliberate slips are kept as patches in tests/faults/, each headed as a
 deliberate test bug. They are the [[fault]] entries of signoff/coaly.toml and
 signoff/coaly_core.toml. Every sign-off run plants each one in a copy of the
 project, rebuilds what the patch touches and reruns the check that it is aimed
@@ -444,16 +563,21 @@ whole chain from the GDS to our own extracted netlist.
      - the replica cells drawn and netlisted as one finger of 2 um, in both
        views
      - not caught, a listed miss
+   * - dump_select_inverted
+     - the dump group's select gate in lna_bias wired to lgb instead of lg
+     - low-gain step (coaly)
 
 With the source on vss, Ls no longer degenerates the input cells and S11 rises
-to -1.8 dB at ff_cold. With the replica's input cell at 3 fingers, the mirror
-ratio becomes 25, the stage carries about 7.5 mA, the gain to the mixer node
-rises by about 1.1 dB, and the model's IIP3 falls to -12.28 dBm at ss_cold
-(sign-off run of 2026-12-25).
+to -3.0 dB at ff_cold. With the replica's input cell at 3 fingers, the mirror
+ratio becomes 25, the stage carries about 7.5 mA, and the model's IIP3 falls to
+-12.56 dBm at ss_cold. With the dump select inverted, the dump cells turn on
+beside the high-gain cells in high gain and both groups are off in low gain, so
+the step comes out 18.9 to 21.1 dB short of its design value (sign-off run of
+2026-12-25).
 
 The replica as one finger was caught on the design with one cascode row. On
-the two cascode rows it moves the model's IIP3 from -6.38 to -9.59 dBm at tt
-and from -3.83 to -10.24 dBm at ff_cold, which stays above the -12 dBm row, and
-at ss_hot and ss_cold the model's drain knee cannot be fitted to the stage
-under it, which stops the bench. It stays in the configuration as a listed
-miss in signoff/pending.
+the two cascode rows with the low-gain cells it moves the model's IIP3 to
+-9.14 dBm at tt, -7.96 dBm at ss_hot and -9.99 dBm at ss_cold, which stays above
+the -12 dBm row, and at ff_cold the model circuit's two-tone run finds no
+operating point under it, which stops the bench there. It stays in the
+configuration as a listed miss in signoff/pending.

@@ -6,8 +6,10 @@ microcontroller on IHP SG13G2. It is an inductively degenerated cascode of
 node of a single-balanced nMOS passive mixer rather than 50 ohm. The gate, source
 and load inductors are lumped models with a Q of 10 and sit outside the core.
 
-The gain stage and the tuning capacitors are drawn, and the bias block is a
-schematic. Every row of the specification is met at all four corners, on the
+A pin lg steps the gain down by 14 dB for strong signals, by steering 24 of the
+30 cascode cells' current into vdd, with the input match, the bias and the
+supply current unchanged. The gain stage and the tuning capacitors are drawn,
+and the bias block is a schematic. Every row of the specification is met at all four corners, on the
 extracted netlists of the drawn blocks and, for IIP3 and the model's gain, on a
 Verilog-A model of the gain stage fitted at each corner. The datasheet is
 doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
@@ -17,12 +19,12 @@ doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
 ```
                      vdd ----------+--------------+-------------------------+
                                    |              |                         |
-                              Ld 5.5 nH       Rd 7.8 kohm              Rdump 24 ohm, Cdump to vss
+                              Ld 5.5 nH       Rd 7.8 kohm              Rdump 40 ohm, Cdump to vss
                                    |              |                         |
                                    +------+-------+--- d ---Cc---> rf_out   + dump
                                           |           Ctune to vss          |
-                                   M2: 30 cells on d                  M3: 26 dump cells,
-                                   (4 on casc, 26 on casc_hg)         gate casc_lg
+                                   M2: 30 cells on d                  M3: 24 dump cells,
+                                   (6 on casc, 24 on casc_hg)         gate casc_lg
                                           |                                 |
                                           +------------- mid ---------------+
                                           |
@@ -40,7 +42,7 @@ doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
 
 | Block | File | Contents |
 |---|---|---|
-| lna_stage | circuits/lna_stage.sp, layout/draw_core.py | 15 input cells, 30 cascode cells in two rows (4 always on, 26 on in high gain), 26 dump cells on vdd for low gain with Rdump and Cdump, the replica (one input cell under two cascode cells), two dummies |
+| lna_stage | circuits/lna_stage.sp, layout/draw_core.py | 15 input cells, 30 cascode cells in two rows (6 always on, 24 on in high gain), 24 dump cells on vdd for low gain with Rdump and Cdump, the replica (one input cell under two cascode cells), two dummies |
 | lna_tuning | circuits/lna_tuning.sp, layout/draw_core.py | Cdc, Cex, Ctune, Cc (cap_cmim) and Rd (rppd) |
 | lna_bias | circuits/lna_bias.sp | replica filter to the gate, enable buffer, the three cascode gate drives with the gain-mode selects and the park level, settle switch |
 | inductor | circuits/inductor.sp | lumped L with the winding resistance 2 pi f0 L / q |
@@ -57,7 +59,7 @@ layout/kit_pcell.py. The script places them and draws the wires, ties and pins.
 
 | Cell | Size | Floorplan |
 |---|---|---|
-| lna_stage | 70.6 x 65.8 um | 18 cells in the input row (a dummy at each end, the replica input cell in column 9), and two rows of 16 cascode cells above it (15 over the input cells and the replica's two in column 9). Two gate buses run between the cascode rows: casc for columns 8 and 10, either side of the replica, and casc_hg for the other 13. Every column's source and drain bars run through both rows to mid below and d above. Above the d bus two rows of 13 dump cells sit over the high-gain columns, with the casc_lg bus between them and the dump bus above; their sources reach mid on a Metal3 strap and a Metal4 riser onto the mid bridge. Rdump stands between the dump bus and a vdd bus at the top, and Cdump (64 x 30 um) lies over the dump rows with its lower edge clear of d. g, s, mid, the gate buses, d and dump are buses on Metal3, and mid is bridged over the replica on a 3.4 um Metal4 strap. The replica's source reaches the vss pin on a Metal3 strap of its own under the input row. Each rfnmos cell brings its own ptap guard ring, and the rings of neighbouring cells overlap, so every N+ area is within 1.8 um of a tie. |
+| lna_stage | 70.6 x 65.8 um | 18 cells in the input row (a dummy at each end, the replica input cell in column 9), and two rows of 16 cascode cells above it (15 over the input cells and the replica's two in column 9). Two gate buses run between the cascode rows: casc for columns 7, 8 and 10, beside the replica, and casc_hg for the other 12. Every column's source and drain bars run through both rows to mid below and d above. Above the d bus two rows of 12 dump cells sit over the high-gain columns, with the casc_lg bus between them and the dump bus above; their sources reach mid on a Metal3 strap and a Metal4 riser onto the mid bridge. Rdump (8 x 0.95 um) stands over the empty columns 7 and 8 between the dump bus and a vdd bus at the top, and Cdump (64 x 30 um) lies over the dump rows with its lower edge clear of d. g, s, mid, the gate buses, d and dump are buses on Metal3, and mid is bridged over the replica on a 3.4 um Metal4 strap. The replica's source reaches the vss pin on a Metal3 strap of its own under the input row. Each rfnmos cell brings its own ptap guard ring, and the rings of neighbouring cells overlap, so every N+ area is within 1.8 um of a tie. |
 | lna_tuning | 88.0 x 58.9 um | Cdc on the west side, Cex, Ctune and Cc in a column on the east side next to the stage's g, s and d, and Rd along the east edge |
 
 ![lna_stage](doc/layout_lna_stage.png)
@@ -79,8 +81,8 @@ KLayout deck, LVS with Magic and netgen, and one row on each block, simulated on
 signoff's own extraction at the four corners. layout/rules.py measures two kit
 rules on the GDS as well, the distance from any N+ area to a substrate tie
 (LU.b) and the space beside wide metal lines. It also traces every path that
-carries the stage's DC current (s, mid, d, rep and the ties, and d and vdd
-through Rd) and prints the narrowest metal and the fewest contacts or vias on
+carries the stage's DC current (s, mid, d, rep and the ties, d and vdd through
+Rd, and the dump path through Rdump to vdd) and prints the narrowest metal and the fewest contacts or vias on
 each, with its share of the current densities of the SG13G2 Process
 Specification, Section 2.15 (and Rppd's, Section 2.8). A shared bus carries the
 whole current, a cell's own strap its share, and a diffusion strip the part of
@@ -88,8 +90,11 @@ it that the fingers beside it conduct. The currents are the largest of the idle
 bench at the four sign-off corners and at the crossing ff, 85 C, 1.32 V with
 bcs passives, which `make rules` runs first. The section's limits hold at
 105 C, so this hottest crossing, 4.761 mA in the stage, is the one that counts.
-The largest share is 74 %, on mid's 3.2 um Metal3 bus and its landing at the
-Metal4 bridge, and next 70 % on the s and d buses (`make rules`, 2026-12-25).
+The dump path is judged at the whole stage current, although in low gain it
+carries 24 of 30 parts of it. The largest share is 79 %, on the 6 um Metal1 pads
+of Rdump's heads, then 74 % on mid's 3.2 um Metal3 bus and its landing at the
+Metal4 bridge, and 70 % on the s, d and dump buses (`make rules`, 2026-12-25,
+commit 373923d).
 
 ## Pins
 
@@ -105,98 +110,122 @@ Metal4 bridge, and next 70 % on the s and d buses (`make rules`, 2026-12-25).
 
 ## Results
 
-All figures below come from one `signoff run signoff/coaly.toml` of the
-committed design (the CI run of commit cba5391, 2026-12-25). lna_stage and
-lna_tuning are simulated on our own extracted netlist and lna_bias on its
-schematic, so signoff's table says 'met on the schematic' for every row. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
-85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C,
-bcs). Mismatch rows use 16 fixed-seed samples at tt. The worst value over the
-corners is given with the corner it came from.
+All figures below come from one `signoff run signoff/coaly.toml` of commit
+373923d in the working tree (2026-12-25), and the CI run named at the end of this
+section repeats it on a clean clone. lna_stage and lna_tuning are simulated on our
+own extracted netlist and lna_bias on its schematic, so signoff's table says 'met
+on the schematic' for every row. The corners are tt (1.2 V, 27 C), ss_hot
+(1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V,
+-40 C, bcs). Mismatch rows use 16 fixed-seed samples at tt. The worst value over
+the corners is given with the corner it came from. Every row holds with the
+low-gain devices in place, and the high-gain rows run with lg low.
 
 | Row | Limit | Worst | Corner | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Transient gain, typical (function_tt) | at least 12 dB | 15.48 dB | tt | tran | extracted | met |
-| Transient gain (function) | at least 12 dB | 15.37 dB | ff_cold | tran | extracted | met |
-| Gain, 2.40 to 2.48 GHz | at least 12 dB | 15.02 dB | ff_cold | ac | extracted | met |
-| Noise figure at 2.44 GHz | at most 4.0 dB | 2.07 dB | ss_hot | noise | extracted | met |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -15.1 dB | ff_cold | ac | extracted | met |
-| Rollett K, 0.1 to 20 GHz | above 1 | 6.09 | ff_cold | sp | extracted | met |
+| Transient gain, typical (function_tt) | at least 12 dB | 15.23 dB | tt | tran | extracted | met |
+| Transient gain (function) | at least 12 dB | 15.23 dB | tt | tran | extracted | met |
+| Gain, 2.40 to 2.48 GHz | at least 12 dB | 14.98 dB | tt | ac | extracted | met |
+| Noise figure at 2.44 GHz | at most 4.0 dB | 2.19 dB | ss_hot | noise | extracted | met |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -18.0 dB | ff_cold | ac | extracted | met |
+| Rollett K, 0.1 to 20 GHz | above 1 | 6.65 | ff_cold | sp | extracted | met |
 | Rollett abs(delta), 0.1 to 20 GHz | below 1 | 0.664 | ss_hot | sp | extracted | met |
 | Supply current at 1.2 V | at most 5.5 mA | 4.67 mA | tt | idle | extracted | met |
-| Supply current under mismatch | at most 5.5 mA | 4.83 mA | tt, sample 3 | idle | extracted | met |
-| Gain under mismatch | at least 12 dB | 15.16 dB | tt, sample 12 | ac | extracted | met |
-| Noise figure under mismatch | at most 4.0 dB | 1.71 dB | tt, sample 12 | noise | extracted | met |
-| IIP3 at 2.44 GHz, model | at least -12 dBm | -11.24 dBm | ss_cold | model | model, fitted on extracted | met |
-| Model gain against transistors | within 0.5 dB | 0.07 dB | tt | model | model and extracted | met |
-| Stretch: noise figure | at most 3.0 dB | 2.07 dB | ss_hot | noise | extracted | met (gates nothing) |
-| Stretch: S11 | at most -10 dB | -15.1 dB | ff_cold | ac | extracted | met (gates nothing) |
+| Supply current under mismatch | at most 5.5 mA | 4.96 mA | tt, sample 5 | idle | extracted | met |
+| Gain under mismatch | at least 12 dB | 14.77 dB | tt, sample 9 | ac | extracted | met |
+| Noise figure under mismatch | at most 4.0 dB | 1.81 dB | tt, sample 1 | noise | extracted | met |
+| IIP3 at 2.44 GHz, model | at least -12 dBm | -11.45 dBm | ss_cold | model | model, fitted on extracted | met |
+| Model gain against transistors | within 0.5 dB | 0.03 dB | ss_cold | model | model and extracted | met |
+| Stretch: noise figure | at most 3.0 dB | 2.19 dB | ss_hot | noise | extracted | met (gates nothing) |
+| Stretch: S11 | at most -10 dB | -18.0 dB | ff_cold | ac | extracted | met (gates nothing) |
 | iref pin below vdd (our own row) | at least 0.3 V | 0.347 V | ss_cold | idle | extracted | met |
-| Current after a 30 ns disable against the first (our own row) | within 0.2 % | 0.101 % | tt | idle | extracted | met |
-| IIP3 margin, model (our own row) | at least -9 dBm | -11.24 dBm | ss_cold | model | model, fitted on extracted | missed, pending after three attempts |
-| Model gain margin (our own row) | within 0.2 dB | 0.07 dB | tt | model | model and extracted | met |
+| Current after a 30 ns disable against the first (our own row) | within 0.2 % | 0.092 % | tt | idle | extracted | met |
+| IIP3 margin, model (our own row) | at least -9 dBm | -11.45 dBm | ss_cold | model | model, fitted on extracted | missed, pending after three attempts |
+| Model gain margin (our own row) | within 0.2 dB | 0.03 dB | ss_cold | model | model and extracted | met |
 | Device stress margin at the -40 dBm tone (our own row) | at least 0 V | 0.312 V | ff_cold | tran | extracted | met |
+| Low gain: step against 20 log(30/6) = 14.0 dB (our own row) | within 1 dB | +0.47 dB | ff_cold | ac_lg | extracted | met |
+| Low gain: S11, 2.40 to 2.48 GHz (our own row) | at most -8 dB | -13.6 dB | ff_cold | ac_lg | extracted | met |
+| Low gain: Rollett K and abs(delta), 0.1 to 20 GHz (our own rows) | above 1, below 1 | 86.7 and 0.664 | ss_hot | sp_lg | extracted | met |
+| Low gain: noise figure at 2.44 GHz (our own row) | at most 10 dB | 7.76 dB | ss_hot | noise_lg | extracted | met |
+| Low gain: compression at a -10 dBm tone (our own row) | at most 1 dB | 0.05 dB | ff_cold | tran_lg | extracted | met |
+| Low gain: device stress margin at -10 dBm (our own row) | at least 0 V | 0.205 V | ff_cold | tran_lg | extracted | met |
+| Supply current in low gain against high gain (our own row) | within 1 % | -0.19 % | ss_hot | mode | extracted | met |
+| Mode change settled within 0.5 dB (our own row) | at most 100 ns | 78.7 ns | ss_hot | mode | extracted | met |
+| Device stress margin through the mode changes (our own row) | at least 0 V | 0.274 V | ff_cold | mode | extracted | met |
 
-The IIP3 margin row is also missed at ss_hot (-9.73 dBm). The stress margin is
-the least, over the run and over every MOS that the tone reaches, of 1.65 V
-less the peak of abs(VGS) or abs(VGD), or 1.8 V less the peak of abs(VDS), the
-limits of the SG13G2 Process Specification, Section 2.1. At ff_cold it is set
-by the mixer stand-in's on switch, whose gate sits at vdd.
+The IIP3 margin row is also missed at ss_hot (-10.02 dBm). The stress margin is
+the least, over the run and over every MOS that the tone reaches, on or off, of
+1.65 V less the peak of abs(VGS) or abs(VGD), or 1.8 V less the peak of
+abs(VDS), the limits of the SG13G2 Process Specification, Section 2.1. At
+ff_cold it is set by the mixer stand-in's on switch, whose gate sits at vdd.
+A negative compression is expansion: in low gain the gain at -10 dBm is 0.21 to
+0.22 dB above the small-signal gain at tt and the slow corners.
 
-signoff/coaly_core.toml (`signoff run`, 2026-12-25) finds no DRC violation and an
-LVS match on both drawn cells, and holds two rows of our own on signoff's
+The low-gain mode costs high gain a little, from the capacitance that the 24
+parked dump cells add to mid and the dump rows' wiring near d. Against the sign-off run of commit cba5391,
+before the mode, the least gain in the band went from 15.02 dB (ff_cold) to
+14.98 dB (tt), the gain at tt from 15.49 to 15.24 dB at 2.44 GHz, the worst NF
+from 2.07 to 2.19 dB (ss_hot) and the model's IIP3 from -11.24 to -11.45 dBm
+(ss_cold); S11 improved from -15.1 to -18.0 dB at ff_cold. The cascode node's
+time constant rose from 10.8 to 12.4 ps to 15.8 to 18.3 ps (model bench).
+
+signoff/coaly_core.toml (`signoff run` of the same commit) finds no DRC violation
+and an LVS match on both drawn cells, and holds two rows of our own on signoff's
 extraction of each cell alone:
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Stage gm at 2.44 GHz, 0.3 mA at rep | at least 30 mS | 35.4 mS | ss_hot | stage |
+| Stage gm at 2.44 GHz, 0.3 mA at rep, high gain | at least 30 mS | 34.8 mS | ss_hot | stage |
 | Drawn Cex and Cc against the kit's capacitor of the same size | at most 8 % | 0.61 % | ff_cold | tuning |
 
 The extraction record (`make extraction`, *Coaly after extraction*) gives gain,
 NF, S11 and K at tt and ss_cold on the schematic, on our own extracted netlist and
-on signoff's finger-by-finger netlist. On the finger-by-finger netlist the gain is
-0.4 dB lower and the input resonance 2.9 to 3.3 % lower than on ours. Every bench,
-the model bench with it, was also run once at the six corner crossings that the
-ranges allow (`make crossings`, *Coaly at the corner crossings*, 2026-12-25). Every row of the
-specification is met there, and so is every row of our own but the IIP3 margin,
--9.90 dBm at ss, -40 C with bcs passives. The least gain in the band is 14.31 dB
-(ff, -40 C, 1.32 V, wcs passives), the worst NF 2.09 dB, the worst S11 -13.3 dB,
-the least K 5.25 and the largest model gain error 0.10 dB.
+on signoff's finger-by-finger netlist. On the finger-by-finger netlist the least
+gain in the band is 0.45 to 0.48 dB lower than on ours. Every bench but the
+low-gain tone and mode benches, the model bench with them, was also run once at
+the six corner crossings that the ranges allow (`make crossings`, *Coaly at the
+corner crossings*, 2026-12-25). Every row of the specification is met there, and
+so is every row of our own but the IIP3 margin, -10.86 dBm at ss, -40 C with bcs
+passives and -9.49 dBm at ss, 85 C with bcs passives. The least gain in the band
+is 13.84 dB (ff, -40 C, 1.32 V, wcs passives), the worst NF 2.21 dB, the worst
+S11 -15.1 dB, the least K 5.92 and the largest model gain error 0.10 dB. In low
+gain the step stays within 0.37 dB of its design value, S11 at -12.8 dB or
+better and NF at 7.86 dB or better.
 
 The model bench fits the Verilog-A model of lna_stage at each corner from the
 stage alone (DC sweeps of gate, drain and rep, Y parameters from 0.24 to 9.8 GHz
-and .noise), then runs the whole circuit with xstage pointed at the model. Its
-IIP3 is -6.38, -9.73, -11.24 and -3.83 dBm at tt, ss_hot, ss_cold and ff_cold,
-and its gain is within 0.07 dB of the transistors'. The transistor two-tone on
-our own extracted netlist (`make twotone`, 2026-12-25, *Coaly linearity on
-transistors and on the model*) gives -5.27, -9.43, -10.87, -3.24 and -9.61 dBm
-at tt, ss_hot, ss_cold, ff_cold and the crossing ss_cold_bcs, within 1.12 dB of
-the model. The IM3 slope stays within 0.15 of 3 from -40 to -28 dBm per tone at
-every corner but ff_cold, where it is 3.74 and then 5.97 dB per dB, so the
--3.24 dBm there holds at -40 dBm per tone alone and drain compression sets the
-usable linearity. Our own aim of -9 dBm is missed at the slow corners, where
-the mixer stand-in's on switch sets the intercept (`make diagnosis`, *Where the
-IIP3 comes from*; doc/failures.rst gives the three attempts). Input P1dB is
--14.4, -8.2, -9.1, -19.6 and -11.6 dBm at those corners, and the largest input
-at which every MOS holds the process specification's stress limits is -3.6,
--8.9, -12.3, -12.6 and -13.5 dBm, where the cascode cells' VDS reaches its
-limit first.
+and .noise), then runs the whole circuit with xstage pointed at the model. It is
+a model of high gain. Its IIP3 is -7.06, -10.02, -11.45 and -4.58 dBm at tt,
+ss_hot, ss_cold and ff_cold, and its gain is within 0.04 dB of the transistors'.
+The transistor two-tone and single-tone record (`make twotone`, *Coaly linearity
+on transistors and on the model*) was made on the design before the low-gain
+mode and has not been renewed, because with the parked dump cells ngspice at a
+relative tolerance of 1e-4 takes steps of about 1 ps, and one run at ff_cold did
+not finish in 19 minutes (doc/failures.rst). On that design it gave -5.27,
+-9.43, -10.87, -3.24 and -9.61 dBm at tt, ss_hot, ss_cold, ff_cold and the
+crossing ss_cold_bcs, input P1dB of -14.4, -8.2, -9.1, -19.6 and -11.6 dBm, and
+a largest safe input of -3.6, -8.9, -12.3, -12.6 and -13.5 dBm. On the present
+design one two-tone run of the transistors at tt gives -4.88 dBm at -40 dBm per
+tone. Our own aim of -9 dBm is missed at the slow corners, where the mixer
+stand-in's on switch sets the intercept (`make diagnosis`, *Where the IIP3
+comes from*, also made before the mode; doc/failures.rst gives the three
+attempts). In low gain the tran_lg bench holds a -10 dBm tone at every corner
+with at most 0.05 dB of compression and 0.205 V of stress margin, so the low-gain
+input P1dB lies above -10 dBm; low gain's IIP3 has not been recorded.
 
 Figures at tt from the same sign-off run, extracted, no mismatch (`make bench-tt`
-prints the same with each bench's wall time):
+prints the high-gain benches with each bench's wall time):
 
 | Bench | Figures |
 |---|---|
-| ac | gain 15.49 dB at 2.44 GHz, 15.49 and 15.34 dB at the band edges, S11 -17.9 dB, input resonance 2.469 GHz, switch on-resistance 34.1 ohm |
-| noise | NF 1.69 dB, 45 % of the added noise from the winding of Lg and 43 % from the core |
-| sp | K 6.16, abs(delta) 0.639 |
-| idle | 4.668 mA, 0.300 mA before enable, 90 % of the current 21.4 ns after en, iref pin at 0.641 V, 0.101 % after a 30 ns disable |
-| tran | 15.48 dB, drain peak 1.242 V, stress margin 0.432 V (the mixer stand-in's on switch) |
-
-A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the
-documents, the rule script with its idle runs, and `signoff run` on both
-configurations with the model bench and the four planted faults) took 257 s
-of wall time on 8 cores from a fresh clone of commit cba5391 with an empty
-HOME (2026-12-25); the figures above come from that run.
+| ac | gain 15.24 dB at 2.44 GHz, 15.38 and 14.98 dB at the band edges, S11 -21.7 dB, input resonance 2.453 GHz, switch on-resistance 34.1 ohm |
+| noise | NF 1.78 dB, 43 % of the added noise from the winding of Lg and 44 % from the core |
+| sp | K 6.75, abs(delta) 0.639 |
+| idle | 4.673 mA, 0.300 mA before enable, 90 % of the current 18.6 ns after en, iref pin at 0.641 V, 0.092 % after a 30 ns disable |
+| tran | 15.23 dB, drain peak 1.239 V, stress margin 0.432 V (the mixer stand-in's on switch) |
+| ac_lg | 1.18 dB at 2.44 GHz, a step of 14.07 dB, S11 -16.5 dB |
+| noise_lg | NF 6.71 dB, 24 % of the added noise from the mixer stand-in and 61 % from the core |
+| tran_lg | 1.40 dB at a -10 dBm tone against 1.18 dB small-signal, stress margin 0.344 V |
+| mode | into low gain settled in 63.9 ns, back in 19.7 ns, 4.684 and 4.685 mA |
 
 ## Tools
 
@@ -232,13 +261,13 @@ Other targets write records, failures too:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossings` | every bench, the model bench with them, once at the corner crossings that the ranges allow beyond the sign-off corners (ff hot at 1.08 V, ff cold with wcs passives, ss cold and hot with bcs passives, ss hot at 1.32 V, ff hot at 1.32 V with bcs passives) | doc/records/crossings.md |
+| `make crossings` | every bench but the low-gain tone and mode benches, the model bench with them, once at the corner crossings that the ranges allow beyond the sign-off corners (ff hot at 1.08 V, ff cold with wcs passives, ss cold and hot with bcs passives, ss hot at 1.32 V, ff hot at 1.32 V with bcs passives) | doc/records/crossings.md |
 | `make extraction` | ac, noise and sp at tt and ss_cold on the schematic and on both extracted netlists | doc/records/extraction.md |
 | `make size` | the sizing script, with the cascode's width against the density at ss_cold and the gate-referred intercept at the four corners, and each two-port also written as a Touchstone file in build/ | tools/sizing_table.md |
-| `make cells` | the stage as drawn against cells of 15 fingers and devices of 75, at tt | doc/records/cells_vs_fingers.md |
-| `make twotone` | the two-tone test and the single-tone sweep with the stress of every MOS, on transistors at tt, ss_hot, ss_cold, ff_cold and the crossing ss_cold_bcs, with the model beside; the IM3 slope and intercept at -40, -34 and -28 dBm per tone; the corners run side by side, `JOBS` runs at a time each (tools/twotone.py --reuse takes a corner kept by an earlier run of the same circuit and settings) | doc/records/twotone.md |
-| `make diagnosis` | the two-tone test on transistors, on the model, on the model made linear and on the transistors with the mixer stand-in's switches as resistors, at the same five corners | doc/records/linearity_diagnosis.md |
-| `make fullband` | gain, S11 and NF from 0.1 to 20 GHz on transistors at tt and on the model at tt and ss_cold | doc/records/fullband.md |
+| `make cells` | the stage as drawn against cells of 15 fingers and devices of 75, at tt; the record was made on the stage before the low-gain mode, and the script refuses the stage's grouped cascode rows since | doc/records/cells_vs_fingers.md |
+| `make twotone` | the two-tone test and the single-tone sweep with the stress of every MOS, on transistors at tt, ss_hot, ss_cold, ff_cold and the crossing ss_cold_bcs, with the model beside; the IM3 slope and intercept at -40, -34 and -28 dBm per tone; the corners run side by side, `JOBS` runs at a time each (tools/twotone.py --reuse takes a corner kept by an earlier run of the same circuit and settings); the record was made on the design before the low-gain mode and is not renewed (signoff/pending) | doc/records/twotone.md |
+| `make diagnosis` | the two-tone test on transistors, on the model, on the model made linear and on the transistors with the mixer stand-in's switches as resistors, at the same five corners; the record was made on the design before the low-gain mode and is not renewed (signoff/pending) | doc/records/linearity_diagnosis.md |
+| `make fullband` | gain, S11 and NF from 0.1 to 20 GHz on transistors at tt in both modes and on the model (high gain) at tt and ss_cold | doc/records/fullband.md |
 | `make plots` | the datasheet's plots from the last twotone and fullband runs | doc/plots/ |
 
 ## Open items
@@ -246,5 +275,6 @@ Other targets write records, failures too:
 signoff/pending lists every row that is not met and every part of the
 specification that is not built yet, each with its reason. CI prints it. Now it
 holds the IIP3 margin row of our own (three attempts, doc/failures.rst), the
-planted fault replica_one_finger as a listed miss, and the low-gain mode and the
-whole-core drawing, which are not built yet.
+planted fault replica_one_finger as a listed miss, the two-tone records, which
+were not renewed on the design with the low-gain mode, and the whole-core
+drawing, which is not built yet.
