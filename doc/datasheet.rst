@@ -367,9 +367,8 @@ at the worst corner (the slow crossing with bcs passives), short of the
 serves there. In low gain the tran_lg bench holds a -10 dBm tone at every
 sign-off corner with at most 0.05 dB of compression (ff_cold) and 0.205 V of
 stress margin (ff_cold), so its input P1dB and its largest safe input both lie
-above -10 dBm. Low gain's IIP3 and P1dB themselves have not been recorded:
-``make twotone`` was extended to run low gain at tt, ss_cold and ff_cold, but
-no whole run of it was made, for the reason above, and the item stands in
+above -10 dBm. Low gain's IIP3 and P1dB themselves have not been recorded,
+because ``make twotone`` runs high gain only, and the item stands in
 signoff/pending.
 
 The tran bench prints the same margin at its -40 dBm tone at every sign-off
