@@ -348,20 +348,10 @@ def mode_pairs(runs):
 
 def mode_text(low, high):
     """Low gain minus high gain on transistors at one corner."""
-    spot_low, spot_high = low["figures"]["spot"], high["figures"]["spot"]
-    lines = [f"## Low gain against high gain at {low['corner']}", "",
-             "Each figure is the transistor circuit's in low gain minus its figure in high gain, in dB.",
-             "", "| Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |", "|---|---|---|---|"]
-    for frequency in SPOT_HZ:
-        cells = [signed(spot_low[frequency][name] - spot_high[frequency][name])
-                 for name in ("gain", "s11", "nf")]
-        lines.append(f"| {frequency / 1e9:g} | " + " | ".join(cells) + " |")
-    band_low, band_high = low["figures"]["band"], high["figures"]["band"]
-    lines += ["", "| Figure | High gain | Low gain | Low minus high |", "|---|---|---|---|"]
-    for name, key in BAND_ROWS:
-        lines.append(f"| {name} | {band_high[key]:.2f} dB | {band_low[key]:.2f} dB | "
-                     f"{signed(band_low[key] - band_high[key])} dB |")
-    return lines
+    return comparison_text(
+        low, high, f"## Low gain against high gain at {low['corner']}",
+        "Each figure is the transistor circuit's in low gain minus its figure in high gain, in dB.",
+        ("High gain", "Low gain", "Low minus high"))
 
 
 BAND_ROWS = (
@@ -373,22 +363,28 @@ BAND_ROWS = (
 
 def difference_text(model, reference):
     """Model minus transistors at one corner, at the spot frequencies and in the band."""
-    corner = model["corner"]
-    spot_model, spot_reference = model["figures"]["spot"], reference["figures"]["spot"]
-    lines = [f"## Model against transistors at {corner}", "",
-             "Each figure is the model circuit's minus the transistor circuit's, in dB. Near the "
-             "input match S11 in dB is steep, so a small shift of the least S11 (see Resonances) "
-             "shows as a large difference there.", "",
-             "| Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |", "|---|---|---|---|"]
+    return comparison_text(
+        model, reference, f"## Model against transistors at {model['corner']}",
+        "Each figure is the model circuit's minus the transistor circuit's, in dB. Near the "
+        "input match S11 in dB is steep, so a small shift of the least S11 (see Resonances) "
+        "shows as a large difference there.",
+        ("Transistors", "Model", "Model minus transistors"))
+
+
+def comparison_text(run, reference, heading, intro, columns):
+    """run minus reference at the spot frequencies, then both and their difference in the band."""
+    spot_run, spot_reference = run["figures"]["spot"], reference["figures"]["spot"]
+    lines = [heading, "", intro, "", "| Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |",
+             "|---|---|---|---|"]
     for frequency in SPOT_HZ:
-        cells = [f"{signed(spot_model[frequency][name] - spot_reference[frequency][name])}"
+        cells = [signed(spot_run[frequency][name] - spot_reference[frequency][name])
                  for name in ("gain", "s11", "nf")]
         lines.append(f"| {frequency / 1e9:g} | " + " | ".join(cells) + " |")
-    band_model, band_reference = model["figures"]["band"], reference["figures"]["band"]
-    lines += ["", "| Figure | Transistors | Model | Model minus transistors |", "|---|---|---|---|"]
+    band_run, band_reference = run["figures"]["band"], reference["figures"]["band"]
+    lines += ["", f"| Figure | {' | '.join(columns)} |", "|---|---|---|---|"]
     for name, key in BAND_ROWS:
-        lines.append(f"| {name} | {band_reference[key]:.2f} dB | {band_model[key]:.2f} dB | "
-                     f"{signed(band_model[key] - band_reference[key])} dB |")
+        lines.append(f"| {name} | {band_reference[key]:.2f} dB | {band_run[key]:.2f} dB | "
+                     f"{signed(band_run[key] - band_reference[key])} dB |")
     return lines
 
 

@@ -227,6 +227,16 @@ prints the high-gain benches with each bench's wall time):
 | tran_lg | 1.40 dB at a -10 dBm tone against 1.18 dB small-signal, stress margin 0.344 V |
 | mode | into low gain settled in 63.9 ns, back in 19.7 ns, 4.684 and 4.685 mA |
 
+A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the
+documents, the rule script with its idle runs, and `signoff run` on both
+configurations with the model bench and the five planted faults) took 523 s of
+wall time on 8 cores from a fresh clone of commit 28805e2 with an empty HOME
+(2026-12-25). That is over the 5 minutes we aim for: the low-gain tone and mode
+benches add about 100 s at each corner. Its spec/values.csv is identical to the
+sign-off run of commit 373923d that the figures above come from, and it ended
+SIGNOFF OPEN on coaly (the IIP3 margin row and the listed miss) and SIGNOFF PASS
+on coaly_core.
+
 ## Tools
 
 The project needs these on the machine:
