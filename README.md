@@ -231,8 +231,10 @@ A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the
 documents, the rule script with its idle runs, and `signoff run` on both
 configurations with the model bench and the five planted faults) took 523 s of
 wall time on 8 cores from a fresh clone of commit 28805e2 with an empty HOME
-(2026-12-25). That is over the 5 minutes we aim for: the low-gain tone and mode
-benches add about 100 s at each corner. Its spec/values.csv is identical to the
+(2026-12-25). That is over the 5 minutes we aim for. The mode bench alone took
+about 100 s at tt and the low-gain tone bench about 50 s at ff_cold when run by
+themselves, and the planted faults, the model bench and the mismatch samples
+come on top. Its spec/values.csv is identical to the
 sign-off run of commit 373923d that the figures above come from, and it ended
 SIGNOFF OPEN on coaly (the IIP3 margin row and the listed miss) and SIGNOFF PASS
 on coaly_core.
