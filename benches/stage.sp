@@ -9,6 +9,12 @@ rbias rep g 20k
 vsig sig 0 dc 0 ac 1
 csig sig g 100p
 
+* starting guess for the operating point only, near the replica's level (0.64 to 0.73 V
+* over the corners)
+* Without it ngspice falls back to gmin stepping on every extracted device, which took
+* 95 s at ss_cold against 9 s with it, for the same gm to the printed digit.
+.nodeset v(g)=0.7
+
 * source to ground, high gain: both cascode groups at vdd, dump cells off
 * The drain is held at vdd by a source whose current is the output.
 vcasc casc 0 {vdd}
