@@ -54,7 +54,12 @@ echo hg_gain_db = $hg_ref
 echo lg_gain_db = $lg_ref
 
 save rf_out xdut.d xdut.g xdut.s xdut.casc xdut.casc_hg xdut.casc_lg xdut.xstage.mid xdut.xstage.dump xdut.xstage.rmid iref vdd vdd#branch lo xdut.xbias.hold xdut.xbias.holdb xmix.if_p xmix.if_n
-tran 10p $&stop
+* largest step 20 ps, 20 points a cycle
+* Against 10 ps on our own extracted netlist at the four sign-off corners (signoff sim,
+* 2026-12-25): the settle time one window (4.9 ns) shorter at tt, ss_hot and ss_cold and
+* the same at ff_cold, the supply gap 0.027 to 0.053 points higher, stress margins
+* within 1 mV, in half the time.
+tran 20p $&stop
 
 * gain over windows of 12 cycles after each edge, against the mode's small-signal gain
 * The settle time is the end of the last window more than 0.5 dB off.

@@ -59,7 +59,11 @@ echo small_signal_gain_db = $ss_gain_db
 
 alter vhold dc = $vrep
 save rf_out xdut.d xdut.g xdut.s xdut.casc xdut.casc_hg xdut.casc_lg xdut.xstage.mid xdut.xstage.dump xdut.xstage.rmid iref vdd lo xdut.xbias.hold xdut.xbias.holdb xmix.if_p xmix.if_n
-tran 10p 91n
+* largest step 20 ps, 20 points a cycle
+* Against 10 ps on our own extracted netlist at the four sign-off corners (signoff sim,
+* 2026-12-25): compression 0.029 to 0.054 dB higher at tt and the slow corners and
+* 0.004 dB lower at ff_cold, stress margins within 1 mV, in half the time.
+tran 20p 91n
 
 * 2.44 GHz component over two windows of 50 cycles after the hold
 let w = 2 * pi * 2.44g
