@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sp idle tran
 WORK ?= build/work
 
-.PHONY: all setup test pytest docs core gds magic own rules signoff bench-tt crossings extraction size cells twotone diagnosis fullband plots clean
+.PHONY: all setup test pytest docs core gds magic own rules signoff $(SIGNOFF_RUNS) bench-tt crossings extraction size cells twotone twotone-high-gain twotone-low-gain diagnosis fullband plots clean
 
 all: test
 
@@ -14,14 +14,20 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the test command of the README and of CI
-test: pytest docs rules signoff
+# Its parts need nothing from each other once the core is built, so they run side by side,
+# each one's output printed whole when it ends: pytest, the documents, the rule script and
+# one signoff run per configuration.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+test:
+	@$(MAKE) --no-print-directory -j 8 --output-sync=target pytest docs rules $(SIGNOFF_RUNS)
 
 # drawn core: GDS, Magic's extraction, our own extracted netlist, in that order
 CORE_CELLS := lna_stage lna_tuning
 
 core: own
 
-gds:
+gds: setup
 	$(PYTHON) layout/draw_core.py
 
 # The core configuration has layout keys only, so this is always Magic's own netlist.
@@ -58,11 +64,11 @@ pytest: setup
 docs: setup
 	$(PYTHON) tools/render_docs.py --folder doc --out build/docs
 
-signoff: setup core
-	@set -e; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config; \
-	done
+signoff: $(SIGNOFF_RUNS)
+
+signoff-%: setup core
+	@echo "== signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 # every bench once at tt, no mismatch samples, with its wall time
 bench-tt: setup core
@@ -90,11 +96,19 @@ cells: setup
 
 # linearity and device stress on transistors and on the fitted model at the four sign-off
 # corners and the slow crossing with bcs passives at -40 C, and the full band on both, recorded
+# twotone also records low gain on transistors alone at three corners, in a record of its
+# own, so that either mode can be renewed alone.
 # Both keep their raw points in build/records for the plots. JOBS sets the ngspice runs at a
 # time, at each corner for twotone, whose corners run side by side.
-twotone: setup core
-	$(PYTHON) tools/twotone.py --corners tt,ss_hot,ss_cold,ff_cold,ss_cold_bcs --work $(WORK)/twotone \
-		--out doc/records/twotone.md --jobs $(or $(JOBS),2)
+twotone: twotone-high-gain twotone-low-gain
+
+twotone-high-gain: setup core
+	$(PYTHON) tools/twotone.py --corners tt,ss_hot,ss_cold,ff_cold,ss_cold_bcs --low-gain-corners "" \
+		--work $(WORK)/twotone --out doc/records/twotone.md --jobs $(or $(JOBS),2)
+
+twotone-low-gain: setup core
+	$(PYTHON) tools/twotone.py --corners "" --low-gain-corners tt,ss_cold,ff_cold \
+		--work $(WORK)/twotone --out doc/records/twotone_low_gain.md --jobs $(or $(JOBS),2)
 
 # the two-tone test with the gain stage, then the mixer stand-in, made linear, recorded
 diagnosis: setup core

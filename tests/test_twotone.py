@@ -534,7 +534,7 @@ def test_expansion_of_the_sweep():
     assert twotone.expansion(points[::2]) == (0.0, -40)
 
 
-def fake_result(corner, iip3, slopes=(3.0, 3.0)):
+def fake_result(corner, iip3, slopes=(3.0, 3.0), mode=twotone.HIGH_GAIN):
     run = {"pin_dbm": -40.0, "tone_v": 0.0224, "im3_v": 1.1e-5, "tone_dbv": -33.0, "im3_lower_dbv": -100.0,
            "im3_upper_dbv": -99.0, "gain_db": 16.8, "im3_dbc": -66.0, "floor_dbc": -100.0,
            "iip3_lower_dbm": iip3 + 0.5, "iip3_upper_dbm": iip3, "iip3_dbm": iip3, "vd_max": 1.3}
@@ -543,8 +543,8 @@ def fake_result(corner, iip3, slopes=(3.0, 3.0)):
               {"pin_dbm": -20, "gain_db": 15.6, "vd_max": 1.9, "device": "xmix.xsw_p", "count": 1,
                "pair": "VGD", "peak_v": 1.7, "stress_margin_v": -0.05}]
     intercepts = [iip3, iip3 - 0.01, iip3 - 0.12]
-    two_tones = [dict(run, pin_dbm=level, iip3_dbm=value) for level, value in zip(twotone.TWO_TONE_LEVELS, intercepts)]
-    return {"corner": corner, "main": run, "two_tones": two_tones, "slopes": list(slopes),
+    two_tones = [dict(run, pin_dbm=level, iip3_dbm=value) for level, value in zip(mode.levels, intercepts)]
+    return {"corner": corner, "mode": mode.name, "main": run, "two_tones": two_tones, "slopes": list(slopes),
             "intercepts": intercepts, "points": points, "expansion": (0.0, -40), "p1db": -22.0,
             "safe_input": -np.inf, "runs": 3, "wall_s": 10.0, "cpu_s": 18.0}
 
@@ -638,10 +638,10 @@ def test_a_failed_corner_keeps_the_others():
     assert "## ss_hot" not in text and "| ss_cold |" not in text
 
 
-def corner_or_failure(circuit, corner, work, osdi, points, jobs, reuse=False):
-    if corner == "ss_hot":
+def corner_or_failure(circuit, corner, work, osdi, points, jobs, reuse=False, mode=twotone.HIGH_GAIN):
+    if (corner, mode) in (("ss_hot", twotone.HIGH_GAIN), ("ff_cold", twotone.LOW_GAIN)):
         raise MeasurementError("xdut.xstage.xm2_01 VDS has not settled")
-    return fake_result(corner, -5.05), None
+    return fake_result(corner, -5.05, mode=mode), None
 
 
 def test_main_writes_the_finished_corners_and_fails(tmp_path, monkeypatch):
@@ -649,12 +649,53 @@ def test_main_writes_the_finished_corners_and_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(twotone, "measure_corner", corner_or_failure)
     monkeypatch.setattr(twotone, "transistor_circuit", lambda: "* circuit\n")
     out = tmp_path / "twotone.md"
-    monkeypatch.setattr("sys.argv", ["twotone.py", "--corners", "tt,ss_hot,ff_cold", "--work", str(tmp_path),
-                                     "--out", str(out), "--no-model"])
+    monkeypatch.setattr("sys.argv", ["twotone.py", "--corners", "tt,ss_hot,ff_cold", "--low-gain-corners", "",
+                                     "--work", str(tmp_path), "--out", str(out), "--no-model"])
     with pytest.raises(twotone.SimulationError, match="1 of 3 corners failed: ss_hot"):
         twotone.main()
     text = out.read_text()
     assert "## tt" in text and "## ff_cold" in text and "The run at ss_hot stopped on an error" in text
+    assert "low gain" not in text
+
+    # with low gain, its failure is named as such and the others are kept
+    monkeypatch.setattr("sys.argv", ["twotone.py", "--corners", "tt,ss_hot,ff_cold", "--low-gain-corners",
+                                     "tt,ff_cold", "--work", str(tmp_path), "--out", str(out), "--no-model"])
+    with pytest.raises(twotone.SimulationError, match="2 of 5 corners failed: ss_hot, ff_cold in low gain"):
+        twotone.main()
+    text = out.read_text()
+    assert "## tt in low gain" in text and "## ff_cold in low gain" not in text and "## ff_cold" in text
+    assert "The run at ff_cold in low gain stopped on an error" in text
+
+
+def test_main_runs_low_gain_without_the_model(tmp_path, monkeypatch):
+    calls = []
+
+    def record_call(circuit, corner, work, osdi, points, jobs, reuse=False, mode=twotone.HIGH_GAIN):
+        calls.append((corner, osdi, mode))
+        return fake_result(corner, -5.05, mode=mode), None
+
+    monkeypatch.setattr(twotone, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(twotone, "measure_corner", record_call)
+    monkeypatch.setattr(twotone, "transistor_circuit", lambda: "* circuit\n")
+    monkeypatch.setattr(twotone, "compile_model", lambda folder: Path("model.osdi"))
+    out = tmp_path / "twotone.md"
+    monkeypatch.setattr("sys.argv", ["twotone.py", "--corners", "tt,ss_hot", "--work", str(tmp_path),
+                                     "--out", str(out)])
+    twotone.main()
+    assert sorted((corner, str(osdi), mode.name) for corner, osdi, mode in calls) == [
+        ("ff_cold", "None", "low gain"), ("ss_cold", "None", "low gain"), ("ss_hot", "model.osdi", "high gain"),
+        ("tt", "None", "low gain"), ("tt", "model.osdi", "high gain")]
+
+    # low gain alone compiles no model
+    calls.clear()
+    monkeypatch.setattr(twotone, "compile_model", lambda folder: pytest.fail("model compiled for low gain"))
+    monkeypatch.setattr("sys.argv", ["twotone.py", "--corners", "", "--low-gain-corners", "tt", "--work",
+                                     str(tmp_path), "--out", str(out)])
+    twotone.main()
+    assert [(corner, osdi, mode.name) for corner, osdi, mode in calls] == [("tt", None, "low gain")]
+    text = out.read_text()
+    assert "## tt in low gain" in text and "in low gain alone" in text
+    assert "## Summary" not in text and "IIP3 at -40 dBm" not in text
 
 
 def test_a_kept_corner_is_reused_only_with_the_same_key(tmp_path, monkeypatch, capsys):
@@ -861,3 +902,161 @@ def test_settling_is_judged_on_pairs_near_their_limit():
         twotone.check_settled(near, reference)
     with pytest.raises(MeasurementError, match="missing from the reference"):
         twotone.check_settled(near, [])
+
+
+# low gain
+
+def test_low_gain_deck_holds_lg_high_and_its_tolerance():
+    high = twotone.deck_text("tt", -40.0, 2, F1, F2, 400e-9, 200e-9)
+    assert ".param lg=0\n" in high and ".option reltol=1e-4\n" in high
+    assert high == twotone.deck_text("tt", -40.0, 2, F1, F2, 400e-9, 200e-9, lg=0)
+    low = twotone.deck_text("tt", -25.0, 2, F1, F2, 400e-9, 200e-9, lg=1, options="reltol=1e-3 method=gear")
+    assert ".param lg=1\n" in low and ".param lg=0" not in low
+    assert ".option reltol=1e-3 method=gear\n" in low and "reltol=1e-4" not in low
+    assert "vlg lg 0 {lg * vdd}" in low
+    # the two decks differ in the mode, the tone and the tolerance alone
+    changed = [(a, b) for a, b in zip(high.splitlines(), low.splitlines()) if a != b]
+    assert [a.split("=")[0] for a, _ in changed] == [".option reltol", ".param tone_dbm", ".param lg"]
+
+
+def test_low_gain_runs_carry_lg_high(tmp_path):
+    sim = twotone.Simulator(tmp_path, CUBIC.replace("{A1}", "0.8").replace("{A3}", "0.3"), twotone.LOW_GAIN)
+    result = twotone.two_tone(sim, "tt", twotone.LOW_GAIN.levels[0])
+    assert result["gain_db"] == pytest.approx(20 * math.log10(0.8), abs=0.05)
+    deck = (tmp_path / "tt" / twotone.run_name("two_tone", twotone.LOW_GAIN.levels[0]) / "run.sp").read_text()
+    assert ".param lg=1\n" in deck and f".option {twotone.LOW_GAIN_OPTIONS}\n" in deck
+
+
+def test_low_gain_levels_stand_above_the_floor_with_a_third_order_slope():
+    # a stand-in 2 dB down with an intercept near +10 dBm, on the low-gain levels
+    a1 = 10 ** (-2 / 20)
+    a3 = 4 / 3 * a1 / twotone.incident(10.0) ** 2
+    circuit = Polynomial(a1, -a3)
+    runs = [twotone.two_tone(circuit, "tt", level) for level in twotone.LOW_GAIN.levels]
+    slopes, intercepts = twotone.im3_slopes(runs, twotone.LOW_GAIN.levels)
+    assert slopes == [pytest.approx(3.0, abs=1e-3)] * 2
+    assert intercepts[0] == pytest.approx(10.0, abs=0.05)
+    with pytest.raises(MeasurementError):
+        twotone.im3_slopes(runs)
+
+
+def test_no_model_runs_in_low_gain(tmp_path, leaves, monkeypatch):
+    header = write(tmp_path / "header.spice", "* tt\n.temp 27\n.param vdd=1.2\n")
+    model = twotone.ModelCircuit("tt", header, leaves, {"gm": 0.0376, "i0": 4.4e-3}, tmp_path / "m.osdi")
+    with pytest.raises(twotone.SimulationError, match="high gain"):
+        twotone.Simulator(tmp_path, model, twotone.LOW_GAIN)
+    low = twotone.deck_text("tt", -25.0, 2, F1, F2, 400e-9, 200e-9, lg=1, options=twotone.LOW_GAIN_OPTIONS)
+    with pytest.raises(twotone.SimulationError, match="lg=0"):
+        model.deck(low, "tt")
+    with pytest.raises(twotone.SimulationError, match="high gain"):
+        twotone.measure_corner("* circuit\n", "tt", tmp_path, tmp_path / "m.osdi", tmp_path, 1,
+                               mode=twotone.LOW_GAIN)
+
+    # a low-gain corner measures the transistors and nothing else
+    measured = []
+
+    def fake_measure(circuit, corner, work, pool, jobs=2, powers=None, mode=twotone.HIGH_GAIN):
+        measured.append((Path(work).name, mode))
+        return fake_result(corner, 2.0, mode=mode)
+
+    monkeypatch.setattr(twotone, "measure", fake_measure)
+    monkeypatch.setattr(twotone, "measure_model", lambda *args: pytest.fail("the model ran in low gain"))
+    result, model_result = twotone.measure_corner("* circuit\n", "tt", tmp_path, None, tmp_path / "points", 1,
+                                                  mode=twotone.LOW_GAIN)
+    assert model_result is None and measured == [("low_gain", twotone.LOW_GAIN)]
+    assert (tmp_path / "results" / "low_gain_tt.pkl").is_file()
+    assert not (tmp_path / "results" / "tt.pkl").exists()
+    names = sorted(path.name for path in (tmp_path / "points").iterdir())
+    assert names == ["low_gain_compression_transistors_tt.csv", "low_gain_twotone_transistors_tt.csv"]
+
+
+def test_kept_results_belong_to_their_mode(tmp_path, monkeypatch):
+    assert twotone.run_key("* circuit\n") != twotone.run_key("* circuit\n", twotone.LOW_GAIN)
+    twotone.keep(tmp_path / "results" / "low_gain_tt.pkl",
+                 (twotone.run_key("* circuit\n", twotone.LOW_GAIN), fake_result("tt", 2.0, mode=twotone.LOW_GAIN),
+                  None))
+    monkeypatch.setattr(twotone, "measure", lambda *args, **kwargs: pytest.fail("a kept corner ran again"))
+    result, _ = twotone.measure_corner("* circuit\n", "tt", tmp_path, None, tmp_path, 1, reuse=True,
+                                       mode=twotone.LOW_GAIN)
+    assert result["kept"] and twotone.mode_of(result) == twotone.LOW_GAIN
+    # the high-gain corner is not the low-gain one
+    with pytest.raises(pytest.fail.Exception, match="ran again"):
+        twotone.measure_corner("* circuit\n", "tt", tmp_path, None, tmp_path, 1, reuse=True)
+
+
+def test_low_gain_points_stay_out_of_the_high_gain_plots(tmp_path):
+    import plot_datasheet
+
+    high = fake_result("tt", -5.05)
+    low = fake_result("tt", 2.0, mode=twotone.LOW_GAIN)
+    for result in (high, low):
+        result["two_tones"] = [dict(run, tone_dbv=-33.0 + i) for i, run in enumerate(result["two_tones"])]
+    twotone.write_points(tmp_path, "transistors", high, "a netlist")
+    paths = twotone.write_points(tmp_path, "transistors", low, twotone.LOW_GAIN_NETLIST)
+    assert [path.name for path in paths] == ["low_gain_twotone_transistors_tt.csv",
+                                             "low_gain_compression_transistors_tt.csv"]
+    assert [run["path"].name for run in plot_datasheet.find_points(tmp_path, "twotone")] == \
+        ["twotone_transistors_tt.csv"]
+    assert [run["path"].name for run in plot_datasheet.find_points(tmp_path, "compression")] == \
+        ["compression_transistors_tt.csv"]
+    # the low-gain files read as the high-gain ones do
+    run = plot_datasheet.read_points(paths[0], "twotone")
+    assert run["label"] == "transistors" and run["netlist"].endswith("in low gain (lg high)")
+    assert list(run["columns"]["pin_dbm"]) == list(twotone.LOW_GAIN.levels)
+    run = plot_datasheet.read_points(paths[1], "compression")
+    assert run["columns"]["stress_margin_v"][0] == pytest.approx(0.35)
+
+
+def test_record_gives_low_gain_its_own_sections():
+    low = [fake_result("tt", 2.5, slopes=(3.1, 3.7), mode=twotone.LOW_GAIN),
+           fake_result("ff_cold", 4.0, mode=twotone.LOW_GAIN)]
+    low[0]["safe_input"] = np.inf
+    text = twotone.record_text([fake_result("tt", -5.05)], "a netlist", "2026-12-25", 30.0, -12.0,
+                               {"tt": fake_model("tt", -6.63)}, low_gain=low)
+    high, low_part = text.split("## Low gain\n")
+    assert "lg" not in high.split("## Summary")[1].split("## Low gain")[0]
+    levels = twotone.LOW_GAIN.levels
+    summary = low_part.split("\n## ")[0]
+    assert "model is fitted in high gain and is not run in low gain" in summary
+    assert f"`.option {twotone.LOW_GAIN_OPTIONS}`" in summary
+    assert "Run at tt, ff_cold." in summary
+    assert f"| tt | 2.50 | -66.0 | -22.0 | above {twotone.LOW_GAIN.sweep_dbm[-1]} dBm | 16.80 | 3 | 10 | 18 |" in summary
+    assert f"| IIP3 at {levels[0]:g} dBm (dBm) |" in summary
+    assert "| tt | transistors | 2.50 | 2.49 | 2.38 | 3.10 | 3.70 (off) |" in summary
+    assert "| tt | model |" not in summary
+
+    tt = text.split("## tt in low gain\n")[1].split("## ff_cold in low gain")[0]
+    assert f"| IIP3 | 2.50 dBm | worse of the two IM3 products, {levels[0]:g} dBm per tone" in tt
+    assert f"IM3 slope from {levels[1]:g} to {levels[2]:g} dBm per tone is 3.70 dB/dB" in tt
+    assert f"| Largest safe input | above {twotone.LOW_GAIN.sweep_dbm[-1]} dBm |" in tt
+    assert "Model" not in tt and "## ff_cold in low gain" in text
+    # the high-gain corner keeps its model beside it
+    assert "| IIP3 | -5.05 dBm | -6.63 dBm |" in text.split("## tt\n")[1].split("## tt in low gain")[0]
+
+
+def test_run_names_of_positive_inputs():
+    assert twotone.run_name("single_tone", -10) == "single_tone_10"
+    assert twotone.run_name("single_tone", 4) == "single_tone_plus_4"
+    assert twotone.run_name("two_tone", -25.0) == "two_tone_25"
+    assert twotone.run_name("single_tone", 0.0) == "single_tone_0"
+
+
+class RecordingTone(SafeTone):
+    """SafeTone that keeps the settle time of every run."""
+
+    def __init__(self):
+        super().__init__()
+        self.settles = []
+
+    def run(self, name, corner, tone_dbm, tones, f1, f2, settle, window, stress=False):
+        self.settles.append(settle)
+        return super().run(name, corner, tone_dbm, tones, f1, f2, settle, window, stress)
+
+
+def test_low_gain_tones_settle_longer():
+    assert twotone.LOW_GAIN.single_tone_settle > twotone.HIGH_GAIN.single_tone_settle == twotone.SINGLE_TONE_SETTLE
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for mode in (twotone.HIGH_GAIN, twotone.LOW_GAIN):
+            sim = RecordingTone()
+            twotone.power_sweep(sim, "tt", pool, jobs=2, sweep=[-40, -30, -20, -10], settle=mode.single_tone_settle)
+            assert sim.settles == [mode.single_tone_settle] * 4

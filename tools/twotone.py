@@ -16,6 +16,7 @@ import threading
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +51,7 @@ OWN_HEADING = "own extracted netlist"
 CIRCUIT_SUBCIRCUITS = ("coaly", "lna_stage", "lna_tuning", "lna_bias", "inductor")
 TRANSISTOR_NETLIST = ("lna_stage and lna_tuning from our own extracted netlist (build/own), "
                       "lna_bias, coaly and the inductors from their schematics (circuits/)")
+LOW_GAIN_NETLIST = TRANSISTOR_NETLIST + ", in low gain (lg high)"
 MODEL_NETLIST = ("lna_stage as one instance of model/lna_stage.va fitted at the corner on our own "
                  "extracted lna_stage, lna_tuning from our own extracted netlist (build/own), "
                  "lna_bias, coaly and the inductors from their schematics (circuits/)")
@@ -98,6 +100,71 @@ STRESS_START = 1e-9
 SETTLE_WINDOW = 60e-9
 SETTLE_TOLERANCE_V = 0.01
 SETTLE_SCOPE_V = 0.3
+
+# low gain, lg high, on transistors only
+# The model is fitted in high gain, so it never runs here.
+LOW_GAIN_CORNERS = ("tt", "ss_cold", "ff_cold")
+
+# two-tone levels
+# At -40 dBm IM3 would stand only about 15 dB above the run's floor, and at -13 dBm the
+# gain's expansion takes the IM3 slope from -19 dBm down to 2.0 (tt). From -31 to -19 dBm
+# the slopes were 3.03 and 2.98 (tt), and IM3 at -31 dBm stood 33 dB (tt) and 39 dB
+# (ff_cold) above the floor.
+LOW_GAIN_LEVELS = (-31.0, -25.0, -19.0)
+
+# single tone: -40 dBm for the small-signal gain, the -10 dBm of the specification's
+# largest input, then 3 to 4 dB steps, since each run takes 5 to 28 minutes of CPU time
+# A run of this script at tt in 2 dB steps (2026-12-25) put P1dB at -0.1 dBm and the largest safe
+# input at -4.4 dBm, both between the points kept here.
+# The tone runs 600 ns before its window rather than 300 ns. At ss_cold a 0 dBm tone
+# pulls the average of g down by about 0.47 V at its onset, and Rb brings it back with a
+# time constant of about 180 ns, so after 300 ns the input cells' VGS still rose 18 mV and
+# the settle switch's 33 mV from one settle window to the next, which the settle check
+# refuses.
+LOW_GAIN_SWEEP_DBM = [-40, -10, -6, -3, 0, 3, 6]
+LOW_GAIN_SINGLE_TONE_SETTLE = 600e-9
+
+# simulator settings, with why they were changed and how they were checked
+LOW_GAIN_OPTIONS = "reltol=1e-3 method=gear"
+LOW_GAIN_TIME_STEP = "5p"
+LOW_GAIN_OPTIONS_CHECK = (
+    "The deck's 1e-4 takes ngspice to 0.1 ps steps at ff_cold under a strong tone, and at 1e-3 the "
+    "trapezoidal rule stops on a time step too small at 0 dBm (tt). Gear damps the tanks at the "
+    "deck's largest step of 10 ps, which cost 0.13 dB of gain at -40 dBm (tt), so the largest "
+    "step is 5 ps. Checked once at tt against the deck's own settings: the gain at -40 dBm moved "
+    "by 0.005 dB, the compression at 0 dBm by 0.023 dB, the least stress margin there by 3.2 mV, "
+    "and IIP3 at -31 dBm per tone by 0.08 dB.")
+
+
+@dataclass(frozen=True)
+class GainMode:
+    """The deck's lg, the two-tone levels and single-tone inputs of one gain mode, the
+    deck's simulator options unless others are given, and the tag that names its files."""
+
+    name: str
+    lg: int
+    levels: tuple
+    sweep_dbm: tuple
+    options: str | None = None
+    time_step: str | None = None
+    single_tone_settle: float = SINGLE_TONE_SETTLE
+    tag: str = ""
+
+
+HIGH_GAIN = GainMode("high gain", 0, TWO_TONE_LEVELS, tuple(SWEEP_DBM))
+LOW_GAIN = GainMode("low gain", 1, LOW_GAIN_LEVELS, tuple(LOW_GAIN_SWEEP_DBM), LOW_GAIN_OPTIONS,
+                    LOW_GAIN_TIME_STEP, LOW_GAIN_SINGLE_TONE_SETTLE, "low_gain")
+MODES = {mode.name: mode for mode in (HIGH_GAIN, LOW_GAIN)}
+
+
+def mode_of(result):
+    """The gain mode a result was run in; results without one are high gain."""
+    return MODES[result.get("mode", HIGH_GAIN.name)]
+
+
+def corner_label(result):
+    mode = mode_of(result)
+    return result["corner"] if mode == HIGH_GAIN else f"{result['corner']} in {mode.name}"
 
 
 # circuit under test
@@ -187,6 +254,8 @@ class ModelCircuit:
     def deck(self, bench_text, corner, folder=None):
         if corner != self.corner:
             raise SimulationError(f"the model was fitted at {self.corner}, not at {corner}")
+        if not re.search(r"^\.param lg=0$", bench_text, re.MULTILINE):
+            raise SimulationError("the model is fitted in high gain and runs with lg=0 only")
         try:
             return lna_model.circuit_deck(bench_text, self.header, self.netlist, self.params, self.osdi)
         except FitError as error:
@@ -481,8 +550,10 @@ def iip3_limit_dbm(path=LIMITS):
 
 # deck
 
-def deck_text(corner, tone_dbm, tones, f1, f2, settle, window):
-    """The bench with the corner's sections, this run's tones and absolute include paths."""
+def deck_text(corner, tone_dbm, tones, f1, f2, settle, window, lg=0, options=None, time_step=None):
+    """The bench with the corner's sections, the gain mode, this run's tones and absolute
+    include paths; options, where given, replace those of the deck's .option line, and
+    time_step the deck's largest time step."""
     mos, res, cap, vdd, temp = RUN_CORNERS[corner]
     replacements = [
         (r"^\.lib (\S+/cornerMOSlv\.lib) \S+$", rf".lib \1 {mos}"),
@@ -490,10 +561,15 @@ def deck_text(corner, tone_dbm, tones, f1, f2, settle, window):
         (r"^\.lib (\S+/cornerCAP\.lib) \S+$", rf".lib \1 {cap}"),
         (r"^\.temp \S+$", f".temp {temp}"),
         (r"^\.param vdd=\S+$", f".param vdd={vdd}"),
+        (r"^\.param lg=\S+$", f".param lg={lg}"),
         (r"^\.param tone_dbm=.*$", f".param tone_dbm={tone_dbm} tones={tones} f1={f1} f2={f2}"),
         (r"^\.param tone_start=.*$", f".param tone_start={TONE_START} settle={settle} window={window}"),
         (r"^\.include circuit\.sp$", ".include circuit.sp"),
     ]
+    if options is not None:
+        replacements.append((r"^\.option reltol=\S+$", f".option {options}"))
+    if time_step is not None:
+        replacements.append((r"^\.csparam tstep=\S+$", f".csparam tstep={time_step}"))
     text = DECK.read_text()
     for pattern, new in replacements:
         text, count = re.subn(pattern, new, text, flags=re.MULTILINE)
@@ -506,12 +582,15 @@ def deck_text(corner, tone_dbm, tones, f1, f2, settle, window):
 class Simulator:
     """Runs the bench on one circuit, each run in its own folder."""
 
-    def __init__(self, work, circuit):
+    def __init__(self, work, circuit, mode=HIGH_GAIN):
         if not DECK.is_file():
             raise SimulationError(f"{DECK} not found")
+        if mode.lg and hasattr(circuit, "deck"):
+            raise SimulationError(f"the model is fitted in high gain and does not run in {mode.name}")
         self.ngspice = Ngspice()
         self.work = Path(work).resolve()
         self.circuit = circuit
+        self.mode = mode
         self.stress_found = None
         self.stress_lock = threading.Lock()
 
@@ -536,8 +615,9 @@ class Simulator:
         folder.mkdir(parents=True, exist_ok=True)
         for old in ("twotone.dat", STRESS_FILE):
             (folder / old).unlink(missing_ok=True)
-        deck = place_circuit(self.circuit, deck_text(corner, tone_dbm, tones, f1, f2, settle, window),
-                             corner, folder)
+        deck = deck_text(corner, tone_dbm, tones, f1, f2, settle, window, self.mode.lg, self.mode.options,
+                         self.mode.time_step)
+        deck = place_circuit(self.circuit, deck, corner, folder)
         groups = None
         if stress and not isinstance(self.circuit, ModelCircuit):
             groups, nodes = self.stress_devices(deck, folder)
@@ -640,10 +720,17 @@ def crossing(x, y, level):
     return None
 
 
+def run_name(kind, tone_dbm):
+    """single_tone_10 for -10 dBm, single_tone_plus_4 for +4 dBm."""
+    if tone_dbm > 0:
+        return f"{kind}_plus_{tone_dbm:.0f}"
+    return f"{kind}_{abs(tone_dbm):.0f}"
+
+
 def two_tone(sim, corner, tone_dbm):
     f1, f2 = TWO_TONE
     spacing = f2 - f1
-    name = f"two_tone_{-tone_dbm:.0f}"
+    name = run_name("two_tone", tone_dbm)
     time_s, rf_out, vd_max, _ = sim.run(name, corner, tone_dbm, 2, f1, f2, TWO_TONE_SETTLE,
                                         TWO_TONE_WINDOW)
     start = TONE_START + TWO_TONE_SETTLE
@@ -674,11 +761,11 @@ def two_tone(sim, corner, tone_dbm):
     }
 
 
-def single_tone(sim, corner, tone_dbm):
-    name = f"single_tone_{-tone_dbm:.0f}"
+def single_tone(sim, corner, tone_dbm, settle=SINGLE_TONE_SETTLE):
+    name = run_name("single_tone", tone_dbm)
     time_s, rf_out, vd_max, stresses = sim.run(name, corner, tone_dbm, 1, SINGLE_TONE, SINGLE_TONE,
-                                               SINGLE_TONE_SETTLE, SINGLE_TONE_WINDOW, stress=True)
-    start = TONE_START + SINGLE_TONE_SETTLE
+                                               settle, SINGLE_TONE_WINDOW, stress=True)
+    start = TONE_START + settle
     (tone,) = spectrum(time_s, rf_out, start, SINGLE_TONE_WINDOW, [SINGLE_TONE])
     point = {"pin_dbm": tone_dbm, "gain_db": db(tone / incident(tone_dbm)), "vd_max": vd_max}
     if stresses is not None:
@@ -694,18 +781,22 @@ def point_line(corner, point):
             f"margin {point['stress_margin_v']:+.3f} V")
 
 
-def power_sweep(sim, corner, pool, jobs=JOBS, powers=None):
-    """Runs the sweep a batch of powers at a time until compression and the first unsafe
-    input are passed, or over exactly the given powers.
+def power_sweep(sim, corner, pool, jobs=JOBS, powers=None, sweep=None, settle=SINGLE_TONE_SETTLE):
+    """Runs the sweep (SWEEP_DBM unless given) a batch of powers at a time until compression
+    and the first unsafe input are passed, or over exactly the given powers, with each
+    tone settle long before its window.
 
     Only a sweep that stops by itself must find both; one over given powers gives None
     for either that it does not reach, and for the safe input where it takes no stress.
     """
     points = []
-    sweep_dbm = SWEEP_DBM if powers is None else list(powers)
+    if powers is not None:
+        sweep_dbm = list(powers)
+    else:
+        sweep_dbm = list(SWEEP_DBM if sweep is None else sweep)
     for index in range(0, len(sweep_dbm), jobs):
         batch = sweep_dbm[index:index + jobs]
-        new = list(pool.map(lambda p: single_tone(sim, corner, p), batch))
+        new = list(pool.map(lambda p: single_tone(sim, corner, p, settle), batch))
         points += new
         for point in new:
             print(point_line(corner, point), flush=True)
@@ -742,18 +833,20 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(circuit, corner, work, pool, jobs=JOBS, powers=None):
-    """Every figure of the record for one circuit at one corner, with its wall and CPU time.
-    powers fixes the single-tone inputs (see power_sweep)."""
+def measure(circuit, corner, work, pool, jobs=JOBS, powers=None, mode=HIGH_GAIN):
+    """Every figure of the record for one circuit at one corner in one gain mode, with its
+    wall and CPU time. powers fixes the single-tone inputs (see power_sweep)."""
     started, cpu_before = time.monotonic(), cpu_seconds()
-    sim = Simulator(work, circuit)
+    sim = Simulator(work, circuit, mode)
     # The long two-tone runs are queued first, so the sweep fills the other slots.
-    futures = [pool.submit(two_tone, sim, corner, level) for level in TWO_TONE_LEVELS]
-    points, p1db, safe_input = power_sweep(sim, corner, pool, jobs, powers)
+    futures = [pool.submit(two_tone, sim, corner, level) for level in mode.levels]
+    points, p1db, safe_input = power_sweep(sim, corner, pool, jobs, powers, mode.sweep_dbm,
+                                           mode.single_tone_settle)
     two_tones = [future.result() for future in futures]
-    slopes, intercepts = im3_slopes(two_tones)
+    slopes, intercepts = im3_slopes(two_tones, mode.levels)
     return {
         "corner": corner,
+        "mode": mode.name,
         "main": two_tones[0],
         "two_tones": two_tones,
         "slopes": slopes,
@@ -776,8 +869,13 @@ COMPRESSION_COLUMNS = ("pin_dbm", "gain_db", "vd_max", "stress_margin_v")
 
 def write_points(folder, label, result, netlist):
     """Two CSV files a corner, each headed by a comment line that names the run and netlist.
-    A sweep without stress, as on the model, has no stress_margin_v column."""
+    A sweep without stress, as on the model, has no stress_margin_v column.
+
+    A mode with a tag puts it in front of the file names, so that the plots' search for
+    twotone_*.csv and compression_*.csv finds the high-gain files alone.
+    """
     corner = result["corner"]
+    prefix = f"{mode_of(result).tag}_" if mode_of(result).tag else ""
     comment = f"# tools/twotone.py at {corner}, {label}: {netlist}"
     compression_columns = COMPRESSION_COLUMNS
     if not any("stress_margin_v" in point for point in result["points"]):
@@ -785,7 +883,7 @@ def write_points(folder, label, result, netlist):
     paths = []
     for kind, rows, columns in (("twotone", result["two_tones"], TWO_TONE_COLUMNS),
                                 ("compression", result["points"], compression_columns)):
-        path = Path(folder) / f"{kind}_{label}_{corner}.csv"
+        path = Path(folder) / f"{prefix}{kind}_{label}_{corner}.csv"
         path.parent.mkdir(parents=True, exist_ok=True)
         with open(path, "w", newline="") as file:
             file.write(comment + "\n")
@@ -799,11 +897,12 @@ def write_points(folder, label, result, netlist):
 
 # record
 
-def limit_text(value):
+def limit_text(value, sweep=None):
+    sweep = SWEEP_DBM if sweep is None else sweep
     if value == -np.inf:
-        return f"below {SWEEP_DBM[0]} dBm"
+        return f"below {sweep[0]} dBm"
     if value == np.inf:
-        return f"above {SWEEP_DBM[-1]} dBm"
+        return f"above {sweep[-1]} dBm"
     return f"{value:.1f} dBm"
 
 
@@ -812,8 +911,8 @@ def time_text(result):
             f"{result['cpu_s']:.0f} s of ngspice CPU time")
 
 
-def slope_spans():
-    return list(zip(TWO_TONE_LEVELS[:-1], TWO_TONE_LEVELS[1:]))
+def slope_spans(levels=TWO_TONE_LEVELS):
+    return list(zip(levels[:-1], levels[1:]))
 
 
 def slope_text(slope):
@@ -824,27 +923,29 @@ def slope_notes(result, opening="The"):
     """A sentence for every IM3 slope that departs from 3 by more than the tolerance."""
     return [f"{opening} IM3 slope from {low:g} to {high:g} dBm per tone is {slope:.2f} dB/dB, which "
             f"departs from 3 by more than {SLOPE_TOLERANCE:g} dB/dB."
-            for (low, high), slope in zip(slope_spans(), result["slopes"]) if slope_is_off(slope)]
+            for (low, high), slope in zip(slope_spans(mode_of(result).levels), result["slopes"])
+            if slope_is_off(slope)]
 
 
 def two_tone_rows(result):
     """The two-tone figures of one circuit at one corner: name, value, unit and condition."""
     main_run = result["main"]
+    levels = mode_of(result).levels
     f1, f2 = TWO_TONE
     rows = [
         ("IIP3", f"{main_run['iip3_dbm']:.2f}", "dBm",
-         f"worse of the two IM3 products, {TWO_TONE_DBM:g} dBm per tone at {f1 / 1e9:g} and {f2 / 1e9:g} GHz"),
+         f"worse of the two IM3 products, {levels[0]:g} dBm per tone at {f1 / 1e9:g} and {f2 / 1e9:g} GHz"),
         ("IIP3 from the lower product", f"{main_run['iip3_lower_dbm']:.1f}", "dBm", f"{(2 * f1 - f2) / 1e9:g} GHz"),
         ("IIP3 from the upper product", f"{main_run['iip3_upper_dbm']:.1f}", "dBm", f"{(2 * f2 - f1) / 1e9:g} GHz"),
-        ("Gain per tone", f"{main_run['gain_db']:.2f}", "dB", f"{TWO_TONE_DBM:g} dBm per tone"),
-        ("IM3", f"{main_run['im3_dbc']:.1f}", "dBc", f"{TWO_TONE_DBM:g} dBm per tone"),
+        ("Gain per tone", f"{main_run['gain_db']:.2f}", "dB", f"{levels[0]:g} dBm per tone"),
+        ("IM3", f"{main_run['im3_dbc']:.1f}", "dBc", f"{levels[0]:g} dBm per tone"),
         ("Spectrum floor", f"{main_run['floor_dbc']:.1f}", "dBc", "empty bins between the products"),
     ]
     rows += [(f"IM3 slope from {low:g} to {high:g} dBm per tone", f"{slope:.2f}", "dB/dB", "3 expected")
-             for (low, high), slope in zip(slope_spans(), result["slopes"])]
+             for (low, high), slope in zip(slope_spans(levels), result["slopes"])]
     rows += [(f"IIP3 at {level:g} dBm per tone", f"{intercept:.2f}", "dBm", "worse of the two IM3 products")
-             for level, intercept in zip(TWO_TONE_LEVELS[1:], result["intercepts"][1:])]
-    rows.append(("Drain peak with two tones", f"{main_run['vd_max']:.3f}", "V", f"{TWO_TONE_DBM:g} dBm per tone"))
+             for level, intercept in zip(levels[1:], result["intercepts"][1:])]
+    rows.append(("Drain peak with two tones", f"{main_run['vd_max']:.3f}", "V", f"{levels[0]:g} dBm per tone"))
     return rows
 
 
@@ -860,8 +961,9 @@ def fit_text(model):
 
 def corner_text(result, model=None):
     corner = result["corner"]
+    sweep = mode_of(result).sweep_dbm
     mos, res, cap, vdd, temp = RUN_CORNERS[corner]
-    lines = [f"## {corner}", "", f"{mos}, {res} and {cap} at {vdd:g} V and {temp} C. "
+    lines = [f"## {corner_label(result)}", "", f"{mos}, {res} and {cap} at {vdd:g} V and {temp} C. "
              f"On transistors {time_text(result)}."]
     if model is not None:
         lines[-1] += f" On the model, with its fit, {time_text(model)}."
@@ -881,8 +983,8 @@ def corner_text(result, model=None):
         f"| Input P1dB | {result['p1db']:.1f} dBm | " + ("" if model is None else "not taken | ")
         + f"single tone at {SINGLE_TONE / 1e9:g} GHz |",
         f"| Largest gain expansion | {result['expansion'][0]:.2f} dB | " + ("" if model is None else "not taken | ")
-        + f"at {result['expansion'][1]:g} dBm, above the gain at {SWEEP_DBM[0]} dBm |",
-        f"| Largest safe input | {limit_text(result['safe_input'])} | "
+        + f"at {result['expansion'][1]:g} dBm, above the gain at {sweep[0]} dBm |",
+        f"| Largest safe input | {limit_text(result['safe_input'], sweep)} | "
         + ("" if model is None else "not taken | ") + "single tone, every MOS within its stress limits |",
         "",
     ]
@@ -922,16 +1024,16 @@ def corner_text(result, model=None):
     return lines
 
 
-def slope_table_intro():
-    return (f"The two-tone test also runs at {TWO_TONE_LEVELS[1]:g} and {TWO_TONE_LEVELS[2]:g} dBm per tone. "
+def slope_table_intro(levels=TWO_TONE_LEVELS):
+    return (f"The two-tone test also runs at {levels[1]:g} and {levels[2]:g} dBm per tone. "
             "The table below gives IIP3 at each level and the IM3 slope between neighbouring levels, "
             f"which is 3 dB/dB for a third-order product. A slope marked (off) departs from 3 by more "
             f"than {SLOPE_TOLERANCE:g} dB/dB.")
 
 
-def slope_table(results, models):
-    levels = [f"IIP3 at {level:g} dBm (dBm)" for level in TWO_TONE_LEVELS]
-    spans = [f"IM3 slope, {low:g} to {high:g} dBm (dB/dB)" for low, high in slope_spans()]
+def slope_table(results, models, levels=TWO_TONE_LEVELS):
+    spans = [f"IM3 slope, {low:g} to {high:g} dBm (dB/dB)" for low, high in slope_spans(levels)]
+    levels = [f"IIP3 at {level:g} dBm (dBm)" for level in levels]
     columns = ["Corner", "Circuit"] + levels + spans
     lines = ["", "| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for result in results:
@@ -947,12 +1049,98 @@ def failure_text(failures):
             f"The error reads \"{text}\"." for corner, text in failures]
 
 
-def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOBS, failures=()):
+def low_gain_text(results):
+    """The low-gain part of the record: how it was run, its summary and slope tables."""
+    levels, sweep = LOW_GAIN.levels, LOW_GAIN.sweep_dbm
+    single_tone_ns = (LOW_GAIN.single_tone_settle + SINGLE_TONE_WINDOW) * 1e9
+    lines = [
+        "## Low gain",
+        "",
+        "With lg high, most of the cascode cells are parked and dump cells on vdd take their "
+        "current, so the gain drops while the input match and bias stay. The low-gain runs take the same circuit, testbench, windows, stress limits, settle check and "
+        "measurement code as the high-gain ones, with the deck's lg at 1. They run on transistors "
+        "only: the model is fitted in high gain and is not run in low gain.",
+        "",
+        f"IIP3 comes from the worse IM3 product with {levels[0]:g} dBm per tone, since at -40 dBm "
+        "the products would lie close to the spectrum's floor, and the two-tone test also runs at "
+        f"{levels[1]:g} and {levels[2]:g} dBm per tone for the slopes. The single tone is swept "
+        f"from {sweep[0]} dBm up to at most {sweep[-1]:+d} dBm and stops, as in high gain, once it "
+        "has passed P1dB and the first unsafe input.",
+        "",
+        f"The single tone lasts {single_tone_ns:.0f} ns in low gain. Near P1dB in low gain the tone "
+        "pulls the average of g down by about half a volt at its onset (0 dBm at ss_cold), and Rb "
+        "brings it back with a time constant of about 180 ns. After the high-gain tone length the "
+        "input cells' VGS and the settle switch's were still rising by 18 and 33 mV from one "
+        "settle window to the next, which the settle check refuses.",
+        "",
+        f"The low-gain runs replace the deck's simulator options with `.option {LOW_GAIN_OPTIONS}`, "
+        f"and its largest time step with {LOW_GAIN_TIME_STEP}s. {LOW_GAIN_OPTIONS_CHECK}",
+        "",
+        f"Run at {', '.join(result['corner'] for result in results) or 'no corner'}.",
+        "",
+        "| Corner | IIP3 (dBm) | IM3 (dBc) | Input P1dB (dBm) | Largest safe input | Gain (dB) | "
+        "ngspice runs | Wall (s) | ngspice CPU (s) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    lines += [f"| {r['corner']} | {r['main']['iip3_dbm']:.2f} | {r['main']['im3_dbc']:.1f} | "
+              f"{r['p1db']:.1f} | {limit_text(r['safe_input'], sweep)} | {r['main']['gain_db']:.2f} | "
+              f"{r['runs']} | {r['wall_s']:.0f} | {r['cpu_s']:.0f} |" for r in results]
+    lines += ["", f"IM3 and gain per tone are those of the two-tone run at {levels[0]:g} dBm per tone.",
+              "", slope_table_intro(levels)] + slope_table(results, {}, levels)
+    return lines
+
+
+def summary_text(results, models, limit_dbm):
+    """The high-gain summary and slope tables."""
+    lines = []
+    lines += [
+        "## Summary",
+        "",
+    ]
+    if models:
+        lines += [
+            f"| Corner | IIP3, model (dBm) | Model margin to {limit_dbm:g} dBm (dB) | IIP3, transistors (dBm) | "
+            f"Model minus transistors (dB) | Input P1dB, transistors (dBm) | "
+            "Largest safe input, transistors | Gain, transistors (dB) | "
+            "Gain, model (dB) |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for r in results:
+            m = models[r["corner"]]["main"]
+            lines.append(
+                f"| {r['corner']} | {m['iip3_dbm']:.2f} | {m['iip3_dbm'] - limit_dbm:+.2f} | "
+                f"{r['main']['iip3_dbm']:.2f} | {m['iip3_dbm'] - r['main']['iip3_dbm']:+.2f} | "
+                f"{r['p1db']:.1f} | {limit_text(r['safe_input'])} | {r['main']['gain_db']:.2f} | "
+                f"{m['gain_db']:.2f} |")
+        lines += ["", "Gain is the gain per tone of the two-tone run at "
+                  f"{TWO_TONE_DBM:g} dBm. Wall and CPU times of each part:", "",
+                  "| Corner | Circuit | ngspice runs | Wall (s) | ngspice CPU (s) |", "|---|---|---|---|---|"]
+        for r in results:
+            m = models[r["corner"]]
+            lines += [f"| {r['corner']} | transistors | {r['runs']} | {r['wall_s']:.0f} | {r['cpu_s']:.0f} |",
+                      f"| {r['corner']} | model, with its fit | {m['runs']} | {m['wall_s']:.0f} | "
+                      f"{m['cpu_s']:.0f} |"]
+    else:
+        lines += [
+            f"| Corner | IIP3 (dBm) | Margin to {limit_dbm:g} dBm (dB) | Input P1dB (dBm) | "
+            "Largest safe input | Gain (dB) | Wall (s) | ngspice CPU (s) |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        lines += [f"| {r['corner']} | {r['main']['iip3_dbm']:.2f} | {r['main']['iip3_dbm'] - limit_dbm:+.2f} | "
+                  f"{r['p1db']:.1f} | {limit_text(r['safe_input'])} | {r['main']['gain_db']:.2f} | "
+                  f"{r['wall_s']:.0f} | {r['cpu_s']:.0f} |" for r in results]
+    lines += ["", slope_table_intro()] + slope_table(results, models)
+    return lines
+
+
+def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOBS, failures=(), low_gain=()):
     """The record of the finished corners; models maps a corner to the model's result there,
-    with its fit, and failures lists each failed corner with its error."""
+    with its fit, failures lists each failed corner with its error, and low_gain holds the
+    finished corners in low gain."""
     models = models or {}
+    low_gain = list(low_gain)
     f1, f2 = TWO_TONE
-    cpu_s = sum(result["cpu_s"] for result in results + list(models.values()))
+    cpu_s = sum(result["cpu_s"] for result in results + list(models.values()) + low_gain)
     corners = ", ".join(result["corner"] for result in results) or "no corner"
     single_tone_ns = (SINGLE_TONE_SETTLE + SINGLE_TONE_WINDOW) * 1e9
     lines = [
@@ -973,6 +1161,20 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
         f"{f1 / 1e9:g} and {f2 / 1e9:g} GHz, and P1dB from a single tone at "
         f"{SINGLE_TONE / 1e9:g} GHz.",
         "",
+    ]
+    if low_gain and results:
+        lines += [
+            "The circuit runs in high gain (lg low) except in the sections named low gain, which "
+            "give their own levels and settings.",
+            "",
+        ]
+    elif low_gain:
+        lines += [
+            "Every run here is in low gain (lg high). The section Low gain gives the levels and "
+            "settings in which it departs from the high-gain ones above, and the rest is as above.",
+            "",
+        ]
+    lines += [
         "Every single-tone run on transistors also takes the stress of each sg13_lv_nmos and "
         "sg13_lv_pmos in the circuit and the mixer stand-in, on or off, found by flattening the "
         "simulated netlist. The limits are those of the SG13G2 Process Specification, Section 2.1, "
@@ -1026,12 +1228,19 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
         ]
     lines += [
         f"Run on {date} at {corners}, the corners side by side, one ngspice thread a run and at most {jobs} runs at a time at each corner. "
-        f"The record took {wall_s:.0f} s of wall time and {cpu_s:.0f} s of ngspice CPU time.",
-        "",
     ]
+    if low_gain and results:
+        lines[-1] += (f"The low-gain corners, {', '.join(result['corner'] for result in low_gain)}, "
+                      "queued behind the high-gain ones with the same number of runs at a time. ")
+    elif low_gain:
+        lines[-1] = (f"Run on {date} in low gain alone, one ngspice thread a run and at most {jobs} runs "
+                     "at a time at each corner. ")
+    lines[-1] += f"The record took {wall_s:.0f} s of wall time and {cpu_s:.0f} s of ngspice CPU time."
+    lines += [""]
     kept = [(result["corner"], label) for result in results
             for label, run in (("transistors", result), ("model", models.get(result["corner"])))
             if run is not None and run.get("kept")]
+    kept += [(result["corner"], "transistors in low gain") for result in low_gain if result.get("kept")]
     if kept:
         lines += [
             "These results were kept from an earlier run of the same circuit, deck, model and "
@@ -1040,47 +1249,15 @@ def record_text(results, netlist, date, wall_s, limit_dbm, models=None, jobs=JOB
             "is this run's alone.",
             "",
         ]
-    lines += [
-        "## Summary",
-        "",
-    ]
-    if models:
-        lines += [
-            f"| Corner | IIP3, model (dBm) | Model margin to {limit_dbm:g} dBm (dB) | IIP3, transistors (dBm) | "
-            f"Model minus transistors (dB) | Input P1dB, transistors (dBm) | "
-            "Largest safe input, transistors | Gain, transistors (dB) | "
-            "Gain, model (dB) |",
-            "|---|---|---|---|---|---|---|---|---|",
-        ]
-        for r in results:
-            m = models[r["corner"]]["main"]
-            lines.append(
-                f"| {r['corner']} | {m['iip3_dbm']:.2f} | {m['iip3_dbm'] - limit_dbm:+.2f} | "
-                f"{r['main']['iip3_dbm']:.2f} | {m['iip3_dbm'] - r['main']['iip3_dbm']:+.2f} | "
-                f"{r['p1db']:.1f} | {limit_text(r['safe_input'])} | {r['main']['gain_db']:.2f} | "
-                f"{m['gain_db']:.2f} |")
-        lines += ["", "Gain is the gain per tone of the two-tone run at "
-                  f"{TWO_TONE_DBM:g} dBm. Wall and CPU times of each part:", "",
-                  "| Corner | Circuit | ngspice runs | Wall (s) | ngspice CPU (s) |", "|---|---|---|---|---|"]
-        for r in results:
-            m = models[r["corner"]]
-            lines += [f"| {r['corner']} | transistors | {r['runs']} | {r['wall_s']:.0f} | {r['cpu_s']:.0f} |",
-                      f"| {r['corner']} | model, with its fit | {m['runs']} | {m['wall_s']:.0f} | "
-                      f"{m['cpu_s']:.0f} |"]
-    else:
-        lines += [
-            f"| Corner | IIP3 (dBm) | Margin to {limit_dbm:g} dBm (dB) | Input P1dB (dBm) | "
-            "Largest safe input | Gain (dB) | Wall (s) | ngspice CPU (s) |",
-            "|---|---|---|---|---|---|---|---|",
-        ]
-        lines += [f"| {r['corner']} | {r['main']['iip3_dbm']:.2f} | {r['main']['iip3_dbm'] - limit_dbm:+.2f} | "
-                  f"{r['p1db']:.1f} | {limit_text(r['safe_input'])} | {r['main']['gain_db']:.2f} | "
-                  f"{r['wall_s']:.0f} | {r['cpu_s']:.0f} |" for r in results]
-    lines += ["", slope_table_intro()] + slope_table(results, models)
+    # A record of low gain alone has no high-gain tables.
+    if results or not low_gain:
+        lines += summary_text(results, models, limit_dbm)
+    if low_gain:
+        lines += [""] + low_gain_text(low_gain)
     if failures:
         lines += ["", "## Failed corners", "", " ".join(failure_text(failures))]
-    for result in results:
-        lines += [""] + corner_text(result, models.get(result["corner"]))
+    for result in results + low_gain:
+        lines += [""] + corner_text(result, models.get(result["corner"]) if mode_of(result) == HIGH_GAIN else None)
     return "\n".join(lines) + "\n"
 
 
@@ -1109,14 +1286,15 @@ def measure_model(corner, work, osdi, pool, jobs, transistors):
 
 
 def summary_line(label, result):
+    mode = mode_of(result)
     p1db = "" if label == "model" else (f", P1dB {result['p1db']:.1f} dBm, largest safe input "
-                                        f"{limit_text(result['safe_input'])}")
+                                        f"{limit_text(result['safe_input'], mode.sweep_dbm)}")
     intercepts = ", ".join(f"{value:.2f}" for value in result["intercepts"])
     slopes = " and ".join(f"{slope_text(slope)} from {low:g} to {high:g} dBm"
-                          for (low, high), slope in zip(slope_spans(), result["slopes"]))
-    return (f"{result['corner']}, {label}: IIP3 {result['main']['iip3_dbm']:.2f} dBm, "
+                          for (low, high), slope in zip(slope_spans(mode.levels), result["slopes"]))
+    return (f"{corner_label(result)}, {label}: IIP3 {result['main']['iip3_dbm']:.2f} dBm, "
             f"IM3 {result['main']['im3_dbc']:.1f} dBc, gain {result['main']['gain_db']:.2f} dB{p1db}; "
-            f"IIP3 {intercepts} dBm at {', '.join(f'{level:g}' for level in TWO_TONE_LEVELS)} dBm per tone; "
+            f"IIP3 {intercepts} dBm at {', '.join(f'{level:g}' for level in mode.levels)} dBm per tone; "
             f"IM3 slope (dB/dB) {slopes}; "
             f"{result['runs']} runs, {result['wall_s']:.0f} s wall, {result['cpu_s']:.0f} s CPU")
 
@@ -1129,12 +1307,14 @@ def keep(path, result):
     part.replace(path)
 
 
-def run_key(circuit):
+def run_key(circuit, mode=HIGH_GAIN):
     """What a kept result must have been made with to be reused: the circuit, the model's
-    source, the deck and every setting of the runs."""
+    source, the deck and every setting of the runs, with those of the gain mode."""
     settings = (TWO_TONE, TWO_TONE_LEVELS, TWO_TONE_SETTLE, TWO_TONE_WINDOW, SINGLE_TONE,
                 SINGLE_TONE_SETTLE, SINGLE_TONE_WINDOW, SWEEP_DBM, TONE_START, COMPRESSION_DB,
                 STRESS_LIMITS_V, STRESS_START, SETTLE_WINDOW, SETTLE_TOLERANCE_V, SETTLE_SCOPE_V)
+    if mode != HIGH_GAIN:
+        settings += (mode,)
     digest = hashlib.sha256(repr(settings).encode())
     for text in (circuit, DECK.read_text(), lna_model.MODEL_SOURCE.read_text()):
         digest.update(text.encode())
@@ -1149,28 +1329,33 @@ def kept_result(path, key):
     return (result, model) if kept_key == key else None
 
 
-def measure_corner(circuit, corner, work, osdi, points, jobs, reuse=False):
-    """Transistors, then the model where one is compiled, at one corner with jobs runs at a
-    time. With reuse, a result kept from an earlier run with the same key is taken as it is,
-    and a corner kept without its model runs the model alone."""
-    kept = Path(work) / "results" / f"{corner}.pkl"
-    key = run_key(circuit)
+def measure_corner(circuit, corner, work, osdi, points, jobs, reuse=False, mode=HIGH_GAIN):
+    """Transistors, then the model where one is compiled, at one corner in one gain mode with
+    jobs runs at a time. With reuse, a result kept from an earlier run with the same key is
+    taken as it is, and a corner kept without its model runs the model alone. Low gain runs
+    on transistors only."""
+    if mode.lg and osdi is not None:
+        raise SimulationError(f"the model is fitted in high gain and does not run in {mode.name}")
+    work = Path(work)
+    label = corner if mode == HIGH_GAIN else f"{corner} in {mode.name}"
+    kept = work / "results" / (f"{mode.tag}_{corner}.pkl" if mode.tag else f"{corner}.pkl")
+    key = run_key(circuit, mode)
     found = kept_result(kept, key) if reuse else None
     if found is not None and (found[1] is not None or osdi is None):
         result, model = found
-        print(f"{corner}: kept from an earlier run", flush=True)
+        print(f"{label}: kept from an earlier run", flush=True)
         return dict(result, kept=True), None if model is None else dict(model, kept=True)
     if found is None:
         kept.unlink(missing_ok=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         if found is None:
-            result = measure(circuit, corner, work / "transistors", pool, jobs)
-            write_points(points, "transistors", result, TRANSISTOR_NETLIST)
+            result = measure(circuit, corner, work / (mode.tag or "transistors"), pool, jobs, mode=mode)
+            write_points(points, "transistors", result, LOW_GAIN_NETLIST if mode.lg else TRANSISTOR_NETLIST)
             print(summary_line("transistors", result), flush=True)
             keep(kept, (key, result, None))
         else:
             result = dict(found[0], kept=True)
-            print(f"{corner}: transistors kept from an earlier run", flush=True)
+            print(f"{label}: transistors kept from an earlier run", flush=True)
         if osdi is None:
             return result, None
         model = measure_model(corner, work / "model", osdi, pool, jobs, result)
@@ -1208,7 +1393,10 @@ def collect(corners, futures):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default=",".join(DEFAULT_CORNERS),
-                        help=f"comma-separated corners among {', '.join(RUN_CORNERS)}")
+                        help=f"comma-separated corners among {', '.join(RUN_CORNERS)}, in high gain; "
+                             "empty for none")
+    parser.add_argument("--low-gain-corners", default=",".join(LOW_GAIN_CORNERS),
+                        help="comma-separated corners in low gain, on transistors only; empty for none")
     parser.add_argument("--work", required=True, help="folder for decks and ngspice output")
     parser.add_argument("--out", required=True, help="markdown record to write")
     parser.add_argument("--points", default=str(RECORDS), help="folder for the CSV files")
@@ -1218,10 +1406,13 @@ def main():
                         help="take each corner's result kept in WORK/results by an earlier run of the "
                              "same circuit, model and settings")
     args = parser.parse_args()
-    corners = args.corners.split(",")
-    for corner in corners:
+    corners = [corner for corner in args.corners.split(",") if corner]
+    low_corners = [corner for corner in args.low_gain_corners.split(",") if corner]
+    for corner in corners + low_corners:
         if corner not in RUN_CORNERS:
             raise SimulationError(f"unknown corner {corner}; known are {', '.join(RUN_CORNERS)}")
+    if not corners and not low_corners:
+        raise SimulationError("no corner to run")
     if args.jobs < 1:
         raise SimulationError("--jobs must be at least 1")
 
@@ -1229,24 +1420,31 @@ def main():
     limit_dbm = iip3_limit_dbm()
     circuit = transistor_circuit()
     work = Path(args.work)
-    osdi = None if args.no_model else compile_model(work / "model")
+    osdi = None if args.no_model or not corners else compile_model(work / "model")
     # Each corner runs in a process of its own, so that its ngspice CPU time is its own.
-    with ProcessPoolExecutor(max_workers=len(corners)) as corner_pool:
+    # The low-gain corners queue behind the high-gain ones and take their places as they
+    # finish, which keeps the number of ngspice runs at a time as it was.
+    with ProcessPoolExecutor(max_workers=max(len(corners), len(low_corners))) as corner_pool:
         futures = [corner_pool.submit(measure_corner, circuit, corner, work, osdi, args.points, args.jobs,
                                       args.reuse)
                    for corner in corners]
+        low_futures = [corner_pool.submit(measure_corner, circuit, corner, work, None, args.points, args.jobs,
+                                          args.reuse, LOW_GAIN)
+                       for corner in low_corners]
         results, models, failures = collect(corners, futures)
+        low_gain, _, low_failures = collect([f"{corner} in low gain" for corner in low_corners], low_futures)
+        failures += low_failures
 
     wall_s = time.monotonic() - started
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(record_text(results, TRANSISTOR_NETLIST, datetime.date.today().isoformat(), wall_s,
-                               limit_dbm, models, jobs=args.jobs, failures=failures))
-    everything = results + list(models.values())
+                               limit_dbm, models, jobs=args.jobs, failures=failures, low_gain=low_gain))
+    everything = results + list(models.values()) + low_gain
     print(f"{sum(r['runs'] for r in everything)} ngspice runs, "
           f"{sum(r['cpu_s'] for r in everything):.0f} s CPU, {wall_s:.0f} s wall; record written to {out}")
     if failures:
-        raise SimulationError(f"{len(failures)} of {len(corners)} corners failed: "
+        raise SimulationError(f"{len(failures)} of {len(corners) + len(low_corners)} corners failed: "
                               + ", ".join(corner for corner, _ in failures))
 
 
