@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sp idle tran
 WORK ?= build/work
 
-.PHONY: all setup test pytest docs core gds magic own rules signoff $(SIGNOFF_RUNS) bench-tt crossings extraction size cells twotone twotone-high-gain twotone-low-gain diagnosis fullband plots clean
+.PHONY: all setup test pytest docs core gds magic own rules signoff $(SIGNOFF_RUNS) bench-tt crossings extraction size cells twotone twotone-high-gain twotone-low-gain diagnosis fullband plots xschem clean
 
 all: test
 
@@ -117,6 +117,10 @@ diagnosis: setup core
 
 fullband: setup core
 	$(PYTHON) tools/fullband.py --work $(WORK)/fullband --out doc/records/fullband.md
+
+# the xschem testbench's netlist, to look at or to run by hand beside the kit's .spiceinit
+xschem:
+	xschem -n -s -q -x -r --no_x --rcfile xschem/xschemrc -o build/xschem xschem/coaly_tb.sch < /dev/null
 
 # the datasheet's plots from those points
 plots: setup
