@@ -43,15 +43,18 @@ def symbol_format(path):
     return match.group(1).split()
 
 
-def netlist(schematic, out, home):
+def netlist(schematic, out, home, rcfile=LIBRARY / "xschemrc"):
     """Netlists one schematic with xschem in batch mode and returns the netlist's text."""
     executable = shutil.which("xschem")
     if not executable:
         pytest.fail("xschem not found on PATH")
 
-    # Our own rc file replaces the user's, so a setting in ~/.xschem cannot change the netlist.
-    command = [executable, "-n", "-s", "-q", "-x", "-r", "--no_x", "--rcfile", str(LIBRARY / "xschemrc"),
-               "-o", str(out), str(schematic)]
+    # HOME is a fresh folder and our own rc file replaces the user's, so nothing in
+    # ~/.xschem reaches the netlist.
+    command = [executable, "-n", "-s", "-q", "-x", "-r", "--no_x"]
+    if rcfile:
+        command += ["--rcfile", str(rcfile)]
+    command += ["-o", str(out), str(schematic)]
     result = subprocess.run(command, cwd=out.parent, env=dict(os.environ, HOME=str(home)),
                             stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
     log = result.stdout + result.stderr
@@ -65,7 +68,7 @@ def netlist(schematic, out, home):
 
 
 def reference_deck(models):
-    """benches/ac.sp on the schematic leaves at tt, as the sign-off runs it."""
+    """benches/ac.sp at tt on the schematic leaves, with the reltol of signoff/coaly.toml."""
     mos, res, cap, vdd, temp = CORNERS["tt"]
     lines = ["* Coaly ac at tt, reference for the xschem testbench",
              f".lib {models / 'cornerMOSlv.lib'} {mos}",
@@ -119,6 +122,18 @@ def test_netlist_includes_the_circuits(testbench):
     included = re.findall(r"^\.include (\S+)$", testbench, re.MULTILINE)
     expected = [CIRCUITS / f"{leaf}.sp" for leaf in LEAVES] + [CIRCUITS / "coaly.sp", CIRCUITS / "mixer_standin.sp"]
     assert [Path(path) for path in included] == expected
+
+
+def test_symbols_placed_by_path_outside_the_library(testbench, tmp_path):
+    text = (LIBRARY / "coaly_tb.sch").read_text()
+    for name in ("coaly", "mixer_standin"):
+        text = text.replace(f"C {{{name}.sym}}", f"C {{{LIBRARY / name}.sym}}")
+    schematic = tmp_path / "elsewhere.sch"
+    schematic.write_text(text)
+    (tmp_path / "home").mkdir()
+    elsewhere = netlist(schematic, tmp_path / "netlist", tmp_path / "home", rcfile=None)
+    include = re.compile(r"^\.include .*$", re.MULTILINE)
+    assert include.findall(elsewhere) == include.findall(testbench)
 
 
 def test_testbench_is_at_tt(testbench):

@@ -249,6 +249,7 @@ The project needs these on the machine:
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 PDK under
   `$PDK_ROOT/ihp-sg13g2`.
 - OpenVAF (`openvaf`), which the model bench runs to compile model/lna_stage.va.
+- xschem (3.4 or later), which netlists the xschem testbench in pytest.
 - Magic, Netgen and KLayout, which signoff runs for extraction, LVS and DRC, and
   a Python with KLayout's module at `$PYTHON_EXE` for the kit's PCells.
 - Python 3 with the packages in requirements.txt (numpy, scipy, scikit-rf,
@@ -281,6 +282,33 @@ Other targets write records, failures too:
 | `make diagnosis` | the two-tone test on transistors, on the model, on the model made linear and on the transistors with the mixer stand-in's switches as resistors, at the same five corners; the record was made on the design before the low-gain mode and is not renewed (signoff/pending) | doc/records/linearity_diagnosis.md |
 | `make fullband` | gain, S11 and NF from 0.1 to 20 GHz on transistors at tt in both modes and on the model (high gain) at tt and ss_cold | doc/records/fullband.md |
 | `make plots` | the datasheet's plots from the last twotone and fullband runs | doc/plots/ |
+
+## xschem
+
+xschem/coaly.sym places Coaly in an xschem schematic, and xschem/mixer_standin.sym
+places the mixer stand-in. Each symbol carries its own netlist: its
+`spice_sym_def` finds the symbol file among the schematic's symbols and writes
+`.include` lines with absolute paths to the circuits/ files beside it (the three
+leaves and coaly.sp, or mixer_standin.sp). The netlist therefore simulates from
+any folder, whether the symbol was placed by name from the library path or by
+its own path. The pins are listed in the symbol's `format` in the order of the
+`.subckt` line, and tests/test_xschem.py holds them to it.
+
+xschem/coaly_tb.sch is benches/ac.sp at tt drawn in xschem, with the gain at
+2.44 GHz printed as `gain_db`. Its model lines name the kit's corner libraries
+without a path, so ngspice finds them through the kit's .spiceinit, which must
+sit beside the netlist or in the home folder. For example:
+
+```
+make xschem
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/xschem/
+cd build/xschem && PDK=ihp-sg13g2 ngspice -b coaly_tb.spice
+```
+
+To draw with the symbols, start xschem with `--rcfile xschem/xschemrc` or
+append the xschem/ folder to `XSCHEM_LIBRARY_PATH` in your own xschemrc. pytest
+netlists the testbench with the same rc file and checks that its gain is within
+0.05 dB of benches/ac.sp run on the same leaves at tt.
 
 ## Open items
 
