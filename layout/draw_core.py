@@ -6,8 +6,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from kit import (CONT, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1,  # noqa: E402
-                 VIA1, VIA2, VIA3, VIA4)
+from kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1,  # noqa: E402
+                 TOPVIA1, VIA1, VIA2, VIA3, VIA4)
 
 GDS_DIR = kit.ROOT / "build" / "gds"
 
@@ -426,10 +426,295 @@ def draw_tuning():
     return top
 
 
+# lna_bias: one channel of Metal3 tracks along the south edge. Every terminal drops to
+# its net's track, Metal2 from the transistors and the resistors' lower heads, Metal4
+# from the resistors' upper heads and the capacitors, so no two drops on one layer
+# share an x. The ports leave the tracks on Metal4 at the south edge.
+BIAS_ORDER = [
+    # rep and g: filter, settle switch, hold inverters, then the delay that times them
+    "xrf", "xrb",
+    "xmsn", "xmsp", "xmh2n", "xmh2p", "xmh1n", "xmh1p", "xmrst", "xmi3n", "xmi3p",
+    "xrdel",
+    # enable buffer, park level, casc drive
+    "xmi1n", "xmi1p", "xmi2n", "xmi2p", "xmpark", "xmprst",
+    "xrpark", "xrcas",
+    # casc_hg drive
+    "xmlg1n", "xmlg1p", "xmhs1n", "xmhs2n", "xmhs1p", "xmhs2p", "xmhi1n", "xmhi1p",
+    "xmdh1n", "xmdh2p", "xmdh1p",
+    "xrcash",
+    # casc_lg drive
+    "xmls1n", "xmls2n", "xmls1p", "xmls2p", "xmli1n", "xmli1p", "xmdl1n", "xmdl2p", "xmdl1p",
+    "xrcasl",
+]
+
+# long resistors folded into equal segments in series, joined head to head on Metal1
+BIAS_SEGMENTS = {"xrb": 2, "xrdel": 4, "xrpark": 4}
+
+# capacitors: lower row over the devices, upper row above it (MIM corners, um)
+BIAS_CAPS = {"xccash": (0.6, 0), "xccasl": (51.1, 0),
+             "xcf": (0.6, 1), "xcdel": (39.3, 1), "xccas": (77.8, 1)}
+# each capacitor's taps sit on its south edge near its drive
+BIAS_CAP_TAPS = {"xcf": "xrf", "xcdel": "xrdel", "xccas": "xrcas", "xccash": "xrcash",
+                 "xccasl": "xrcasl"}
+BIAS_PORTS = ["en", "lg", "rep", "g", "casc", "casc_hg", "casc_lg", "vdd", "vss"]
+
+TRACK_PITCH = 0.80
+TRACK_WIDTH = 0.40
+DROP = 0.28                          # Metal2 drop
+RISER = 0.40                         # Metal4 drop
+SLOT_SPACE = 1.00                    # from a transistor's active to the next one's
+TIE_SLOT = 2.00
+RES_PITCH = 1.20                     # between resistor bodies
+GROUP_SPACE = 1.50                   # between a transistor run and a resistor
+ROW_GAP = 5.60                       # between the two capacitor rows
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def bias_netlist():
+    devices = {}
+    for line in (kit.ROOT / "circuits" / "lna_bias.sp").read_text().splitlines():
+        if not line.startswith("x"):
+            continue
+        words = line.split()
+        params = {key: value for key, value in (word.split("=") for word in words if "=" in word)}
+        model = next(word for word in words[1:] if "=" not in word and word in
+                     ("rppd", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos"))
+        nets = words[1:words.index(model)]
+        devices[words[0]] = (model, nets, params)
+    return devices
+
+
+def um(value):
+    return float(value.rstrip("u"))
+
+
+def draw_bias():
+    top = gdstk.Cell("lna_bias")
+    devices = bias_netlist()
+    missing = set(devices) - set(BIAS_ORDER) - set(BIAS_CAPS)
+    if missing:
+        raise RuntimeError(f"lna_bias: no place for {sorted(missing)}")
+    cells = {}
+
+    def pcell(kind, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in cells:
+            name = "bias_" + kind + "_" + "_".join(str(value).replace(".", "p")
+                                                   for _, value in sorted(params.items()))
+            cells[key] = bare(kit.device(kind, name, **params))
+        return cells[key]
+
+    def add(device, x0, y0):
+        top.add(gdstk.Reference(device, (x0, y0)))
+
+    def via(layer, x, y):
+        rect(top, layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+    # slots along x: a tie slot at the start of each transistor run, resistors between runs
+    slots, runs, x, run = {}, [], 0.5, None
+    for name in BIAS_ORDER:
+        model, nets, params = devices[name]
+        if model == "rppd":
+            if run is not None:
+                x += GROUP_SPACE - SLOT_SPACE
+                run = None
+            slots[name] = x
+            x += BIAS_SEGMENTS.get(name, 1) * (um(params["w"]) + RES_PITCH) - RES_PITCH + GROUP_SPACE
+        else:
+            if run is None:
+                run = [x, x]
+                runs.append(run)
+                x += TIE_SLOT
+            slots[name] = x
+            x += um(params["l"]) + 0.68 + SLOT_SPACE
+            run[1] = x - SLOT_SPACE
+
+    # terminals by x: Metal2 drops from below the rows, Metal4 risers from above
+    low, high = [], []               # (net, x, what)
+    for name, x0 in slots.items():
+        model, nets, params = devices[name]
+        w, l = um(params["w"]), um(params["l"])
+        if model == "rppd":
+            segments = BIAS_SEGMENTS.get(name, 1)
+            pitch = w + RES_PITCH
+            low.append((nets[0], x0 + w / 2, (name, "lower", 0)))
+            if segments > 1:
+                low.append((nets[1], x0 + (segments - 1) * pitch + w / 2, (name, "lower", segments - 1)))
+            else:
+                high.append((nets[1], x0 + w / 2, (name, "upper")))
+        else:
+            rail = "vss" if model.endswith("nmos") else "vdd"
+            width = l + 0.68
+            for net, offset, part in ((nets[0], 0.15, "left"), (nets[2], width - 0.15, "right"),
+                                      (nets[1], width + 0.45, "gate")):
+                if not (part != "gate" and net == rail):
+                    low.append((net, x0 + offset, (name, part)))
+    for x0, _ in runs:
+        low.append(("vss", x0 + 0.4, ("tie", "vss")))
+        low.append(("vdd", x0 + 1.2, ("tie", "vdd")))
+
+    # capacitor taps on Metal4, each near its drive, then the ports between them
+    def free(x, taken):
+        return all(abs(x - other) >= 1.2 for other in taken)
+
+    def nearest(x, taken, low_limit, high_limit):
+        for step in range(400):
+            for candidate in (x + 0.1 * step, x - 0.1 * step):
+                candidate = snap(candidate)
+                if low_limit <= candidate <= high_limit and free(candidate, taken):
+                    return candidate
+        raise RuntimeError(f"lna_bias: no free column near {x}")
+
+    risers = [x for _, x, _ in high]
+    right = max(x, max(x_mim + um(devices[name][2]["w"]) + 0.6 for name, (x_mim, _) in BIAS_CAPS.items()))
+    caps = {}
+    for name, (x_mim, row) in BIAS_CAPS.items():
+        side = um(devices[name][2]["w"])
+        anchor = slots[BIAS_CAP_TAPS[name]]
+        plate = nearest(anchor, risers, x_mim + 1.6, x_mim + side - 1.6)
+        risers.append(plate)
+        if plate + 3.0 < x_mim + side - 1.6:
+            ground = nearest(plate + 3.0, risers, plate + 2.4, x_mim + side - 1.6)
+        else:
+            ground = nearest(plate - 3.0, risers, x_mim + 1.6, plate - 2.4)
+        risers.append(ground)
+        caps[name] = (x_mim, row, side, plate, ground)
+        high.append((devices[name][1][0], plate, (name, "plate")))
+        high.append(("vss", ground, (name, "ground")))
+    ports = {}
+    for net in BIAS_PORTS:
+        xs = [x for name, x, _ in low + high if name == net]
+        ports[net] = nearest(sum(xs) / len(xs), risers, 0.5, right)
+        risers.append(ports[net])
+
+    # tracks: left-edge packing of each net's span
+    spans = {}
+    for net, x, _ in low + high:
+        spans.setdefault(net, [x, x])
+        spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
+    for net, x in ports.items():
+        spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
+    track_ends, tracks = [], {}
+    for net in sorted(spans, key=lambda net: spans[net][0]):
+        left, right = spans[net]
+        index = next((i for i, end in enumerate(track_ends) if end + 1.0 < left), len(track_ends))
+        if index == len(track_ends):
+            track_ends.append(right)
+        track_ends[index] = right
+        tracks[net] = 0.6 + TRACK_PITCH * index
+    channel_top = 0.6 + TRACK_PITCH * len(track_ends)
+    for net, y in tracks.items():
+        left, right = spans[net]
+        rect(top, METAL3, left - 0.3, y - TRACK_WIDTH / 2, right + 0.3, y + TRACK_WIDTH / 2)
+
+    def drop(net, x, y_top, layer=METAL2, width=DROP):
+        y = tracks[net]
+        rect(top, layer, x - width / 2, y - 0.2, x + width / 2, y_top)
+        via(VIA2 if layer == METAL2 else VIA3, x, y)
+
+    # transistor rows: nMOS, ptap strip, pMOS in one nwell, ntap strip
+    y_n = snap(channel_top + 1.3)
+    y_tap = y_n + 4.6
+    y_p = y_n + 7.2
+    y_ntap = y_p + 4.6
+    for x0, x1 in runs:
+        add(pcell("ptap1", w=f"{snap(x1 - x0):.3f}u", l="1u"), x0, y_tap)
+        add(pcell("ntap1", w=f"{snap(x1 - x0):.3f}u", l="1u"), x0, y_ntap)
+        rect(top, NWELL, x0 - 0.4, y_p - 1.0, x1 + 0.4, y_ntap + 1.3)
+        drop("vss", x0 + 0.4, y_tap + 0.65)
+        via(VIA1, x0 + 0.4, y_tap + 0.5)
+        drop("vdd", x0 + 1.2, y_ntap + 0.65)
+        via(VIA1, x0 + 1.2, y_ntap + 0.5)
+
+    for name, x0 in slots.items():
+        model, nets, params = devices[name]
+        if model == "rppd":
+            continue
+        w, l = um(params["w"]), um(params["l"])
+        width = snap(l + 0.68)
+        nmos = model.endswith("nmos")
+        y0, rail, strap = (y_n, "vss", y_tap + 0.5) if nmos else (y_p, "vdd", y_ntap + 0.5)
+        add(pcell("nmos" if nmos else "pmos", w=params["w"], l=params["l"], ng=1), x0, y0)
+
+        # gate down past the active and east to its contact
+        rect(top, GATPOLY, x0 + 0.34, y0 - 0.74, x0 + width - 0.34, y0 - 0.18)
+        rect(top, GATPOLY, x0 + 0.34, y0 - 0.74, x0 + width + 0.63, y0 - 0.38)
+        rect(top, METAL1, x0 + width + 0.27, y0 - 0.74, x0 + width + 0.63, y0 - 0.38)
+        rect(top, CONT, x0 + width + 0.37, y0 - 0.64, x0 + width + 0.53, y0 - 0.48)
+        via(VIA1, x0 + width + 0.45, y0 - 0.56)
+        drop(nets[1], x0 + width + 0.45, y0 - 0.56 + 0.16)
+
+        for net, left in ((nets[0], 0.0), (nets[2], width - 0.30)):
+            if net == rail:
+                rect(top, METAL1, x0 + left, y0, x0 + left + 0.30, strap)
+            else:
+                rect(top, METAL1, x0 + left, y0, x0 + left + 0.30, y0 + 0.30)
+                via(VIA1, x0 + left + 0.15, y0 + 0.15)
+                drop(net, x0 + left + 0.15, y0 + 0.31)
+
+    # resistors, standing on the channel
+    y_r = snap(channel_top + 1.2)
+    for name, x0 in slots.items():
+        model, nets, params = devices[name]
+        if model != "rppd":
+            continue
+        w, l = um(params["w"]), um(params["l"])
+        segments = BIAS_SEGMENTS.get(name, 1)
+        length = snap(l / segments)
+        device = pcell("rppd", w=params["w"], l=f"{length:g}u", b=0)
+        pitch = w + RES_PITCH
+        for index in range(segments):
+            add(device, x0 + index * pitch, y_r)
+        # heads: lower at y_r - 0.43 to - 0.13, upper at y_r + length + 0.13 to + 0.43
+        for index in range(segments - 1):
+            y = y_r + length + 0.13 if index % 2 == 0 else y_r - 0.43
+            rect(top, METAL1, x0 + index * pitch + 0.02, y, x0 + (index + 1) * pitch + w - 0.02, y + 0.30)
+        xs = [x0 + w / 2]
+        via(VIA1, xs[0], y_r - 0.28)
+        drop(nets[0], xs[0], y_r - 0.28 + 0.16)
+        x_end = x0 + (segments - 1) * pitch + w / 2
+        if segments > 1:
+            via(VIA1, x_end, y_r - 0.28)
+            drop(nets[1], x_end, y_r - 0.28 + 0.16)
+        else:
+            y = y_r + length + 0.28
+            for layer, cut in ((METAL2, VIA1), (METAL3, VIA2)):
+                rect(top, layer, x_end - 0.25, y - 0.25, x_end + 0.25, y + 0.25)
+                via(cut, x_end, y)
+            via(VIA3, x_end, y)
+            drop(nets[1], x_end, y + 0.25, METAL4, RISER)
+
+    # capacitors; taps below each one: the plate through TopMetal1 onto a Metal5 island,
+    # the bottom plate on a Metal5 tongue
+    rows = (snap(channel_top + 4.0),)
+    rows += (snap(rows[0] + max(side for _, row, side, _, _ in caps.values() if row == 0) + ROW_GAP),)
+    for name, (x_mim, row, side, plate, ground) in caps.items():
+        y_mim = rows[row]
+        add(pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x_mim, y_mim)
+        island = (y_mim - 3.8, y_mim - 1.8)
+        rect(top, TOPMETAL1, plate - 1.0, island[0], plate + 1.0, y_mim + 1.5)
+        rect(top, METAL5, plate - 1.0, island[0], plate + 1.0, island[1])
+        rect(top, TOPVIA1, plate - 0.21, sum(island) / 2 - 0.21, plate + 0.21, sum(island) / 2 + 0.21)
+        cuts(top, VIA4, plate - RISER / 2, island[0], plate + RISER / 2, island[1])
+        drop(devices[name][1][0], plate, island[1], METAL4, RISER)
+        rect(top, METAL5, ground - 0.5, y_mim - 2.6, ground + 0.5, y_mim)
+        cuts(top, VIA4, ground - RISER / 2, y_mim - 2.6, ground + RISER / 2, y_mim - 0.8)
+        drop("vss", ground, y_mim - 0.8, METAL4, RISER)
+
+    # ports on Metal4 at the south edge
+    for net, x in ports.items():
+        rect(top, METAL4, x - RISER / 2, 0.0, x + RISER / 2, tracks[net] + 0.2)
+        via(VIA3, x, tracks[net])
+        kit.label(top, net, METAL4, x, 0.3)
+    return top
+
 
 def main():
     GDS_DIR.mkdir(parents=True, exist_ok=True)
-    for top in (draw_stage(), draw_tuning()):
+    for top in (draw_stage(), draw_tuning(), draw_bias()):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         library.write_gds(str(GDS_DIR / f"{top.name}.gds"))
