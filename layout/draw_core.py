@@ -458,6 +458,13 @@ BIAS_CAP_TAPS = {"xcf": "xrf", "xcdel": "xrdel", "xccas": "xrcas", "xccash": "xr
                  "xccasl": "xrcasl"}
 BIAS_PORTS = ["en", "lg", "rep", "g", "casc", "casc_hg", "casc_lg", "vdd", "vss"]
 
+# g is the input gate, so every femtofarad on it detunes the match, and hold or holdb
+# coupled to it unequally puts charge on it at the switch's release. Its drops keep
+# 1 um more clearance, the switch pair has it on the far side from the gate drop, and
+# its track is the lowest with an empty one above it.
+BIAS_QUIET = "g"
+BIAS_FLIPPED = {"xmsn", "xmsp"}
+
 TRACK_PITCH = 0.80
 TRACK_WIDTH = 0.40
 DROP = 0.28                          # Metal2 drop
@@ -489,6 +496,11 @@ def bias_netlist():
 
 def um(value):
     return float(value.rstrip("u"))
+
+
+def columns(name, nets):
+    """The nets on a transistor's west and east diffusion columns."""
+    return (nets[2], nets[0]) if name in BIAS_FLIPPED else (nets[0], nets[2])
 
 
 def draw_bias():
@@ -528,6 +540,8 @@ def draw_bias():
                 run = [x, x]
                 runs.append(run)
                 x += TIE_SLOT
+            if BIAS_QUIET in nets:
+                x += 1.0
             slots[name] = x
             x += um(params["l"]) + 0.68 + SLOT_SPACE
             run[1] = x - SLOT_SPACE
@@ -548,7 +562,8 @@ def draw_bias():
         else:
             rail = "vss" if model.endswith("nmos") else "vdd"
             width = l + 0.68
-            for net, offset, part in ((nets[0], 0.15, "left"), (nets[2], width - 0.15, "right"),
+            left, right = columns(name, nets)
+            for net, offset, part in ((left, 0.15, "left"), (right, width - 0.15, "right"),
                                       (nets[1], width + 0.45, "gate")):
                 if not (part != "gate" and net == rail):
                     low.append((net, x0 + offset, (name, part)))
@@ -597,8 +612,8 @@ def draw_bias():
         spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
     for net, x in ports.items():
         spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
-    track_ends, tracks = [], {}
-    for net in sorted(spans, key=lambda net: spans[net][0]):
+    track_ends, tracks = [float("inf")] * 2, {BIAS_QUIET: 0.6}
+    for net in sorted(set(spans) - {BIAS_QUIET}, key=lambda net: spans[net][0]):
         left, right = spans[net]
         index = next((i for i, end in enumerate(track_ends) if end + 1.0 < left), len(track_ends))
         if index == len(track_ends):
@@ -647,7 +662,8 @@ def draw_bias():
         via(VIA1, x0 + width + 0.45, y0 - 0.56)
         drop(nets[1], x0 + width + 0.45, y0 - 0.56 + 0.16)
 
-        for net, left in ((nets[0], 0.0), (nets[2], width - 0.30)):
+        left_net, right_net = columns(name, nets)
+        for net, left in ((left_net, 0.0), (right_net, width - 0.30)):
             if net == rail:
                 rect(top, METAL1, x0 + left, y0, x0 + left + 0.30, strap)
             else:
