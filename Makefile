@@ -23,6 +23,7 @@ test:
 	@$(MAKE) --no-print-directory -j 8 --output-sync=target pytest docs rules $(SIGNOFF_RUNS)
 
 # drawn core: GDS, Magic's extraction, our own extracted netlist, in that order
+# lna_bias is drawn and extracted with the others but needs no netlist of our own.
 CORE_CELLS := lna_stage lna_tuning
 
 core: own

@@ -547,29 +547,27 @@ def draw_bias():
             run[1] = x - SLOT_SPACE
 
     # terminals by x: Metal2 drops from below the rows, Metal4 risers from above
-    low, high = [], []               # (net, x, what)
+    low, high = [], []               # (net, x)
     for name, x0 in slots.items():
         model, nets, params = devices[name]
         w, l = um(params["w"]), um(params["l"])
         if model == "rppd":
             segments = BIAS_SEGMENTS.get(name, 1)
             pitch = w + RES_PITCH
-            low.append((nets[0], x0 + w / 2, (name, "lower", 0)))
+            low.append((nets[0], x0 + w / 2))
             if segments > 1:
-                low.append((nets[1], x0 + (segments - 1) * pitch + w / 2, (name, "lower", segments - 1)))
+                low.append((nets[1], x0 + (segments - 1) * pitch + w / 2))
             else:
-                high.append((nets[1], x0 + w / 2, (name, "upper")))
+                high.append((nets[1], x0 + w / 2))
         else:
             rail = "vss" if model.endswith("nmos") else "vdd"
             width = l + 0.68
             left, right = columns(name, nets)
-            for net, offset, part in ((left, 0.15, "left"), (right, width - 0.15, "right"),
-                                      (nets[1], width + 0.45, "gate")):
-                if not (part != "gate" and net == rail):
-                    low.append((net, x0 + offset, (name, part)))
+            low += [(net, x0 + offset) for net, offset in ((left, 0.15), (right, width - 0.15))
+                    if net != rail]
+            low.append((nets[1], x0 + width + 0.45))
     for x0, _ in runs:
-        low.append(("vss", x0 + 0.4, ("tie", "vss")))
-        low.append(("vdd", x0 + 1.2, ("tie", "vdd")))
+        low += [("vss", x0 + 0.4), ("vdd", x0 + 1.2)]
 
     # capacitor taps on Metal4, each near its drive, then the ports between them
     def free(x, taken):
@@ -583,8 +581,8 @@ def draw_bias():
                     return candidate
         raise RuntimeError(f"lna_bias: no free column near {x}")
 
-    risers = [x for _, x, _ in high]
-    right = max(x, max(x_mim + um(devices[name][2]["w"]) + 0.6 for name, (x_mim, _) in BIAS_CAPS.items()))
+    risers = [x for _, x in high]
+    east = max(x, max(x_mim + um(devices[name][2]["w"]) + 0.6 for name, (x_mim, _) in BIAS_CAPS.items()))
     caps = {}
     for name, (x_mim, row) in BIAS_CAPS.items():
         side = um(devices[name][2]["w"])
@@ -597,17 +595,16 @@ def draw_bias():
             ground = nearest(plate - 3.0, risers, x_mim + 1.6, plate - 2.4)
         risers.append(ground)
         caps[name] = (x_mim, row, side, plate, ground)
-        high.append((devices[name][1][0], plate, (name, "plate")))
-        high.append(("vss", ground, (name, "ground")))
+        high += [(devices[name][1][0], plate), ("vss", ground)]
     ports = {}
     for net in BIAS_PORTS:
-        xs = [x for name, x, _ in low + high if name == net]
-        ports[net] = nearest(sum(xs) / len(xs), risers, 0.5, right)
+        xs = [x for name, x in low + high if name == net]
+        ports[net] = nearest(sum(xs) / len(xs), risers, 0.5, east)
         risers.append(ports[net])
 
     # tracks: left-edge packing of each net's span
     spans = {}
-    for net, x, _ in low + high:
+    for net, x in low + high:
         spans.setdefault(net, [x, x])
         spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
     for net, x in ports.items():
@@ -648,8 +645,7 @@ def draw_bias():
         model, nets, params = devices[name]
         if model == "rppd":
             continue
-        w, l = um(params["w"]), um(params["l"])
-        width = snap(l + 0.68)
+        width = snap(um(params["l"]) + 0.68)
         nmos = model.endswith("nmos")
         y0, rail, strap = (y_n, "vss", y_tap + 0.5) if nmos else (y_p, "vdd", y_ntap + 0.5)
         add(pcell("nmos" if nmos else "pmos", w=params["w"], l=params["l"], ng=1), x0, y0)
@@ -688,9 +684,8 @@ def draw_bias():
         for index in range(segments - 1):
             y = y_r + length + 0.13 if index % 2 == 0 else y_r - 0.43
             rect(top, METAL1, x0 + index * pitch + 0.02, y, x0 + (index + 1) * pitch + w - 0.02, y + 0.30)
-        xs = [x0 + w / 2]
-        via(VIA1, xs[0], y_r - 0.28)
-        drop(nets[0], xs[0], y_r - 0.28 + 0.16)
+        via(VIA1, x0 + w / 2, y_r - 0.28)
+        drop(nets[0], x0 + w / 2, y_r - 0.28 + 0.16)
         x_end = x0 + (segments - 1) * pitch + w / 2
         if segments > 1:
             via(VIA1, x_end, y_r - 0.28)

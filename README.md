@@ -8,8 +8,8 @@ and load inductors are lumped models with a Q of 10 and sit outside the core.
 
 A pin lg steps the gain down by 14 dB for strong signals, by steering 24 of the
 30 cascode cells' current into vdd, with the input match, the bias and the
-supply current unchanged. The gain stage and the tuning capacitors are drawn,
-and the bias block is a schematic. Every row of the specification is met at all four corners, on the
+supply current unchanged. The gain stage, the tuning capacitors and the bias
+block are drawn. Every row of the specification is met at all four corners, on the
 extracted netlists of the drawn blocks and, for IIP3 and the model's gain, on a
 Verilog-A model of the gain stage fitted at each corner. The datasheet is
 doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
@@ -44,7 +44,7 @@ doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
 |---|---|---|
 | lna_stage | circuits/lna_stage.sp, layout/draw_core.py | 15 input cells, 30 cascode cells in two rows (6 always on, 24 on in high gain), 24 dump cells on vdd for low gain with Rdump and Cdump, the replica (one input cell under two cascode cells), two dummies |
 | lna_tuning | circuits/lna_tuning.sp, layout/draw_core.py | Cdc, Cex, Ctune, Cc (cap_cmim) and Rd (rppd) |
-| lna_bias | circuits/lna_bias.sp | replica filter to the gate, enable buffer, the three cascode gate drives with the gain-mode selects and the park level, settle switch |
+| lna_bias | circuits/lna_bias.sp, layout/draw_core.py | replica filter to the gate, enable buffer, the three cascode gate drives with the gain-mode selects and the park level, settle switch |
 | inductor | circuits/inductor.sp | lumped L with the winding resistance 2 pi f0 L / q |
 | coaly | circuits/coaly.sp | top level, with Lg, Ls and Ld |
 | mixer_standin | circuits/mixer_standin.sp | next-stage load of every testbench |
@@ -52,15 +52,16 @@ doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
 
 ## Layout
 
-layout/draw_core.py draws lna_stage and lna_tuning with gdstk into build/gds/
-(`make gds`). The devices are the kit's own PCells (rfnmos, cmim, rppd, ptap1,
-via_stack), made one at a time through KLayout's Python module by
+layout/draw_core.py draws lna_stage, lna_tuning and lna_bias with gdstk into
+build/gds/ (`make gds`). The devices are the kit's own PCells (rfnmos, nmos, pmos,
+cmim, rppd, ptap1, ntap1, via_stack), made one at a time through KLayout's Python module by
 layout/kit_pcell.py. The script places them and draws the wires, ties and pins.
 
 | Cell | Size | Floorplan |
 |---|---|---|
 | lna_stage | 70.6 x 65.8 um | 18 cells in the input row (a dummy at each end, the replica input cell in column 9), and two rows of 16 cascode cells above it (15 over the input cells and the replica's two in column 9). Two gate buses run between the cascode rows: casc for columns 7, 8 and 10, beside the replica, and casc_hg for the other 12. Every column's source and drain bars run through both rows to mid below and d above. Above the d bus two rows of 12 dump cells sit over the high-gain columns, with the casc_lg bus between them and the dump bus above; their sources reach mid on a Metal3 strap and a Metal4 riser onto the mid bridge. Rdump (8 x 0.95 um) stands over the empty columns 7 and 8 between the dump bus and a vdd bus at the top, and Cdump (64 x 30 um) lies over the dump rows with its lower edge clear of d. g, s, mid, the gate buses, d and dump are buses on Metal3, and mid is bridged over the replica on a 3.4 um Metal4 strap. The replica's source reaches the vss pin on a Metal3 strap of its own under the input row. Each rfnmos cell brings its own ptap guard ring, and the rings of neighbouring cells overlap, so every N+ area is within 1.8 um of a tie. |
 | lna_tuning | 88.0 x 58.9 um | Cdc on the west side, Cex, Ctune and Cc in a column on the east side next to the stage's g, s and d, and Rd along the east edge |
+| lna_bias | 105.2 x 105.2 um | A channel of Metal3 tracks runs along the south edge, where every port leaves on Metal4. Above it the transistors stand in four runs, nMOS below a ptap strip and pMOS in one nwell under an ntap strip, each run followed by its resistors: the replica filter, the settle switch, the hold inverters and the delay at the west end, then the enable buffer, the park level and Rcas, then the casc_hg drive with Rcash and the casc_lg drive with Rcasl. Rdel and Rpark are folded into four segments of 48.5 um and Rb into two of 38 um. Ccash and Ccasl lie over the devices and resistors, Cf, Cdel and Ccas in a row above them. g has the lowest track to itself, and the switch pair has it on the diffusion away from its gate drop, which keeps the hold and holdb coupling to g small and equal. |
 
 ![lna_stage](doc/layout_lna_stage.png)
 ![lna_tuning](doc/layout_lna_tuning.png)
@@ -76,9 +77,10 @@ extraction simulates every finger as a device of its own, which divides the RF
 card's per-cell gate resistance by the finger count and adds gate capacitance.
 The difference is recorded in doc/records/extraction.md (`make extraction`).
 
-signoff/coaly_core.toml signs the two drawn cells off alone: DRC with the kit's
+signoff/coaly_core.toml signs the three drawn cells off alone: DRC with the kit's
 KLayout deck, LVS with Magic and netgen, and one row on each block, simulated on
-signoff's own extraction at the four corners. layout/rules.py measures two kit
+signoff's own extraction at the four corners. lna_bias holds no RF cells, so
+signoff/coaly.toml simulates it on that extraction too, with every transistor as drawn. layout/rules.py measures two kit
 rules on the GDS as well, the distance from any N+ area to a substrate tie
 (LU.b) and the space beside wide metal lines. It also traces every path that
 carries the stage's DC current (s, mid, d, rep and the ties, d and vdd through
