@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Coaly's small-signal figures on the drawn assembly against its leaves drawn alone."""
+
+import argparse
+import datetime
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ngspice_batch import CORNERS, Ngspice, SimulationError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+BENCHES = ROOT / "benches"
+LEAVES = ("lna_stage", "lna_tuning", "lna_bias")
+RUN_CORNERS = ("tt", "ss_cold")
+
+# bench, figure, label, unit
+FIGURES = (
+    ("ac", "gain_db", "Gain at 2.44 GHz", "dB"),
+    ("ac", "gain_min_db", "Gain, 2.40 to 2.48 GHz (least)", "dB"),
+    ("ac", "s11_max_db", "S11, 2.40 to 2.48 GHz (worst)", "dB"),
+    ("ac", "match_hz", "Input resonance (S11 minimum)", "GHz"),
+    ("noise", "nf_db", "Noise figure at 2.44 GHz", "dB"),
+    ("sp", "k_min", "Rollett K, 0.1 to 20 GHz (least)", ""),
+    ("sp", "delta_max", "Rollett abs(delta), 0.1 to 20 GHz (largest)", ""),
+    ("ac_lg", "lg_gain_db", "Low gain: gain at 2.44 GHz", "dB"),
+    ("ac_lg", "step_db", "Low gain: step at 2.44 GHz", "dB"),
+    ("ac_lg", "lg_s11_max_db", "Low gain: S11, 2.40 to 2.48 GHz (worst)", "dB"),
+    ("noise_lg", "nf_db", "Low gain: noise figure at 2.44 GHz", "dB"),
+    ("sp_lg", "k_min", "Low gain: Rollett K, 0.1 to 20 GHz (least)", ""),
+)
+BENCH_NAMES = tuple(dict.fromkeys(bench for bench, _, _, _ in FIGURES))
+
+TITLES = {
+    "leaves": "Leaves alone",
+    "assembly": "Assembly",
+}
+
+MEASURED = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", re.MULTILINE)
+
+
+class RecordError(Exception):
+    pass
+
+
+def core_wrapper():
+    """circuits/coaly.sp with its three leaves replaced by one coaly_core instance, so both
+    netlists sit behind the same inductors."""
+    text = (CIRCUITS / "coaly.sp").read_text()
+    lines = text.splitlines()
+    leaves = [line for line in lines if re.match(r"^x(stage|tune|bias)\s", line)]
+    if len(leaves) != 3:
+        raise RecordError("circuits/coaly.sp does not hold exactly the three leaf instances")
+    kept = [line for line in lines if line not in leaves and not line.startswith(".include")]
+    end = kept.index(".ends coaly")
+    kept.insert(end, "xcore gi rf_out en lg iref s d vdd vss coaly_core")
+    return "\n".join([f".include {CIRCUITS / 'inductor.sp'}"] + kept) + "\n"
+
+
+def circuit_text(variant, magic, assembly, schematic=CIRCUITS / "coaly_core.sp"):
+    """The leaves' extraction joined by the assembly's schematic, whose own includes of the
+    leaf schematics are dropped, or the assembly's extraction; either behind core_wrapper."""
+    if variant == "leaves":
+        files = [magic / f"{leaf}.spice" for leaf in LEAVES]
+        if not schematic.is_file():
+            raise RecordError(f"{schematic} not found")
+        joined = "".join(line + "\n" for line in schematic.read_text().splitlines()
+                         if not line.startswith(".include"))
+    else:
+        files = [assembly / "coaly_core.spice"]
+        joined = ""
+    for path in files:
+        if not path.is_file():
+            raise RecordError(f"{path} not found")
+    return "".join(f".include {path.resolve()}\n" for path in files) + joined + core_wrapper()
+
+
+def deck_text(bench, corner):
+    """The bench with the corner's lines, the circuit written beside it and the gate node
+    named where the wrapper keeps it."""
+    mos, res, cap, vdd, temp = CORNERS[corner]
+    models = Path("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models")
+    header = "\n".join([
+        f"* {bench} at {corner}, written by tools/assembly_record.py",
+        f".lib {models}/cornerMOSlv.lib {mos}",
+        f".lib {models}/cornerRES.lib {res}",
+        f".lib {models}/cornerCAP.lib {cap}",
+        ".option reltol=1e-4",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        "",
+    ])
+    body = (BENCHES / f"{bench}.sp").read_text()
+    replacements = [
+        (r"^\.include \.\./circuits/coaly\.sp$", ".include circuit.sp"),
+        (r"^\.include \.\./circuits/mixer_standin\.sp$", f".include {CIRCUITS / 'mixer_standin.sp'}"),
+    ]
+    for pattern, new in replacements:
+        body, count = re.subn(pattern, new, body, flags=re.MULTILINE)
+        if count != 1:
+            raise RecordError(f"benches/{bench}.sp: {pattern} matched {count} times")
+    body = body.replace("xdut.g)", "xdut.xcore.g)")
+    return header.replace("$PDK_ROOT", str(Ngspice().kit.parent)) + body
+
+
+def run(ngspice, variant, corner, bench, circuit, work):
+    folder = work / variant / corner / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "circuit.sp").write_text(circuit)
+    log = ngspice.run(folder, bench, deck_text(bench, corner), tolerated=("singular matrix",))
+    values = {}
+    for name, value in MEASURED.findall(log):
+        values.setdefault(name, float(value))
+    return values
+
+
+def figure(runs, variant, corner, bench, name):
+    values = runs[(variant, corner, bench)]
+    if name not in values:
+        raise RecordError(f"{bench} at {corner} on the {variant} printed no {name}")
+    return values[name]
+
+
+def record_text(runs, date, wall_s):
+    lines = [
+        "Generated by tools/assembly_record.py (`make assembly`); rerun the script to renew it.",
+        "",
+        "# Coaly assembled",
+        "",
+        "The same benches run on two netlists behind the same off-core inductors, with no "
+        "mismatch samples:",
+        "",
+        "- Leaves alone: signoff's extraction of lna_stage, lna_tuning and lna_bias, each drawn "
+        "and extracted alone (`signoff extract signoff/coaly_core.toml`), joined by "
+        "circuits/coaly_core.sp.",
+        "- Assembly: signoff's extraction of the drawn coaly_core (`signoff extract "
+        "signoff/coaly_assembly.toml`), the same leaves with the straps between them.",
+        "",
+        "Both are extracted finger by finger with capacitance only, so the difference is the "
+        "straps' capacitance and the coupling between neighbouring leaves. The benches are "
+        f"{', '.join(f'benches/{bench}.sp' for bench in BENCH_NAMES)}, at "
+        f"{' and '.join(RUN_CORNERS)}, with the model lines of each corner and a relative "
+        "tolerance of 1e-4.",
+        "",
+        f"Run on {date}, {wall_s:.0f} s of wall time.",
+    ]
+    for corner in RUN_CORNERS:
+        lines += ["", f"## {corner}", "",
+                  "| Figure | Leaves alone | Assembly | Assembly minus leaves |",
+                  "|---|---|---|---|"]
+        for bench, name, label, unit in FIGURES:
+            leaves = figure(runs, "leaves", corner, bench, name)
+            assembly = figure(runs, "assembly", corner, bench, name)
+            if unit == "GHz":
+                leaves, assembly = leaves / 1e9, assembly / 1e9
+            suffix = f" {unit}" if unit else ""
+            lines.append(f"| {label} | {leaves:.3f}{suffix} | {assembly:.3f}{suffix} | "
+                         f"{assembly - leaves:+.3f}{suffix} |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--magic", default="build/magic", help="the leaves' extraction")
+    parser.add_argument("--assembly", default="build/assembly", help="the assembly's extraction")
+    parser.add_argument("--work", default="build/work/assembly")
+    parser.add_argument("--record", default="doc/records/assembly.md")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+
+    ngspice = Ngspice()
+    circuits = {variant: circuit_text(variant, ROOT / args.magic, ROOT / args.assembly)
+                for variant in TITLES}
+    work = ROOT / args.work
+    jobs = [(variant, corner, bench) for variant in TITLES for corner in RUN_CORNERS
+            for bench in BENCH_NAMES]
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {job: pool.submit(run, ngspice, *job, circuits[job[0]], work) for job in jobs}
+        runs = {job: future.result() for job, future in futures.items()}
+    wall_s = time.monotonic() - start
+
+    (ROOT / args.record).write_text(record_text(runs, datetime.date.today().isoformat(), wall_s))
+    print(f"assembly_record: {len(jobs)} runs, {wall_s:.0f} s, record in {args.record}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, SimulationError) as error:
+        print(f"assembly_record: {error}", file=sys.stderr)
+        sys.exit(1)
