@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sp idle tran
 WORK ?= build/work
 
-.PHONY: all setup test pytest docs core gds magic own rules signoff $(SIGNOFF_RUNS) bench-tt crossings extraction size cells twotone twotone-high-gain twotone-low-gain diagnosis fullband plots xschem clean
+.PHONY: all setup test pytest docs core gds magic own lef rules signoff $(SIGNOFF_RUNS) bench-tt crossings extraction size cells twotone twotone-high-gain twotone-low-gain diagnosis fullband plots xschem clean
 
 all: test
 
@@ -22,11 +22,13 @@ SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 test:
 	@$(MAKE) --no-print-directory -j 8 --output-sync=target pytest docs rules $(SIGNOFF_RUNS)
 
-# drawn core: GDS, Magic's extraction, our own extracted netlist, in that order
+# drawn core: GDS, Magic's extraction, our own extracted netlist, in that order, and the
+# assembly's LEF abstract
 # lna_bias is drawn and extracted with the others but needs no netlist of our own.
 CORE_CELLS := lna_stage lna_tuning
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-core: own
+core: own lef
 
 gds: setup
 	$(PYTHON) layout/draw_core.py
@@ -37,6 +39,12 @@ magic: gds
 
 own: magic
 	$(PYTHON) layout/own_netlist.py $(CORE_CELLS) --magic build/magic --gds build/gds --out build/own
+
+# coaly_core's abstract, written by Magic from the drawn assembly
+lef: gds
+	@mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/write_lef.tcl > build/lef/magic.log 2>&1 || { cat build/lef/magic.log; exit 1; }
+	test -s build/lef/coaly_core.lef || { cat build/lef/magic.log; exit 1; }
 
 # our own rule measurements, with the current density of the DC paths at the idle bench's
 # largest currents
