@@ -43,6 +43,7 @@ own: magic
 # coaly_core's abstract, written by Magic from the drawn assembly
 lef: gds
 	@mkdir -p build/lef
+	rm -f build/lef/coaly_core.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/write_lef.tcl > build/lef/magic.log 2>&1 || { cat build/lef/magic.log; exit 1; }
 	test -s build/lef/coaly_core.lef || { cat build/lef/magic.log; exit 1; }
 

@@ -1,4 +1,5 @@
 """Draw the Coaly core cells into build/gds."""
+import math
 import sys
 from pathlib import Path
 
@@ -728,7 +729,7 @@ def draw_bias():
 # The bias is placed with its g port level with the stage's g bus, so g runs straight.
 TUNING_GAP = 3.0                     # tuning to stage: the g, s, d and vss stacks
 CHANNEL_NETS = ["rep", "en", "casc_hg", "casc", "casc_lg", "lg"]
-COLUMN_START = 72.0
+COLUMN_CLEARANCE = 1.42              # stage edge to the first channel column
 COLUMN_PITCH = 1.6
 COLUMN_WIDTH = 0.6
 BIAS_SETBACK = 2.4                   # last column to the bias edge, room for the stub vias
@@ -741,6 +742,7 @@ VDD_RAIL = (62.40, 63.80)            # tuning's vdd to the stage's vdd stack, Me
 VDD_DROP = (66.80, 69.80)            # Metal4 from the stage's vdd stack down to the bias's vdd
 G_STACK = (-1.00, 2.00)              # g: Metal3 bus end up to TopMetal1
 WEST = -3.50                         # stacks start here, 0.5 um into the tuning's port bands
+GAP_COLUMN = (WEST, WEST + 2.5)      # d on TopMetal1 and vss on Metal5, one over the other
 VSS_PIN = (6.00, 8.00)
 
 STACK_METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
@@ -783,12 +785,12 @@ def port_box(cell, name):
 def draw_core_assembly():
     top = gdstk.Cell("coaly_core")
     stage, tuning, bias = (read_leaf(name) for name in ("lna_stage", "lna_tuning", "lna_bias"))
-    names = [cell.name for leaf in (stage, tuning, bias) for cell in [leaf] + leaf.dependencies(True)]
+    names = [cell.name for leaf in (stage, tuning, bias) for cell in {leaf, *leaf.dependencies(True)}]
     if len(names) != len(set(names)):
         raise RuntimeError("coaly_core: two leaves hold cells of the same name")
 
-    # placement: stage at the origin, tuning's g band level with the stage's g bus
-    (_, stage_y0), (stage_x1, _) = stage.bounding_box()
+    # placement: stage at the origin, the tuning's g band level with the stage's g bus
+    (_, _), (stage_east, _) = stage.bounding_box()
     (_, _), (tuning_width, _) = tuning.bounding_box()
     (_, _), (bias_length, bias_depth) = bias.bounding_box()
     tuning_x = -TUNING_GAP - tuning_width
@@ -796,11 +798,11 @@ def draw_core_assembly():
     top.add(gdstk.Reference(stage, (0, 0)), gdstk.Reference(tuning, (tuning_x, tuning_y)))
 
     # The bias is reflected and turned, so its (x, y) lands at (bias_x + y, bias_y + x).
-    column = {net: COLUMN_START + COLUMN_PITCH * index for index, net in enumerate(CHANNEL_NETS)}
+    first = snap(stage_east + COLUMN_CLEARANCE)
+    column = {net: first + COLUMN_PITCH * index for index, net in enumerate(CHANNEL_NETS)}
     bias_x = column[CHANNEL_NETS[-1]] + COLUMN_WIDTH + BIAS_SETBACK
-    g_label = next(label for label in bias.labels if label.text == "g")
-    bias_y = snap(sum(G_BUS) / 2 - g_label.origin[0])
-    top.add(gdstk.Reference(bias, (bias_x, bias_y), rotation=1.5707963267948966, x_reflection=True))
+    bias_y = snap(sum(G_BUS) / 2 - sum(port_box(bias, "g")[0::2]) / 2)
+    top.add(gdstk.Reference(bias, (bias_x, bias_y), rotation=math.pi / 2, x_reflection=True))
     south, north = bias_y, bias_y + bias_length
     east = bias_x + bias_depth
 
@@ -808,44 +810,38 @@ def draw_core_assembly():
         x0, y0, x1, y1 = port_box(tuning, name)
         return tuning_x + x0, tuning_y + y0, tuning_x + x1, tuning_y + y1
 
-    def bias_port(name):
-        x0, _, x1, _ = port_box(bias, name)
-        return bias_y + (x0 + x1) / 2
-
     # g: the bus continues west and climbs to the tuning's TopMetal1 band
     g_band = tuning_box("g")
     rect(top, METAL3, G_STACK[0], G_BUS[0], PITCH, G_BUS[1])
-    stack(top, G_STACK[0], G_BUS[0], G_STACK[1], G_BUS[1], METAL3, METAL5)
-    topvias(top, G_STACK[0], G_BUS[0], G_STACK[1], G_BUS[1])
+    stack(top, G_STACK[0], G_BUS[0], G_STACK[1], G_BUS[1], METAL3, TOPMETAL1)
     rect(top, TOPMETAL1, WEST, g_band[1], G_STACK[1], G_BUS[1] + 0.6)
 
     # s: the bus up to Metal5, which joins the tuning's band and runs down to the pin
     s_band = tuning_box("s")
+    if s_band[1] < south or s_band[3] > S_BUS[1]:
+        raise RuntimeError("coaly_core: the tuning's s band misses the s stack")
     stack(top, WEST + 0.5, S_BUS[0], PITCH + 0.5, S_BUS[1], METAL3, METAL5)
     rect(top, METAL5, WEST, south, PITCH, S_BUS[1])
     kit.label(top, "s", METAL5, (WEST + PITCH) / 2, south + 0.5)
-    if s_band[1] < south or s_band[3] > S_BUS[1]:
-        raise RuntimeError("coaly_core: the tuning's s band misses the s stack")
 
     # d: the tuning's band up a TopMetal1 column in the gap to the pin, and across to the bus
+    # The stack's TopMetal1 ends 0.5 um below the bus to keep 1.64 um from Cdump's plate.
     d_band = tuning_box("d")
-    d_column = (WEST, WEST + 2.5)
-    d_top = D_BUS[1] - 0.5             # 1.68 um below Cdump's top plate
+    d_top = D_BUS[1] - 0.5
     rect(top, METAL3, 0.0, D_BUS[0], PITCH, D_BUS[1])
     stack(top, 0.2, D_BUS[0], PITCH, d_top, METAL3, TOPMETAL1)
-    rect(top, TOPMETAL1, d_column[0], D_BUS[0], PITCH, d_top)
-    rect(top, TOPMETAL1, d_column[0], d_band[1], d_column[1], north)
-    kit.label(top, "d", TOPMETAL1, sum(d_column) / 2, north - 0.5)
+    rect(top, TOPMETAL1, GAP_COLUMN[0], D_BUS[0], PITCH, d_top)
+    rect(top, TOPMETAL1, GAP_COLUMN[0], d_band[1], GAP_COLUMN[1], north)
+    kit.label(top, "d", TOPMETAL1, sum(GAP_COLUMN) / 2, north - 0.5)
 
     # vss: the tuning's band down the gap on Metal5 to the stage's vss strap, the pin below it
     vss_band = tuning_box("vss")
-    vss_column = (WEST, WEST + 2.5)
-    rect(top, METAL5, vss_column[0], VSS_STRAP[0], vss_column[1], vss_band[3])
-    rect(top, METAL3, vss_column[0], VSS_STRAP[0], 0.5, VSS_STRAP[1])
-    stack(top, vss_column[0], VSS_STRAP[0], vss_column[1], VSS_STRAP[1], METAL3, METAL5)
+    rect(top, METAL5, GAP_COLUMN[0], VSS_STRAP[0], GAP_COLUMN[1], vss_band[3])
+    rect(top, METAL3, GAP_COLUMN[0], VSS_STRAP[0], 0.5, VSS_STRAP[1])
+    stack(top, GAP_COLUMN[0], VSS_STRAP[0], GAP_COLUMN[1], VSS_STRAP[1], METAL3, METAL5)
     rect(top, METAL4, VSS_PIN[0], south, VSS_PIN[1], VSS_STRAP[1])
     cuts(top, VIA3, VSS_PIN[0], VSS_STRAP[0], VSS_PIN[1], VSS_STRAP[1])
-    kit.label(top, "vss", METAL4, sum(VSS_PIN) / 2, south + 0.3)
+    kit.label(top, "vss", METAL4, sum(VSS_PIN) / 2, south + 8.0)
 
     # gi: Cdc's top plate out to the west edge
     gi_plate = tuning_box("gi")
@@ -859,84 +855,81 @@ def draw_core_assembly():
     rect(top, METAL5, rf_x - 2.0, rf_plate[3] - 0.5, rf_x + 2.0, north)
     kit.label(top, "rf_out", METAL5, rf_x, north - 0.5)
 
-    # vdd: a TopMetal1 column from the stage's vdd stack to the pin; the tuning's Rd on a
-    # Metal4 rail, and the bias on a Metal4 drop from the stack
+    # vdd: a TopMetal1 column from the stage's vdd stack up to the pin, with Rd's head on
+    # a Metal4 rail over the stage's top edge
     vdd_stack = port_box(stage, "vdd")
-    vdd_column = (VDD_STACK[0], VDD_STACK[1])
-    rect(top, TOPMETAL1, vdd_column[0], vdd_stack[1], vdd_column[1], north)
-    kit.label(top, "vdd", TOPMETAL1, sum(vdd_column) / 2, north - 0.5)
-    rd_top = tuning_box("vdd")
-    rect(top, METAL1, rd_top[0], rd_top[3] - 0.5, rd_top[2], VDD_RAIL[1])
-    stack(top, rd_top[0], VDD_RAIL[0], rd_top[2], VDD_RAIL[1], METAL1, METAL4)
-    rect(top, METAL4, rd_top[0], VDD_RAIL[0], vdd_column[1], VDD_RAIL[1])
-    stack(top, vdd_column[0], VDD_RAIL[0], vdd_column[1], VDD_RAIL[1], METAL4, TOPMETAL1)
-    vdd_y = bias_port("vdd")
-    rect(top, METAL4, VDD_DROP[0], vdd_y - 0.4, VDD_DROP[1], VDD_BUS[1])
+    rect(top, TOPMETAL1, VDD_STACK[0], vdd_stack[1], VDD_STACK[1], north)
+    kit.label(top, "vdd", TOPMETAL1, sum(VDD_STACK) / 2, north - 0.5)
+    rd_head = tuning_box("vdd")
+    rect(top, METAL1, rd_head[0], rd_head[3] - 0.5, rd_head[2], VDD_RAIL[1])
+    stack(top, rd_head[0], VDD_RAIL[0], rd_head[2], VDD_RAIL[1], METAL1, METAL4)
+    rect(top, METAL4, rd_head[0], VDD_RAIL[0], VDD_STACK[1], VDD_RAIL[1])
+    stack(top, VDD_STACK[0], VDD_RAIL[0], VDD_STACK[1], VDD_RAIL[1], METAL4, TOPMETAL1)
 
-    # bias ports: each Metal4 stub out past the bias edge, down to Metal3 (vss to Metal5)
+    # bias ports: each Metal4 stub out past the bias edge, down to Metal3 (vss up to Metal5)
     def stub(net):
-        y = bias_port(net)
+        x0, _, x1, _ = port_box(bias, net)
+        y = bias_y + (x0 + x1) / 2
         rect(top, METAL4, bias_x - 0.8, y - 0.2, bias_x + 0.3, y + 0.2)
         cuts(top, VIA4 if net == "vss" else VIA3, bias_x - 0.8, y - 0.2, bias_x - 0.4, y + 0.2)
         return y
 
+    # a channel net from its stub to its own Metal4 column
+    def to_column(net):
+        y, x = stub(net), column[net]
+        rect(top, METAL3, x, y - 0.2, bias_x - 0.4, y + 0.2)
+        cuts(top, VIA3, x, y - 0.2, x + COLUMN_WIDTH, y + 0.2)
+        return x, y
+
+    def column_run(x, *ys):
+        rect(top, METAL4, x, min(ys), x + COLUMN_WIDTH, max(ys))
+
+    bus_end = (CASCODE_COLUMNS[-1] + 1) * PITCH - 1.0
+
     y = stub("vdd")
+    rect(top, METAL4, VDD_DROP[0], y - 0.4, VDD_DROP[1], VDD_BUS[1])
     rect(top, METAL3, VDD_DROP[0], y - 0.4, bias_x - 0.4, y + 0.4)
     cuts(top, VIA3, VDD_DROP[0], y - 0.4, VDD_DROP[1], y + 0.4)
+
+    # vss on Metal5 onto Cdump's plate, g on a narrow line, since Rb isolates the bias
     y = stub("vss")
     rect(top, METAL5, CDUMP_ORIGIN[0] + 63.0, y - 0.45, bias_x - 0.4, y + 0.45)
     y = stub("g")
-    rect(top, METAL3, right_end := (CASCODE_COLUMNS[-1] + 1) * PITCH - 1.0, y - 0.2, bias_x - 0.4, y + 0.2)
+    rect(top, METAL3, bus_end, y - 0.2, bias_x - 0.4, y + 0.2)
 
-    # channel: each net on a Metal4 column, Metal3 across to the stage and to the bias
-    def column_to(net, y0, y1):
-        x = column[net]
-        rect(top, METAL4, x, min(y0, y1), x + COLUMN_WIDTH, max(y0, y1))
-
-    def across(net, x_from, band):
-        x = column[net]
-        rect(top, METAL3, x_from, band[0], x + COLUMN_WIDTH, band[1])
-        cuts(top, VIA3, x, band[0], x + COLUMN_WIDTH, band[1])
-
-    stage_side = {"casc_hg": CASC_HG_BUS, "casc": CASC_TRACK, "casc_lg": CASC_LG_BUS}
+    # cascode gates: the stage's bus ends, and casc's own track, across to the columns
     rect(top, METAL3, CASC_RISER[0], CASC_BUS[0], CASC_RISER[1], CASC_TRACK[1])
-    for net, band in stage_side.items():
-        y = stub(net)
-        across(net, right_end if net != "casc" else CASC_RISER[0], band)
-        rect(top, METAL3, column[net], y - 0.2, bias_x - 0.4, y + 0.2)
-        cuts(top, VIA3, column[net], y - 0.2, column[net] + COLUMN_WIDTH, y + 0.2)
-        column_to(net, sum(band) / 2, y)
-        rect(top, METAL4, column[net], min(band[0], y - 0.2), column[net] + COLUMN_WIDTH,
-             max(band[1], y + 0.2))
+    for net, band, start in (("casc_hg", CASC_HG_BUS, bus_end), ("casc", CASC_TRACK, CASC_RISER[0]),
+                             ("casc_lg", CASC_LG_BUS, bus_end)):
+        x, y = to_column(net)
+        rect(top, METAL3, start, band[0], x + COLUMN_WIDTH, band[1])
+        cuts(top, VIA3, x, band[0], x + COLUMN_WIDTH, band[1])
+        column_run(x, *band, y - 0.2, y + 0.2)
 
-    # rep: down to the iref pin, and up over the stage's top edge to its rep wire
+    # rep down to the iref pin and up over the stage's top edge to its rep wire, en and lg
+    # to their pins
+    x, y = to_column("rep")
+    column_run(x, south, REP_TRACK[1], y + 0.2)
     rep_wire = port_box(stage, "rep")
-    for net, y_end in (("rep", REP_TRACK[1]), ("en", south), ("lg", north)):
-        y = stub(net)
-        x = column[net]
-        rect(top, METAL3, x, y - 0.2, bias_x - 0.4, y + 0.2)
-        cuts(top, VIA3, x, y - 0.2, x + COLUMN_WIDTH, y + 0.2)
-        low, high = min(y - 0.2, y_end), max(y + 0.2, y_end)
-        if net == "rep":
-            low = south
-        rect(top, METAL4, x, low, x + COLUMN_WIDTH, high)
     rect(top, METAL4, rep_wire[0], rep_wire[3] - 0.5, rep_wire[2], REP_TRACK[1])
-    rect(top, METAL3, rep_wire[0], REP_TRACK[0], column["rep"] + COLUMN_WIDTH, REP_TRACK[1])
+    rect(top, METAL3, rep_wire[0], REP_TRACK[0], x + COLUMN_WIDTH, REP_TRACK[1])
     cuts(top, VIA3, rep_wire[0], REP_TRACK[0], rep_wire[2], REP_TRACK[1])
-    cuts(top, VIA3, column["rep"], REP_TRACK[0], column["rep"] + COLUMN_WIDTH, REP_TRACK[1])
-    kit.label(top, "iref", METAL4, column["rep"] + COLUMN_WIDTH / 2, south + 0.3)
-    kit.label(top, "en", METAL4, column["en"] + COLUMN_WIDTH / 2, south + 0.3)
-    kit.label(top, "lg", METAL4, column["lg"] + COLUMN_WIDTH / 2, north - 0.3)
+    cuts(top, VIA3, x, REP_TRACK[0], x + COLUMN_WIDTH, REP_TRACK[1])
+    kit.label(top, "iref", METAL4, x + COLUMN_WIDTH / 2, south + 0.3)
+    x, y = to_column("en")
+    column_run(x, south, y + 0.2)
+    kit.label(top, "en", METAL4, x + COLUMN_WIDTH / 2, south + 8.0)
+    x, y = to_column("lg")
+    column_run(x, y - 0.2, north)
+    kit.label(top, "lg", METAL4, x + COLUMN_WIDTH / 2, north - 0.3)
 
     # lower left corner to the origin
     for shape in top.polygons:
         shape.translate(-tuning_x, -south)
-    for reference in top.references:
-        reference.origin = (reference.origin[0] - tuning_x, reference.origin[1] - south)
-    for label in top.labels:
-        label.origin = (label.origin[0] - tuning_x, label.origin[1] - south)
+    for item in top.references + top.labels:
+        item.origin = (item.origin[0] - tuning_x, item.origin[1] - south)
     (x0, y0), (x1, y1) = top.bounding_box()
-    if abs(x0) > 1e-6 or abs(y0) > 1e-6 or abs(x1 - east + tuning_x) > 1e-6 or abs(y1 - north + south) > 1e-6:
+    if max(abs(x0), abs(y0), abs(x1 - east + tuning_x), abs(y1 - north + south)) > 1e-6:
         raise RuntimeError(f"coaly_core: outline {(x0, y0, x1, y1)} is not the placed cells'")
     return top
 

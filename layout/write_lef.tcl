@@ -8,7 +8,6 @@ select top cell
 port makeall
 if {[port last] != 9} {
     puts stderr "write_lef: coaly_core has [port last] ports, not 9"
-    quit -noprompt
     exit 1
 }
 

@@ -46,6 +46,7 @@ doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
 | lna_tuning | circuits/lna_tuning.sp, layout/draw_core.py | Cdc, Cex, Ctune, Cc (cap_cmim) and Rd (rppd) |
 | lna_bias | circuits/lna_bias.sp, layout/draw_core.py | replica filter to the gate, enable buffer, the three cascode gate drives with the gain-mode selects and the park level, settle switch |
 | inductor | circuits/inductor.sp | lumped L with the winding resistance 2 pi f0 L / q |
+| coaly_core | circuits/coaly_core.sp, layout/draw_core.py | the three leaves placed and strapped, without the inductors |
 | coaly | circuits/coaly.sp | top level, with Lg, Ls and Ld |
 | mixer_standin | circuits/mixer_standin.sp | next-stage load of every testbench |
 | lna_stage model | model/lna_stage.va, tools/lna_model.py | Verilog-A model of the gain stage (OpenVAF), fitted at each corner by the model bench, benches/model.py |
@@ -53,7 +54,8 @@ doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
 ## Layout
 
 layout/draw_core.py draws lna_stage, lna_tuning and lna_bias with gdstk into
-build/gds/ (`make gds`). The devices are the kit's own PCells (rfnmos, nmos, pmos,
+build/gds/ (`make gds`), then reads the three back and places them in the
+assembled core, coaly_core. The devices are the kit's own PCells (rfnmos, nmos, pmos,
 cmim, rppd, ptap1, ntap1, via_stack), made one at a time through KLayout's Python module by
 layout/kit_pcell.py. The script places them and draws the wires, ties and pins.
 
@@ -65,6 +67,44 @@ layout/kit_pcell.py. The script places them and draws the wires, ties and pins.
 
 ![lna_stage](doc/layout_lna_stage.png)
 ![lna_tuning](doc/layout_lna_tuning.png)
+
+coaly_core is 279.2 x 105.2 um. lna_tuning sits 3 um west of the stage with its
+Cex, Ctune and Cc column facing the stage, placed so that its g band is level with
+the stage's g bus. lna_bias sits east of the stage behind a 12.4 um channel,
+reflected and turned so that its port edge faces the stage, and placed so that its
+g port is level with the g bus as well. The straps are short and wide where they
+carry RF, and narrow where they only carry a bias:
+
+| Net | Strap |
+|---|---|
+| g | the 2 um Metal3 bus continued west and stacked up to the tuning's 3 um TopMetal1 band; a 0.4 um Metal3 line east to the bias, which sees g only through Rb |
+| s | the 3.4 um Metal3 bus stacked up to a 7.4 um Metal5 strap that joins the tuning's band and runs on to the s pin |
+| d | a 2.5 um TopMetal1 column in the gap from the tuning's band up to the d pin, and a 7.4 x 2.9 um branch down onto the d bus |
+| casc, casc_hg, casc_lg | Metal3 from the bus ends (casc leaves its bus on a Metal3 track over the upper cascode row), 0.6 um Metal4 columns in the channel |
+| rep | a Metal4 column from the iref pin, and Metal3 over the stage's top edge to its rep wire |
+| vdd | a 3.4 um TopMetal1 column from the stage's vdd stack to the pin, Rd's head on a 1.4 um Metal4 rail, the bias on a 3 um Metal4 drop |
+| vss | the tuning's band and the stage's vss strap joined on 2.5 um of Metal5 in the gap, the bias on Metal5 onto Cdump's plate |
+
+| Pin | Edge | Layer |
+|---|---|---|
+| gi | west | TopMetal1 |
+| s, vss, iref, en | south | Metal5, Metal4 |
+| d, vdd, rf_out, lg | north | TopMetal1, Metal5, Metal4 |
+
+Lg, Ls and Ld are placed outside the core, at gi, s and d. The strap capacitance on
+g is the one that counts, because it detunes the input match. It is 4.9 fF of about
+720 fF at every corner, measured by benches/core_g.sp on signoff's extraction of
+the assembly against the three leaves extracted alone.
+
+signoff/coaly_assembly.toml signs coaly_core off by itself: DRC, LVS against
+circuits/coaly_core.sp (which includes the leaves' schematics), the LEF check and
+that one row. coaly_core must never be listed in signoff/coaly.toml or
+signoff/coaly_core.toml, because a listed parent hides its children's layout from
+`signoff extract`. The LEF abstract, build/lef/coaly_core.lef, is written by Magic
+from the GDS with `lef write -hide` (layout/write_lef.tcl, `make lef`, part of
+`make core`).
+
+![coaly_core](doc/layout_coaly_core.png)
 
 The locked rows are signed off on our own extracted netlist (`make core`). The
 cells are extracted by Magic through `signoff extract signoff/coaly_core.toml
@@ -318,5 +358,6 @@ signoff/pending lists every row that is not met and every part of the
 specification that is not built yet, each with its reason. CI prints it. Now it
 holds the IIP3 margin row of our own (three attempts, doc/failures.rst), the
 planted fault replica_one_finger as a listed miss, the two-tone records, which
-were not renewed on the design with the low-gain mode, and the whole-core
-drawing, which is not built yet.
+were not renewed on the design with the low-gain mode, and the rest of the
+whole core: coaly_core is drawn and signed off, but its xschem symbol is not built
+yet.
