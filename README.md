@@ -92,7 +92,7 @@ carry RF, and narrow where they only carry a bias:
 | d, vdd, rf_out, lg | north | TopMetal1, Metal5, Metal4 |
 
 Lg, Ls and Ld are placed outside the core, at gi, s and d. The strap capacitance on
-g is the one that counts, because it detunes the input match. It is 4.9 fF of about
+g is the one that counts, because it detunes the input match. It is 4.6 to 4.9 fF of about
 720 fF at every corner, measured by benches/core_g.sp on signoff's extraction of
 the assembly against the three leaves extracted alone.
 
