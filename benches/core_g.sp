@@ -32,12 +32,8 @@ ileaves 0 g_leaves dc 0 ac 1
 
 .control
 set num_threads=1
-op
-let g_core_v = v(xdut.g)
-let g_leaves_v = v(g_leaves)
-echo g_core_v = $&g_core_v
-echo g_leaves_v = $&g_leaves_v
-
+* no op of its own: the ac's operating point is the one that counts, and each takes
+* about half of the run
 ac lin 1 2.44g 2.44g
 let omega = 2 * pi * 2.44e9
 let core_ff = 1e15 * imag(1 / v(xdut.g)) / omega

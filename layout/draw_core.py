@@ -611,7 +611,9 @@ def draw_bias():
     for net, x in ports.items():
         spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
     track_ends, tracks = [float("inf")] * 2, {BIAS_QUIET: 0.6}
-    for net in sorted(set(spans) - {BIAS_QUIET}, key=lambda net: spans[net][0]):
+    # nets that start at the same x take their tracks in name order, not in the set's
+    # order, which follows the string hash and so changed the layout from run to run
+    for net in sorted(set(spans) - {BIAS_QUIET}, key=lambda net: (spans[net][0], net)):
         left, right = spans[net]
         index = next((i for i, end in enumerate(track_ends) if end + 1.0 < left), len(track_ends))
         if index == len(track_ends):
