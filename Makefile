@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sp idle tran
 WORK ?= build/work
 
-.PHONY: all setup test pytest docs core gds magic own lef rules signoff $(SIGNOFF_RUNS) bench-tt crossings extraction size cells twotone twotone-high-gain twotone-low-gain diagnosis fullband plots xschem clean
+.PHONY: all setup test pytest docs core gds magic own lef rules signoff $(SIGNOFF_RUNS) bench-tt crossings extraction assembly size cells twotone twotone-high-gain twotone-low-gain diagnosis fullband plots xschem clean
 
 all: test
 
@@ -91,6 +91,12 @@ bench-tt: setup core
 # the shortest benches at the corner crossings outside CI, recorded
 crossings: setup core
 	$(PYTHON) tools/crossings.py --out build/crossings --record doc/records/crossings.md
+
+# gain, NF, S11 and K in both modes on the assembly's extraction against the leaves', recorded
+assembly: setup core
+	signoff extract signoff/coaly_assembly.toml --to build/assembly --out build/assembly/log
+	$(PYTHON) tools/assembly_record.py --magic build/magic --assembly build/assembly \
+		--work $(WORK)/assembly --record doc/records/assembly.md
 
 # gain, NF, S11 and K on the schematic and on both extracted netlists, recorded
 extraction: setup core

@@ -18,7 +18,7 @@ lna_stage     drawn       15 input cells under two rows of 15 cascode cells, eve
                           24 dump cells above the rows for low gain, with Rdump and
                           Cdump
 lna_tuning    drawn       Cdc, Cex, Ctune and Cc as cap_cmim, Rd as one rppd
-lna_bias      schematic   replica filter to the gate, enable buffer, the three
+lna_bias      drawn       replica filter to the gate, enable buffer, the three
                           cascode gate drives with the gain-mode selects and the
                           park level, settle switch
 ============  ==========  ===========================================================
@@ -38,10 +38,34 @@ Where a figure below cites the sign-off run of 2026-12-25, it is the
 clean clone repeats (README, Results). The records cite their own make
 targets.
 
-The drawn core is shown below (``python3 layout/plot_layout.py``).
+The three blocks are drawn and placed side by side in the assembled core,
+coaly_core, which is 279.2 by 105.2 um (``python3 layout/plot_layout.py``).
+lna_tuning sits west of the stage and lna_bias east of it, with short straps
+for g, s, d, the cascode lines, rep and the supplies. The off-core inductors
+connect at the core's own pins: Lg from rf_in to gi on the west edge, Ls from s
+to vss on the south edge and Ld from vdd to d on the north edge. The core is
+delivered with a LEF abstract written by Magic (``make lef``) and an xschem
+symbol, xschem/coaly.sym, whose netlist brings the whole circuit with it.
 
-.. image:: layout_lna_stage.png
-.. image:: layout_lna_tuning.png
+.. image:: layout_coaly_core.png
+
+======  ======  ===========  ==========================================================
+Pin     Edge    Layer        Connection
+======  ======  ===========  ==========================================================
+gi      west    TopMetal1    gate side of Lg, whose other end is rf_in
+s       south   Metal5       source side of Ls, whose other end is vss
+d       north   TopMetal1    drain side of Ld, whose other end is vdd
+rf_out  north   Metal5       the mixer's RF node
+en      south   Metal4       enable
+lg      north   Metal4       low gain
+iref    south   Metal4       reference current
+vdd     north   TopMetal1    supply
+vss     south   Metal4       ground
+======  ======  ===========  ==========================================================
+
+The straps add 4.6 fF on g, 4.1 fF on s and 16.0 fF on d at tt, and on the
+assembly's extraction the gain is 0.13 to 0.19 dB below that of the three blocks
+extracted alone (*Coaly assembled*, ``make assembly``).
 
 Pins
 ----

@@ -73,16 +73,17 @@ def record_text(runs, date, wall_s):
         "",
         "# Coaly after extraction",
         "",
-        "lna_stage and lna_tuning are drawn and extracted, lna_bias stays a schematic. The same "
+        "lna_stage, lna_tuning and lna_bias are drawn and extracted. The same "
         f"benches ({', '.join(BENCHES)}) run on three netlists of the drawn cells, with no "
-        "mismatch samples.",
+        "mismatch samples. lna_bias holds no RF cells, so it is signoff's own extraction in both "
+        "extracted columns.",
         "",
         "- Schematic: the hand-written cells, where the model's default pre_layout=1 estimates "
         "the overlap capacitance. The estimated bus loads were removed from the stage once it "
         "was drawn, so this column has no wiring capacitance.",
-        "- Own extracted: the netlist that signoff/coaly.toml signs off, written by "
-        "layout/own_netlist.py. It holds one sg13_lv_nmos per drawn cell with rfmode=1, its "
-        "drawn ng and pre_layout=0, and every capacitor of Magic's extraction.",
+        "- Own extracted: the netlist that signoff/coaly.toml signs off. lna_stage and "
+        "lna_tuning are written by layout/own_netlist.py, with one sg13_lv_nmos per drawn cell "
+        "with rfmode=1, its drawn ng and pre_layout=0, and every capacitor of Magic's extraction.",
         "- signoff's finger by finger: signoff's own extraction of the same layouts, which "
         "simulates every finger as a device of its own, so the per-cell gate resistance term "
         "is divided by the finger count.",

@@ -65,9 +65,6 @@ layout/kit_pcell.py. The script places them and draws the wires, ties and pins.
 | lna_tuning | 88.0 x 58.9 um | Cdc on the west side, Cex, Ctune and Cc in a column on the east side next to the stage's g, s and d, and Rd along the east edge |
 | lna_bias | 105.2 x 105.2 um | A channel of Metal3 tracks runs along the south edge, where every port leaves on Metal4. Above it the transistors stand in four runs, nMOS below a ptap strip and pMOS in one nwell under an ntap strip, each run followed by its resistors: the replica filter, the settle switch, the hold inverters and the delay at the west end, then the enable buffer, the park level and Rcas, then the casc_hg drive with Rcash and the casc_lg drive with Rcasl. Rdel and Rpark are folded into four segments of 48.5 um and Rb into two of 38 um. Ccash and Ccasl lie over the devices and resistors, Cf, Cdel and Ccas in a row above them. g has the lowest track to itself, and the switch pair has it on the diffusion away from its gate drop, which keeps the hold and holdb coupling to g small and equal. |
 
-![lna_stage](doc/layout_lna_stage.png)
-![lna_tuning](doc/layout_lna_tuning.png)
-
 coaly_core is 279.2 x 105.2 um. lna_tuning sits 3 um west of the stage with its
 Cex, Ctune and Cc column facing the stage, placed so that its g band is level with
 the stage's g bus. lna_bias sits east of the stage behind a 12.4 um channel,
@@ -92,9 +89,14 @@ carry RF, and narrow where they only carry a bias:
 | d, vdd, rf_out, lg | north | TopMetal1, Metal5, Metal4 |
 
 Lg, Ls and Ld are placed outside the core, at gi, s and d. The strap capacitance on
-g is the one that counts, because it detunes the input match. It is 4.6 to 4.9 fF of about
-720 fF at every corner, measured by benches/core_g.sp on signoff's extraction of
-the assembly against the three leaves extracted alone.
+g is the one that counts, because it detunes the input match. benches/core_g.sp
+measures it on signoff's extraction of the assembly against the three leaves
+extracted alone: 4.63 fF of about 713 fF at tt. The assembly record (`make
+assembly`, *Coaly assembled*) gives the straps' capacitance on s (4.1 fF) and d
+(16.0 fF) as well, and runs ac, noise and sp in both modes on both netlists at tt
+and ss_cold. The straps take 0.13 to 0.19 dB off the gain, move S11 by at most
+0.55 dB, the noise figure by at most 0.12 dB and the low-gain step by at most
+0.03 dB, each far inside its row's margin.
 
 signoff/coaly_assembly.toml signs coaly_core off by itself: DRC, LVS against
 circuits/coaly_core.sp (which includes the leaves' schematics), the LEF check and
