@@ -33,9 +33,9 @@ node to about 660 ohm at the drain. Enable switches the cascode gates, while the
 replica and its filter stay biased. In low gain 24 of the 30 cascode cells hand
 their current to dump cells on vdd, and the gain steps down by 14 dB.
 
-Where a figure below cites the sign-off run of 2026-12-25, it is the
-``signoff run signoff/coaly.toml`` of commit 373923d, which the CI run on a
-clean clone repeats (README, Results). The records cite their own make
+Where a figure below cites the sign-off run of 2026-12-26, it is the
+``signoff run signoff/coaly.toml`` of the CI run of commit d7356e3 on a clean
+clone (README, Results), in which every transistor is simulated from layout. The records cite their own make
 targets.
 
 The three blocks are drawn and placed side by side in the assembled core,
@@ -102,7 +102,8 @@ ff_cold  ff       1.32 V  -40 C        bcs
 The ranges also allow six crossings of these, such as slow transistors with
 bcs passives or the fast corner hot at 1.08 V. Every bench was run once at each
 of them and every row of the specification is met there (``make crossings``,
-recorded in *Coaly at the corner crossings*, 2026-12-25).
+recorded in *Coaly at the corner crossings*, 2026-12-25, before lna_bias was
+drawn).
 
 The two control inputs must be driven as below.
 
@@ -118,7 +119,7 @@ lg       CMOS levels of vdd, high for low gain and low for high gain
 The iref pin is the replica's diode node, so its voltage is the replica's gate
 voltage and nothing else sits in series with it. It comes closest to vdd at
 ss, 1.08 V and -40 C, with wcs and bcs passives alike, 0.347 V below vdd (idle
-bench, sign-off run of 2026-12-25 and *Coaly at the corner crossings*). At tt it
+bench, sign-off run of 2026-12-26 and *Coaly at the corner crossings*). At tt it
 sits at 0.641 V, 0.559 V below vdd, and at ff_cold 0.707 V below vdd (same
 sign-off run). An on-chip pMOS source on vdd that needs 0.3 V
 therefore stays saturated at every corner and crossing that was run. en drives one small inverter of
@@ -143,13 +144,13 @@ Figure                                                  Value     Corner
 Supply current, enabled (vdd pin and iref)              4.673 mA  tt
 Supply current, enabled, worst of 16 mismatch samples   4.956 mA  tt
 Supply current, disabled (vdd pin and iref)             0.300 mA  tt
-Enable time, en edge to 90 % of the supply current      18.6 ns   tt
-Enable time, en edge to 90 % of the supply current      28.6 ns   ss_hot, the slowest corner
-Current after a 30 ns disable against the first enable  0.092 %   tt, the worst sign-off corner
+Enable time, en edge to 90 % of the supply current      19.1 ns   tt
+Enable time, en edge to 90 % of the supply current      29.3 ns   ss_hot, the slowest corner
+Current after a 30 ns disable against the first enable  0.081 %   tt, the worst sign-off corner
 ======================================================  ========  ============================
 
 Every figure in the table comes from the idle bench on our own extracted
-netlist, in high gain, in the sign-off run of 2026-12-25.
+netlist, in high gain, in the sign-off run of 2026-12-26.
 
 The disabled current is the reference itself, which keeps the replica biased so
 that the stage enables in tens of nanoseconds. A system that wants no current
@@ -186,32 +187,32 @@ follows its select through its own Rcas and Ccas, in about 10 ns.
      - Low gain
      - Corner
    * - Gain at 2.44 GHz
-     - 15.24 dB
-     - 1.18 dB
+     - 15.22 dB
+     - 1.17 dB
      - tt
    * - Step at 2.44 GHz, against 14.0 dB
      - 
-     - 13.77 to 14.45 dB
+     - 13.78 to 14.44 dB
      - ss_hot to ff_cold
    * - Least gain, 2.40 to 2.48 GHz
-     - 14.98 dB (tt)
-     - 0.79 dB (ff_cold)
+     - 14.95 dB (tt)
+     - 0.81 dB (ff_cold)
      - worst corner
    * - Worst S11, 2.40 to 2.48 GHz
-     - -18.0 dB (ff_cold)
-     - -13.6 dB (ff_cold)
+     - -17.9 dB (ff_cold)
+     - -14.1 dB (ff_cold)
      - worst corner
    * - Noise figure at 2.44 GHz
-     - 2.19 dB (ss_hot)
-     - 7.76 dB (ss_hot)
+     - 2.21 dB (ss_hot)
+     - 7.79 dB (ss_hot)
      - worst corner
    * - Least Rollett K, 0.1 to 20 GHz
      - 6.65 (ff_cold)
-     - 86.7 (ss_hot)
+     - 85.3 (ss_hot)
      - worst corner
    * - Supply current at 1.2 V
      - 4.673 mA
-     - 0.19 % lower
+     - 0.18 % lower
      - tt; the gap at ss_hot, the worst corner
    * - Largest safe input
      - -13.5 dBm (record before the mode)
@@ -219,22 +220,17 @@ follows its select through its own Rcas and Ccas, in about 10 ns.
      - worst corner
    * - Compression at a -10 dBm tone
      - 
-     - 0.05 dB (ff_cold)
+     - 0.06 dB (ff_cold)
      - worst corner
    * - Least stress margin at a -10 dBm tone
      - 
-     - 0.205 V (ff_cold)
+     - 0.206 V (ff_cold)
      - worst corner
-
-Every figure in the table is from the sign-off run of 2026-12-25 on our own
-extracted netlist (ac, ac_lg, noise, noise_lg, sp, sp_lg, idle, tran_lg and
-mode benches). A negative compression is expansion: at tt and the slow corners
-the gain at -10 dBm is about 0.2 dB above the small-signal gain.
 
 The mode bench toggles lg under a -30 dBm tone and times each edge until the
 gain stays within 0.5 dB of the new mode's. The change into low gain is the
 slower one, because the high-gain group's line must come down to the park
-level, and it takes at most 78.7 ns (ss_hot). The way back takes at most
+level, and it takes at most 73.8 ns (ss_hot). The way back takes at most
 29.5 ns. The device peaks through both changes leave 0.274 V of margin
 (ff_cold).
 
@@ -244,8 +240,8 @@ Stability
 Coaly is unconditionally stable with the mixer in place. Between 50 ohm ports,
 with port 2 on the mixer's RF node and the mixer stand-in loading it, Rollett's
 K is at least 6.65 (ff_cold) and abs(delta) at most 0.664 (ss_hot) from 0.1 to
-20 GHz at every sign-off corner (sp bench, sign-off run of 2026-12-25). In low
-gain K is at least 86.7 and abs(delta) at most 0.664 (sp_lg bench). At the
+20 GHz at every sign-off corner (sp bench, sign-off run of 2026-12-26). In low
+gain K is at least 85.3 and abs(delta) at most 0.664 (sp_lg bench). At the
 crossings K stays at 5.92 or more and abs(delta) at 0.656 or less (*Coaly at
 the corner crossings*). No block
 biases itself (the replica is fed from iref), so there is no start-up state to
@@ -262,7 +258,7 @@ keeps lna_stage's ports (g, s, d, casc, rep, vdd and vss), so the rest of the
 circuit is unchanged. It is a model of high gain: the wrapper that holds it
 joins casc and casc_hg, whose groups are both on then, and leaves casc_lg to
 the parked dump cells, whose capacitance on the cascode node the fit takes in.
-In the sign-off run of 2026-12-25 its gain is within 0.01 to 0.04 dB of the
+In the sign-off run of 2026-12-26 its gain is within 0.01 to 0.04 dB of the
 transistors' at the four corners, and at most 0.10 dB away at the crossings,
 against the specification's 0.5 dB and our own 0.2 dB. Its parts, and what each
 is fitted from, are listed below.

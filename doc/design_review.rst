@@ -9,8 +9,7 @@ the work it concerns was done. No limit was eased.
 
 The last column names the run that covers each finding. Where that run is not
 built yet, the finding is marked pending and the same item stands in
-``signoff/pending``. R20 is pending, because the whole-core drawing that it
-guards is not built yet.
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -283,9 +282,15 @@ hand arithmetic.
      - signoff/coaly_core.toml stays a configuration of leaves, and lna_bias
        joins it with DRC, LVS and one row. The assembly gets a kind-analog
        configuration of its own, and the model bench names every leaf.
-     - Pending, with the whole-core drawing. CI from an empty build/, in which
-       every configuration ends SIGNOFF PASS and LVS still catches the layout
-       fault.
+     - signoff/coaly_core.toml lists lna_stage, lna_tuning and lna_bias, each
+       with DRC, LVS and one row (stage_gm, tuning_c, bias_hg_settle), and the
+       assembly coaly_core has signoff/coaly_assembly.toml to itself, with DRC,
+       LVS, its LEF and the g_strap row. The model bench names the three
+       leaves. The CI run of commit d7356e3 from an empty build/ ended
+       SIGNOFF PASS on coaly_core and coaly_assembly, LVS caught the layout
+       fault input_cell_as_dummy, and coaly's every row ran, ending SIGNOFF
+       OPEN only on the IIP3 margin row and the listed miss, both in
+       signoff/pending.
    * - R21
      - A switched shunt at the drain sets the low-gain step against a load
        that moves over corners. The high-gain load at d follows the mixer
@@ -332,8 +337,10 @@ hand arithmetic.
        reaches, on or off, and the wires and resistors that carry the stage's
        current are measured against the current densities of the SG13G2
        Process Specification (sections 2.8 and 2.15).
-     - The device-stress figures of the power sweep in ``make twotone`` (both
-       modes) and of the tran, tran_lg and mode benches at every sign-off
+     - The device-stress figures of the power sweeps of ``make twotone``
+       (high gain, on the design before the mode) and ``make
+       twotone-low-gain`` (low gain), and of the tran, tran_lg and mode
+       benches at every sign-off
        corner (rows stress, lg_stress and mode_stress), with every MOS that a
        signal reaches, parked cells and dump cells included. Off cells' gates
        sit one threshold above vss. The current-density figures of

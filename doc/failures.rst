@@ -400,3 +400,27 @@ Resistor width taken along its length
 layout/rules.py took a resistor's width as the narrower side of its body. Rdump
 was then 8 um wide and 0.5 um long, so the script rated it as 0.5 um of rppd. It now
 takes the width across the line between the resistor's two heads.
+
+Low-gain tone lost its time step near P1dB
+------------------------------------------
+
+The first low-gain two-tone and single-tone record ran the deck at a relative
+tolerance of 1e-3, as the transient benches do, and the single tone at 0 dBm
+stopped at tt on "timestep too small" (1.25e-23 s, node s). At the deck's own
+1e-4 the same run took 16 minutes of CPU time at tt, and at ff_cold one was
+stopped unfinished after 40 minutes. Gear
+integration at 1e-3 ran it, but at the deck's largest step of 10 ps it damped
+the tanks and read the gain at -40 dBm 0.13 dB low. The low-gain runs now use
+gear at 1e-3 with steps of at most 5 ps. Against the deck's own settings at tt
+the gain at -40 dBm moved by 0.005 dB, the compression at 0 dBm by 0.023 dB, the
+stress margin there by 3.2 mV and IIP3 at -31 dBm per tone by 0.08 dB.
+
+Bias drawing followed the string hash
+-------------------------------------
+
+The first drawing of lna_bias sorted its channel tracks by where each net's
+span starts, and nets that start at the same place kept the order of a Python
+set, which follows the string hash. The channel was therefore drawn in a
+different order from run to run, and the g strap capacitance of the assembly
+read 4.6 fF in one build and 4.9 fF in another. Ties are now broken by the net's
+name, and the GDS is the same under any hash seed.

@@ -154,11 +154,11 @@ commit 373923d).
 
 ## Results
 
-All figures below come from one `signoff run signoff/coaly.toml` of commit
-373923d in the working tree (2026-12-25), and the CI run named at the end of this
-section repeats it on a clean clone. lna_stage and lna_tuning are simulated on our
-own extracted netlist and lna_bias on its schematic, so signoff's table says 'met
-on the schematic' for every row. The corners are tt (1.2 V, 27 C), ss_hot
+All figures below come from the `signoff run signoff/coaly.toml` of the CI run
+of commit d7356e3 on a clean clone (2026-12-26), which the CI run named at the end
+of this section repeats. Every transistor of the circuit is simulated from
+layout: lna_stage and lna_tuning on our own extracted netlist and lna_bias on
+signoff's own extraction. The corners are tt (1.2 V, 27 C), ss_hot
 (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V,
 -40 C, bcs). Mismatch rows use 16 fixed-seed samples at tt. The worst value over
 the corners is given with the corner it came from. Every row holds with the
@@ -166,68 +166,80 @@ low-gain devices in place, and the high-gain rows run with lg low.
 
 | Row | Limit | Worst | Corner | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Transient gain, typical (function_tt) | at least 12 dB | 15.23 dB | tt | tran | extracted | met |
-| Transient gain (function) | at least 12 dB | 15.23 dB | tt | tran | extracted | met |
-| Gain, 2.40 to 2.48 GHz | at least 12 dB | 14.98 dB | tt | ac | extracted | met |
-| Noise figure at 2.44 GHz | at most 4.0 dB | 2.19 dB | ss_hot | noise | extracted | met |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -18.0 dB | ff_cold | ac | extracted | met |
+| Transient gain, typical (function_tt) | at least 12 dB | 15.20 dB | tt | tran | extracted | met |
+| Transient gain (function) | at least 12 dB | 15.16 dB | ss_hot | tran | extracted | met |
+| Gain, 2.40 to 2.48 GHz | at least 12 dB | 14.95 dB | tt | ac | extracted | met |
+| Noise figure at 2.44 GHz | at most 4.0 dB | 2.21 dB | ss_hot | noise | extracted | met |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -17.9 dB | ff_cold | ac | extracted | met |
 | Rollett K, 0.1 to 20 GHz | above 1 | 6.65 | ff_cold | sp | extracted | met |
 | Rollett abs(delta), 0.1 to 20 GHz | below 1 | 0.664 | ss_hot | sp | extracted | met |
 | Supply current at 1.2 V | at most 5.5 mA | 4.67 mA | tt | idle | extracted | met |
 | Supply current under mismatch | at most 5.5 mA | 4.96 mA | tt, sample 5 | idle | extracted | met |
-| Gain under mismatch | at least 12 dB | 14.77 dB | tt, sample 9 | ac | extracted | met |
-| Noise figure under mismatch | at most 4.0 dB | 1.81 dB | tt, sample 1 | noise | extracted | met |
-| IIP3 at 2.44 GHz, model | at least -12 dBm | -11.45 dBm | ss_cold | model | model, fitted on extracted | met |
-| Model gain against transistors | within 0.5 dB | 0.03 dB | ss_cold | model | model and extracted | met |
-| Stretch: noise figure | at most 3.0 dB | 2.19 dB | ss_hot | noise | extracted | met (gates nothing) |
-| Stretch: S11 | at most -10 dB | -18.0 dB | ff_cold | ac | extracted | met (gates nothing) |
+| Gain under mismatch | at least 12 dB | 14.73 dB | tt, sample 1 | ac | extracted | met |
+| Noise figure under mismatch | at most 4.0 dB | 1.82 dB | tt, sample 1 | noise | extracted | met |
+| IIP3 at 2.44 GHz, model | at least -12 dBm | -11.40 dBm | ss_cold | model | model, fitted on extracted | met |
+| Model gain against transistors | within 0.5 dB | 0.04 dB | ss_cold | model | model and extracted | met |
+| Stretch: noise figure | at most 3.0 dB | 2.21 dB | ss_hot | noise | extracted | met (gates nothing) |
+| Stretch: S11 | at most -10 dB | -17.9 dB | ff_cold | ac | extracted | met (gates nothing) |
 | iref pin below vdd (our own row) | at least 0.3 V | 0.347 V | ss_cold | idle | extracted | met |
-| Current after a 30 ns disable against the first (our own row) | within 0.2 % | 0.092 % | tt | idle | extracted | met |
-| IIP3 margin, model (our own row) | at least -9 dBm | -11.45 dBm | ss_cold | model | model, fitted on extracted | missed, pending after three attempts |
-| Model gain margin (our own row) | within 0.2 dB | 0.03 dB | ss_cold | model | model and extracted | met |
+| Current after a 30 ns disable against the first (our own row) | within 0.2 % | 0.081 % | tt | idle | extracted | met |
+| IIP3 margin, model (our own row) | at least -9 dBm | -11.40 dBm | ss_cold | model | model, fitted on extracted | missed, pending after three attempts |
+| Model gain margin (our own row) | within 0.2 dB | 0.04 dB | ss_cold | model | model and extracted | met |
 | Device stress margin at the -40 dBm tone (our own row) | at least 0 V | 0.312 V | ff_cold | tran | extracted | met |
-| Low gain: step against 20 log(30/6) = 14.0 dB (our own row) | within 1 dB | +0.47 dB | ff_cold | ac_lg | extracted | met |
-| Low gain: S11, 2.40 to 2.48 GHz (our own row) | at most -8 dB | -13.6 dB | ff_cold | ac_lg | extracted | met |
-| Low gain: Rollett K and abs(delta), 0.1 to 20 GHz (our own rows) | above 1, below 1 | 86.7 and 0.664 | ss_hot | sp_lg | extracted | met |
-| Low gain: noise figure at 2.44 GHz (our own row) | at most 10 dB | 7.76 dB | ss_hot | noise_lg | extracted | met |
-| Low gain: compression at a -10 dBm tone (our own row) | at most 1 dB | 0.05 dB | ff_cold | tran_lg | extracted | met |
-| Low gain: device stress margin at -10 dBm (our own row) | at least 0 V | 0.205 V | ff_cold | tran_lg | extracted | met |
-| Supply current in low gain against high gain (our own row) | within 1 % | -0.19 % | ss_hot | mode | extracted | met |
-| Mode change settled within 0.5 dB (our own row) | at most 100 ns | 78.7 ns | ss_hot | mode | extracted | met |
+| Low gain: step against 20 log(30/6) = 14.0 dB (our own row) | within 1 dB | +0.44 dB | ff_cold | ac_lg | extracted | met |
+| Low gain: S11, 2.40 to 2.48 GHz (our own row) | at most -8 dB | -14.1 dB | ff_cold | ac_lg | extracted | met |
+| Low gain: Rollett K and abs(delta), 0.1 to 20 GHz (our own rows) | above 1, below 1 | 85.3 and 0.664 | ss_hot | sp_lg | extracted | met |
+| Low gain: noise figure at 2.44 GHz (our own row) | at most 10 dB | 7.79 dB | ss_hot | noise_lg | extracted | met |
+| Low gain: compression at a -10 dBm tone (our own row) | at most 1 dB | 0.06 dB | ff_cold | tran_lg | extracted | met |
+| Low gain: device stress margin at -10 dBm (our own row) | at least 0 V | 0.206 V | ff_cold | tran_lg | extracted | met |
+| Supply current in low gain against high gain (our own row) | within 1 % | -0.18 % | ss_hot | mode | extracted | met |
+| Mode change settled within 0.5 dB (our own row) | at most 100 ns | 73.8 ns | ss_hot | mode | extracted | met |
 | Device stress margin through the mode changes (our own row) | at least 0 V | 0.274 V | ff_cold | mode | extracted | met |
 
-The IIP3 margin row is also missed at ss_hot (-10.02 dBm). The stress margin is
+The IIP3 margin row is also missed at ss_hot (-9.96 dBm). The stress margin is
 the least, over the run and over every MOS that the tone reaches, on or off, of
 1.65 V less the peak of abs(VGS) or abs(VGD), or 1.8 V less the peak of
 abs(VDS), the limits of the SG13G2 Process Specification, Section 2.1. At
 ff_cold it is set by the mixer stand-in's on switch, whose gate sits at vdd.
-A negative compression is expansion: in low gain the gain at -10 dBm is 0.21 to
-0.22 dB above the small-signal gain at tt and the slow corners.
+A negative compression is expansion: in low gain the gain at -10 dBm is 0.15 to
+0.19 dB above the small-signal gain at tt and the slow corners. The tran_lg and
+mode benches step at most 20 ps. Against 10 ps at the four corners that moved
+the compression by at most 0.054 dB, the supply gap by at most 0.053 points and
+the settle time by one 4.9 ns window, and it halved their run time.
 
 The low-gain mode costs high gain a little, from the capacitance that the 24
-parked dump cells add to mid and the dump rows' wiring near d. Against the sign-off run of commit cba5391,
-before the mode, the least gain in the band went from 15.02 dB (ff_cold) to
-14.98 dB (tt), the gain at tt from 15.49 to 15.24 dB at 2.44 GHz, the worst NF
-from 2.07 to 2.19 dB (ss_hot) and the model's IIP3 from -11.24 to -11.45 dBm
-(ss_cold); S11 improved from -15.1 to -18.0 dB at ff_cold. The cascode node's
-time constant rose from 10.8 to 12.4 ps to 15.8 to 18.3 ps (model bench).
+parked dump cells add to mid and the dump rows' wiring near d. From the sign-off
+run of commit cba5391, before the mode, to that of commit 373923d, with the mode
+and lna_bias still a schematic, the least gain in the band went from 15.02 dB
+(ff_cold) to 14.98 dB (tt), the gain at tt from 15.49 to 15.24 dB at 2.44 GHz,
+the worst NF from 2.07 to 2.19 dB (ss_hot) and the model's IIP3 from -11.24 to
+-11.45 dBm (ss_cold), while S11 improved from -15.1 to -18.0 dB at ff_cold. The
+cascode node's time constant rose from 10.8 to 12.4 ps to 15.8 to 18.3 ps (model
+bench). Drawing lna_bias put about 10 fF of wiring on g, which took the gain at
+tt down by another 0.03 dB and the input resonance from 2.453 to 2.447 GHz.
 
-signoff/coaly_core.toml (`signoff run` of the same commit) finds no DRC violation
-and an LVS match on both drawn cells, and holds two rows of our own on signoff's
-extraction of each cell alone:
+signoff/coaly_core.toml (`signoff run` of the same CI run) finds no DRC violation
+and an LVS match on the three drawn cells, and holds one row of our own on each,
+on signoff's extraction of the cell alone:
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
 | Stage gm at 2.44 GHz, 0.3 mA at rep, high gain | at least 30 mS | 34.8 mS | ss_hot | stage |
 | Drawn Cex and Cc against the kit's capacitor of the same size | at most 8 % | 0.61 % | ff_cold | tuning |
+| casc_hg within 1 % of its level after lg falls | at most 100 ns | 80.2 ns | ss_hot | bias |
+
+signoff/coaly_assembly.toml finds no DRC violation and an LVS match on
+coaly_core, passes its LEF abstract, and holds the g strap row: 4.63 fF added on
+g at tt, against at most 10 fF.
 
 The extraction record (`make extraction`, *Coaly after extraction*) gives gain,
 NF, S11 and K at tt and ss_cold on the schematic, on our own extracted netlist and
-on signoff's finger-by-finger netlist. On the finger-by-finger netlist the least
-gain in the band is 0.45 to 0.48 dB lower than on ours. Every bench but the
-low-gain tone and mode benches, the model bench with them, was also run once at
-the six corner crossings that the ranges allow (`make crossings`, *Coaly at the
-corner crossings*, 2026-12-25). Every row of the specification is met there, and
+on signoff's finger-by-finger netlist, with lna_bias drawn. On the
+finger-by-finger netlist the least gain in the band is 0.45 to 0.49 dB lower than
+on ours. Every bench but the low-gain tone and mode benches, the model bench with
+them, was also run once at the six corner crossings that the ranges allow (`make
+crossings`, *Coaly at the corner crossings*, 2026-12-25, with lna_bias still a
+schematic, and not run again since it was drawn). Every row of the specification is met there, and
 so is every row of our own but the IIP3 margin, -10.86 dBm at ss, -40 C with bcs
 passives and -9.49 dBm at ss, 85 C with bcs passives. The least gain in the band
 is 13.84 dB (ff, -40 C, 1.32 V, wcs passives), the worst NF 2.21 dB, the worst
@@ -261,15 +273,15 @@ prints the high-gain benches with each bench's wall time):
 
 | Bench | Figures |
 |---|---|
-| ac | gain 15.24 dB at 2.44 GHz, 15.38 and 14.98 dB at the band edges, S11 -21.7 dB, input resonance 2.453 GHz, switch on-resistance 34.1 ohm |
-| noise | NF 1.78 dB, 43 % of the added noise from the winding of Lg and 44 % from the core |
-| sp | K 6.75, abs(delta) 0.639 |
-| idle | 4.673 mA, 0.300 mA before enable, 90 % of the current 18.6 ns after en, iref pin at 0.641 V, 0.092 % after a 30 ns disable |
-| tran | 15.23 dB, drain peak 1.239 V, stress margin 0.432 V (the mixer stand-in's on switch) |
-| ac_lg | 1.18 dB at 2.44 GHz, a step of 14.07 dB, S11 -16.5 dB |
-| noise_lg | NF 6.71 dB, 24 % of the added noise from the mixer stand-in and 61 % from the core |
-| tran_lg | 1.40 dB at a -10 dBm tone against 1.18 dB small-signal, stress margin 0.344 V |
-| mode | into low gain settled in 63.9 ns, back in 19.7 ns, 4.684 and 4.685 mA |
+| ac | gain 15.22 dB at 2.44 GHz, 15.36 and 14.95 dB at the band edges, S11 -21.1 dB, input resonance 2.447 GHz, switch on-resistance 34.1 ohm |
+| noise | NF 1.79 dB, 42 % of the added noise from the winding of Lg and 45 % from the core |
+| sp | K 6.74, abs(delta) 0.639 |
+| idle | 4.673 mA, 0.300 mA before enable, 90 % of the current 19.1 ns after en, iref pin at 0.641 V, 0.081 % after a 30 ns disable |
+| tran | 15.20 dB, drain peak 1.239 V, stress margin 0.432 V (the mixer stand-in's on switch) |
+| ac_lg | 1.17 dB at 2.44 GHz, a step of 14.05 dB, S11 -17.0 dB |
+| noise_lg | NF 6.73 dB, 24 % of the added noise from the mixer stand-in and 61 % from the core |
+| tran_lg | 1.36 dB at a -10 dBm tone against 1.17 dB small-signal, stress margin 0.345 V |
+| mode | into low gain settled in 63.9 ns, back in 19.7 ns, 4.683 and 4.684 mA |
 
 A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the
 documents, the rule script with its idle runs, and `signoff run` on both
