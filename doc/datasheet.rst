@@ -102,8 +102,7 @@ ff_cold  ff       1.32 V  -40 C        bcs
 The ranges also allow six crossings of these, such as slow transistors with
 bcs passives or the fast corner hot at 1.08 V. Every bench was run once at each
 of them and every row of the specification is met there (``make crossings``,
-recorded in *Coaly at the corner crossings*, 2026-12-25, before lna_bias was
-drawn).
+recorded in *Coaly at the corner crossings*, 2026-12-26).
 
 The two control inputs must be driven as below.
 
@@ -259,7 +258,7 @@ circuit is unchanged. It is a model of high gain: the wrapper that holds it
 joins casc and casc_hg, whose groups are both on then, and leaves casc_lg to
 the parked dump cells, whose capacitance on the cascode node the fit takes in.
 In the sign-off run of 2026-12-26 its gain is within 0.01 to 0.04 dB of the
-transistors' at the four corners, and at most 0.10 dB away at the crossings,
+transistors' at the four corners, and at most 0.09 dB away at the crossings,
 against the specification's 0.5 dB and our own 0.2 dB. Its parts, and what each
 is fitted from, are listed below.
 

@@ -238,14 +238,14 @@ on signoff's finger-by-finger netlist, with lna_bias drawn. On the
 finger-by-finger netlist the least gain in the band is 0.45 to 0.49 dB lower than
 on ours. Every bench but the low-gain tone and mode benches, the model bench with
 them, was also run once at the six corner crossings that the ranges allow (`make
-crossings`, *Coaly at the corner crossings*, 2026-12-25, with lna_bias still a
-schematic, and not run again since it was drawn). Every row of the specification is met there, and
-so is every row of our own but the IIP3 margin, -10.86 dBm at ss, -40 C with bcs
-passives and -9.49 dBm at ss, 85 C with bcs passives. The least gain in the band
-is 13.84 dB (ff, -40 C, 1.32 V, wcs passives), the worst NF 2.21 dB, the worst
-S11 -15.1 dB, the least K 5.92 and the largest model gain error 0.10 dB. In low
-gain the step stays within 0.37 dB of its design value, S11 at -12.8 dB or
-better and NF at 7.86 dB or better.
+crossings`, *Coaly at the corner crossings*, 2026-12-26, with lna_bias drawn).
+Every row of the specification is met there, and so is every row of our own but
+the IIP3 margin, -10.81 dBm at ss, -40 C with bcs passives and -9.43 dBm at ss,
+85 C with bcs passives. The least gain in the band is 13.80 dB (ff, -40 C,
+1.32 V, wcs passives), the worst NF 2.23 dB, the worst S11 -15.2 dB, the least
+K 5.92 and the largest model gain error 0.09 dB. In low gain the step stays
+within 0.34 dB of its design value, S11 at -13.2 dB or better and NF at 7.88 dB
+or better.
 
 The model bench fits the Verilog-A model of lna_stage at each corner from the
 stage alone (DC sweeps of gate, drain and rep, Y parameters from 0.24 to 9.8 GHz
