@@ -22,6 +22,10 @@ SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 test:
 	@$(MAKE) --no-print-directory -j 8 --output-sync=target pytest docs rules $(SIGNOFF_RUNS)
 
+# Every part but coaly's signoff run, the longest, runs at a lower priority, so that it
+# takes the cores that coaly leaves idle rather than stretch it.
+pytest docs rules $(filter-out signoff-coaly,$(SIGNOFF_RUNS)): RUN := nice -n 10
+
 # drawn core: GDS, Magic's extraction, our own extracted netlist, in that order, and the
 # assembly's LEF abstract
 # lna_bias is drawn and extracted with the others but needs no netlist of our own.
@@ -61,24 +65,24 @@ RULE_NETS := --nets lna_stage:s,mid,d,dump,vdd=main --nets lna_stage:vss,rep=ref
 rules: gds own
 	@mkdir -p build/rules
 	$(PYTHON) tools/crossings.py --out build/rules --config-only
-	signoff sim build/rules/crossings.toml idle --corner $(RULE_CORNERS) --samples 0 -j 2 \
+	$(RUN) signoff sim build/rules/crossings.toml idle --corner $(RULE_CORNERS) --samples 0 -j 2 \
 		--out build/rules/idle > build/rules/idle.log 2>&1 || { cat build/rules/idle.log; exit 1; }
 	grep '^idle ' build/rules/idle.log > build/rules/idle.txt || { cat build/rules/idle.log; exit 1; }
 	$(PYTHON) layout/rules.py $(foreach cell,$(CORE_CELLS),build/gds/$(cell).gds) \
 		--currents build/rules/idle.txt --corners $(RULE_CORNERS) $(RULE_NETS)
 
 pytest: setup
-	$(PYTHON) -m pytest -q tests
+	$(RUN) $(PYTHON) -m pytest -q tests
 
 # every doc/*.rst to HTML; a warning, a missing or large image or too many PNG files fail
 docs: setup
-	$(PYTHON) tools/render_docs.py --folder doc --out build/docs
+	$(RUN) $(PYTHON) tools/render_docs.py --folder doc --out build/docs
 
 signoff: $(SIGNOFF_RUNS)
 
 signoff-%: setup core
 	@echo "== signoff run signoff/$*.toml"
-	signoff run signoff/$*.toml
+	$(RUN) signoff run signoff/$*.toml
 
 # every bench once at tt, no mismatch samples, with its wall time
 bench-tt: setup core
