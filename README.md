@@ -49,6 +49,7 @@ doc/datasheet.rst, and the failures met on the way are in doc/failures.rst.
 | coaly_core | circuits/coaly_core.sp, layout/draw_core.py | the three leaves placed and strapped, without the inductors |
 | coaly | circuits/coaly.sp | top level, with Lg, Ls and Ld |
 | mixer_standin | circuits/mixer_standin.sp | next-stage load of every testbench |
+| coaly symbol | xschem/coaly.sym, xschem/coaly_tb.sch | xschem symbol of coaly, whose netlist brings the circuits with it, and a testbench that places it |
 | lna_stage model | model/lna_stage.va, tools/lna_model.py | Verilog-A model of the gain stage (OpenVAF), fitted at each corner by the model bench, benches/model.py |
 
 ## Layout
@@ -316,12 +317,14 @@ The project needs these on the machine:
 
 ```
 make bench-tt    # every testbench once at tt, with its figures and time
-make test        # pytest, the documents, the rule script, then signoff run on each configuration in signoff/
+make test        # pytest, the documents, the rule script and signoff run on each configuration in signoff/, side by side
 ```
 
 Both install the Python packages (`make setup`) and build the drawn core first
-(`make core`: the GDS, Magic's extraction, then our own extracted netlist).
-`make test` is the test command, and CI (`.ci/run`) calls it. Its `docs` step
+(`make core`: the GDS, Magic's extraction, our own extracted netlist and the
+LEF abstract). `make test` is the test command, and CI (`.ci/run`) calls it.
+coaly's signoff run, the longest part, keeps the normal priority and the other
+parts run at nice 10. Its `docs` step
 renders every document in doc/ with docutils at halt level warning, so a table
 that does not parse fails, and checks that every image a document names exists,
 is under 150 kB, and that doc/ holds at most 8 PNG files.
@@ -332,9 +335,12 @@ Other targets write records, failures too:
 |---|---|---|
 | `make crossings` | every bench but the low-gain tone and mode benches, the model bench with them, once at the corner crossings that the ranges allow beyond the sign-off corners (ff hot at 1.08 V, ff cold with wcs passives, ss cold and hot with bcs passives, ss hot at 1.32 V, ff hot at 1.32 V with bcs passives) | doc/records/crossings.md |
 | `make extraction` | ac, noise and sp at tt and ss_cold on the schematic and on both extracted netlists | doc/records/extraction.md |
+| `make assembly` | ac, noise and sp in both modes at tt and ss_cold on signoff's extraction of the assembled core against its three leaves extracted alone, and the straps' capacitance on g, s and d | doc/records/assembly.md |
 | `make size` | the sizing script, with the cascode's width against the density at ss_cold and the gate-referred intercept at the four corners, and each two-port also written as a Touchstone file in build/ | tools/sizing_table.md |
 | `make cells` | the stage as drawn against cells of 15 fingers and devices of 75, at tt; the record was made on the stage before the low-gain mode, and the script refuses the stage's grouped cascode rows since | doc/records/cells_vs_fingers.md |
-| `make twotone` | the two-tone test and the single-tone sweep with the stress of every MOS, on transistors at tt, ss_hot, ss_cold, ff_cold and the crossing ss_cold_bcs, with the model beside; the IM3 slope and intercept at -40, -34 and -28 dBm per tone; the corners run side by side, `JOBS` runs at a time each (tools/twotone.py --reuse takes a corner kept by an earlier run of the same circuit and settings); the record was made on the design before the low-gain mode and is not renewed (signoff/pending) | doc/records/twotone.md |
+| `make twotone` | both targets below | |
+| `make twotone-high-gain` | the two-tone test and the single-tone sweep with the stress of every MOS, on transistors at tt, ss_hot, ss_cold, ff_cold and the crossing ss_cold_bcs, with the model beside; the IM3 slope and intercept at -40, -34 and -28 dBm per tone; the corners run side by side, `JOBS` runs at a time each (tools/twotone.py --reuse takes a corner kept by an earlier run of the same circuit and settings); the record was made on the design before the low-gain mode and is not renewed (signoff/pending) | doc/records/twotone.md |
+| `make twotone-low-gain` | the same in low gain, on transistors at tt, ss_cold and ff_cold, at -31, -25 and -19 dBm per tone and with a single tone from -40 to +6 dBm | doc/records/twotone_low_gain.md |
 | `make diagnosis` | the two-tone test on transistors, on the model, on the model made linear and on the transistors with the mixer stand-in's switches as resistors, at the same five corners; the record was made on the design before the low-gain mode and is not renewed (signoff/pending) | doc/records/linearity_diagnosis.md |
 | `make fullband` | gain, S11 and NF from 0.1 to 20 GHz on transistors at tt in both modes and on the model (high gain) at tt and ss_cold | doc/records/fullband.md |
 | `make plots` | the datasheet's plots from the last twotone and fullband runs | doc/plots/ |
