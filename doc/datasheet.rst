@@ -213,9 +213,17 @@ follows its select through its own Rcas and Ccas, in about 10 ns.
      - 4.673 mA
      - 0.18 % lower
      - tt; the gap at ss_hot, the worst corner
+   * - IIP3 at 2.44 GHz
+     - -11.40 dBm (ss_cold, model)
+     - +4.42 dBm (tt), +6.75 dBm (ff_cold)
+     - worst corner; low gain on transistors
+   * - Input P1dB
+     - -19.6 dBm (ff_cold, record before the mode)
+     - -4.7 dBm (ff_cold)
+     - worst corner
    * - Largest safe input
      - -13.5 dBm (record before the mode)
-     - above -10 dBm
+     - -7.5 dBm (ff_cold)
      - worst corner
    * - Compression at a -10 dBm tone
      - 
@@ -325,11 +333,12 @@ transistors and on the model*). That record was made on the design before the
 low-gain mode, in high gain, and has not been renewed: with the parked dump
 cells in place ngspice takes steps of about 1 ps at a relative tolerance of
 1e-4, and a single run at ff_cold did not finish in 19 minutes. The table below
-is that record's. On the present design the model bench gives IIP3 of -7.06,
--10.02, -11.45 and -4.58 dBm at tt, ss_hot, ss_cold and ff_cold (sign-off run of
-2026-12-25), 0.2 to 0.8 dB under the model's figures in the table, and the
-transistors' two-tone at tt gives -4.88 dBm at -40 dBm per tone against
--5.27 dBm in the table (one run, reltol 1e-4). IIP3 is from the worse IM3 product with -40 dBm
+is that record's. On the present design the model bench gives IIP3 of -6.98,
+-9.96, -11.40 and -4.45 dBm at tt, ss_hot, ss_cold and ff_cold (sign-off run of
+2026-12-26), 0.16 to 0.62 dB under the model's figures in the table. On the
+design of commit 373923d, with the mode and lna_bias still a schematic, the
+transistors' two-tone at tt gave -4.88 dBm at -40 dBm per tone against -5.27 dBm
+in the table (one run, reltol 1e-4). IIP3 is from the worse IM3 product with -40 dBm
 per tone at 2.435 and 2.445 GHz, and the model beside it is fitted at the same
 corner as the model bench fits it. The test also runs at -34 and -28 dBm per
 tone, and the IM3 slope between neighbouring levels tells over which range the
@@ -358,7 +367,7 @@ below. The model is within 1.12 dB of the transistors at -40 dBm at every
 corner.
 
 The specification's -12 dBm is held on the model and met at every corner, with
-0.55 dB to spare at ss_cold (sign-off run of 2026-12-25). Our own aim of -9 dBm is met at tt and ff_cold
+0.60 dB to spare at ss_cold (sign-off run of 2026-12-26). Our own aim of -9 dBm is met at tt and ff_cold
 only. At the slow corners the intercept is not the gain stage's: *Where the
 IIP3 comes from* (``make diagnosis``, 2026-12-25, on the design before the
 low-gain mode) runs the same test with the
@@ -384,15 +393,19 @@ the gate bias. In high gain Coaly therefore takes inputs up to about -13.5 dBm
 at the worst corner (the slow crossing with bcs passives), short of the
 -10 dBm at which a Bluetooth receiver must still work, and the low-gain mode
 serves there. In low gain the tran_lg bench holds a -10 dBm tone at every
-sign-off corner with at most 0.05 dB of compression (ff_cold) and 0.205 V of
-stress margin (ff_cold), so its input P1dB and its largest safe input both lie
-above -10 dBm. Low gain's IIP3 and P1dB themselves have not been recorded,
-because ``make twotone`` runs high gain only, and the item stands in
-signoff/pending.
+sign-off corner with at most 0.06 dB of compression (ff_cold) and 0.206 V of
+stress margin (ff_cold). The low-gain record (``make twotone-low-gain``,
+2026-12-26, *Coaly linearity on transistors* in low gain, lna_bias from its
+schematic) gives IIP3 of +4.42 dBm at tt and +6.75 dBm at ff_cold at -31 dBm per
+tone, input P1dB of -0.1 and -4.7 dBm, and a largest safe input of -4.4 and
+-7.5 dBm. In low gain the first device at its limit is a parked cascode cell
+(VGD), and at ff_cold the drain compresses early, as in high gain. At ss_cold
+the two-tone run was refused because IM3 lay within 10 dB of the spectrum's
+floor, so that corner has no figures in the record (signoff/pending).
 
 The tran bench prints the same margin at its -40 dBm tone at every sign-off
 corner, and a row of our own holds it above zero: the least is 0.312 V at
-ff_cold, set by the mixer stand-in's on switch (sign-off run of 2026-12-25).
+ff_cold, set by the mixer stand-in's on switch (sign-off run of 2026-12-26).
 
 .. image:: plots/twotone.png
 .. image:: plots/compression.png
@@ -401,7 +414,8 @@ Full band
 ---------
 
 Gain, S11 and NF from 0.1 to 20 GHz at tt in both modes (``make fullband``,
-recorded in *Coaly from 0.1 to 20 GHz*, 2026-12-25, own extracted netlist). In
+recorded in *Coaly from 0.1 to 20 GHz*, 2026-12-25, own extracted netlist, with
+lna_bias still a schematic). In
 high gain the least gain in the band is 14.98 dB, the worst S11 -21.66 dB and
 the worst NF 1.81 dB. The gain peaks at 15.40 dB at 2.38 GHz and is 3 dB down
 at 2.12 and 2.70 GHz. In low gain the least gain in the band is 0.98 dB, the

@@ -424,3 +424,19 @@ set, which follows the string hash. The channel was therefore drawn in a
 different order from run to run, and the g strap capacitance of the assembly
 read 4.6 fF in one build and 4.9 fF in another. Ties are now broken by the net's
 name, and the GDS is the same under any hash seed.
+
+Low-gain two-tone floor at ss_cold
+----------------------------------
+
+The low-gain record (``make twotone-low-gain``, 2026-12-26) lost ss_cold: its
+two-tone run at -31 dBm per tone was refused because IM3 lay within 10 dB of the
+spectrum's floor. The floor between the products stood about 84 dB under the
+tones there, against about 112 dB at tt, while the lower product was 73 dB under
+them. A floor that high points to a node still settling through the 200 ns
+window. The parked group's gate, held by the park diode through about 100 kohm,
+is the slowest candidate at ss_cold, but no run has checked it yet. The
+single-tone sweep at ss_cold had
+run by then, and its printed points put P1dB between +3 and +6 dBm and the
+largest safe input near +0.5 dBm, but the record keeps no corner that failed.
+Not fixed yet: the two-tone levels or the settle time at ss_cold have to change
+first, and the item stands in signoff/pending.

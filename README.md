@@ -251,7 +251,7 @@ or better.
 The model bench fits the Verilog-A model of lna_stage at each corner from the
 stage alone (DC sweeps of gate, drain and rep, Y parameters from 0.24 to 9.8 GHz
 and .noise), then runs the whole circuit with xstage pointed at the model. It is
-a model of high gain. Its IIP3 is -7.06, -10.02, -11.45 and -4.58 dBm at tt,
+a model of high gain. Its IIP3 is -6.98, -9.96, -11.40 and -4.45 dBm at tt,
 ss_hot, ss_cold and ff_cold, and its gain is within 0.04 dB of the transistors'.
 The transistor two-tone and single-tone record (`make twotone`, *Coaly linearity
 on transistors and on the model*) was made on the design before the low-gain
@@ -261,13 +261,17 @@ not finish in 19 minutes (doc/failures.rst). On that design it gave -5.27,
 -9.43, -10.87, -3.24 and -9.61 dBm at tt, ss_hot, ss_cold, ff_cold and the
 crossing ss_cold_bcs, input P1dB of -14.4, -8.2, -9.1, -19.6 and -11.6 dBm, and
 a largest safe input of -3.6, -8.9, -12.3, -12.6 and -13.5 dBm. On the present
-design one two-tone run of the transistors at tt gives -4.88 dBm at -40 dBm per
-tone. Our own aim of -9 dBm is missed at the slow corners, where the mixer
+design of commit 373923d (with the mode, lna_bias a schematic) one two-tone run
+of the transistors at tt gave -4.88 dBm at -40 dBm per tone. Our own aim of -9 dBm is missed at the slow corners, where the mixer
 stand-in's on switch sets the intercept (`make diagnosis`, *Where the IIP3
 comes from*, also made before the mode; doc/failures.rst gives the three
 attempts). In low gain the tran_lg bench holds a -10 dBm tone at every corner
-with at most 0.05 dB of compression and 0.205 V of stress margin, so the low-gain
-input P1dB lies above -10 dBm; low gain's IIP3 has not been recorded.
+with at most 0.06 dB of compression and 0.206 V of stress margin. The low-gain
+record (`make twotone-low-gain`, 2026-12-26, transistors with lna_bias from its
+schematic) gives IIP3 of +4.42 and +6.75 dBm at tt and ff_cold, input P1dB of
+-0.1 and -4.7 dBm and a largest safe input of -4.4 and -7.5 dBm. At ss_cold its
+two-tone run was refused, because IM3 lay within 10 dB of the spectrum's floor
+(doc/failures.rst), and that corner stands in signoff/pending.
 
 Figures at tt from the same sign-off run, extracted, no mismatch (`make bench-tt`
 prints the high-gain benches with each bench's wall time):
@@ -377,7 +381,7 @@ netlists the testbench with the same rc file and checks that its gain is within
 signoff/pending lists every row that is not met and every part of the
 specification that is not built yet, each with its reason. CI prints it. Now it
 holds the IIP3 margin row of our own (three attempts, doc/failures.rst), the
-planted fault replica_one_finger as a listed miss, the two-tone records, which
-were not renewed on the design with the low-gain mode, and the rest of the
-whole core: coaly_core is drawn and signed off, but its xschem symbol is not built
-yet.
+planted fault replica_one_finger as a listed miss, and the records that are not
+all on the final design: the high-gain two-tone record and the diagnosis predate
+the low-gain mode, the low-gain record lacks ss_cold, and the record scripts
+still take lna_bias from its schematic.
