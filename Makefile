@@ -26,6 +26,12 @@ test:
 # takes the cores that coaly leaves idle rather than stretch it.
 pytest docs rules $(filter-out signoff-coaly,$(SIGNOFF_RUNS)): RUN := nice -n 10
 
+# signoff splits its jobs evenly between the planted faults, so on 8 jobs the two faults
+# that run the model bench at four corners get two each and take two rounds, while the
+# other two finish in seconds. 16 jobs run all four corners at once; every bench is one
+# ngspice thread, so the extra jobs only queue for a core (same figures, 289 s to 238 s).
+signoff-coaly: SIGNOFF_FLAGS := -j 16
+
 # drawn core: GDS, Magic's extraction, our own extracted netlist, in that order, and the
 # assembly's LEF abstract
 # lna_bias is drawn and extracted with the others but needs no netlist of our own.
@@ -82,7 +88,7 @@ signoff: $(SIGNOFF_RUNS)
 
 signoff-%: setup core
 	@echo "== signoff run signoff/$*.toml"
-	$(RUN) signoff run signoff/$*.toml
+	$(RUN) signoff run signoff/$*.toml $(SIGNOFF_FLAGS)
 
 # every bench once at tt, no mismatch samples, with its wall time
 bench-tt: setup core
