@@ -440,3 +440,19 @@ run by then, and its printed points put P1dB between +3 and +6 dBm and the
 largest safe input near +0.5 dBm, but the record keeps no corner that failed.
 Not fixed yet: the two-tone levels or the settle time at ss_cold have to change
 first, and the item stands in signoff/pending.
+
+CI over five minutes
+--------------------
+
+With the low-gain mode in place a whole CI run took 523 s on 8 cores (commit
+28805e2). Every transient bench steps at its largest time step, so its time is
+the step count times the cost of a step, and the model bench, which runs twelve
+times with the planted faults, spends about 80 % of its steps on lna_bias's
+transistors. Four changes took it to 250 s (commit cf2d5ec), with the same
+figures: a starting guess for g in the stage bench, whose operating point had
+needed gmin stepping for 97 s at ss_cold; a largest step of 20 ps in the mode
+and low-gain tone benches, checked against 10 ps at the four corners; the parts
+of ``make test`` side by side, with coaly's signoff run at normal priority and
+the rest at nice 10; and 16 jobs for coaly's run, because signoff splits its
+jobs evenly between the planted faults, and on 8 the two that run the model
+bench at four corners took two rounds each (311 s before, 250 s after).

@@ -288,17 +288,15 @@ prints the high-gain benches with each bench's wall time):
 | tran_lg | 1.36 dB at a -10 dBm tone against 1.17 dB small-signal, stress margin 0.345 V |
 | mode | into low gain settled in 63.9 ns, back in 19.7 ns, 4.683 and 4.684 mA |
 
-A whole CI run (`.ci/run`: set-up, drawing and extraction, pytest, the
-documents, the rule script with its idle runs, and `signoff run` on both
-configurations with the model bench and the five planted faults) took 523 s of
-wall time on 8 cores from a fresh clone of commit 28805e2 with an empty HOME
-(2026-12-25). That is over the 5 minutes we aim for. The mode bench alone took
-about 100 s at tt and the low-gain tone bench about 50 s at ff_cold when run by
-themselves, and the planted faults, the model bench and the mismatch samples
-come on top. Its spec/values.csv is identical to the
-sign-off run of commit 373923d that the figures above come from, and it ended
-SIGNOFF OPEN on coaly (the IIP3 margin row and the listed miss) and SIGNOFF PASS
-on coaly_core.
+A whole CI run (`.ci/run`: set-up, then `make test` with the drawing and
+extraction, pytest, the documents, the rule script with its idle runs, and
+`signoff run` on the three configurations, side by side, with the model bench
+and the five planted faults) took 250 s of wall time on 8 cores from a fresh
+clone of commit cf2d5ec with an empty HOME (2026-12-26). Its figures are those
+of the CI run of commit d7356e3 above, value for value. coaly's run is the
+longest part (168 s of rows and 64 s of planted faults), and it ended SIGNOFF
+OPEN on the IIP3 margin row and the listed miss; coaly_core and coaly_assembly
+ended SIGNOFF PASS.
 
 ## Tools
 
