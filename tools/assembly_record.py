@@ -79,21 +79,31 @@ def circuit_text(variant, magic, assembly, schematic=CIRCUITS / "coaly_core.sp")
     return "".join(f".include {path.resolve()}\n" for path in files) + joined + core_wrapper()
 
 
-def deck_text(bench, corner):
-    """The bench with the corner's lines, the circuit written beside it and the gate node
-    named where the wrapper keeps it."""
+def corner_header(title, corner, models):
+    """The deck's title line and the corner's model sections, tolerance, temperature and vdd."""
     mos, res, cap, vdd, temp = CORNERS[corner]
-    models = Path("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models")
-    header = "\n".join([
-        f"* {bench} at {corner}, written by tools/assembly_record.py",
+    return [
+        f"* {title} at {corner}, written by tools/assembly_record.py",
         f".lib {models}/cornerMOSlv.lib {mos}",
         f".lib {models}/cornerRES.lib {res}",
         f".lib {models}/cornerCAP.lib {cap}",
         ".option reltol=1e-4",
         f".temp {temp}",
         f".param vdd={vdd}",
-        "",
-    ])
+    ]
+
+
+def measured(log):
+    """Every name = value line of a log, the first of each name."""
+    values = {}
+    for name, value in MEASURED.findall(log):
+        values.setdefault(name, float(value))
+    return values
+
+
+def deck_text(bench, corner, models):
+    """The bench with the corner's lines, the circuit written beside it and the gate node
+    named where the wrapper keeps it."""
     body = (BENCHES / f"{bench}.sp").read_text()
     replacements = [
         (r"^\.include \.\./circuits/coaly\.sp$", ".include circuit.sp"),
@@ -104,18 +114,16 @@ def deck_text(bench, corner):
         if count != 1:
             raise RecordError(f"benches/{bench}.sp: {pattern} matched {count} times")
     body = body.replace("xdut.g)", "xdut.xcore.g)")
-    return header.replace("$PDK_ROOT", str(Ngspice().kit.parent)) + body
+    return "\n".join(corner_header(bench, corner, models) + [""]) + body
 
 
 def run(ngspice, variant, corner, bench, circuit, work):
     folder = work / variant / corner / bench
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "circuit.sp").write_text(circuit)
-    log = ngspice.run(folder, bench, deck_text(bench, corner), tolerated=("singular matrix",))
-    values = {}
-    for name, value in MEASURED.findall(log):
-        values.setdefault(name, float(value))
-    return values
+    log = ngspice.run(folder, bench, deck_text(bench, corner, ngspice.models),
+                      tolerated=("singular matrix",))
+    return measured(log)
 
 
 # capacitance that the straps add on g, s and d at 2.44 GHz
@@ -127,21 +135,12 @@ def run(ngspice, variant, corner, bench, circuit, work):
 STRAP_NODES = ("g", "s", "d")
 
 
-def straps_deck(corner, magic, assembly):
-    mos, res, cap, vdd, temp = CORNERS[corner]
-    models = Ngspice().models
+def straps_deck(corner, magic, assembly, models):
     files = [magic / f"{leaf}.spice" for leaf in LEAVES] + [assembly / "coaly_core.spice"]
     for path in files:
         if not path.is_file():
             raise RecordError(f"{path} not found")
-    lines = [
-        f"* straps at {corner}, written by tools/assembly_record.py",
-        f".lib {models}/cornerMOSlv.lib {mos}",
-        f".lib {models}/cornerRES.lib {res}",
-        f".lib {models}/cornerCAP.lib {cap}",
-        ".option reltol=1e-4",
-        f".temp {temp}",
-        f".param vdd={vdd}",
+    lines = corner_header("straps", corner, models) + [
         *(f".include {path.resolve()}" for path in files),
         "vdd vdd 0 {vdd}",
         "ven en 0 {vdd}",
@@ -180,9 +179,9 @@ def straps_deck(corner, magic, assembly):
 
 def run_straps(ngspice, corner, magic, assembly, work):
     folder = work / "straps" / corner
-    log = ngspice.run(folder, "straps", straps_deck(corner, magic, assembly),
+    log = ngspice.run(folder, "straps", straps_deck(corner, magic, assembly, ngspice.models),
                       tolerated=("singular matrix",))
-    values = dict((name, float(value)) for name, value in MEASURED.findall(log))
+    values = measured(log)
     for node in STRAP_NODES:
         for name in (f"{node}_leaves_ff", f"{node}_strap_ff"):
             if name not in values:
