@@ -104,6 +104,12 @@ bcs passives or the fast corner hot at 1.08 V. Every bench was run once at each
 of them and every row of the specification is met there (``make crossings``,
 recorded in *Coaly at the corner crossings*, 2026-12-26).
 
+Every figure takes vss as the RF ground of the source, Ls and the mixer, with
+no inductance between them, and vdd decoupled to vss at Ld. Inductance that
+Ls's return shares with the rest of the chip's ground, such as one bond wire,
+can make the stage oscillate, and a supply bond wire with only the core's own
+Cdump takes the gain below the specification's 12 dB.
+
 The two control inputs must be driven as below.
 
 =======  =====================================================================
@@ -221,7 +227,7 @@ follows its select through its own Rcas and Ccas, in about 10 ns.
      - -19.6 dBm (ff_cold, record before the mode)
      - -4.7 dBm (ff_cold)
      - worst corner
-   * - Largest safe input
+   * - Largest safe input, gate and drain-source pairs
      - -13.5 dBm (record before the mode)
      - -7.5 dBm (ff_cold)
      - worst corner
@@ -229,7 +235,7 @@ follows its select through its own Rcas and Ccas, in about 10 ns.
      - 
      - 0.06 dB (ff_cold)
      - worst corner
-   * - Least stress margin at a -10 dBm tone
+   * - Least stress margin on the gate and drain-source pairs at a -10 dBm tone
      - 
      - 0.206 V (ff_cold)
      - worst corner
@@ -244,15 +250,15 @@ level, and it takes at most 73.8 ns (ss_hot). The way back takes at most
 Stability
 ---------
 
-Coaly is unconditionally stable with the mixer in place. Between 50 ohm ports,
-with port 2 on the mixer's RF node and the mixer stand-in loading it, Rollett's
-K is at least 6.65 (ff_cold) and abs(delta) at most 0.664 (ss_hot) from 0.1 to
-20 GHz at every sign-off corner (sp bench, sign-off run of 2026-12-26). In low
-gain K is at least 85.3 and abs(delta) at most 0.664 (sp_lg bench). At the
-crossings K stays at 5.92 or more and abs(delta) at 0.656 or less (*Coaly at
-the corner crossings*). No block
-biases itself (the replica is fed from iref), so there is no start-up state to
-show.
+With an ideal ground and supply, Coaly is unconditionally stable with the mixer
+in place. Between 50 ohm ports, with port 2 on the mixer's RF node and the
+mixer stand-in loading it, Rollett's K is at least 6.65 (ff_cold) and
+abs(delta) at most 0.664 (ss_hot) from 0.1 to 20 GHz at every sign-off corner
+(sp bench, sign-off run of 2026-12-26). In low gain K is at least 85.3 and
+abs(delta) at most 0.664 (sp_lg bench). At the crossings K stays at 5.92 or
+more and abs(delta) at 0.656 or less (*Coaly at the corner crossings*). No
+block biases itself (the replica is fed from iref), so there is no start-up
+state to show.
 
 Verilog-A model of lna_stage
 ----------------------------
@@ -379,29 +385,32 @@ A mixer whose LO swings further, or a little less gain, buys IIP3 there dB for
 dB. The design failures note on the slow corners gives the three attempts that
 were made.
 
-The largest safe input is the highest single-tone input at which every MOS
-that the signal reaches, on or off, holds the SG13G2 Process Specification's
-limits (Section 2.1): abs(VGS) and abs(VGD) at most 1.65 V and abs(VDS) at
-most 1.8 V, as peaks over the run. The tone is ramped up over 10 ns and held
-for 320 ns, and a run in which a pair near its limit was still rising is
-refused. At small inputs the closest device is the mixer stand-in's on switch,
-whose gate at vdd faces an RF node near ground. From -18 to -12 dBm on,
+The largest safe input is the highest single-tone input at which every MOS that
+the signal reaches, on or off, holds the SG13G2 Process Specification's limits
+(Section 2.1): abs(VGS) and abs(VGD) at most 1.65 V and abs(VDS) at most 1.8 V,
+as peaks over the run. The tone is ramped up over 10 ns and held for 320 ns,
+and a run in which a pair near its limit was still rising is refused. The bulk
+pairs are not held to a limit. At a -10 dBm tone in low gain the cascode cells'
+drain-to-bulk voltage passes the 1.6 V of the kit's model cards (VDB_MAX) at tt
+and ff_cold. At small inputs the closest device is the mixer stand-in's on
+switch, whose gate at vdd faces an RF node near ground. From -18 to -12 dBm on,
 depending on the corner, the cascode cells' VDS takes over, because the drain
 swings up while the cascode node swings down. At the slow corners the gain
 first expands by up to 1.6 dB (ss_cold, -16 dBm) as the rectified tone lifts
 the gate bias. In high gain Coaly therefore takes inputs up to about -13.5 dBm
-at the worst corner (the slow crossing with bcs passives), short of the
--10 dBm at which a Bluetooth receiver must still work, and the low-gain mode
-serves there. In low gain the tran_lg bench holds a -10 dBm tone at every
-sign-off corner with at most 0.06 dB of compression (ff_cold) and 0.206 V of
-stress margin (ff_cold). The low-gain record (``make twotone-low-gain``,
-2026-12-26, *Coaly linearity on transistors* in low gain, lna_bias from its
-schematic) gives IIP3 of +4.42 dBm at tt and +6.75 dBm at ff_cold at -31 dBm per
-tone, input P1dB of -0.1 and -4.7 dBm, and a largest safe input of -4.4 and
--7.5 dBm. In low gain the first device at its limit is a parked cascode cell
-(VGD), and at ff_cold the drain compresses early, as in high gain. At ss_cold
-the two-tone run was refused because IM3 lay within 10 dB of the spectrum's
-floor, so that corner has no figures in the record (signoff/pending).
+at the worst corner (the slow crossing with bcs passives), short of the -10 dBm
+at which a Bluetooth receiver must still work, and the low-gain mode serves
+there. In low gain the tran_lg bench holds a -10 dBm tone at every sign-off
+corner with at most 0.06 dB of compression (ff_cold) and 0.206 V of stress
+margin on the gate and drain-source pairs (ff_cold). The low-gain record
+(``make twotone-low-gain``, 2026-12-26, *Coaly linearity on transistors* in low
+gain, lna_bias from its schematic) gives IIP3 of +4.42 dBm at tt and +6.75 dBm
+at ff_cold at -31 dBm per tone, input P1dB of -0.1 and -4.7 dBm, and a largest
+safe input of -4.4 and -7.5 dBm. In low gain the first device at its limit is a
+parked cascode cell (VGD), and at ff_cold the drain compresses early, as in
+high gain. At ss_cold the two-tone run was refused because IM3 lay within 10 dB
+of the spectrum's floor, so that corner has no figures in the record
+(signoff/pending).
 
 The tran bench prints the same margin at its -40 dBm tone at every sign-off
 corner, and a row of our own holds it above zero: the least is 0.312 V at

@@ -150,8 +150,8 @@ commit 373923d).
 | en | input | enable, active high, 1.2 V CMOS |
 | lg | input | low gain, active high, 1.2 V CMOS |
 | iref | input | bias reference current of 0.3 mA, sunk by the replica's diode node, which sits at least 0.3 V below vdd |
-| vdd | supply | 1.08 to 1.32 V |
-| vss | ground | |
+| vdd | supply | 1.08 to 1.32 V, decoupled to vss at Ld |
+| vss | ground | the RF ground of the source and the mixer |
 
 ## Results
 
@@ -202,6 +202,9 @@ the least, over the run and over every MOS that the tone reaches, on or off, of
 1.65 V less the peak of abs(VGS) or abs(VGD), or 1.8 V less the peak of
 abs(VDS), the limits of the SG13G2 Process Specification, Section 2.1. At
 ff_cold it is set by the mixer stand-in's on switch, whose gate sits at vdd.
+The bulk pairs are not held to a limit. At a -10 dBm tone in low gain the
+cascode cells' drain-to-bulk voltage passes the 1.6 V of the kit's model cards
+(VDB_MAX) at tt and ff_cold.
 A negative compression is expansion: in low gain the gain at -10 dBm is 0.15 to
 0.19 dB above the small-signal gain at tt and the slow corners. The tran_lg and
 mode benches step at most 20 ps. Against 10 ps at the four corners that moved
@@ -266,9 +269,10 @@ of the transistors at tt gave -4.88 dBm at -40 dBm per tone. Our own aim of -9 d
 stand-in's on switch sets the intercept (`make diagnosis`, *Where the IIP3
 comes from*, also made before the mode; doc/failures.rst gives the three
 attempts). In low gain the tran_lg bench holds a -10 dBm tone at every corner
-with at most 0.06 dB of compression and 0.206 V of stress margin. The low-gain
-record (`make twotone-low-gain`, 2026-12-26, transistors with lna_bias from its
-schematic) gives IIP3 of +4.42 and +6.75 dBm at tt and ff_cold, input P1dB of
+with at most 0.06 dB of compression and 0.206 V of stress margin on the gate
+and drain-source pairs. The low-gain record (`make twotone-low-gain`,
+2026-12-26, transistors with lna_bias from its schematic) gives IIP3 of +4.42
+and +6.75 dBm at tt and ff_cold, input P1dB of
 -0.1 and -4.7 dBm and a largest safe input of -4.4 and -7.5 dBm. At ss_cold its
 two-tone run was refused, because IM3 lay within 10 dB of the spectrum's floor
 (doc/failures.rst), and that corner stands in signoff/pending.
