@@ -404,10 +404,3 @@ Every row of the specification held there, and two findings were repaired.
        five at most), 35 %, and a dummy takes none.
      - ``make rules`` in CI, whose largest share at that crossing is 74 %
        (mid's Metal3), and ``make crossings``, which runs every bench there.
-   * - R26
-     - The documents claimed the low-gain stress margin and stability without
-       naming the unchecked bulk pairs or the ideal ground and supply of every
-       bench.
-     - minor
-     - Both conditions stated in the datasheet and README.
-     - No run, wording only.
